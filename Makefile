@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# Makefile                 Views, golden netlists and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL := /bin/bash
+
+# The target folder lies outside the repository, so that the copies that
+# signoff makes for faults reuse the compiled dependencies.
+export CARGO_TARGET_DIR ?= /tmp/trillage-target
+
+CONFIGS    := signoff/primitives.toml
+SCHEMATICS := $(wildcard xschem/*.sch)
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all test views xschem signoff netlister-lvs pending clean
+
+all: views xschem signoff netlister-lvs pending
+
+test:
+	cargo test --release
+	$(MAKE) all
+
+# ==== Views ===================================================================
+
+views:
+	cargo run --release --quiet -- build --out build
+
+# Runs that start in one second can cut a netlist short; the undo setting
+# keeps them apart.
+xschem: $(SCHEMATICS)
+	mkdir -p build/xschem "$$HOME/.xschem"
+	for schematic in $(SCHEMATICS); do \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	        --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	        -o build/xschem $$schematic || exit 1; \
+	    test -s build/xschem/$$(basename $$schematic .sch).spice || exit 1; \
+	done
+
+# ==== Sign-off ================================================================
+
+signoff: views xschem
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+netlister-lvs: views
+	for config in $(CONFIGS); do signoff run $$config -D source=netlister --only lvs || exit 1; done
+
+pending:
+	@echo "==== signoff/pending ===="
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,152 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst        Review findings and the runs that cover them
+.. -----------------------------------------------------------------------------
+
+===============================
+Trillage design review findings
+===============================
+
+1 Introduction
+==============
+
+This is the project's own table of the findings R1 to R10 of "Design review of
+the architecture", section 1, with the test or run that covers each. Section 3
+adds two cases that were filed later against the plan.
+
+2 Findings
+==========
+
+The project stands at Release 1 step 1, the library core and the cells
+``nmos_unit`` and ``pmos_unit`` judged by ``signoff run
+signoff/primitives.toml``. The findings and their cover are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - R1
+     - A group swap leaves the peak DNL unchanged (1.790 and 8.916 LSB under
+       0.2 % and 1 % gradients), so no row could catch a bad order.
+     - blocker
+     - The model applies 0.1 %/mm by GDS position, and the row
+       ``gradient_dnl_step`` allows 0.25 LSB.
+     - Fault ``thermo_swap``, and a unit test on a three-group example.
+     - Not yet run. The DAC array and behavioural model are not built.
+   * - R2
+     - A plain Miller capacitor left 45° to 52° of phase margin at
+       ss_hot_rclo and a UGB within 1 MHz of 20 MHz at ss_cold_rchi.
+     - blocker
+     - Cc returns to the source of M8, sized for 22 MHz and 58° at the passive
+       extremes within 72 µA nominal.
+     - Bench ``loop`` at every corner, schematic and extracted.
+     - Not yet run. The amplifier is not built.
+   * - R3
+     - The budget counted the pair alone at 1.69 mV, but a 40-sample Monte
+       Carlo gave 2.36 mV.
+     - major
+     - The sizing sums σ over every signal device and targets 1.5 mV.
+     - Bench ``offset`` over 40 samples, and a sizing test against Monte Carlo.
+     - Not yet run. The amplifier is not built.
+   * - R4
+     - A dead bias passes every row. A 10 µs VDD ramp left 5 pA at −40 °C.
+     - major
+     - A start-up circuit is added, and ``startup_bias`` requires 0.5 µA after
+       ramps of 1 µs and 1 ms.
+     - Fault ``no_startup``.
+     - Not yet run. The amplifier is not built.
+   * - R5
+     - With 7 s of model loading per run and 31 corners, CI took about
+       2.5 hours on 2 cores against 60 minutes.
+     - major
+     - Each configuration is signed off once, the amplifier at 15 corners,
+       and one PGA transient gives every gain.
+     - ``.ci/run``, timed on two cores with ``taskset -c 0,1``.
+     - Run at Release 1 step 1. The time is in the README status table.
+   * - R6
+     - A shorted feedback capacitor stores nothing, leaving ±3.9 mV
+       (mean ± 3σ) at gain 1 against ±1 mV.
+     - major
+     - The capacitor's output-side plate goes to VCM during reset.
+     - Bench ``gain`` over 40 samples at gains 1 and 16.
+     - Not yet run. The PGA is not built.
+   * - R7
+     - The fine step as worded spanned 1.5 V in 11.7 mV steps. Code 8202
+       converted to 8192, and every coarse step lost 127 codes.
+     - major
+     - Each capacitor moves from its coarse reference to its fractional
+       partner, a step of DR/2^7.
+     - The two-step model tests, ideal weights giving 1 LSB codes and an
+       offset δ a DNL of δ/LSB.
+     - Not yet run. The behavioural model is not built.
+   * - R8
+     - A row such as ``opamp:lvs:*`` would hide a later LVS break in the bias
+       cell while the amplifier was open.
+     - major
+     - The locked rows of a first layout name only the new top cell.
+     - ``signoff lock`` inside every ``signoff run``, which compares
+       ``signoff/pending`` with the locked list.
+     - Run in CI.
+   * - R9
+     - A short of the input-side cascode moves the gain by well under 1 dB, so
+       a patch that names no cascode may pass ``dc_gain``.
+     - minor
+     - The patch shorts M8. A short of M7 is a listed miss of ``dc_gain``.
+     - Faults ``cascode_short_gain`` and ``cascode_short_lvs``.
+     - Not yet run. The amplifier is not built.
+   * - R10
+     - Charge into a held top plate misses the attenuation by its parasitic,
+       so ``full_scale`` would read high.
+     - minor
+     - A second run steps all bottom plates with the top plate floating.
+     - ``full_scale`` against the summed extracted capacitance.
+     - Not yet run. The DAC array is not built.
+
+3 Cases from the second review of the plan
+==========================================
+
+The two cases below were filed against the plan in its second review. The
+filer simulated nothing, and both rest on hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Case
+     - Where in the plan
+     - Rule the part must keep
+     - Status
+   * - C1
+     - The ``gain`` bench resets once, so auto-zero is tried at one gain only.
+       A missing or wrongly decoded VCM switch on a small feedback capacitor
+       passes every gain row and LVS. At gain 16 a leftover 0.5 V on the 1 Cu
+       capacitor gives about 31 mV at the input against the ±1 mV row.
+     - "Trillage architecture", section 8.1
+     - The ``gain`` transient resets with each gain selected before that
+       gain's input step and measures the residual offset after every reset.
+       It prints the one of largest magnitude, with its sign, as ``vos_mv``.
+     - Not built yet. Listed in ``signoff/pending`` under
+       ``pga:spec:residual_offset`` and ``unbuilt:cell:pga``.
+   * - C2
+     - The input range of 0.8 V to 1.2 V is never simulated, since every bench
+       holds the inputs at 0.9 V. With VGS = 0.72 V at ss_cold and a tail that
+       needs 0.12 V, the tail has 0.18 V at 0.9 V but about 0.08 V at 0.8 V,
+       and leaves saturation.
+     - "Trillage architecture", sections 7.1 and 7.5
+     - The ``loop`` and ``psrr`` analyses are repeated at inputs of 0.8, 0.9
+       and 1.2 V within each ngspice run, and the worst value of each figure
+       is printed. The sizing checks include the same levels.
+     - Not built yet. Listed in ``signoff/pending`` under ``opamp:spec:ugb``,
+       ``opamp:spec:phase_margin``, ``opamp:spec:dc_gain``,
+       ``opamp:spec:psrr_100k`` and ``unbuilt:study:gmid_sizing``.
+
+"Design review of the architecture", section 2, reports that the reviewers
+found the input range to hold at ss and −40 °C, with the tail at 0.17 V
+against a saturation voltage of 0.06 V. Case C2 stands all the same, because
+no bench of the plan measures the range.

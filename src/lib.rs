@@ -1,0 +1,14 @@
+// ------------------------------------------------------------------------------
+// lib.rs                   Trillage library root
+// ------------------------------------------------------------------------------
+
+pub mod catalogue;
+pub mod devices;
+pub mod error;
+pub mod geom;
+pub mod layout;
+pub mod netlist;
+pub mod prims;
+pub mod tech;
+
+pub use error::{Error, Result};

@@ -1,0 +1,124 @@
+// ------------------------------------------------------------------------------
+// prims/ring.rs            P-tap and n-well guard rings
+// ------------------------------------------------------------------------------
+//
+// A ring is four tap segments around an inner box, contacted all round and
+// covered with li1 and met1 of the same width. The n-well ring also draws
+// the n-well over its inside.
+
+use std::rc::Rc;
+
+use crate::devices::contacts;
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::layout::Cell;
+use crate::netlist::microns;
+use crate::tech::*;
+
+/// Tap width that gives a contact the directional tap enclosure on both sides.
+pub const RING_WIDTH: i64 = LICON_1_SIZE + 2 * LICON_7_TAP_ENCLOSURE_DIRECTIONAL;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum RingKind {
+    /// p+ tap in the substrate.
+    PTap,
+    /// n+ tap in an n-well that covers the ring and its inside.
+    NWell,
+}
+
+impl RingKind {
+    fn implant(&self) -> Layer {
+        match self {
+            RingKind::PTap => PSDM,
+            RingKind::NWell => NSDM,
+        }
+    }
+
+    fn short_name(&self) -> &'static str {
+        match self {
+            RingKind::PTap => "ptap_ring",
+            RingKind::NWell => "nwell_ring",
+        }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Ring {
+    pub kind:     RingKind,
+    pub cell:     Rc<Cell>,
+    pub inner:    Rect,
+    pub outer:    Rect,
+    pub segments: [Rect; 4],
+}
+
+/// Space between a device's outermost shape and the ring, so that implants of
+/// opposite type meet at most and li1 and met1 keep their spacing.
+pub fn clearance() -> i64 {
+    LI_3_SPACING.max(M1_2_SPACING).max(PSD_5B_TAP_ENCLOSURE).max(NSD_5B_TAP_ENCLOSURE)
+}
+
+// ==== Generator ===============================================================
+
+pub fn guard_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
+    for value in [inner.x0, inner.y0, inner.x1, inner.y1] {
+        on_grid("ring inner edge", value)?;
+    }
+    if inner.is_empty() {
+        return Err(Error::Parameter(format!("ring around an empty box {inner:?}")));
+    }
+    let name = format!(
+        "{}_{}x{}",
+        kind.short_name(),
+        microns(inner.width()).replace('.', "p"),
+        microns(inner.height()).replace('.', "p")
+    );
+    let mut cell = Cell::new(name);
+    let w = RING_WIDTH;
+    let outer = inner.expand(w);
+
+    let bottom = Rect::new(outer.x0, outer.y0, outer.x1, inner.y0);
+    let top = Rect::new(outer.x0, inner.y1, outer.x1, outer.y1);
+    let left = Rect::new(outer.x0, inner.y0, inner.x0, inner.y1);
+    let right = Rect::new(inner.x1, inner.y0, outer.x1, inner.y1);
+    let segments = [bottom, top, left, right];
+
+    for segment in segments {
+        cell.add(TAP, segment);
+        cell.add(kind.implant(), segment.expand(NSD_5B_TAP_ENCLOSURE.max(PSD_5B_TAP_ENCLOSURE)));
+        cell.add(LI1, segment);
+        cell.add(MET1, segment);
+    }
+
+    // Cuts keep the directional enclosure along the ring at its corners.
+    let end = LICON_7_TAP_ENCLOSURE_DIRECTIONAL;
+    for (segment, along_x) in [(bottom, true), (top, true), (left, false), (right, false)] {
+        let area = if along_x { segment.expand_xy(-end, 0) } else { segment.expand_xy(0, -end) };
+        let licons = contacts::fill(
+            area.expand_xy(
+                if along_x { 0 } else { -LICON_7_TAP_ENCLOSURE_DIRECTIONAL },
+                if along_x { -LICON_7_TAP_ENCLOSURE_DIRECTIONAL } else { 0 },
+            ),
+            LICON_1_SIZE,
+            LICON_2_SPACING,
+        );
+        let mcons = contacts::fill(
+            area.expand_xy(
+                if along_x { 0 } else { -M1_5_MCON_ENCLOSURE_DIRECTIONAL },
+                if along_x { -M1_5_MCON_ENCLOSURE_DIRECTIONAL } else { 0 },
+            ),
+            CT_1_SIZE,
+            CT_2_SPACING,
+        );
+        if licons.is_empty() || mcons.is_empty() {
+            return Err(Error::Parameter(format!("a ring side of {segment:?} holds no contact")));
+        }
+        cell.add_all(LICON1, licons);
+        cell.add_all(MCON, mcons);
+    }
+
+    if kind == RingKind::NWell {
+        cell.add(NWELL, outer.expand(DIFFTAP_10_NWELL_ENCLOSURE_NTAP));
+    }
+
+    Ok(Ring { kind, cell: Rc::new(cell), inner, outer, segments })
+}

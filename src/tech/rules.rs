@@ -1,0 +1,126 @@
+// ------------------------------------------------------------------------------
+// tech/rules.rs            SkyWater periphery rule values
+// ------------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+
+// ==== Grid ====================================================================
+
+pub const X_1A_GRID: i64 = 5;
+
+// ==== Diffusion and tap =======================================================
+
+pub const DIFFTAP_1_WIDTH:                 i64 = 150;
+pub const DIFFTAP_2_TRANSISTOR_WIDTH:      i64 = 420;
+pub const DIFFTAP_3_SPACING:               i64 = 270;
+pub const DIFFTAP_8_NWELL_ENCLOSURE_PDIFF: i64 = 180;
+pub const DIFFTAP_9_NWELL_SPACING_NDIFF:   i64 = 340;
+pub const DIFFTAP_10_NWELL_ENCLOSURE_NTAP: i64 = 180;
+pub const DIFFTAP_11_NWELL_SPACING_PTAP:   i64 = 130;
+
+// ==== Poly ====================================================================
+
+pub const POLY_1A_WIDTH:         i64 = 150;
+pub const POLY_2_SPACING:        i64 = 210;
+pub const POLY_4_SPACING_DIFF:   i64 = 75;
+pub const POLY_5_SPACING_TAP:    i64 = 55;
+pub const POLY_7_DIFF_EXTENSION: i64 = 250;
+pub const POLY_8_ENDCAP:         i64 = 130;
+
+// ==== Local interconnect contact ==============================================
+
+pub const LICON_1_SIZE:                        i64 = 170;
+pub const LICON_2_SPACING:                     i64 = 170;
+pub const LICON_5A_DIFF_ENCLOSURE:             i64 = 40;
+pub const LICON_5C_DIFF_ENCLOSURE_DIRECTIONAL: i64 = 60;
+pub const LICON_7_TAP_ENCLOSURE_DIRECTIONAL:   i64 = 120;
+pub const LICON_8_POLY_ENCLOSURE:              i64 = 50;
+pub const LICON_8A_POLY_ENCLOSURE_DIRECTIONAL: i64 = 80;
+pub const LICON_9_POLY_CONTACT_SPACING_PDIFF:  i64 = 235;
+pub const LICON_11_SPACING_GATE:               i64 = 55;
+pub const LICON_13_NPC_SPACING_DIFF_CONTACT:   i64 = 90;
+pub const LICON_14_POLY_CONTACT_SPACING_DIFF:  i64 = 190;
+pub const LICON_15_NPC_ENCLOSURE:              i64 = 100;
+
+// ==== Implants and wells ======================================================
+
+pub const NPC_1_WIDTH:             i64 = 270;
+pub const NPC_2_SPACING:           i64 = 270;
+pub const NSD_1_WIDTH:             i64 = 380;
+pub const NSD_2_SPACING:           i64 = 380;
+pub const NSD_5A_DIFF_ENCLOSURE:   i64 = 125;
+pub const NSD_5B_TAP_ENCLOSURE:    i64 = 125;
+pub const PSD_1_WIDTH:             i64 = 380;
+pub const PSD_2_SPACING:           i64 = 380;
+pub const PSD_5A_DIFF_ENCLOSURE:   i64 = 125;
+pub const PSD_5B_TAP_ENCLOSURE:    i64 = 125;
+pub const NWELL_1_WIDTH:           i64 = 840;
+pub const NWELL_2A_SPACING:        i64 = 1270;
+
+// ==== Local interconnect ======================================================
+
+pub const LI_1_WIDTH:                       i64 = 170;
+pub const LI_3_SPACING:                     i64 = 170;
+pub const LI_5_LICON_ENCLOSURE_DIRECTIONAL: i64 = 80;
+pub const LI_6_AREA:                        i64 = 56_100;
+
+// ==== Metal 1 and its contact =================================================
+
+pub const CT_1_SIZE:                        i64 = 170;
+pub const CT_2_SPACING:                     i64 = 190;
+pub const M1_1_WIDTH:                       i64 = 140;
+pub const M1_2_SPACING:                     i64 = 140;
+pub const M1_4_MCON_ENCLOSURE:              i64 = 30;
+pub const M1_5_MCON_ENCLOSURE_DIRECTIONAL:  i64 = 60;
+pub const M1_6_AREA:                        i64 = 83_000;
+
+// ==== Via and metal 2 =========================================================
+
+pub const VIA_1A_SIZE:                      i64 = 150;
+pub const VIA_2_SPACING:                    i64 = 170;
+pub const VIA_4A_M1_ENCLOSURE:              i64 = 55;
+pub const VIA_5A_M1_ENCLOSURE_DIRECTIONAL:  i64 = 85;
+pub const M2_1_WIDTH:                       i64 = 140;
+pub const M2_2_SPACING:                     i64 = 140;
+pub const M2_4_VIA_ENCLOSURE:               i64 = 55;
+pub const M2_5_VIA_ENCLOSURE_DIRECTIONAL:   i64 = 85;
+
+// ==== Parameter checks ========================================================
+
+/// Refuse a length that is not on the manufacturing grid.
+pub fn on_grid(what: &str, value: i64) -> Result<()> {
+    if value % X_1A_GRID != 0 {
+        return Err(Error::Rule {
+            rule:    "x.1a",
+            what:    what.to_string(),
+            value,
+            limit:   X_1A_GRID,
+            meaning: "every coordinate lies on the manufacturing grid of",
+        });
+    }
+    Ok(())
+}
+
+/// Refuse a length under a rule's minimum.
+pub fn at_least(what: &str, value: i64, limit: i64, rule: &'static str) -> Result<()> {
+    if value < limit {
+        return Err(Error::Rule {
+            rule,
+            what: what.to_string(),
+            value,
+            limit,
+            meaning: "the minimum is",
+        });
+    }
+    Ok(())
+}
+
+/// Round a length up to the grid.
+pub fn grid_up(value: i64) -> i64 {
+    value.div_euclid(X_1A_GRID) * X_1A_GRID + if value.rem_euclid(X_1A_GRID) == 0 { 0 } else { X_1A_GRID }
+}
+
+/// Round a length down to the grid.
+pub fn grid_down(value: i64) -> i64 {
+    value.div_euclid(X_1A_GRID) * X_1A_GRID
+}
