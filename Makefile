@@ -12,13 +12,17 @@ CONFIGS    := signoff/primitives.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all test views xschem signoff netlister-lvs pending clean
+.PHONY: all test bench-test views xschem signoff netlister-lvs pending clean
 
 all: views xschem signoff netlister-lvs pending
 
 test:
 	cargo test --release
+	$(MAKE) bench-test
 	$(MAKE) all
+
+bench-test:
+	tests/bench/unit_bench.sh
 
 # ==== Views ===================================================================
 

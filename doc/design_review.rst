@@ -91,7 +91,8 @@ signoff/primitives.toml``. The findings and their cover are as follows.
      - The locked rows of a first layout name only the new top cell.
      - ``signoff lock`` inside every ``signoff run``, which compares
        ``signoff/pending`` with the locked list.
-     - Run in CI.
+     - Run in the project's working tree beside the locked files, where it
+       passes. A clone without them reports the check as not applicable.
    * - R9
      - A short of the input-side cascode moves the gain by well under 1 dB, so
        a patch that names no cascode may pass ``dc_gain``.
@@ -150,3 +151,33 @@ filer simulated nothing, and both rest on hand estimates.
 found the input range to hold at ss and −40 °C, with the tail at 0.17 V
 against a saturation voltage of 0.06 V. Case C2 stands all the same, because
 no bench of the plan measures the range.
+
+4 Findings of the first sign-off
+================================
+
+The first sign-off of ``nmos_unit`` and ``pmos_unit`` showed one property of
+the kit's models that bears on later parts. It is entered below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Case
+     - Where in the plan
+     - Rule the part must keep
+     - Status
+   * - F1
+     - The kit scales its corner threshold shift by the whole W of an
+       instance. An ``nfet_01v8`` of W = 4 µm with nf = 4 draws 2.9 % more
+       than four 1 µm fingers at ss and 125 °C and 3.8 % less at ff and
+       −40 °C, and the same at tt. Magic extracts every finger as its own
+       device, so a schematic with nf above one predicts other corner
+       currents than the signed-off layout.
+     - "Trillage architecture", sections 6.2 and 7.3
+     - A reference device in a bench, a gm/ID table and a sizing run use
+       single fingers (nf = 1, with m for the count), as the extraction
+       writes them.
+     - Kept in the bench ``unit``, which prints both forms. Listed in
+       ``signoff/pending`` under ``unbuilt:study:gmid_tables``.

@@ -93,22 +93,11 @@ pub fn guard_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
     let end = LICON_7_TAP_ENCLOSURE_DIRECTIONAL;
     for (segment, along_x) in [(bottom, true), (top, true), (left, false), (right, false)] {
         let area = if along_x { segment.expand_xy(-end, 0) } else { segment.expand_xy(0, -end) };
-        let licons = contacts::fill(
-            area.expand_xy(
-                if along_x { 0 } else { -LICON_7_TAP_ENCLOSURE_DIRECTIONAL },
-                if along_x { -LICON_7_TAP_ENCLOSURE_DIRECTIONAL } else { 0 },
-            ),
-            LICON_1_SIZE,
-            LICON_2_SPACING,
-        );
-        let mcons = contacts::fill(
-            area.expand_xy(
-                if along_x { 0 } else { -M1_5_MCON_ENCLOSURE_DIRECTIONAL },
-                if along_x { -M1_5_MCON_ENCLOSURE_DIRECTIONAL } else { 0 },
-            ),
-            CT_1_SIZE,
-            CT_2_SPACING,
-        );
+        let across = |enclosure: i64| {
+            if along_x { area.expand_xy(0, -enclosure) } else { area.expand_xy(-enclosure, 0) }
+        };
+        let licons = contacts::fill(across(LICON_7_TAP_ENCLOSURE_DIRECTIONAL), LICON_1_SIZE, LICON_2_SPACING);
+        let mcons = contacts::fill(across(M1_5_MCON_ENCLOSURE_DIRECTIONAL), CT_1_SIZE, CT_2_SPACING);
         if licons.is_empty() || mcons.is_empty() {
             return Err(Error::Parameter(format!("a ring side of {segment:?} holds no contact")));
         }

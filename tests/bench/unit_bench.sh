@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# unit_bench.sh            Stand-in cells through the unit bench
+# ------------------------------------------------------------------------------
+
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+bench="$root/benches/unit.sp"
+library="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+folder=$(mktemp -d)
+trap 'rm -rf "$folder"' EXIT
+failures=0
+
+# ==== One run of the bench ====================================================
+
+run() {
+    local case=$1
+    {
+        echo "unit bench on $case"
+        echo ".lib $library tt"
+        echo ".temp 27"
+        echo ".param vdd=1.8"
+        echo ".include $root/tests/cases/$case.spice"
+        cat "$bench"
+    } > "$folder/$case.sp"
+    (cd "$folder" && ngspice -b "$case.sp" > "$case.log" 2>&1)
+}
+
+figure() {
+    sed -n "s/^$1 = \([-0-9.e+]*\)$/\1/p" "$folder/$2.log" | tail -1
+}
+
+expect() {
+    local what=$1 verdict=$2
+    if [ "$verdict" = yes ]; then
+        echo "pass  $what"
+    else
+        echo "FAIL  $what (log: $3)"
+        cat "$3" | tail -5
+        failures=$((failures + 1))
+    fi
+}
+
+within() {
+    awk -v x="$1" -v low="$2" -v high="$3" 'BEGIN { exit !(x != "" && x >= low && x <= high) }' && echo yes || echo no
+}
+
+# ==== Cases ===================================================================
+
+run unit_cells_kit; status=$?
+nmos=$(figure nmos_ratio unit_cells_kit); pmos=$(figure pmos_ratio unit_cells_kit)
+expect "bare kit fingers give ratios of 1 ($nmos, $pmos)" \
+    "$([ $status -eq 0 ] && [ "$(within "$nmos" 0.9999 1.0001)" = yes ] && within "$pmos" 0.9999 1.0001)" "$folder/unit_cells_kit.log"
+
+run unit_cells_degraded; status=$?
+nmos=$(figure nmos_ratio unit_cells_degraded); pmos=$(figure pmos_ratio unit_cells_degraded)
+expect "25 ohm of source wiring lowers both ratios ($nmos, $pmos)" \
+    "$([ $status -eq 0 ] && [ "$(within "$nmos" 0.95 0.995)" = yes ] && within "$pmos" 0.95 0.99999)" "$folder/unit_cells_degraded.log"
+
+run unit_cells_over_1na; status=$?
+nmos=$(figure nmos_ratio unit_cells_over_1na)
+expect "a cell drawing 1.125 nA is measured ($nmos)" \
+    "$([ $status -eq 0 ] && within "$nmos" 1e-6 1e-4)" "$folder/unit_cells_over_1na.log"
+
+run unit_cells_under_1na; status=$?
+nmos=$(figure nmos_ratio unit_cells_under_1na)
+expect "a cell drawing 0.9 nA voids the run" \
+    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_under_1na.log"
+
+run unit_cells_missing; status=$?
+nmos=$(figure nmos_ratio unit_cells_missing)
+expect "a missing cell voids the run" \
+    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_missing.log"
+
+exit $((failures > 0))

@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------------
+* unit_cells_kit.spice     Unit cells as bare kit fingers, no wiring
+* ------------------------------------------------------------------------------
+
+.subckt nmos_unit D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=4
+.ends nmos_unit
+
+.subckt pmos_unit D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 m=4
+.ends pmos_unit

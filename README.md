@@ -1,0 +1,96 @@
+<!-- ---------------------------------------------------------------------------
+  README.md                Trillage, SKY130 analog layout primitives
+---------------------------------------------------------------------------- -->
+
+# Trillage
+
+## 1 Overview
+
+Trillage is a Rust library of SKY130 analog layout primitives, with its own
+netlister, and the blocks built from them. Its first customer is the column
+readout of an image sensor, a programmable-gain amplifier ahead of a 14-bit
+two-step SAR ADC. Each cell is described once in Rust and writes its SPICE
+netlist, its GDS through gds21 and its LEF abstract through lef21. A golden
+schematic for each cell is drawn apart in xschem, so that LVS compares the
+layout with a netlist that the same code did not write.
+
+## 2 Set-up
+
+The whole set-up is two commands, run from the repository's root.
+
+| Command     | What it does                                                          |
+|-------------|-----------------------------------------------------------------------|
+| `make`      | builds every view and golden netlist, and signs everything off        |
+| `make test` | runs `cargo test`, and then the same as `make`                        |
+
+The project needs the sign-off command `signoff` on the PATH, beside the
+SKY130 kit under `$PDK_ROOT` (sky130A), Rust, xschem, ngspice, Magic, netgen
+and KLayout. `signoff` runs the kit's KLayout DRC deck and Magic's full rules,
+extracts with Magic, compares with netgen and runs the benches of `benches/`
+on the extracted netlists over the corners of the specification. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF
+OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
+
+`make` runs each configuration once, whole, against the xschem golden, and
+then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
+the netlister's output. Cargo builds into `/tmp/trillage-target`, outside the
+repository, so that the copies that signoff makes for faults reuse the
+compiled dependencies. `.ci/run` checks the tools, sets up an empty HOME for
+xschem and calls `make test`.
+
+## 3 Crates
+
+The library uses the following crates from crates.io, at the versions that
+`Cargo.lock` holds.
+
+| Crate  | Version | Use                          |
+|--------|---------|------------------------------|
+| gds21  | 0.2.0   | GDS writer and reader        |
+| lef21  | 0.2.0   | LEF writer and reader        |
+| chrono | 0.4.46  | the fixed GDS timestamps     |
+
+lef21 0.2.0 ends a MACRO line with a semicolon, which its own reader refuses.
+The LEF writer removes it.
+
+## 4 Repository
+
+| Path                        | Contents                                           |
+|-----------------------------|----------------------------------------------------|
+| `src/tech/`                 | layer map and periphery rule values                |
+| `src/geom/`, `src/layout/`  | rectangles, transforms, cells, GDS and LEF writers |
+| `src/netlist/`              | subcircuits, device cards and the SPICE writer     |
+| `src/devices/`              | MOS finger device and contact arrays               |
+| `src/prims/`                | p-tap and n-well guard rings                       |
+| `src/catalogue.rs`          | the cells that `trillage build` writes             |
+| `xschem/`                   | golden schematics                                  |
+| `benches/`                  | ngspice benches of the specification               |
+| `signoff/`                  | configuration, locked limits and `pending`         |
+| `tests/`                    | unit tests, cases and fault patches                |
+| `doc/`                      | datasheets, checks and the review table            |
+
+`trillage build` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and
+`build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
+writes `build/xschem/CELL.spice`.
+
+## 5 Status
+
+The figures below come from the run of `.ci/run` on a clean clone of the
+commit that added this table, on this machine with two cores (`taskset -c
+0,1`) and an empty HOME. The sign-off figures are those of `signoff run
+signoff/primitives.toml` inside it, and every row is held at the three
+corners tt, ss_hot_rchi and ff_cold_rclo.
+
+| Item                                   | Figure                               | Limit          | State  |
+|----------------------------------------|--------------------------------------|----------------|--------|
+| `nmos_unit` drc, lvs (both), pex, lef  | clean, matched                       |                | passed |
+| `pmos_unit` drc, lvs (both), pex, lef  | clean, matched                       |                | passed |
+| `nmos_current_ratio`                   | 0.9846 to 0.9911, least at ff_cold_rclo | 0.98 to 1.01 | met    |
+| `pmos_current_ratio`                   | 0.9942 to 0.9999, least at ss_hot_rchi  | 0.98 to 1.01 | met    |
+| `nmos_unit` area                       | 23.25 µm²                            |                |        |
+| `pmos_unit` area                       | 30.54 µm²                            |                |        |
+| fault `sparse_contacts`                | caught by `nmos_current_ratio`       |                | passed |
+| Other Release 1 rows and cells         | not built                            |                | pending|
+| `.ci/run`, two cores                   | CI_TIME                              | 60 min         |        |
+
+The datasheet of the two cells is `doc/unit_cells.rst`, and the review
+findings with the tests that cover them are in `doc/design_review.rst`.
