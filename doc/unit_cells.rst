@@ -72,8 +72,8 @@ met1 to its bus. Magic extracts about 185 Ω for each licon on n+, so a source
 column shared by two gates would double the drop that the current ratio row
 measures.
 
-The table below gives the drawn size, as measured by ``signoff run
-signoff/primitives.toml`` in the run of section 4.
+The table below gives the drawn size, as signoff measured it in the run of
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ The rows ``nmos_current_ratio`` and ``pmos_current_ratio`` compare the drain
 current of the extracted cell with that of the kit device of the same W, L
 and fingers, at \|VGS\| = \|VDS\| = 0.9 V, in the bench ``unit``. The limits
 are 0.98 and 1.01. The figures below come from ``signoff run
-signoff/primitives.toml`` as ``make test`` runs it, on the extracted
-netlists with ``parasitics = "rc"``.
+signoff/primitives.toml`` within the run of ``.ci/run`` that the README's
+status table records, on the extracted netlists with ``parasitics = "rc"``.
 
 .. list-table::
    :header-rows: 1

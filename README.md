@@ -35,8 +35,9 @@ OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
 then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
 the netlister's output. Cargo builds into `/tmp/trillage-target`, outside the
 repository, so that the copies that signoff makes for faults reuse the
-compiled dependencies. `.ci/run` checks the tools, sets up an empty HOME for
-xschem and calls `make test`.
+compiled dependencies. `make test` also runs the bench tests of
+`tests/bench/`. `.ci/run` checks that every tool is present, creates
+`$HOME/.xschem` and calls `make test`.
 
 ## 3 Crates
 
@@ -74,23 +75,24 @@ writes `build/xschem/CELL.spice`.
 
 ## 5 Status
 
-The figures below come from the run of `.ci/run` on a clean clone of the
-commit that added this table, on this machine with two cores (`taskset -c
-0,1`) and an empty HOME. The sign-off figures are those of `signoff run
-signoff/primitives.toml` inside it, and every row is held at the three
-corners tt, ss_hot_rchi and ff_cold_rclo.
+The figures below were recorded from one run of `.ci/run` on a clean clone,
+on this machine, limited to two cores with `taskset -c 0,1`, with an empty
+HOME and an empty Cargo target folder. The run was of the parent of the
+commit that recorded this table, which changed documents only. The sign-off
+figures are those of `signoff run signoff/primitives.toml` inside that run,
+and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
-| Item                                   | Figure                               | Limit          | State  |
-|----------------------------------------|--------------------------------------|----------------|--------|
-| `nmos_unit` drc, lvs (both), pex, lef  | clean, matched                       |                | passed |
-| `pmos_unit` drc, lvs (both), pex, lef  | clean, matched                       |                | passed |
-| `nmos_current_ratio`                   | 0.9846 to 0.9911, least at ff_cold_rclo | 0.98 to 1.01 | met    |
-| `pmos_current_ratio`                   | 0.9942 to 0.9999, least at ss_hot_rchi  | 0.98 to 1.01 | met    |
-| `nmos_unit` area                       | 23.25 µm²                            |                |        |
-| `pmos_unit` area                       | 30.54 µm²                            |                |        |
-| fault `sparse_contacts`                | caught by `nmos_current_ratio`       |                | passed |
-| Other Release 1 rows and cells         | not built                            |                | pending|
-| `.ci/run`, two cores                   | CI_TIME                              | 60 min         |        |
+| Item                                             | Figure                                  | Limit        | State   |
+|--------------------------------------------------|-----------------------------------------|--------------|---------|
+| `nmos_unit` drc, lvs with both sources, pex, lef | clean and matched                       |              | passed  |
+| `pmos_unit` drc, lvs with both sources, pex, lef | clean and matched                       |              | passed  |
+| `nmos_current_ratio`                             | 0.9846 to 0.9911, least at ff_cold_rclo | 0.98 to 1.01 | met     |
+| `pmos_current_ratio`                             | 0.9942 to 0.9999, least at ss_hot_rchi  | 0.98 to 1.01 | met     |
+| `nmos_unit` area                                 | 23.25 µm²                               |              |         |
+| `pmos_unit` area                                 | 30.54 µm²                               |              |         |
+| fault `sparse_contacts`                          | caught by `nmos_current_ratio`          |              | passed  |
+| other Release 1 rows and cells                   | not built                               |              | pending |
+| `.ci/run` on two cores                           | 1 min 59 s                              | 60 min       | met     |
 
 The datasheet of the two cells is `doc/unit_cells.rst`, and the review
 findings with the tests that cover them are in `doc/design_review.rst`.
