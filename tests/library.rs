@@ -217,6 +217,17 @@ fn ring_off_grid_is_refused() {
     assert_eq!(rule_of(error), "x.1a");
 }
 
+#[test]
+fn ring_around_nothing_is_refused() {
+    use trillage::geom::Rect;
+    use trillage::prims::ring::{guard_ring, RingKind};
+    assert!(guard_ring(RingKind::NWell, Rect::new(0, 0, 0, 3000)).is_err());
+
+    // A side needs a contact and its directional enclosure at both ends.
+    assert!(guard_ring(RingKind::NWell, Rect::new(0, 0, 410, 410)).is_ok());
+    assert!(guard_ring(RingKind::NWell, Rect::new(0, 0, 410, 405)).is_err());
+}
+
 // ==== LEF =====================================================================
 
 #[test]
