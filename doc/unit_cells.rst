@@ -205,3 +205,5 @@ below gives each case and what it must show.
      - the run stops with an error and prints no ratio
    * - the PMOS cell missing
      - the run stops with an error and prints no ratio
+   * - the NMOS cell cut off inside its device line
+     - the run stops with an error and prints no ratio

@@ -5,7 +5,7 @@
 use std::path::PathBuf;
 
 use gds21::{GdsElement, GdsLibrary};
-use trillage::catalogue::{find, Generator};
+use trillage::catalogue::find;
 use trillage::devices::mos::{mos, MosParams, MosType};
 use trillage::error::Error;
 use trillage::layout::gds;

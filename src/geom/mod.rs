@@ -43,10 +43,6 @@ impl Rect {
         self.y1 - self.y0
     }
 
-    pub fn area(&self) -> i64 {
-        self.width() * self.height()
-    }
-
     pub fn center(&self) -> Point {
         Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
@@ -72,11 +68,6 @@ impl Rect {
             x1: self.x1.max(other.x1),
             y1: self.y1.max(other.y1),
         }
-    }
-
-    /// True where the two share area, not only an edge.
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
     pub fn contains(&self, other: &Rect) -> bool {
@@ -161,29 +152,6 @@ impl Transform {
         let b = self.point(Point::new(r.x1, r.y1));
         Rect::new(a.x, a.y, b.x, b.y)
     }
-
-    /// This transform applied after an inner one.
-    pub fn then(&self, inner: &Transform) -> Transform {
-        let probe_origin = self.point(inner.point(Point::new(0, 0)));
-        let probe_x = self.point(inner.point(Point::new(1, 0)));
-        let probe_y = self.point(inner.point(Point::new(0, 1)));
-        let ex = Point::new(probe_x.x - probe_origin.x, probe_x.y - probe_origin.y);
-        let ey = Point::new(probe_y.x - probe_origin.x, probe_y.y - probe_origin.y);
-        let orientation = [
-            Orientation::R0,
-            Orientation::R90,
-            Orientation::R180,
-            Orientation::R270,
-            Orientation::MX,
-            Orientation::MXR90,
-            Orientation::MY,
-            Orientation::MYR90,
-        ]
-        .into_iter()
-        .find(|o| o.apply(Point::new(1, 0)) == ex && o.apply(Point::new(0, 1)) == ey)
-        .expect("a product of grid orientations is a grid orientation");
-        Transform { orientation, offset: probe_origin }
-    }
 }
 
 #[cfg(test)]
@@ -194,14 +162,5 @@ mod tests {
     fn mirrored_rectangle_stays_normalised() {
         let t = Transform::new(Orientation::MX, 0, 100);
         assert_eq!(t.rect(&Rect::new(0, 10, 50, 30)), Rect::new(0, 70, 50, 90));
-    }
-
-    #[test]
-    fn composed_turns_add() {
-        let a = Transform::new(Orientation::R90, 10, 0);
-        let b = Transform::new(Orientation::R90, 0, 5);
-        let p = Point::new(3, 4);
-        assert_eq!(a.then(&b).point(p), a.point(b.point(p)));
-        assert_eq!(a.then(&b).orientation, Orientation::R180);
     }
 }

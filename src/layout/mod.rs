@@ -5,7 +5,7 @@
 pub mod gds;
 pub mod lef;
 
-use std::collections::BTreeMap;
+use std::collections::BTreeSet;
 use std::rc::Rc;
 
 use crate::geom::{Point, Rect, Transform};
@@ -90,19 +90,13 @@ impl Cell {
         Rect::bounding(self.flat_shapes().iter().map(|(_, r)| r))
     }
 
-    /// The extent of the shapes on some layers.
-    pub fn bbox_on(&self, layers: &[Layer]) -> Option<Rect> {
-        let shapes = self.flat_shapes();
-        Rect::bounding(shapes.iter().filter(|(l, _)| layers.contains(l)).map(|(_, r)| r))
-    }
-
     /// Every cell below this one, each once, lowest first.
     pub fn descendants(&self) -> Vec<Rc<Cell>> {
-        let mut seen: BTreeMap<String, ()> = BTreeMap::new();
+        let mut seen = BTreeSet::new();
         let mut order = Vec::new();
-        fn visit(cell: &Cell, seen: &mut BTreeMap<String, ()>, order: &mut Vec<Rc<Cell>>) {
+        fn visit(cell: &Cell, seen: &mut BTreeSet<String>, order: &mut Vec<Rc<Cell>>) {
             for instance in &cell.instances {
-                if seen.insert(instance.cell.name.clone(), ()).is_none() {
+                if seen.insert(instance.cell.name.clone()) {
                     visit(&instance.cell, seen, order);
                     order.push(instance.cell.clone());
                 }

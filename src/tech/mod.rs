@@ -48,9 +48,6 @@ pub const MET1_LABEL: Layer = layer("met1.label", 68, 5);
 pub const MET2_PIN:   Layer = layer("met2.pin",   69, 16);
 pub const MET2_LABEL: Layer = layer("met2.label", 69, 5);
 
-pub const DRAWING_LAYERS: [Layer; 14] =
-    [DNWELL, NWELL, DIFF, TAP, POLY, LICON1, NPC, NSDM, PSDM, LI1, MCON, MET1, VIA, MET2];
-
 /// The pin and label layers that go with a metal, if it has any.
 pub fn pin_layers(metal: Layer) -> Option<(Layer, Layer)> {
     match metal {
@@ -59,13 +56,4 @@ pub fn pin_layers(metal: Layer) -> Option<(Layer, Layer)> {
         m if m == MET2 => Some((MET2_PIN, MET2_LABEL)),
         _ => None,
     }
-}
-
-/// Look a layer up by its GDS numbers.
-pub fn layer_by_number(number: i16, datatype: i16) -> Option<Layer> {
-    DRAWING_LAYERS
-        .iter()
-        .chain([LI1_PIN, LI1_LABEL, MET1_PIN, MET1_LABEL, MET2_PIN, MET2_LABEL].iter())
-        .find(|layer| layer.number == number && layer.datatype == datatype)
-        .copied()
 }

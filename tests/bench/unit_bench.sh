@@ -72,4 +72,9 @@ nmos=$(figure nmos_ratio unit_cells_missing)
 expect "a missing cell voids the run" \
     "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_missing.log"
 
+run unit_cells_garbled; status=$?
+nmos=$(figure nmos_ratio unit_cells_garbled)
+expect "a garbled cell netlist voids the run" \
+    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_garbled.log"
+
 exit $((failures > 0))
