@@ -62,19 +62,13 @@ nmos=$(figure nmos_ratio unit_cells_over_1na)
 expect "a cell drawing 1.125 nA is measured ($nmos)" \
     "$([ $status -eq 0 ] && within "$nmos" 1e-6 1e-4)" "$folder/unit_cells_over_1na.log"
 
-run unit_cells_under_1na; status=$?
-nmos=$(figure nmos_ratio unit_cells_under_1na)
-expect "a cell drawing 0.9 nA voids the run" \
-    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_under_1na.log"
-
-run unit_cells_missing; status=$?
-nmos=$(figure nmos_ratio unit_cells_missing)
-expect "a missing cell voids the run" \
-    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_missing.log"
-
-run unit_cells_garbled; status=$?
-nmos=$(figure nmos_ratio unit_cells_garbled)
-expect "a garbled cell netlist voids the run" \
-    "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/unit_cells_garbled.log"
+for void in "unit_cells_under_1na:a cell drawing 0.9 nA" "unit_cells_missing:a missing cell" \
+            "unit_cells_garbled:a garbled cell netlist"; do
+    case=${void%%:*}
+    run "$case"; status=$?
+    nmos=$(figure nmos_ratio "$case")
+    expect "${void#*:} voids the run" \
+        "$([ $status -ne 0 ] && [ -z "$nmos" ] && echo yes || echo no)" "$folder/$case.log"
+done
 
 exit $((failures > 0))
