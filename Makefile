@@ -23,6 +23,8 @@ test:
 
 bench-test:
 	tests/bench/unit_bench.sh
+	tests/bench/mirror_bench.sh
+	tests/bench/pair_bench.sh
 
 # ==== Views ===================================================================
 

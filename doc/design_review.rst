@@ -16,9 +16,11 @@ adds two cases that were filed later against the plan.
 2 Findings
 ==========
 
-The project stands at Release 1 step 1, the library core and the cells
-``nmos_unit`` and ``pmos_unit`` judged by ``signoff run
-signoff/primitives.toml``. The findings and their cover are as follows.
+The project stands at Release 1 step 2. The library core, the unit cells
+``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
+``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror`` and the pair
+``ndiffpair`` are judged by ``signoff run signoff/primitives.toml``. The
+findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +69,8 @@ signoff/primitives.toml``. The findings and their cover are as follows.
      - Each configuration is signed off once, the amplifier at 15 corners,
        and one PGA transient gives every gain.
      - ``.ci/run``, timed on two cores with ``taskset -c 0,1``.
-     - Run at Release 1 step 1. The time is in the README status table.
+     - Run at Release 1 steps 1 and 2. The time is in the README status
+       table.
    * - R6
      - A shorted feedback capacitor stores nothing, leaving ±3.9 mV
        (mean ± 3σ) at gain 1 against ±1 mV.
@@ -152,12 +155,12 @@ found the input range to hold at ss and −40 °C, with the tail at 0.17 V
 against a saturation voltage of 0.06 V. Case C2 stands all the same, because
 no bench of the plan measures the range.
 
-4 Findings of the first sign-off
-================================
+4 Findings of the sign-off runs
+===============================
 
-The first sign-off of ``nmos_unit`` and ``pmos_unit`` showed one property of
-the kit's models that bears on later parts. It is entered below in the same
-form.
+The sign-off of ``nmos_unit`` and ``pmos_unit`` showed one property of the
+kit's models that bears on later parts, and the pair ``ndiffpair`` two more.
+They are entered below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +184,26 @@ form.
        writes them.
      - Kept in the bench ``unit``, which prints both forms. Listed in
        ``signoff/pending`` under ``unbuilt:study:gmid_tables``.
+   * - F2
+     - The kit multiplies the threshold mismatch of each instance by a size
+       factor, (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999) in µm,
+       which is 1.179 for a finger of 2 µm × 1 µm. An offset budget from the
+       plain coefficients of finding R3 reads 15 % low for ``ndiffpair``
+       (1.19 mV against 1.40 mV by hand and 1.335 mV over 300 samples).
+     - "Trillage architecture", sections 7.2 and 7.3
+     - The sizing applies the kit's size factor to every device's threshold
+       mismatch.
+     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5.
+       Listed in ``signoff/pending`` under ``unbuilt:study:gmid_sizing``.
+   * - F3
+     - The kit draws one threshold shift per instance, divided by
+       √(W·L·mult), and a netlist's m does not set mult. A schematic that
+       writes eight fingers as m = 8 gives them one shared draw, and the
+       Monte Carlo σ of ``ndiffpair``'s schematic reads 4.81 mV against
+       1.40 mV.
+     - "Trillage architecture", section 7.3
+     - The schematic Monte Carlo that checks the sizing's offset writes each
+       finger as its own instance, or passes mult equal to m. Sign-off
+       simulates extracted netlists, which hold every finger apart.
+     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5.
+       Listed in ``signoff/pending`` under ``unbuilt:study:gmid_sizing``.

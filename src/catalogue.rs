@@ -9,8 +9,11 @@ use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
 use crate::layout::Cell;
 use crate::netlist::Subckt;
+use crate::prims::array::{ArrayDevice, MosArray};
 use crate::prims::ring::{clearance, guard_ring, RingKind};
-use crate::tech::{grid_up, MET1};
+use crate::route::{risers, route_row, via_stack, VIA_PAD};
+use crate::tech::{grid_down, grid_up, Layer, LI1, MET1, MET2};
+use crate::tile::stack;
 
 /// A catalogue cell: one value gives both its layout and its netlist.
 pub trait Generator {
@@ -69,6 +72,126 @@ impl Generator for MosUnit {
     }
 }
 
+// ==== MOS array in its ring ==================================================
+
+/// A pattern-driven array inside its guard ring. Trunk nets are pinned on
+/// the top row's trunk, the source on its bus and the body on the ring.
+#[derive(Debug, Clone)]
+pub struct ArrayCell {
+    pub name:  String,
+    pub ports: Vec<String>,
+    pub array: MosArray,
+    pub ring:  RingKind,
+}
+
+impl Generator for ArrayCell {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn layout(&self) -> Result<Cell> {
+        let array = &self.array;
+        let nets = array.trunk_nets();
+        let rows = array.pattern.rows().len();
+
+        // Rows, routed and stacked
+        let mut routed = Vec::new();
+        for row in 0..rows {
+            let devices = array.draw_row(row, &format!("{}_row{}", self.name, row + 1))?;
+            routed.push(route_row(devices, &array.row_trunk_nets(row))?);
+        }
+        let placements = stack(&routed.iter().map(|r| r.reach).collect::<Vec<_>>());
+
+        let mut top = Cell::new(self.name.clone());
+        let mut trunks = Vec::new();
+        let mut buses = Vec::new();
+        let mut body = Vec::new();
+        for (row, transform) in routed.into_iter().zip(&placements) {
+            trunks.extend(row.trunks.iter().map(|(net, r)| (net.clone(), transform.rect(r))));
+            buses.push(transform.rect(&row.bus));
+            body.extend(row.body.iter().map(|r| transform.rect(r)));
+            top.place(Rc::new(row.cell), *transform);
+        }
+        let mut content = top.bbox().ok_or_else(|| Error::Parameter(format!("{} draws nothing", self.name)))?;
+        if rows > 1 {
+            content = risers(&mut top, &trunks, &nets, content);
+        }
+
+        // Ring
+        let margin = clearance();
+        let inner = Rect::new(
+            grid_down(content.x0 - margin),
+            grid_down(content.y0 - margin),
+            grid_up(content.x1 + margin),
+            grid_up(content.y1 + margin),
+        );
+        let ring = guard_ring(self.ring, inner)?;
+        top.place(ring.cell.clone(), Transform::default());
+
+        // Dummy diffusion tied to the ring in li1
+        let middle = (inner.x0 + inner.x1) / 2;
+        for li in &body {
+            let tie = if li.x0 < middle {
+                Rect::new(inner.x0, li.y0, li.x1, li.y1)
+            } else {
+                Rect::new(li.x0, li.y0, inner.x1, li.y1)
+            };
+            top.add(LI1, tie);
+        }
+
+        // Source bus to the ring where the source is the body
+        if array.source() == array.body {
+            let bus = buses[0];
+            if rows == 1 {
+                top.add(MET1, Rect::new(bus.x0, inner.y0, bus.x1, bus.y0));
+            } else {
+                let [_, _, left, right] = ring.segments;
+                let ends = [
+                    (left, Rect::new(bus.x0, bus.y0, bus.x0 + VIA_PAD, bus.y1)),
+                    (right, Rect::new(bus.x1 - VIA_PAD, bus.y0, bus.x1, bus.y1)),
+                ];
+                for (side, end) in ends {
+                    let bar = Rect::new(side.x0, bus.y0, side.x1, bus.y1).union(&end);
+                    top.add(MET2, bar);
+                    via_stack(&mut top, side, bar);
+                    via_stack(&mut top, end, bar);
+                }
+            }
+        }
+
+        // Pins in port order
+        let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
+        for net in &nets {
+            let highest = trunks.iter().filter(|(n, _)| n == net).map(|(_, r)| *r).max_by_key(|r| r.y0);
+            if let Some(rect) = highest {
+                pins.push((net.clone(), MET2, rect));
+            }
+        }
+        if array.source() != array.body {
+            pins.push((array.source().to_string(), MET1, buses[buses.len() - 1]));
+        }
+        pins.push((array.body.clone(), MET1, ring.segments[0]));
+        for port in &self.ports {
+            let (name, metal, rect) = pins
+                .iter()
+                .find(|(net, _, _)| net == port)
+                .ok_or_else(|| Error::Parameter(format!("{} has no pin for its port {port}", self.name)))?;
+            top.add_pin(name, *metal, *rect);
+        }
+        if top.pins.len() != pins.len() {
+            return Err(Error::Parameter(format!("{} has pins that are not among its ports", self.name)));
+        }
+        Ok(at_origin(top))
+    }
+
+    fn netlist(&self) -> Result<Vec<Subckt>> {
+        let ports: Vec<&str> = self.ports.iter().map(String::as_str).collect();
+        let mut subckt = Subckt::new(self.name.clone(), &ports);
+        subckt.devices = self.array.cards();
+        Ok(vec![subckt])
+    }
+}
+
 /// The same cell moved so that its lower-left corner lies at the origin, as
 /// its LEF abstract places it.
 fn at_origin(cell: Cell) -> Cell {
@@ -95,7 +218,36 @@ fn at_origin(cell: Cell) -> Cell {
 
 // ==== The catalogue ===========================================================
 
+/// One device of an array: name and pattern letter, size, drain, gate and source.
+#[allow(clippy::too_many_arguments)]
+fn device(
+    letter: char,
+    kind: MosType,
+    width: i64,
+    length: i64,
+    fingers: u32,
+    drain: &str,
+    gate: &str,
+    source: &str,
+) -> ArrayDevice {
+    ArrayDevice {
+        name:   letter.to_string(),
+        letter,
+        params: MosParams { kind, width, length, fingers },
+        drain:  drain.to_string(),
+        gate:   gate.to_string(),
+        source: source.to_string(),
+    }
+}
+
+fn array_cell(name: &str, ports: &[&str], devices: Vec<ArrayDevice>, pattern: &str, body: &str, ring: RingKind) -> ArrayCell {
+    let array = MosArray::new(devices, pattern, body)
+        .unwrap_or_else(|error| panic!("catalogue cell {name} is not legal: {error}"));
+    ArrayCell { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, ring }
+}
+
 pub fn catalogue() -> Vec<Rc<dyn Generator>> {
+    use MosType::{Nfet, Pfet};
     vec![
         Rc::new(MosUnit {
             name:   "nmos_unit".to_string(),
@@ -107,6 +259,61 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             device: MosParams { kind: MosType::Pfet, width: 2000, length: 500, fingers: 4 },
             ring:   RingKind::NWell,
         }),
+        Rc::new(array_cell(
+            "nmos_interdigitated",
+            &["DA", "DB", "GA", "GB", "S", "B"],
+            vec![
+                device('A', Nfet, 2000, 1000, 4, "DA", "GA", "S"),
+                device('B', Nfet, 2000, 1000, 4, "DB", "GB", "S"),
+            ],
+            "ABBAABBA",
+            "B",
+            RingKind::PTap,
+        )),
+        Rc::new(array_cell(
+            "pmos_common_centroid",
+            &["DA", "DB", "GA", "GB", "S", "B"],
+            vec![
+                device('A', Pfet, 2000, 1000, 4, "DA", "GA", "S"),
+                device('B', Pfet, 2000, 1000, 4, "DB", "GB", "S"),
+            ],
+            "ABBA/BAAB",
+            "B",
+            RingKind::NWell,
+        )),
+        Rc::new(array_cell(
+            "nmirror",
+            &["IN", "OUT", "VSS"],
+            vec![
+                device('A', Nfet, 2000, 1000, 2, "IN", "IN", "VSS"),
+                device('B', Nfet, 2000, 1000, 8, "OUT", "IN", "VSS"),
+            ],
+            "BBBBAABBBB",
+            "VSS",
+            RingKind::PTap,
+        )),
+        Rc::new(array_cell(
+            "pmirror",
+            &["IN", "OUT", "VDD"],
+            vec![
+                device('A', Pfet, 4000, 1000, 4, "IN", "IN", "VDD"),
+                device('B', Pfet, 4000, 1000, 4, "OUT", "IN", "VDD"),
+            ],
+            "ABBA/BAAB",
+            "VDD",
+            RingKind::NWell,
+        )),
+        Rc::new(array_cell(
+            "ndiffpair",
+            &["DA", "DB", "GA", "GB", "S", "B"],
+            vec![
+                device('A', Nfet, 2000, 1000, 8, "DA", "GA", "S"),
+                device('B', Nfet, 2000, 1000, 8, "DB", "GB", "S"),
+            ],
+            "ABBAABBA/BAABBAAB",
+            "B",
+            RingKind::PTap,
+        )),
     ]
 }
 

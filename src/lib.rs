@@ -9,6 +9,8 @@ pub mod geom;
 pub mod layout;
 pub mod netlist;
 pub mod prims;
+pub mod route;
 pub mod tech;
+pub mod tile;
 
 pub use error::{Error, Result};

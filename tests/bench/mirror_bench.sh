@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# mirror_bench.sh          Stand-in cells through the mirror bench
+# ------------------------------------------------------------------------------
+
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+bench="$root/benches/mirror.sp"
+library="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+folder=$(mktemp -d)
+trap 'rm -rf "$folder"' EXIT
+failures=0
+
+# ==== One run of the bench ====================================================
+
+run() {
+    local case=$1
+    {
+        echo "mirror bench on $case"
+        echo ".lib $library tt"
+        echo ".temp 27"
+        echo ".param vdd=1.8"
+        echo ".include $root/tests/cases/$case.spice"
+        cat "$bench"
+    } > "$folder/$case.sp"
+    (cd "$folder" && ngspice -b "$case.sp" > "$case.log" 2>&1)
+}
+
+figure() {
+    sed -n "s/^$1 = \([-0-9.e+]*\)$/\1/p" "$folder/$2.log" | tail -1
+}
+
+expect() {
+    local what=$1 verdict=$2
+    if [ "$verdict" = yes ]; then
+        echo "pass  $what"
+    else
+        echo "FAIL  $what (log: $3)"
+        cat "$3" | tail -5
+        failures=$((failures + 1))
+    fi
+}
+
+within() {
+    awk -v x="$1" -v low="$2" -v high="$3" 'BEGIN { exit !(x != "" && x >= low && x <= high) }' && echo yes || echo no
+}
+
+# ==== Cases ===================================================================
+# Bare fingers see equal terminal voltages on both sides, so their error is
+# rounding in the solve alone, read as -3.9e-11 % or +3.1e-11 % as reltol and
+# gmin change. The band of 1e-6 % leaves room for another ngspice build and
+# still catches a real ratio error.
+
+run mirror_cells_kit; status=$?
+nmirror=$(figure nmirror_error_pct mirror_cells_kit); pmirror=$(figure pmirror_error_pct mirror_cells_kit)
+expect "bare kit fingers give errors of 0 % ($nmirror, $pmirror)" \
+    "$([ $status -eq 0 ] && [ "$(within "$nmirror" -1e-6 1e-6)" = yes ] && within "$pmirror" -1e-6 1e-6)" "$folder/mirror_cells_kit.log"
+
+# The kit's width-dependent terms make 1 % more drawn width give +1.09 % on the
+# 2 um NMOS fingers and +0.74 % on the 4 um PMOS fingers at tt.
+
+run mirror_cells_wide; status=$?
+nmirror=$(figure nmirror_error_pct mirror_cells_wide); pmirror=$(figure pmirror_error_pct mirror_cells_wide)
+expect "output fingers 1 % wider raise both errors by about 1 % ($nmirror, $pmirror)" \
+    "$([ $status -eq 0 ] && [ "$(within "$nmirror" 0.5 1.5)" = yes ] && within "$pmirror" 0.5 1.5)" "$folder/mirror_cells_wide.log"
+
+run mirror_cells_short; status=$?
+nmirror=$(figure nmirror_error_pct mirror_cells_short); pmirror=$(figure pmirror_error_pct mirror_cells_short)
+expect "one output finger fewer gives -12.5 % and -25 % ($nmirror, $pmirror)" \
+    "$([ $status -eq 0 ] && [ "$(within "$nmirror" -12.5001 -12.4999)" = yes ] && within "$pmirror" -25.0001 -24.9999)" "$folder/mirror_cells_short.log"
+
+for void in "mirror_cells_open:an open output" "mirror_cells_missing:a missing cell" \
+            "mirror_cells_garbled:a garbled cell netlist"; do
+    case=${void%%:*}
+    run "$case"; status=$?
+    nmirror=$(figure nmirror_error_pct "$case")
+    expect "${void#*:} voids the run" \
+        "$([ $status -ne 0 ] && [ -z "$nmirror" ] && echo yes || echo no)" "$folder/$case.log"
+done
+
+exit $((failures > 0))

@@ -1,0 +1,9 @@
+* nmirror
+* Written by the trillage netlister from the catalogue.
+
+.subckt nmirror IN OUT VSS
+XMA IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
+XMB OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=8
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
+.ends nmirror
+
