@@ -25,6 +25,7 @@ bench-test:
 	tests/bench/unit_bench.sh
 	tests/bench/mirror_bench.sh
 	tests/bench/pair_bench.sh
+	tests/bench/arrays_bench.sh
 
 # ==== Views ===================================================================
 

@@ -211,6 +211,45 @@ are equal. The row ``pair_offset`` allows ±0.1 mV.
 The stretch row ``pair_offset_sigma`` measured σ = 1.416 mV over 40 samples
 of the kit's mismatch at tt.
 
+4.3 Matched arrays
+------------------
+
+The bench ``arrays`` holds both devices of ``nmos_interdigitated`` at
+VGS = VDS = 0.9 V and both of ``pmos_common_centroid`` at VSG = VSD = 0.9 V,
+and prints A's drain current over B's, minus one. The specification has no
+row for these cells, so the configuration adds the stretch rows
+``nmos_array_match`` and ``pmos_array_match``, which gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``nmos_match_pct``
+     - NMOS current per device
+     - ``pmos_match_pct``
+     - PMOS current per device
+   * - tt, 27 °C
+     - +0.0034 %
+     - 94.68 µA
+     - +2·10⁻⁷ %
+     - 0.235 µA
+   * - ss, 125 °C, passives high
+     - +0.0031 %
+     - 84.04 µA
+     - +2·10⁻⁶ %
+     - 2.567 µA
+   * - ff, −40 °C, passives low
+     - +0.0040 %
+     - 109.42 µA
+     - +9·10⁻⁶ %
+     - 0.0177 µA
+
+In ``ABBAABBA`` the two outer fingers of A have their drain columns to
+themselves, apart from the dummies, and both dummies sit on DA. This is the
+one difference between the devices that the pattern draws, and the NMOS
+figure is positive at every corner. The PMOS runs in weak inversion at
+VSG = 0.9 V.
+
 5 Offset against the threshold mismatch
 =======================================
 
@@ -269,8 +308,10 @@ centroids of ``ABBA/BAAB``, ``ABBAABBA``, ``ABBAABBA/BAABBAAB`` and
 left-to-right symmetry of the five cells against an ``AABB`` array that
 fails it, the tiler's shared source bus, and the netlister's ``nmirror``
 against ``tests/cases/nmirror_netlister.spice``. The bench tests of
-``tests/bench/`` run the benches ``mirror`` and ``pair`` on stand-in cells of
-bare kit fingers with known errors.
+``tests/bench/`` run the benches ``mirror``, ``pair`` and ``arrays`` on
+stand-in cells of bare kit fingers with known errors in both directions, and
+check that an open terminal, a missing cell and a garbled netlist void the
+run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
 goldens, extraction and the LEF check for all seven cells, and ``signoff run
@@ -283,7 +324,5 @@ netlister's output.
 The generator draws arrays of one device type, finger width and length, with
 one source net, in one or two rows, and with gates of at least 0.33 µm, which
 carry their poly contacts without widening. It refuses anything else with an
-error that names the cause. ``nmos_interdigitated`` and
-``pmos_common_centroid`` have no row of the specification, so no bench
-measures them, which signoff notes in its report. The guard-ring closure
-proof is not part of this step.
+error that names the cause. The guard-ring closure proof is not part of this
+step.

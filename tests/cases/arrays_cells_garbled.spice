@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------------------
+* arrays_cells_garbled.spice  NMOS array cut off inside its B device line
+* ------------------------------------------------------------------------------
+
+.subckt nmos_interdigitated DA DB GA GB S B
+XMA DA GA S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=4
+XMB DB GB S B sky130_fd_pr__nfet_01v8 L=
+.ends nmos_interdigitated
+
+.subckt pmos_common_centroid DA DB GA GB S B
+XMA DA GA S B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=4
+XMB DB GB S B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=4
+.ends pmos_common_centroid

@@ -61,7 +61,9 @@ The LEF writer removes it.
 | `src/geom/`, `src/layout/`  | rectangles, transforms, cells, GDS and LEF writers |
 | `src/netlist/`              | subcircuits, device cards and the SPICE writer     |
 | `src/devices/`              | MOS finger device and contact arrays               |
-| `src/prims/`                | p-tap and n-well guard rings                       |
+| `src/prims/`                | finger patterns, MOS arrays and guard rings        |
+| `src/tile/`                 | row stacking with alternate rows mirrored          |
+| `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
