@@ -84,17 +84,23 @@ commit that recorded this table, which changed documents only. The sign-off
 figures are those of `signoff run signoff/primitives.toml` inside that run,
 and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
-| Item                                             | Figure                                  | Limit        | State   |
-|--------------------------------------------------|-----------------------------------------|--------------|---------|
-| `nmos_unit` drc, lvs with both sources, pex, lef | clean and matched                       |              | passed  |
-| `pmos_unit` drc, lvs with both sources, pex, lef | clean and matched                       |              | passed  |
-| `nmos_current_ratio`                             | 0.9846 to 0.9911, least at ff_cold_rclo | 0.98 to 1.01 | met     |
-| `pmos_current_ratio`                             | 0.9942 to 0.9999, least at ss_hot_rchi  | 0.98 to 1.01 | met     |
-| `nmos_unit` area                                 | 23.25 µm²                               |              |         |
-| `pmos_unit` area                                 | 30.54 µm²                               |              |         |
-| fault `sparse_contacts`                          | caught by `nmos_current_ratio`          |              | passed  |
-| other Release 1 rows and cells                   | not built                               |              | pending |
-| `.ci/run` on two cores                           | 1 min 59 s                              | 60 min       | met     |
+| Item                                                   | Figure                                     | Limit        | State   |
+|--------------------------------------------------------|--------------------------------------------|--------------|---------|
+| seven cells: drc, lvs with both sources, pex, lef      | clean and matched                          |              | passed  |
+| `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
+| `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
+| `nmirror_ratio_error`                                  | +0.056 % to +0.079 %, most at ff_cold_rclo | ±1 %         | met     |
+| `pmirror_ratio_error`                                  | −0.0005 % to −0.0003 %                     | ±1 %         | met     |
+| `pair_offset`                                          | −2.8·10⁻⁶ mV to −2.7·10⁻⁶ mV               | ±0.1 mV      | met     |
+| `pair_offset_sigma`, 40 samples at tt                  | 1.416 mV                                   |              | stretch |
+| `nmos_array_match`, `pmos_array_match`                 | +0.0031 % to +0.0040 %, under 10⁻⁵ %       |              | stretch |
+| areas of `nmos_unit`, `pmos_unit`                      | 23.25 µm², 30.54 µm²                       |              |         |
+| areas of `nmos_interdigitated`, `pmos_common_centroid` | 112.32 µm², 181.71 µm²                     |              |         |
+| areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
+| fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
+| other Release 1 rows and cells                         | not built                                  |              | pending |
+| `.ci/run` on two cores                                 | 5 min 38 s                                 | 60 min       | met     |
 
-The datasheet of the two cells is `doc/unit_cells.rst`, and the review
-findings with the tests that cover them are in `doc/design_review.rst`.
+The datasheets are `doc/unit_cells.rst` for the unit cells and
+`doc/arrays.rst` for the arrays, mirrors and pair. The review findings with
+the tests that cover them are in `doc/design_review.rst`.
