@@ -94,7 +94,7 @@ The gates run vertically over one horizontal diffusion per row. Each finger
 is oriented so that the diffusion between two neighbours carries one net, and
 the generator chooses the orientations that leave the fewest diffusion breaks.
 All five patterns need none. Every diffusion column holds as many licons as
-its width allows and an mcon column. Every gate has its own contacted poly
+its width allows, and every column that met1 reaches holds an mcon column. Every gate has its own contacted poly
 head above the diffusion, at least 0.235 µm from a p-diffusion (licon.9 with
 psdm.5a) and 0.17 µm of li1 away from the columns.
 
@@ -286,14 +286,15 @@ following table compares both with the simulated σ.
      - 3.43
 
 The extracted netlist holds every finger as its own instance, and its σ
-agrees with the hand figure within the sampling spread of 11 % for 40
-samples and 4 % for 300. Were the coefficient a figure for the pair rather
+agrees with the hand figure within about one sampling spread, which is 11 %
+for 40 samples and 4 % for 300. Were the coefficient a figure for the pair rather
 than for each device, the ratio would be near 1.4, and a bench that doubled or
 halved the input would give near 2 or 0.5.
 
-The schematic reads √8 times too high. Its netlist writes each side as one
+The schematic reads far too high. Its netlist writes each side as one
 instance with m = 8, and the kit leaves its parameter mult at 1, so the eight
-fingers of a side share one draw. Sign-off simulates the extracted netlists
+fingers of a side share one draw. Its σ is then √8 times the hand figure,
+3.96 mV, and its 40 samples read 4.81 mV. Sign-off simulates the extracted netlists
 and is not affected, but a schematic Monte Carlo of a device written with m
 is. Both properties of the kit are entered as findings F2 and F3 of
 "Trillage design review findings".
@@ -304,7 +305,9 @@ is. Both properties of the kit are entered as findings F2 and F3 of
 ``cargo test`` covers the pattern parser (one-row and two-row patterns, an
 empty pattern or row, an unknown letter, rows of unequal length), the
 centroids of ``ABBA/BAAB``, ``ABBAABBA``, ``ABBAABBA/BAABBAAB`` and
-``BBBBAABBBB`` against ``AABB``, the finger counts, the diffusion breaks, the
+``BBBBAABBBB`` against ``AABB``, and every refusal of the generator with a
+case on each side of its bound. It also covers the finger counts, the
+diffusion breaks, ports without pins and pins without ports, the
 left-to-right symmetry of the five cells against an ``AABB`` array that
 fails it, the tiler's shared source bus, and the netlister's ``nmirror``
 against ``tests/cases/nmirror_netlister.spice``. The bench tests of
@@ -322,7 +325,12 @@ netlister's output.
 =========================
 
 The generator draws arrays of one device type, finger width and length, with
-one source net, in one or two rows, and with gates of at least 0.33 µm, which
-carry their poly contacts without widening. It refuses anything else with an
-error that names the cause. The guard-ring closure proof is not part of this
-step.
+one source net and in one or two rows. A gate carries its poly contacts
+without widening, so it must be at least 0.33 µm long. Each gate head's met1
+pad widens with every mcon that fits it, and the pad must keep the m1.2
+spacing and a via pad's overhang from the drain straps beside it. A sweep of
+L from 0.33 µm to 1.4 µm in 5 nm steps found that lengths from 0.55 to
+0.665 µm, from 0.91 to 1.005 µm and from 1.27 to 1.345 µm are drawn, and that
+the lengths between are refused. The cells here use 1 µm. The generator
+refuses anything else with an error that names the cause. The guard-ring
+closure proof is not part of this step.

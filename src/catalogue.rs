@@ -10,9 +10,9 @@ use crate::geom::{Rect, Transform};
 use crate::layout::Cell;
 use crate::netlist::Subckt;
 use crate::prims::array::{ArrayDevice, MosArray};
-use crate::prims::ring::{clearance, guard_ring, RingKind};
+use crate::prims::ring::{guard_ring, inner_box, RingKind};
 use crate::route::{risers, route_row, via_stack, VIA_PAD};
-use crate::tech::{grid_down, grid_up, Layer, LI1, MET1, MET2};
+use crate::tech::{Layer, LI1, MET1, MET2};
 use crate::tile::stack;
 
 /// A catalogue cell: one value gives both its layout and its netlist.
@@ -45,14 +45,7 @@ impl Generator for MosUnit {
             .cell
             .bbox()
             .ok_or_else(|| Error::Parameter(format!("{} draws nothing", device.cell.name)))?;
-        let margin = clearance();
-        let inner = Rect::new(
-            -grid_up(-(extent.x0 - margin)),
-            -grid_up(-(extent.y0 - margin)),
-            grid_up(extent.x1 + margin),
-            grid_up(extent.y1 + margin),
-        );
-        let ring = guard_ring(self.ring, inner)?;
+        let ring = guard_ring(self.ring, inner_box(extent))?;
 
         let mut top = Cell::new(self.name.clone());
         top.place(device.cell.clone(), Transform::default());
@@ -98,7 +91,7 @@ impl Generator for ArrayCell {
         let mut routed = Vec::new();
         for row in 0..rows {
             let devices = array.draw_row(row, &format!("{}_row{}", self.name, row + 1))?;
-            routed.push(route_row(devices, &array.row_trunk_nets(row))?);
+            routed.push(route_row(devices, &array.row_trunk_nets(row)));
         }
         let placements = stack(&routed.iter().map(|r| r.reach).collect::<Vec<_>>());
 
@@ -118,13 +111,7 @@ impl Generator for ArrayCell {
         }
 
         // Ring
-        let margin = clearance();
-        let inner = Rect::new(
-            grid_down(content.x0 - margin),
-            grid_down(content.y0 - margin),
-            grid_up(content.x1 + margin),
-            grid_up(content.y1 + margin),
-        );
+        let inner = inner_box(content);
         let ring = guard_ring(self.ring, inner)?;
         top.place(ring.cell.clone(), Transform::default());
 

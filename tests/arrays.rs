@@ -6,6 +6,7 @@ use trillage::catalogue::{find, ArrayCell, Generator};
 use trillage::layout::Cell;
 use trillage::prims::ring::RingKind;
 use trillage::devices::mos::{MosParams, MosType};
+use trillage::error::Error;
 use trillage::netlist::spice;
 use trillage::prims::array::{ArrayDevice, MosArray};
 use trillage::prims::pattern::Pattern;
@@ -97,6 +98,105 @@ fn finger_count_must_match_the_pattern() {
         .expect_err("three fingers of A are drawn")
         .to_string();
     assert!(error.contains("device A has 2 fingers") && error.contains("draws 3"), "{error}");
+}
+
+fn sized(letter: char, length: i64, fingers: u32) -> ArrayDevice {
+    let mut device = nfet(letter, fingers, &format!("D{letter}"), &format!("G{letter}"));
+    device.params.length = length;
+    device
+}
+
+fn array_refusal(devices: Vec<ArrayDevice>, pattern: &str) -> String {
+    MosArray::new(devices, pattern, "B").expect_err("the array must be refused").to_string()
+}
+
+#[test]
+fn array_without_devices_is_refused() {
+    assert!(array_refusal(vec![], "AB").contains("no devices"));
+}
+
+#[test]
+fn mixed_sizes_are_refused() {
+    let mut wide = nfet('B', 2, "DB", "GB");
+    wide.params.width = 2500;
+    assert!(array_refusal(vec![nfet('A', 2, "DA", "GA"), wide], "ABBA").contains("device B differs"));
+    let mut pfet = nfet('B', 2, "DB", "GB");
+    pfet.params.kind = MosType::Pfet;
+    assert!(array_refusal(vec![nfet('A', 2, "DA", "GA"), pfet], "ABBA").contains("device B differs"));
+}
+
+#[test]
+fn repeated_letter_is_refused() {
+    let error = array_refusal(vec![nfet('A', 2, "DA", "GA"), nfet('A', 2, "DB", "GB")], "AAAA");
+    assert!(error.contains("two devices use the letter 'A'"), "{error}");
+}
+
+#[test]
+fn separate_sources_are_refused() {
+    let mut other = nfet('B', 2, "DB", "GB");
+    other.source = "S2".to_string();
+    assert!(array_refusal(vec![nfet('A', 2, "DA", "GA"), other], "ABBA").contains("one source net"));
+}
+
+#[test]
+fn third_row_is_refused() {
+    let devices = || vec![nfet('A', 3, "DA", "GA"), nfet('B', 3, "DB", "GB")];
+    let error = array_refusal(devices(), "AB/BA/AB");
+    assert!(error.contains("3 rows"), "{error}");
+    let devices = || vec![nfet('A', 2, "DA", "GA"), nfet('B', 2, "DB", "GB")];
+    assert!(MosArray::new(devices(), "AB/BA", "B").is_ok());
+}
+
+#[test]
+fn gate_without_room_for_its_contact_is_refused() {
+    let error = MosArray::new(vec![sized('A', 325, 2), sized('B', 325, 2)], "ABBA", "B")
+        .expect_err("325 nm holds no poly contact with its enclosure");
+    assert!(matches!(error, Error::Rule { rule: "licon.8a", value: 325, .. }), "{error}");
+    assert!(MosArray::new(vec![sized('A', 330, 2), sized('B', 330, 2)], "ABBA", "B").is_ok());
+}
+
+// A gate head's met1 pad widens with each mcon that fits it, so the lengths
+// that leave the m1.2 spacing and a via pad's overhang to the drain straps
+// come in bands. A sweep of L from 0.33 to 1.4 um in 5 nm steps found that
+// 0.55 to 0.665 um, 0.91 to 1.005 um and 1.27 to 1.345 um are drawn, and that
+// the lengths between are refused.
+#[test]
+fn gate_line_too_near_a_drain_strap_is_refused() {
+    let row = |length: i64| {
+        MosArray::new(vec![sized('A', length, 2), sized('B', length, 2)], "ABBA", "B")
+            .expect("a legal array")
+            .draw_row(0, "probe")
+    };
+    for (length, drawn) in [(545, false), (550, true), (665, true), (670, false), (1005, true), (1010, false)] {
+        match row(length) {
+            Ok(_) => assert!(drawn, "L = {length} nm must be refused"),
+            Err(error) => {
+                assert!(!drawn, "L = {length} nm must be drawn: {error}");
+                assert!(matches!(error, Error::Rule { rule: "m1.2", .. }), "{error}");
+            }
+        }
+    }
+}
+
+// ==== Ports and pins ==========================================================
+
+fn pair_cell(ports: &[&str]) -> ArrayCell {
+    let array = MosArray::new(vec![nfet('A', 2, "DA", "GA"), nfet('B', 2, "DB", "GB")], "ABBA", "B")
+        .expect("a legal array");
+    ArrayCell { name: "probe".to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, ring: RingKind::PTap }
+}
+
+#[test]
+fn port_without_a_pin_is_refused() {
+    let error = pair_cell(&["DA", "DB", "GA", "GB", "S", "B", "VDD"]).layout().expect_err("VDD has no pin");
+    assert!(error.to_string().contains("no pin for its port VDD"), "{error}");
+}
+
+#[test]
+fn pin_without_a_port_is_refused() {
+    let error = pair_cell(&["DA", "DB", "GA", "GB", "S"]).layout().expect_err("B is not a port");
+    assert!(error.to_string().contains("not among its ports"), "{error}");
+    assert!(pair_cell(&["DA", "DB", "GA", "GB", "S", "B"]).layout().is_ok());
 }
 
 #[test]

@@ -9,8 +9,6 @@
 // body. The source side of a row lies below it and the drain and gate side
 // above it, where every gate has its own contacted poly head.
 
-use std::collections::BTreeMap;
-
 use crate::devices::contacts;
 use crate::devices::mos::{MosParams, MosType};
 use crate::error::{Error, Result};
@@ -420,18 +418,17 @@ impl MosArray {
             .map(|d| card(format!("M{}", d.name), &d.drain, &d.gate, &d.source, d.params.fingers))
             .collect();
 
-        let mut dummies: BTreeMap<String, u32> = BTreeMap::new();
-        let mut order = Vec::new();
+        let mut dummies: Vec<(String, u32)> = Vec::new();
         for row in 0..self.pattern.rows().len() {
             for net in self.plan(row).dummy_drains {
-                if !dummies.contains_key(&net) {
-                    order.push(net.clone());
+                match dummies.iter_mut().find(|(drain, _)| *drain == net) {
+                    Some((_, count)) => *count += 1,
+                    None => dummies.push((net, 1)),
                 }
-                *dummies.entry(net).or_default() += 1;
             }
         }
-        for (i, net) in order.iter().enumerate() {
-            cards.push(card(format!("MD{}", i + 1), net, &self.body, &self.body, dummies[net]));
+        for (i, (net, count)) in dummies.iter().enumerate() {
+            cards.push(card(format!("MD{}", i + 1), net, &self.body, &self.body, *count));
         }
         cards
     }

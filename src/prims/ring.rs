@@ -57,6 +57,17 @@ pub fn clearance() -> i64 {
     LI_3_SPACING.max(M1_2_SPACING).max(PSD_5B_TAP_ENCLOSURE).max(NSD_5B_TAP_ENCLOSURE)
 }
 
+/// The on-grid inner box of a ring that clears a drawn extent.
+pub fn inner_box(extent: Rect) -> Rect {
+    let margin = clearance();
+    Rect::new(
+        grid_down(extent.x0 - margin),
+        grid_down(extent.y0 - margin),
+        grid_up(extent.x1 + margin),
+        grid_up(extent.y1 + margin),
+    )
+}
+
 // ==== Generator ===============================================================
 
 pub fn guard_ring(kind: RingKind, inner: Rect) -> Result<Ring> {

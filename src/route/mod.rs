@@ -10,7 +10,6 @@
 use std::collections::BTreeMap;
 
 use crate::devices::contacts;
-use crate::error::Result;
 use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::prims::array::{Role, RowDevices};
@@ -64,7 +63,7 @@ pub struct RoutedRow {
     pub reach:  Reach,
 }
 
-pub fn route_row(row: RowDevices, trunk_nets: &[String]) -> Result<RoutedRow> {
+pub fn route_row(row: RowDevices, trunk_nets: &[String]) -> RoutedRow {
     let RowDevices { mut cell, plan, column_pads, column_li, gate_pads } = row;
 
     // Source straps down to the bus
@@ -131,7 +130,7 @@ pub fn route_row(row: RowDevices, trunk_nets: &[String]) -> Result<RoutedRow> {
         .collect();
     let top = cell.bbox().expect("a drawn row").y1;
     let reach = Reach { source: -(bus.y0 + bus.y1) / 2, drain: top };
-    Ok(RoutedRow { cell, trunks, bus, body, reach })
+    RoutedRow { cell, trunks, bus, body, reach }
 }
 
 // ==== Between rows ============================================================

@@ -58,6 +58,16 @@ mod tests {
     }
 
     #[test]
+    fn unequal_rows_share_their_bus_centre() {
+        let (short, tall) = (Reach { source: 700, drain: 3000 }, Reach { source: 900, drain: 2000 });
+        for rows in [[short, tall], [tall, short]] {
+            let placed = stack(&rows);
+            let centre = |k: usize| placed[k].point(crate::geom::Point::new(0, -rows[k].source)).y;
+            assert_eq!(centre(0), centre(1));
+        }
+    }
+
+    #[test]
     fn facing_drain_sides_keep_their_gap() {
         let reach = Reach { source: 700, drain: 3000 };
         let placed = stack(&[reach, reach, reach]);
