@@ -99,7 +99,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | other Release 1 rows and cells                         | not built                                  |              | pending |
-| `.ci/run` on two cores                                 | 5 min 38 s                                 | 60 min       | met     |
+| `.ci/run` on two cores                                 | 5 min 45 s                                 | 60 min       | met     |
 
 The datasheets are `doc/unit_cells.rst` for the unit cells and
 `doc/arrays.rst` for the arrays, mirrors and pair. The review findings with
