@@ -12,9 +12,9 @@ CONFIGS    := signoff/primitives.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all test bench-test views xschem signoff netlister-lvs pending clean
+.PHONY: all test bench-test views xschem rings signoff netlister-lvs pending clean
 
-all: views xschem signoff netlister-lvs pending
+all: views xschem rings signoff netlister-lvs pending
 
 test:
 	cargo test --release
@@ -25,6 +25,7 @@ bench-test:
 	tests/bench/unit_bench.sh
 	tests/bench/mirror_bench.sh
 	tests/bench/pair_bench.sh
+	tests/bench/pair_dnw_bench.sh
 	tests/bench/arrays_bench.sh
 
 # ==== Views ===================================================================
@@ -42,6 +43,13 @@ xschem: $(SCHEMATICS)
 	        -o build/xschem $$schematic || exit 1; \
 	    test -s build/xschem/$$(basename $$schematic .sch).spice || exit 1; \
 	done
+
+# ==== Own checks ==============================================================
+
+# The catalogue names the cells whose guard rings are proven closed.
+rings: views
+	cells=$$(cargo run --release --quiet -- list --rings) && \
+	    cargo run --release --quiet -- check rings $$(printf 'build/gds/%s.gds ' $$cells)
 
 # ==== Sign-off ================================================================
 

@@ -53,6 +53,10 @@ fingers of each row from left to right, the bottom row first.
      - ``ABBAABBA/BAABBAAB``
      - p-tap
 
+The same generator draws ``ndiffpair_dnw``, which is ``ndiffpair`` inside a
+deep n-well pocket with its body and n-well as ports. Its pocket, ports and
+figures are given in "Deep n-well pocket and guard-ring check, datasheet".
+
 The mirror ``nmirror`` keeps the two input fingers together in the middle of
 its row. Its source diffusion is then shared along the whole row. A single
 input finger between output fingers would need a diffusion break on one side
@@ -317,7 +321,7 @@ check that an open terminal, a missing cell and a garbled netlist void the
 run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
-goldens, extraction and the LEF check for all seven cells, and ``signoff run
+goldens, extraction and the LEF check for all eight cells, and ``signoff run
 signoff/primitives.toml -D source=netlister --only lvs`` passes against the
 netlister's output.
 
@@ -332,5 +336,6 @@ spacing and a via pad's overhang from the drain straps beside it. A sweep of
 L from 0.33 µm to 1.4 µm in 5 nm steps found that lengths from 0.55 to
 0.665 µm, from 0.91 to 1.005 µm and from 1.27 to 1.345 µm are drawn, and that
 the lengths between are refused. The cells here use 1 µm. The generator
-refuses anything else with an error that names the cause. The guard-ring
-closure proof is not part of this step.
+refuses anything else with an error that names the cause. The guard rings
+are proven closed by the ring check of "Deep n-well pocket and guard-ring
+check, datasheet", section 5.

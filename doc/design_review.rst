@@ -16,10 +16,12 @@ adds two cases that were filed later against the plan.
 2 Findings
 ==========
 
-The project stands at Release 1 step 2. The library core, the unit cells
+The project stands at Release 1 step 3. The library core, the unit cells
 ``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
-``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror`` and the pair
-``ndiffpair`` are judged by ``signoff run signoff/primitives.toml``. The
+``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
+``ndiffpair`` and the pair in a deep n-well pocket ``ndiffpair_dnw`` are
+judged by ``signoff run signoff/primitives.toml``, and their guard rings by
+the ring check. The
 findings and their cover are as follows.
 
 .. list-table::
@@ -69,7 +71,7 @@ findings and their cover are as follows.
      - Each configuration is signed off once, the amplifier at 15 corners,
        and one PGA transient gives every gain.
      - ``.ci/run``, timed on two cores with ``taskset -c 0,1``.
-     - Run at Release 1 steps 1 and 2. The time is in the README status
+     - Run at Release 1 steps 1 to 3. The time is in the README status
        table.
    * - R6
      - A shorted feedback capacitor stores nothing, leaving ±3.9 mV

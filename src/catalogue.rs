@@ -10,6 +10,7 @@ use crate::geom::{Rect, Transform};
 use crate::layout::Cell;
 use crate::netlist::Subckt;
 use crate::prims::array::{ArrayDevice, MosArray};
+use crate::prims::pocket::deep_nwell_pocket;
 use crate::prims::ring::{guard_ring, inner_box, RingKind};
 use crate::route::{risers, route_row, via_stack, VIA_PAD};
 use crate::tech::{Layer, LI1, MET1, MET2};
@@ -20,6 +21,9 @@ pub trait Generator {
     fn name(&self) -> &str;
     fn layout(&self) -> Result<Cell>;
     fn netlist(&self) -> Result<Vec<Subckt>>;
+
+    /// How many nested tap rings the ring check proves around the devices.
+    fn rings(&self) -> usize;
 }
 
 // ==== MOS unit in its ring ====================================================
@@ -63,18 +67,31 @@ impl Generator for MosUnit {
         subckt.devices.push(device.card("M1", "D", "G", "S", "B"));
         Ok(vec![subckt])
     }
+
+    fn rings(&self) -> usize {
+        1
+    }
 }
 
 // ==== MOS array in its ring ==================================================
 
-/// A pattern-driven array inside its guard ring. Trunk nets are pinned on
-/// the top row's trunk, the source on its bus and the body on the ring.
+/// What surrounds an array: a guard ring, or a deep n-well pocket whose
+/// n-well ring is the named net.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Enclosure {
+    Ring(RingKind),
+    Pocket { well: String },
+}
+
+/// A pattern-driven array inside its guard ring or pocket. Trunk nets are
+/// pinned on the top row's trunk, the source on its bus, the body on its
+/// ring and a pocket's n-well on the outer ring.
 #[derive(Debug, Clone)]
 pub struct ArrayCell {
-    pub name:  String,
-    pub ports: Vec<String>,
-    pub array: MosArray,
-    pub ring:  RingKind,
+    pub name:      String,
+    pub ports:     Vec<String>,
+    pub array:     MosArray,
+    pub enclosure: Enclosure,
 }
 
 impl Generator for ArrayCell {
@@ -110,10 +127,20 @@ impl Generator for ArrayCell {
             content = risers(&mut top, &trunks, &nets, content);
         }
 
-        // Ring
+        // Ring or pocket
         let inner = inner_box(content);
-        let ring = guard_ring(self.ring, inner)?;
-        top.place(ring.cell.clone(), Transform::default());
+        let (ring, well) = match &self.enclosure {
+            Enclosure::Ring(kind) => {
+                let ring = guard_ring(*kind, inner)?;
+                top.place(ring.cell.clone(), Transform::default());
+                (ring, None)
+            }
+            Enclosure::Pocket { well } => {
+                let pocket = deep_nwell_pocket(inner)?;
+                top.place(pocket.cell.clone(), Transform::default());
+                (pocket.body, Some((well.clone(), pocket.well.segments[0])))
+            }
+        };
 
         // Dummy diffusion tied to the ring in li1
         let middle = (inner.x0 + inner.x1) / 2;
@@ -158,6 +185,9 @@ impl Generator for ArrayCell {
             pins.push((array.source().to_string(), MET1, buses[buses.len() - 1]));
         }
         pins.push((array.body.clone(), MET1, ring.segments[0]));
+        if let Some((net, segment)) = well {
+            pins.push((net, MET1, segment));
+        }
         for port in &self.ports {
             let (name, metal, rect) = pins
                 .iter()
@@ -176,6 +206,13 @@ impl Generator for ArrayCell {
         let mut subckt = Subckt::new(self.name.clone(), &ports);
         subckt.devices = self.array.cards();
         Ok(vec![subckt])
+    }
+
+    fn rings(&self) -> usize {
+        match self.enclosure {
+            Enclosure::Ring(_) => 1,
+            Enclosure::Pocket { .. } => 2,
+        }
     }
 }
 
@@ -227,10 +264,17 @@ fn device(
     }
 }
 
-fn array_cell(name: &str, ports: &[&str], devices: Vec<ArrayDevice>, pattern: &str, body: &str, ring: RingKind) -> ArrayCell {
+fn array_cell(
+    name: &str,
+    ports: &[&str],
+    devices: Vec<ArrayDevice>,
+    pattern: &str,
+    body: &str,
+    enclosure: Enclosure,
+) -> ArrayCell {
     let array = MosArray::new(devices, pattern, body)
         .unwrap_or_else(|error| panic!("catalogue cell {name} is not legal: {error}"));
-    ArrayCell { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, ring }
+    ArrayCell { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, enclosure }
 }
 
 pub fn catalogue() -> Vec<Rc<dyn Generator>> {
@@ -255,7 +299,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             ],
             "ABBAABBA",
             "B",
-            RingKind::PTap,
+            Enclosure::Ring(RingKind::PTap),
         )),
         Rc::new(array_cell(
             "pmos_common_centroid",
@@ -266,7 +310,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             ],
             "ABBA/BAAB",
             "B",
-            RingKind::NWell,
+            Enclosure::Ring(RingKind::NWell),
         )),
         Rc::new(array_cell(
             "nmirror",
@@ -277,7 +321,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             ],
             "BBBBAABBBB",
             "VSS",
-            RingKind::PTap,
+            Enclosure::Ring(RingKind::PTap),
         )),
         Rc::new(array_cell(
             "pmirror",
@@ -288,7 +332,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             ],
             "ABBA/BAAB",
             "VDD",
-            RingKind::NWell,
+            Enclosure::Ring(RingKind::NWell),
         )),
         Rc::new(array_cell(
             "ndiffpair",
@@ -299,7 +343,18 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             ],
             "ABBAABBA/BAABBAAB",
             "B",
-            RingKind::PTap,
+            Enclosure::Ring(RingKind::PTap),
+        )),
+        Rc::new(array_cell(
+            "ndiffpair_dnw",
+            &["DA", "DB", "GA", "GB", "S", "B", "NW"],
+            vec![
+                device('A', Nfet, 2000, 1000, 8, "DA", "GA", "S"),
+                device('B', Nfet, 2000, 1000, 8, "DB", "GB", "S"),
+            ],
+            "ABBAABBA/BAABBAAB",
+            "B",
+            Enclosure::Pocket { well: "NW".to_string() },
         )),
     ]
 }

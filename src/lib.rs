@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 
 pub mod catalogue;
+pub mod check;
 pub mod devices;
 pub mod error;
 pub mod geom;

@@ -2,14 +2,17 @@
 // main.rs                  trillage command-line tool
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use trillage::catalogue::{catalogue, find, Generator};
+use trillage::check::rings;
 use trillage::layout::{gds, lef};
 use trillage::netlist;
 
-const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]\n       trillage list";
+const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]
+       trillage list [--rings]
+       trillage check rings build/gds/CELL.gds ...";
 
 fn build(cells: &[std::rc::Rc<dyn Generator>], out: &PathBuf) -> trillage::Result<()> {
     for cell in cells {
@@ -25,13 +28,72 @@ fn build(cells: &[std::rc::Rc<dyn Generator>], out: &PathBuf) -> trillage::Resul
     Ok(())
 }
 
+/// The ring check of one GDS file, whose name gives the catalogue cell.
+fn check_rings(path: &Path) -> trillage::Result<bool> {
+    let cell = path
+        .file_stem()
+        .and_then(|s| s.to_str())
+        .ok_or_else(|| trillage::Error::Io(format!("{} names no cell", path.display())))?;
+    let generator =
+        find(cell).ok_or_else(|| trillage::Error::Parameter(format!("no cell {cell} in the catalogue")))?;
+    if generator.rings() == 0 {
+        return Err(trillage::Error::Parameter(format!("the catalogue checks no ring of {cell}")));
+    }
+    let openings = rings::check(path, cell, generator.rings())?;
+    for opening in &openings {
+        for line in opening.to_string().lines() {
+            println!("{cell}: {line}");
+        }
+    }
+    if openings.is_empty() {
+        println!("{cell}: {} ring(s) closed around every device diffusion", generator.rings());
+    }
+    Ok(openings.is_empty())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
         Some("list") => {
+            let only_ringed = match &args[1..] {
+                [] => false,
+                [flag] if flag == "--rings" => true,
+                _ => {
+                    eprintln!("{USAGE}");
+                    return ExitCode::from(2);
+                }
+            };
             for cell in catalogue() {
-                println!("{}", cell.name());
+                if !only_ringed || cell.rings() > 0 {
+                    println!("{}", cell.name());
+                }
             }
+            ExitCode::SUCCESS
+        }
+        Some("check") => {
+            let files = match &args[1..] {
+                [what, files @ ..] if what == "rings" && !files.is_empty() => files,
+                _ => {
+                    eprintln!("{USAGE}");
+                    return ExitCode::from(2);
+                }
+            };
+            let mut open = 0;
+            for file in files {
+                match check_rings(Path::new(file)) {
+                    Ok(true) => {}
+                    Ok(false) => open += 1,
+                    Err(error) => {
+                        eprintln!("trillage: ring check: {error}");
+                        open += 1;
+                    }
+                }
+            }
+            if open > 0 {
+                eprintln!("trillage: ring check failed on {open} of {} cells", files.len());
+                return ExitCode::FAILURE;
+            }
+            println!("ring check passed on {} cells", files.len());
             ExitCode::SUCCESS
         }
         Some("build") => {

@@ -2,7 +2,7 @@
 // arrays.rs                Finger patterns, centroids and array netlists
 // ------------------------------------------------------------------------------
 
-use trillage::catalogue::{find, ArrayCell, Generator};
+use trillage::catalogue::{find, ArrayCell, Enclosure, Generator};
 use trillage::layout::Cell;
 use trillage::prims::ring::RingKind;
 use trillage::devices::mos::{MosParams, MosType};
@@ -183,7 +183,7 @@ fn gate_line_too_near_a_drain_strap_is_refused() {
 fn pair_cell(ports: &[&str]) -> ArrayCell {
     let array = MosArray::new(vec![nfet('A', 2, "DA", "GA"), nfet('B', 2, "DB", "GB")], "ABBA", "B")
         .expect("a legal array");
-    ArrayCell { name: "probe".to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, ring: RingKind::PTap }
+    ArrayCell { name: "probe".to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, enclosure: Enclosure::Ring(RingKind::PTap) }
 }
 
 #[test]
@@ -246,7 +246,7 @@ fn symmetric_left_to_right(layout: &Cell) -> bool {
 
 #[test]
 fn palindromic_cells_are_symmetric_left_to_right() {
-    for name in ["nmos_interdigitated", "pmos_common_centroid", "nmirror", "pmirror", "ndiffpair"] {
+    for name in ["nmos_interdigitated", "pmos_common_centroid", "nmirror", "pmirror", "ndiffpair", "ndiffpair_dnw"] {
         let layout = find(name).expect("a catalogue cell").layout().expect("a layout");
         assert!(symmetric_left_to_right(&layout), "{name} differs from its mirror image");
     }
@@ -260,7 +260,7 @@ fn split_array_is_not_symmetric() {
         name: "split".to_string(),
         ports: ["DA", "DB", "GA", "GB", "S", "B"].iter().map(|p| p.to_string()).collect(),
         array,
-        ring: RingKind::PTap,
+        enclosure: Enclosure::Ring(RingKind::PTap),
     };
     assert!(!symmetric_left_to_right(&cell.layout().expect("a layout")));
 }

@@ -3,8 +3,8 @@
 // ------------------------------------------------------------------------------
 //
 // A ring is four tap segments around an inner box, contacted all round and
-// covered with li1 and met1 of the same width. The n-well ring also draws
-// the n-well over its inside.
+// covered with li1 and met1 of the same width. The n-well guard ring also
+// draws the n-well over its inside; a bare tap ring draws no well.
 
 use std::rc::Rc;
 
@@ -37,7 +37,7 @@ impl RingKind {
     fn short_name(&self) -> &'static str {
         match self {
             RingKind::PTap => "ptap_ring",
-            RingKind::NWell => "nwell_ring",
+            RingKind::NWell => "ntap_ring",
         }
     }
 }
@@ -68,9 +68,23 @@ pub fn inner_box(extent: Rect) -> Rect {
     )
 }
 
-// ==== Generator ===============================================================
+// ==== Generators ==============================================================
 
+/// A guard ring: the tap ring, and for an n-tap ring the n-well over it and
+/// its inside.
 pub fn guard_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
+    let ring = tap_ring(kind, inner)?;
+    if kind == RingKind::NWell {
+        let mut cell = (*ring.cell).clone();
+        cell.name = cell.name.replacen("ntap_ring", "nwell_ring", 1);
+        cell.add(NWELL, ring.outer.expand(DIFFTAP_10_NWELL_ENCLOSURE_NTAP));
+        return Ok(Ring { cell: Rc::new(cell), ..ring });
+    }
+    Ok(ring)
+}
+
+/// The tap segments with their implant, contacts, li1 and met1, and no well.
+pub fn tap_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
     for value in [inner.x0, inner.y0, inner.x1, inner.y1] {
         on_grid("ring inner edge", value)?;
     }
@@ -114,10 +128,6 @@ pub fn guard_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
         }
         cell.add_all(LICON1, licons);
         cell.add_all(MCON, mcons);
-    }
-
-    if kind == RingKind::NWell {
-        cell.add(NWELL, outer.expand(DIFFTAP_10_NWELL_ENCLOSURE_NTAP));
     }
 
     Ok(Ring { kind, cell: Rc::new(cell), inner, outer, segments })

@@ -44,18 +44,21 @@ pub const LICON_15_NPC_ENCLOSURE:              i64 = 100;
 
 // ==== Implants and wells ======================================================
 
-pub const NPC_1_WIDTH:             i64 = 270;
-pub const NPC_2_SPACING:           i64 = 270;
-pub const NSD_1_WIDTH:             i64 = 380;
-pub const NSD_2_SPACING:           i64 = 380;
-pub const NSD_5A_DIFF_ENCLOSURE:   i64 = 125;
-pub const NSD_5B_TAP_ENCLOSURE:    i64 = 125;
-pub const PSD_1_WIDTH:             i64 = 380;
-pub const PSD_2_SPACING:           i64 = 380;
-pub const PSD_5A_DIFF_ENCLOSURE:   i64 = 125;
-pub const PSD_5B_TAP_ENCLOSURE:    i64 = 125;
-pub const NWELL_1_WIDTH:           i64 = 840;
-pub const NWELL_2A_SPACING:        i64 = 1270;
+pub const NPC_1_WIDTH:                     i64 = 270;
+pub const NPC_2_SPACING:                   i64 = 270;
+pub const NSD_1_WIDTH:                     i64 = 380;
+pub const NSD_2_SPACING:                   i64 = 380;
+pub const NSD_5A_DIFF_ENCLOSURE:           i64 = 125;
+pub const NSD_5B_TAP_ENCLOSURE:            i64 = 125;
+pub const PSD_1_WIDTH:                     i64 = 380;
+pub const PSD_2_SPACING:                   i64 = 380;
+pub const PSD_5A_DIFF_ENCLOSURE:           i64 = 125;
+pub const PSD_5B_TAP_ENCLOSURE:            i64 = 125;
+pub const NWELL_1_WIDTH:                   i64 = 840;
+pub const NWELL_2A_SPACING:                i64 = 1270;
+pub const NWELL_5A_NWELL_ENCLOSURE_DNWELL: i64 = 400;
+pub const NWELL_6_DNWELL_ENCLOSURE_NWELL:  i64 = 1030;
+pub const DNWELL_2_WIDTH:                  i64 = 3000;
 
 // ==== Local interconnect ======================================================
 

@@ -1,0 +1,277 @@
+.. -----------------------------------------------------------------------------
+.. rings.rst                Deep n-well pocket and the ring check
+.. -----------------------------------------------------------------------------
+
+==================================================
+Deep n-well pocket and guard-ring check, datasheet
+==================================================
+
+1 Description
+=============
+
+The deep n-well pocket isolates an NMOS array from the substrate, so that its
+body can be a net of its own. The pocket generator draws a deep n-well under
+the devices, an n-well ring on the deep n-well's edge with an n-tap ring in
+it, and an inner p-tap ring that contacts the pocket's body. The cell
+``ndiffpair_dnw`` is the pair ``ndiffpair`` of "MOS arrays, mirrors and pair,
+datasheet", section 1, with its p-tap guard ring replaced by such a pocket.
+Its devices, pattern, wiring and dummies are those of ``ndiffpair``.
+
+The ring check proves, on the written GDS, that every cell of the catalogue
+that sits in a guard ring is closed inside it. It runs in ``make test`` and
+fails CI when a ring is open.
+
+2 Ports
+=======
+
+The ports of ``ndiffpair_dnw`` are labelled in the top cell in the order of
+the following table, which is also the order of its xschem golden and of its
+netlister output. The pair's own ports come first, then the two that the
+pocket adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+     - Pin
+   * - DA, DB
+     - drains of A and B
+     - met2 trunk of the top row
+   * - GA, GB
+     - gates of A and B
+     - met2 trunk of the top row
+   * - S
+     - common source
+     - met1 source bus
+   * - B
+     - pocket body, the body of every device and dummy
+     - met1 of the lower side of the p-tap ring
+   * - NW
+     - n-well ring and deep n-well
+     - met1 of the lower side of the n-tap ring
+
+NW must be held at or above every other node of the cell, normally at VDD.
+B may be tied to S, as the input pair of the column amplifier will be
+("Trillage architecture", section 7.1). It must stay below NW and no higher
+than S, DA and DB. No device of the golden connects to NW, so LVS matches
+that port by its pin alone.
+
+3 Pocket layout
+===============
+
+The pocket is built outwards from the inner box of the body ring, which
+clears the array as a guard ring does. The following table gives each step
+with the rule that sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Distance
+     - Rule
+   * - p-tap ring, outer edge
+     - n-well, inner edge
+     - 0.13 µm
+     - difftap.11, n-well to p-tap
+   * - n-well, inner edge
+     - n-tap ring, inner edge
+     - 0.18 µm
+     - difftap.10, n-well around n-tap
+   * - n-well, inner edge
+     - deep n-well edge
+     - 1.03 µm
+     - nwell.6, deep n-well around an n-well hole
+   * - deep n-well edge
+     - n-well, outer edge
+     - 0.40 µm
+     - nwell.5a, n-well around deep n-well
+
+Both tap rings are 0.41 µm wide, contacted all round and covered with li1 and
+met1, as the guard rings of "MOS arrays, mirrors and pair, datasheet", section
+3. The n-tap ring lies wholly over the deep n-well. The p+ implant of the body
+ring ends 0.005 µm short of the n-well's inner edge and 0.06 µm short of the
+n-tap ring's n+ implant, so no p+ implant crosses the deep n-well's edge
+(dnwell.5) and the two implants do not meet. The
+pocket adds 1.435 µm at each side of ``ndiffpair``.
+
+4 Results
+=========
+
+The figures below come from ``signoff run signoff/primitives.toml`` within the
+run of ``.ci/run`` that the README's status table records. The following
+table compares ``ndiffpair_dnw`` with ``ndiffpair``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - ``ndiffpair``
+     - ``ndiffpair_dnw``
+   * - Size
+     - 18.43 µm × 13.34 µm
+     - 21.30 µm × 16.21 µm
+   * - Area
+     - 245.86 µm²
+     - 345.27 µm²
+   * - Deep n-well
+     - none
+     - 20.50 µm × 15.41 µm
+   * - Extracted wiring capacitance
+     - 51.03 fF
+     - 136.81 fF
+   * - DRC, LVS against both sources, extraction, LEF
+     - passed
+     - passed
+
+The bench ``pair_dnw`` is the bench ``pair`` with the pocket body tied to the
+source and NW held at 1.8 V. It holds both drains at 1.2 V, sinks 20 µA from
+the source and sweeps the differential input about 0.9 V. The specification
+has no row for this cell, so the configuration adds the stretch rows
+``dnw_pair_offset`` and ``dnw_pair_offset_sigma``, which gate nothing. The
+following table gives their figures beside those of ``ndiffpair``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ndiffpair``, body at 0 V
+     - ``ndiffpair_dnw``, body on the source
+   * - Systematic offset over the three corners
+     - −2.8·10⁻⁶ mV to −2.7·10⁻⁶ mV
+     - −2.9·10⁻⁶ mV to −2.7·10⁻⁶ mV
+   * - σ of the offset, 40 samples at tt
+     - 1.416 mV
+     - 1.355 mV
+
+Both σ lie within the 11 % sampling spread of 40 samples around the hand
+figure of 1.40 mV in "MOS arrays, mirrors and pair, datasheet", section 5.
+The pocket changes neither the pattern nor the fingers, so the same figure
+holds for it.
+
+The wiring capacitance of ``ndiffpair_dnw`` includes the junction and
+overlap capacitance that Magic extracts between the pocket body and the deep
+n-well and between the deep n-well and the substrate. Magic names the
+substrate node ``untied_substrate``, because no tap of the cell reaches the
+substrate outside the pocket.
+
+5 Ring check
+============
+
+5.1 Method
+----------
+
+``trillage check rings build/gds/CELL.gds ...`` reads each file, finds the
+cell that the file is named after in the catalogue and takes from it the
+number of nested rings to prove. It flattens the cell's tap (65/44) and
+diffusion (65/20) shapes and builds a grid on their distinct x and y edges,
+with one frame cell all round. Tap shapes that share an edge form one tap
+group, and the groups of largest extent are the rings, the outermost first.
+
+Each ring is proven on its own. Every tap shape is a wall except those of the
+other rings, so that a closed inner ring cannot hide an open outer one, and a
+flood fill starts from the frame and steps to all eight neighbours of each
+cell. Two tap shapes that meet only at a corner therefore leave the ring open.
+Any diffusion shape that the fill reaches is reported, together with every
+place where the fill enters the ring's extent, in µm in the cell's frame.
+
+The following table gives the cells that the catalogue marks for the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Rings
+   * - ``nmos_unit``, ``pmos_unit``, ``nmos_interdigitated``,
+       ``pmos_common_centroid``, ``nmirror``, ``pmirror``, ``ndiffpair``
+     - 1, the guard ring
+   * - ``ndiffpair_dnw``
+     - 2, the n-tap ring and the p-tap body ring
+
+5.2 Results and errors
+----------------------
+
+A closed cell prints one line. An open ring prints one line for each place
+and for each diffusion shape that it leaves outside, and the command exits
+with status 1, as in this output of the fault of section 6 on ``nmirror``.
+
+.. code-block:: text
+
+   nmirror: ring 1 of 1 is open at x 0.535 to 16.775, y 3.370 to 5.520 um
+   nmirror: ring 1 of 1 lets the fill reach device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
+
+The following conditions are errors, each of which fails the command with a
+message that names the file or cell. None of them is read as a closed ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Message names
+   * - file missing, truncated or not GDS
+     - the file and the reader's error
+   * - database unit that is not a whole number of nanometres
+     - the unit
+   * - no cell of the file's name, or a reference to a cell that is not held
+     - the cell
+   * - a cell of the file's name that the catalogue does not hold or check
+     - the cell
+   * - a tap or diffusion outline that is not a rectangle, a path, box or
+       node on those layers, an array reference, a placement that is
+       magnified or turned by other than a right angle, or references nested
+       more than 32 deep
+     - the cell and the element
+   * - no device diffusion
+     - the cell
+   * - no tap, or fewer tap groups than rings
+     - the cell and the counts
+
+6 Fault
+=======
+
+The fault ``ring_gap`` applies ``tests/faults/ring_gap.patch`` to a copy of
+the project. The patch makes the tap ring generator leave out the top side of
+every ring, in guard rings and in both rings of the pocket. The fault entry
+rebuilds the views and runs ``make rings``, and signoff counts it caught when
+the command fails and prints ``is open at``. In the sign-off run of section 4
+it was caught.
+
+7 Tests
+=======
+
+``cargo test`` covers the check on small GDS files written into a temporary
+folder. A closed ring passes, and so does a closed ring with a tap strip
+inside it. A gap of one grid step (5 nm) and a gap of 0.1 µm, narrower than a
+tap, fail and name their place. Taps that meet only at a corner, diffusion
+5 nm outside the ring and diffusion across the ring fail. A ring cut in two
+fails. Two gaps and two reached diffusion shapes are reported in the same
+order whichever is drawn first, and the outer of two rings is ring 1 whichever
+is drawn first. Two closed rings pass, and an open outer ring around a closed
+inner one fails, as does the converse. A ring in a placed and mirrored
+subcell is reported where it lies. A missing file, a truncated file, a file
+that is not GDS, a missing cell, a cell without tap, a cell without
+diffusion, one ring where two are expected, a call that asks for no ring and
+an L-shaped tap outline are errors. Every catalogue cell with rings passes, and the command exits with 1
+on an open ring, names an unknown cell and exits with 2 on a usage error.
+
+The bench test of ``pair_dnw`` runs the bench on stand-in cells of bare kit
+fingers. A series source of 0.5 mV on either gate reads ±0.5 mV. One B finger
+whose body is held at 0 V reads −4.9 mV, near the −5 mV that its body effect
+predicts, which shows that the bench ties the body to the source. An offset
+beyond the sweep, an open drain, a missing cell and a garbled netlist void the
+run.
+
+The pocket tests hold the n-well's overlap of the deep n-well, the tap-to-well
+spacings of both rings, the implants at the deep n-well's edge, the refusal
+of an off-grid box, the port order of ``ndiffpair_dnw``, the body of its four
+devices and the left-to-right symmetry of its layout.
+
+8 Limits
+========
+
+The check proves nested rings that each surround every device diffusion of
+the cell. Rings side by side, each around a part of the cell, are read as an
+open ring and are not served yet. It proves the tap shapes only. The
+continuity of the pocket's n-well ring over the deep n-well's edge is held by
+the kit's rule nwell.5a in Magic's full DRC, which the sign-off runs.

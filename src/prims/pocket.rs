@@ -1,0 +1,62 @@
+// ------------------------------------------------------------------------------
+// prims/pocket.rs          Deep n-well pocket with its two rings
+// ------------------------------------------------------------------------------
+
+use std::rc::Rc;
+
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::layout::Cell;
+use crate::netlist::microns;
+use crate::prims::ring::{tap_ring, Ring, RingKind};
+use crate::tech::*;
+
+#[derive(Debug, Clone)]
+pub struct Pocket {
+    pub cell:   Rc<Cell>,
+    /// The p-tap ring of the pocket's body.
+    pub body:   Ring,
+    /// The n-tap ring in the n-well on the deep n-well's edge.
+    pub well:   Ring,
+    pub dnwell: Rect,
+}
+
+/// The four sides of a band between two nested boxes.
+fn band(outer: Rect, inner: Rect) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+// ==== Generator ===============================================================
+
+/// A pocket whose body ring has the given inner box.
+pub fn deep_nwell_pocket(inner: Rect) -> Result<Pocket> {
+    let body = tap_ring(RingKind::PTap, inner)?;
+
+    // N-well ring, from the p-tap spacing outwards
+    let hole = body.outer.expand(DIFFTAP_11_NWELL_SPACING_PTAP);
+    let well = tap_ring(RingKind::NWell, hole.expand(DIFFTAP_10_NWELL_ENCLOSURE_NTAP))?;
+    let dnwell = hole.expand(NWELL_6_DNWELL_ENCLOSURE_NWELL);
+    let nwell = dnwell.expand(NWELL_5A_NWELL_ENCLOSURE_DNWELL);
+    if !nwell.expand(-DIFFTAP_10_NWELL_ENCLOSURE_NTAP).contains(&well.outer) {
+        return Err(Error::Parameter(format!("the n-well ring of {:?} leaves its n-tap uncovered", inner)));
+    }
+    at_least("deep n-well width", dnwell.width().min(dnwell.height()), DNWELL_2_WIDTH, "dnwell.2")?;
+
+    let name = format!(
+        "dnw_pocket_{}x{}",
+        microns(inner.width()).replace('.', "p"),
+        microns(inner.height()).replace('.', "p")
+    );
+    let mut cell = Cell::new(name);
+    cell.place(body.cell.clone(), Default::default());
+    cell.place(well.cell.clone(), Default::default());
+    cell.add(DNWELL, dnwell);
+    cell.add_all(NWELL, band(nwell, hole));
+
+    Ok(Pocket { cell: Rc::new(cell), body, well, dnwell })
+}

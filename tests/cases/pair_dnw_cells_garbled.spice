@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* pair_dnw_cells_garbled.spice  Pocket pair cell cut off in its B device line
+* ------------------------------------------------------------------------------
+
+.subckt ndiffpair_dnw DA DB GA GB S B NW
+XMA DA GA S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=8
+XMB DB GB S B sky130_fd_pr__nfet_01v8 L=
+.ends ndiffpair_dnw

@@ -61,9 +61,10 @@ The LEF writer removes it.
 | `src/geom/`, `src/layout/`  | rectangles, transforms, cells, GDS and LEF writers |
 | `src/netlist/`              | subcircuits, device cards and the SPICE writer     |
 | `src/devices/`              | MOS finger device and contact arrays               |
-| `src/prims/`                | finger patterns, MOS arrays and guard rings        |
+| `src/prims/`                | finger patterns, MOS arrays, rings and DNW pocket  |
 | `src/tile/`                 | row stacking with alternate rows mirrored          |
 | `src/route/`                | straps, trunks, risers and via arrays              |
+| `src/check/`                | the guard-ring closure check                       |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
@@ -73,7 +74,9 @@ The LEF writer removes it.
 
 `trillage build` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and
 `build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
-writes `build/xschem/CELL.spice`.
+writes `build/xschem/CELL.spice`. `make rings` runs `trillage check rings`
+on the GDS of every cell that the catalogue marks, and fails when a ring is
+open.
 
 ## 5 Status
 
@@ -86,7 +89,8 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
-| seven cells: drc, lvs with both sources, pex, lef      | clean and matched                          |              | passed  |
+| eight cells: drc, lvs with both sources, pex, lef      | clean and matched                          |              | passed  |
+| ring check, nine rings in eight cells                  | closed                                     |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
 | `nmirror_ratio_error`                                  | +0.056 % to +0.079 %, most at ff_cold_rclo | ±1 %         | met     |
@@ -94,13 +98,18 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | `pair_offset`                                          | −2.8·10⁻⁶ mV to −2.7·10⁻⁶ mV               | ±0.1 mV      | met     |
 | `pair_offset_sigma`, 40 samples at tt                  | 1.416 mV                                   |              | stretch |
 | `nmos_array_match`, `pmos_array_match`                 | +0.0031 % to +0.0040 %, under 10⁻⁵ %       |              | stretch |
+| `dnw_pair_offset`                                      | −2.9·10⁻⁶ mV to −2.7·10⁻⁶ mV               |              | stretch |
+| `dnw_pair_offset_sigma`, 40 samples at tt              | 1.355 mV                                   |              | stretch |
 | areas of `nmos_unit`, `pmos_unit`                      | 23.25 µm², 30.54 µm²                       |              |         |
 | areas of `nmos_interdigitated`, `pmos_common_centroid` | 112.32 µm², 181.71 µm²                     |              |         |
 | areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
+| area of `ndiffpair_dnw`                                | 345.27 µm²                                 |              |         |
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
+| fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | other Release 1 rows and cells                         | not built                                  |              | pending |
 | `.ci/run` on two cores                                 | 5 min 45 s                                 | 60 min       | met     |
 
-The datasheets are `doc/unit_cells.rst` for the unit cells and
-`doc/arrays.rst` for the arrays, mirrors and pair. The review findings with
+The datasheets are `doc/unit_cells.rst` for the unit cells,
+`doc/arrays.rst` for the arrays, mirrors and pair, and `doc/rings.rst` for
+the deep n-well pocket, `ndiffpair_dnw` and the ring check. The review findings with
 the tests that cover them are in `doc/design_review.rst`.
