@@ -107,7 +107,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | other Release 1 rows and cells                         | not built                                  |              | pending |
-| `.ci/run` on two cores                                 | 5 min 45 s                                 | 60 min       | met     |
+| `.ci/run` on two cores                                 | 6 min 50 s                                 | 60 min       | met     |
 
 The datasheets are `doc/unit_cells.rst` for the unit cells,
 `doc/arrays.rst` for the arrays, mirrors and pair, and `doc/rings.rst` for
