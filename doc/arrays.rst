@@ -161,7 +161,7 @@ extracted, in the run of section 4.
 =========
 
 The figures below come from ``signoff run signoff/primitives.toml`` within
-the run of ``.ci/run`` that the README's status table records. They are of
+the run of ``.ci/run`` that "Trillage", section 5, records. They are of
 the extracted netlists with ``parasitics = "rc"``.
 
 4.1 Mirrors

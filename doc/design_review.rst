@@ -71,8 +71,8 @@ findings and their cover are as follows.
      - Each configuration is signed off once, the amplifier at 15 corners,
        and one PGA transient gives every gain.
      - ``.ci/run``, timed on two cores with ``taskset -c 0,1``.
-     - Run at Release 1 steps 1 to 3. The time is in the README status
-       table.
+     - Run at Release 1 steps 1 to 3. The time is in the status table of
+       "Trillage", section 5.
    * - R6
      - A shorted feedback capacitor stores nothing, leaving ±3.9 mV
        (mean ± 3σ) at gain 1 against ±1 mV.

@@ -19,15 +19,17 @@ Its devices, pattern, wiring and dummies are those of ``ndiffpair``.
 
 The ring check proves, on the written GDS, that every cell of the catalogue
 that sits in a guard ring is closed inside it. It runs in ``make test`` and
-fails CI when a ring is open.
+fails CI when a ring is open or cannot be found.
 
 2 Ports
 =======
 
 The ports of ``ndiffpair_dnw`` are labelled in the top cell in the order of
 the following table, which is also the order of its xschem golden and of its
-netlister output. The pair's own ports come first, then the two that the
-pocket adds.
+netlister output. The drains, gates and source of the pair come first, then
+the pocket body B and the n-well NW. In ``ndiffpair`` the port B is the guard
+ring on the substrate. Here it is the pocket body, which the substrate no
+longer reaches.
 
 .. list-table::
    :header-rows: 1
@@ -52,10 +54,10 @@ pocket adds.
      - met1 of the lower side of the n-tap ring
 
 NW must be held at or above every other node of the cell, normally at VDD.
-B may be tied to S, as the input pair of the column amplifier will be
-("Trillage architecture", section 7.1). It must stay below NW and no higher
-than S, DA and DB. No device of the golden connects to NW, so LVS matches
-that port by its pin alone.
+B may be tied to S, as the plan allows for the input pair of the column
+amplifier ("Trillage architecture", section 7.1). It must stay below NW and
+no higher than S, DA and DB. No device of the golden connects to NW, so LVS
+matches that port by its pin alone.
 
 3 Pocket layout
 ===============
@@ -93,14 +95,14 @@ met1, as the guard rings of "MOS arrays, mirrors and pair, datasheet", section
 3. The n-tap ring lies wholly over the deep n-well. The p+ implant of the body
 ring ends 0.005 µm short of the n-well's inner edge and 0.06 µm short of the
 n-tap ring's n+ implant, so no p+ implant crosses the deep n-well's edge
-(dnwell.5) and the two implants do not meet. The
-pocket adds 1.435 µm at each side of ``ndiffpair``.
+(dnwell.5) and the two implants do not meet. The pocket adds 1.435 µm at
+each side of ``ndiffpair``.
 
 4 Results
 =========
 
 The figures below come from ``signoff run signoff/primitives.toml`` within the
-run of ``.ci/run`` that the README's status table records. The following
+run of ``.ci/run`` that "Trillage", section 5, records. The following
 table compares ``ndiffpair_dnw`` with ``ndiffpair``.
 
 .. list-table::
@@ -169,12 +171,17 @@ diffusion (65/20) shapes and builds a grid on their distinct x and y edges,
 with one frame cell all round. Tap shapes that share an edge form one tap
 group, and the groups of largest extent are the rings, the outermost first.
 
-Each ring is proven on its own. Every tap shape is a wall except those of the
-other rings, so that a closed inner ring cannot hide an open outer one, and a
-flood fill starts from the frame and steps to all eight neighbours of each
-cell. Two tap shapes that meet only at a corner therefore leave the ring open.
-Any diffusion shape that the fill reaches is reported, together with every
-place where the fill enters the ring's extent, in µm in the cell's frame.
+Each ring is proven on its own, with its own tap shapes as the only walls, so
+that neither an inner ring nor any other tap can close it. A flood fill
+starts from the frame and steps to all eight neighbours of each cell, so two
+tap shapes that meet only at a corner leave the ring open. A diffusion shape
+is enclosed when the fill reaches none of it and the ring covers none of it.
+Every diffusion shape that a ring does not enclose is reported, in µm in the
+cell's frame, together with the places where the fill first enters the
+ring's extent. A piece of tap cut out of a ring belongs to no ring and is
+reported as part of the open place. Where a whole side is missing, the extent
+shrinks to the other three sides, and the place reported is the strip just
+inside the missing side.
 
 The following table gives the cells that the catalogue marks for the check.
 
@@ -192,14 +199,16 @@ The following table gives the cells that the catalogue marks for the check.
 5.2 Results and errors
 ----------------------
 
-A closed cell prints one line. An open ring prints one line for each place
-and for each diffusion shape that it leaves outside, and the command exits
-with status 1, as in this output of the fault of section 6 on ``nmirror``.
+A closed cell prints one line. A ring that does not enclose every diffusion
+shape prints one line for each open place and one for each such shape, and
+the command exits with status 1, as in this output of the fault of section 6
+on ``nmirror``. The top side of the ring is missing, so the open place is the
+strip below y = 5.52 µm.
 
 .. code-block:: text
 
    nmirror: ring 1 of 1 is open at x 0.535 to 16.775, y 3.370 to 5.520 um
-   nmirror: ring 1 of 1 lets the fill reach device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
+   nmirror: ring 1 of 1 does not enclose device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
 
 The following conditions are errors, each of which fails the command with a
 message that names the file or cell. None of them is read as a closed ring.
@@ -224,7 +233,7 @@ message that names the file or cell. None of them is read as a closed ring.
      - the cell and the element
    * - no device diffusion
      - the cell
-   * - no tap, or fewer tap groups than rings
+   * - no tap, or fewer tap groups than nested rings
      - the cell and the counts
 
 6 Fault
@@ -244,16 +253,20 @@ it was caught.
 folder. A closed ring passes, and so does a closed ring with a tap strip
 inside it. A gap of one grid step (5 nm) and a gap of 0.1 µm, narrower than a
 tap, fail and name their place. Taps that meet only at a corner, diffusion
-5 nm outside the ring and diffusion across the ring fail. A ring cut in two
-fails. Two gaps and two reached diffusion shapes are reported in the same
-order whichever is drawn first, and the outer of two rings is ring 1 whichever
-is drawn first. Two closed rings pass, and an open outer ring around a closed
-inner one fails, as does the converse. A ring in a placed and mirrored
-subcell is reported where it lies. A missing file, a truncated file, a file
-that is not GDS, a missing cell, a cell without tap, a cell without
+5 nm outside the ring, diffusion across the ring and diffusion under a tap
+plate fail. A ring cut in two fails, and so does an open ring around a closed
+tap loop that shields the diffusion. Rings side by side fail. Gaps, reached
+diffusion and the outer of two rings are reported the same whichever shape is
+drawn first. Two closed rings pass, and an open outer ring around a closed
+inner one fails, as does the converse. Either ring of ``ndiffpair_dnw`` with
+its top side removed fails, and the report names that ring. Rings placed two
+levels down, turned by 90° or mirrored, and a placement at −90°, are reported
+where hand-worked coordinates put them. A missing file, a truncated file, a
+file that is not GDS, a missing cell, a cell without tap, a cell without
 diffusion, one ring where two are expected, a call that asks for no ring and
-an L-shaped tap outline are errors. Every catalogue cell with rings passes, and the command exits with 1
-on an open ring, names an unknown cell and exits with 2 on a usage error.
+an L-shaped tap outline are errors. Every catalogue cell with rings passes,
+and the command exits with 1 on an open ring, names an unknown cell and exits
+with 2 on a usage error.
 
 The bench test of ``pair_dnw`` runs the bench on stand-in cells of bare kit
 fingers. A series source of 0.5 mV on either gate reads ±0.5 mV. One B finger
@@ -271,7 +284,9 @@ devices and the left-to-right symmetry of its layout.
 ========
 
 The check proves nested rings that each surround every device diffusion of
-the cell. Rings side by side, each around a part of the cell, are read as an
-open ring and are not served yet. It proves the tap shapes only. The
-continuity of the pocket's n-well ring over the deep n-well's edge is held by
-the kit's rule nwell.5a in Magic's full DRC, which the sign-off runs.
+the cell. Rings side by side, each around a part of the cell, are read as
+open and are not served yet. It proves the tap shapes only. The continuity of
+the pocket's n-well ring over the deep n-well's edge is held by the kit's rule
+nwell.5a in Magic's full DRC, which the sign-off runs. Array references are
+refused, whatever their layers. Finding each ring's extent costs one pass
+over the grid, and the fills one pass for each ring.

@@ -98,8 +98,8 @@ The rows ``nmos_current_ratio`` and ``pmos_current_ratio`` compare the drain
 current of the extracted cell with that of the kit device of the same W, L
 and fingers, at \|VGS\| = \|VDS\| = 0.9 V, in the bench ``unit``. The limits
 are 0.98 and 1.01. The figures below come from ``signoff run
-signoff/primitives.toml`` within the run of ``.ci/run`` that the README's
-status table records, on the extracted netlists with ``parasitics = "rc"``.
+signoff/primitives.toml`` within the run of ``.ci/run`` that "Trillage",
+section 5, records, on the extracted netlists with ``parasitics = "rc"``.
 
 .. list-table::
    :header-rows: 1

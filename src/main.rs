@@ -14,7 +14,7 @@ const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]
        trillage list [--rings]
        trillage check rings build/gds/CELL.gds ...";
 
-fn build(cells: &[std::rc::Rc<dyn Generator>], out: &PathBuf) -> trillage::Result<()> {
+fn build(cells: &[std::rc::Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
     for cell in cells {
         let gds_path = out.join("gds").join(format!("{}.gds", cell.name()));
         let lef_path = out.join("lef").join(format!("{}.lef", cell.name()));
@@ -46,7 +46,11 @@ fn check_rings(path: &Path) -> trillage::Result<bool> {
         }
     }
     if openings.is_empty() {
-        println!("{cell}: {} ring(s) closed around every device diffusion", generator.rings());
+        let rings = match generator.rings() {
+            1 => "one ring".to_string(),
+            count => format!("{count} nested rings"),
+        };
+        println!("{cell}: {rings} closed around every device diffusion");
     }
     Ok(openings.is_empty())
 }

@@ -104,7 +104,7 @@ fn every_device_of_the_pocketed_pair_has_the_pocket_body() {
 }
 
 #[test]
-fn pair_outside_a_pocket_is_unchanged_by_the_pocket() {
+fn pair_outside_a_pocket_has_one_ring_and_no_deep_n_well() {
     let plain = find("ndiffpair").expect("a catalogue cell");
     assert_eq!(plain.rings(), 1);
     assert!(plain.layout().expect("a layout").flat_on(DNWELL).is_empty());

@@ -6,9 +6,9 @@ use std::path::PathBuf;
 use std::process::Command;
 use std::rc::Rc;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct};
-use trillage::catalogue::catalogue;
-use trillage::check::rings::{check, Opening};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
+use trillage::catalogue::{catalogue, find};
+use trillage::check::rings::{check, prove, Opening, Shapes};
 use trillage::geom::{Orientation, Rect, Transform};
 use trillage::layout::{gds, Cell};
 use trillage::tech::{DIFF, MET1, TAP};
@@ -74,7 +74,7 @@ fn one_grid_step_gap_fails_and_names_the_place() {
     let taps = cut_bottom(segments(inner()), 2000, 2005);
     let openings = open("step_gap", &taps, &[device()], 1);
     assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].reached, vec![device()]);
+    assert_eq!(openings[0].outside, vec![device()]);
     let gap = openings[0].gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y0), (2000, 2005, -WIDTH), "{gap:?}");
     assert!(openings[0].to_string().contains("is open at x 2.000 to 2.005, y -0.410"), "{}", openings[0]);
@@ -106,7 +106,7 @@ fn diffusion_just_outside_the_ring_fails() {
     let outside = Rect::new(4000 + WIDTH + 5, 1000, 4000 + WIDTH + 505, 2000);
     let openings = open("outside", &segments(inner()), &[device(), outside], 1);
     assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].reached, vec![outside]);
+    assert_eq!(openings[0].outside, vec![outside]);
     assert!(openings[0].gaps.is_empty());
 }
 
@@ -114,7 +114,7 @@ fn diffusion_just_outside_the_ring_fails() {
 fn diffusion_across_the_ring_fails() {
     let across = Rect::new(3500, 1000, 4600, 2000);
     let openings = open("across", &segments(inner()), &[device(), across], 1);
-    assert_eq!(openings[0].reached, vec![across]);
+    assert_eq!(openings[0].outside, vec![across]);
 }
 
 #[test]
@@ -127,8 +127,30 @@ fn gaps_are_reported_in_place_order_whatever_the_drawing_order() {
     taps.reverse();
     let backward = open("two_gaps_backward", &taps, &[device()], 1);
     assert_eq!(forward, backward);
-    let starts: Vec<i64> = forward[0].gaps.iter().map(|g| g.x0).collect();
-    assert_eq!(starts, vec![1000, 3000]);
+
+    // The piece cut out between the gaps belongs to no ring and is reported
+    // with them as one open place.
+    let gaps: Vec<(i64, i64)> = forward[0].gaps.iter().map(|g| (g.x0, g.x1)).collect();
+    assert_eq!(gaps, vec![(1000, 3100)]);
+}
+
+#[test]
+fn gaps_on_two_sides_are_reported_in_place_order_whatever_the_drawing_order() {
+    let outer = inner().expand(WIDTH);
+    let mut taps = vec![
+        Rect::new(outer.x0, outer.y0, 2000, inner().y0),
+        Rect::new(2100, outer.y0, outer.x1, inner().y0),
+        Rect::new(outer.x0, inner().y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner().y0, inner().x0, 1500),
+        Rect::new(outer.x0, 1600, inner().x0, inner().y1),
+        Rect::new(inner().x1, inner().y0, outer.x1, inner().y1),
+    ];
+    let forward = open("two_sides_forward", &taps, &[device()], 1);
+    taps.reverse();
+    let backward = open("two_sides_backward", &taps, &[device()], 1);
+    assert_eq!(forward, backward);
+    assert!(!forward[0].gaps.is_empty());
+    assert_eq!(forward[0].outside, vec![device()]);
 }
 
 #[test]
@@ -139,7 +161,7 @@ fn reached_diffusion_is_reported_in_place_order_whatever_the_drawing_order() {
     let forward = open("two_reached_forward", &taps, &[left, right], 1);
     let backward = open("two_reached_backward", &taps, &[right, left], 1);
     assert_eq!(forward, backward);
-    assert_eq!(forward[0].reached, vec![left, right]);
+    assert_eq!(forward[0].outside, vec![left, right]);
 }
 
 #[test]
@@ -149,7 +171,7 @@ fn ring_cut_in_two_fails() {
     taps.push(Rect::new(top.x0, top.y0, 3000, top.y1));
     taps.push(Rect::new(3100, top.y0, top.x1, top.y1));
     let openings = open("cut_in_two", &taps, &[device()], 1);
-    assert_eq!(openings[0].reached, vec![device()]);
+    assert_eq!(openings[0].outside, vec![device()]);
 }
 
 // ==== Nested rings ============================================================
@@ -198,6 +220,34 @@ fn an_open_inner_ring_fails_though_the_outer_one_is_closed() {
 }
 
 #[test]
+fn open_ring_is_not_closed_by_a_tap_loop_inside_it() {
+    let mut taps = segments(inner());
+    taps.remove(1);
+    taps.extend(segments(Rect::new(800, 800, 3200, 2200)).into_iter().map(|r| r.expand(-100)));
+    let openings = open("shielded", &taps, &[device()], 1);
+    assert_eq!(openings.len(), 1);
+    assert_eq!(openings[0].outside, vec![device()]);
+}
+
+#[test]
+fn diffusion_under_a_tap_plate_is_not_enclosed() {
+    let plate = inner().expand(WIDTH);
+    let openings = open("plate", &[plate], &[device()], 1);
+    assert_eq!(openings[0].outside, vec![device()]);
+}
+
+#[test]
+fn rings_side_by_side_are_read_as_open() {
+    let left = Rect::new(0, 0, 3000, 3000);
+    let right = Rect::new(5000, 0, 8000, 3000);
+    let mut taps = segments(left);
+    taps.extend(segments(right));
+    let devices = [Rect::new(1000, 1000, 2000, 2000), Rect::new(6000, 1000, 7000, 2000)];
+    assert!(!open("side_by_side", &taps, &devices, 1).is_empty());
+    assert!(!open("side_by_side_two", &taps, &devices, 2).is_empty());
+}
+
+#[test]
 fn tap_strip_inside_a_closed_ring_is_not_taken_for_a_ring() {
     let mut taps = segments(inner());
     taps.push(Rect::new(500, 2500, 3500, 2800));
@@ -208,7 +258,7 @@ fn tap_strip_inside_a_closed_ring_is_not_taken_for_a_ring() {
 fn one_ring_where_two_are_expected_is_an_error() {
     let error = check(&write("one_of_two", &segments(inner()), &[device()]), "one_of_two", 2)
         .expect_err("only one ring");
-    assert!(error.to_string().contains("2 rings are expected"), "{error}");
+    assert!(error.to_string().contains("has one tap group where 2 nested rings are expected"), "{error}");
 }
 
 #[test]
@@ -228,6 +278,103 @@ fn ring_in_a_placed_and_mirrored_subcell_is_read_where_it_lies() {
     let openings = check(&path, "placed", 1).expect("a readable cell");
     let gap = openings[0].gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y1), (12_000, 12_100, 20_000 + WIDTH), "{gap:?}");
+}
+
+/// The gap of a ring placed below a top cell, with the device in the top cell.
+fn placed_gap(name: &str, transform: Transform, device: Rect) -> Rect {
+    let mut ring = Cell::new(format!("{name}_ring"));
+    ring.add_all(TAP, cut_bottom(segments(inner()), 2000, 2100));
+    let mut middle = Cell::new(format!("{name}_middle"));
+    middle.place(Rc::new(ring), transform);
+    let mut top = Cell::new(name);
+    top.place(Rc::new(middle), Transform::translate(1_000, 2_000));
+    top.add(DIFF, device);
+    let path = scratch(&format!("{name}.gds"));
+    gds::write(&top, &path).expect("a written GDS");
+    let openings = check(&path, name, 1).expect("a readable cell");
+    assert_eq!(openings.len(), 1, "{name}");
+    openings[0].gaps[0]
+}
+
+#[test]
+fn rings_turned_and_mirrored_two_levels_down_are_read_where_they_lie() {
+    // Turned by 90 degrees, (x, y) goes to (-y, x), so the bottom side lies
+    // at x = 0 to 0.41 um and the gap at y = 2 to 2.1 um of the middle cell.
+    let gap = placed_gap("turned", Transform::new(Orientation::R90, 10_000, 0), Rect::new(8_000, 3_000, 9_000, 4_000));
+    assert_eq!((gap.x0, gap.x1, gap.y0, gap.y1), (11_000, 11_000 + WIDTH, 4_000, 4_100), "{gap:?}");
+
+    // Mirrored in y, (x, y) goes to (-x, y), so the gap lies at x = -2.1 to
+    // -2 um of the middle cell.
+    let gap = placed_gap("mirrored", Transform::new(Orientation::MY, 10_000, 0), Rect::new(8_000, 3_000, 9_000, 4_000));
+    assert_eq!((gap.x0, gap.x1, gap.y0), (8_900, 9_000, 2_000 - WIDTH), "{gap:?}");
+}
+
+#[test]
+fn angle_of_minus_90_degrees_reads_as_270() {
+    let ring = cut_bottom(segments(inner()), 2000, 2100);
+    let mut library = GdsLibrary::new("negative");
+    let mut below = GdsStruct::new("negative_ring");
+    for r in ring {
+        let outline = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+        let outline: Vec<(i32, i32)> = outline.iter().map(|&(x, y)| (x as i32, y as i32)).collect();
+        below.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: TAP.number,
+            datatype: TAP.datatype,
+            xy: GdsPoint::vec(&outline),
+            ..Default::default()
+        }));
+    }
+    let mut top = GdsStruct::new("negative");
+    top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+        name: "negative_ring".to_string(),
+        xy: GdsPoint::new(0, 10_000),
+        strans: Some(GdsStrans { angle: Some(-90.0), ..Default::default() }),
+        ..Default::default()
+    }));
+    let outline = [(1000, 7000), (2000, 7000), (2000, 8000), (1000, 8000), (1000, 7000)];
+    top.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+        layer: DIFF.number,
+        datatype: DIFF.datatype,
+        xy: GdsPoint::vec(&outline),
+        ..Default::default()
+    }));
+    library.structs.push(below);
+    library.structs.push(top);
+    let path = scratch("negative.gds");
+    library.save(&path).expect("a written GDS");
+
+    // Turned by 270 degrees, (x, y) goes to (y, -x), so the bottom side lies
+    // at x = -0.41 to 0 um and the gap at y = 10 - 2.1 to 10 - 2 um.
+    let openings = check(&path, "negative", 1).expect("a readable cell");
+    let gap = openings[0].gaps[0];
+    assert_eq!((gap.x0, gap.x1, gap.y0, gap.y1), (-WIDTH, 0, 7_900, 8_000), "{gap:?}");
+}
+
+/// The catalogue cell's tap and diffusion, less the tap shape that a choice
+/// picks.
+fn catalogue_shapes_without(name: &str, pick: impl Fn(&[Rect]) -> Rect) -> Shapes {
+    let layout = find(name).expect("a catalogue cell").layout().expect("a layout");
+    let tap = layout.flat_on(TAP);
+    let removed = pick(&tap);
+    Shapes { tap: tap.into_iter().filter(|r| *r != removed).collect(), diffusion: layout.flat_on(DIFF) }
+}
+
+#[test]
+fn either_pocket_ring_open_alone_fails_and_is_named() {
+    // The top sides of the two rings are the two highest of the wide taps.
+    let top_side = |ring: usize| {
+        move |taps: &[Rect]| {
+            let widest = taps.iter().map(|r| r.width()).max().expect("taps");
+            let mut sides: Vec<Rect> = taps.iter().filter(|r| 2 * r.width() > widest).copied().collect();
+            sides.sort_by_key(|r| std::cmp::Reverse(r.y1));
+            sides[ring - 1]
+        }
+    };
+    for ring in [1, 2] {
+        let shapes = catalogue_shapes_without("ndiffpair_dnw", top_side(ring));
+        let openings = prove(&shapes, 2, "ndiffpair_dnw").expect("a proof");
+        assert_eq!(openings.iter().map(|o| o.ring).collect::<Vec<_>>(), vec![ring]);
+    }
 }
 
 // ==== Errors ==================================================================

@@ -1,17 +1,10 @@
 // ------------------------------------------------------------------------------
 // check/rings.rs           Guard-ring closure proof by flood fill
 // ------------------------------------------------------------------------------
-//
-// The grid is compressed to the distinct x and y edges of the tap and
-// diffusion shapes, with one frame cell all round. Tap cells that share an
-// edge form one tap group, and the largest groups by extent are the cell's
-// rings. Each ring is proven on its own: every tap is a wall except those of
-// the other rings, so that a closed inner ring cannot hide an open outer one.
-// The fill from the frame steps to all eight neighbours, so two tap shapes
-// that meet only at a corner leave the ring open.
 
 use std::collections::VecDeque;
 use std::fmt;
+use std::ops::Range;
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStrans};
@@ -21,7 +14,7 @@ use crate::geom::{Orientation, Point, Rect, Transform};
 use crate::tech::{Layer, DIFF, TAP};
 
 /// References nested deeper than this are taken for a loop.
-const MOST_DEPTH: usize = 32;
+const DEEPEST_NESTING: usize = 32;
 
 /// Frame around the shapes, in nanometres.
 const FRAME: i64 = 1000;
@@ -35,22 +28,32 @@ pub struct Shapes {
     pub diffusion: Vec<Rect>,
 }
 
-fn io(path: &Path, text: impl fmt::Display) -> Error {
+fn unreadable(path: &Path, text: impl fmt::Display) -> Error {
     Error::Io(format!("{}: {text}", path.display()))
+}
+
+/// Position of a point in micrometres.
+fn point_place(x: i64, y: i64) -> String {
+    format!("({:.3}, {:.3}) um", x as f64 / 1000.0, y as f64 / 1000.0)
 }
 
 /// The tap and diffusion of a cell in a GDS file.
 pub fn read(path: &Path, cell: &str) -> Result<Shapes> {
-    let library = GdsLibrary::load(path).map_err(|e| io(path, format!("cannot be read as GDS ({e:?})")))?;
+    if !path.is_file() {
+        return Err(unreadable(path, "no such file"));
+    }
+    let library =
+        GdsLibrary::load(path).map_err(|e| unreadable(path, format!("cannot be read as GDS ({e:?})")))?;
 
     let scale = library.units.db_unit() / 1e-9;
     if !(scale >= 1.0 && (scale - scale.round()).abs() < 1e-6) {
-        return Err(io(path, format!("database unit of {} m is not a whole number of nanometres", library.units.db_unit())));
+        let unit = library.units.db_unit();
+        return Err(unreadable(path, format!("database unit of {unit} m is not a whole number of nanometres")));
     }
     let scale = scale.round() as i64;
 
     if !library.structs.iter().any(|s| s.name == cell) {
-        return Err(io(path, format!("holds no cell {cell}")));
+        return Err(unreadable(path, format!("holds no cell {cell}")));
     }
     let mut shapes = Shapes::default();
     flatten(&library, path, cell, scale, &mut Vec::new(), &mut shapes)?;
@@ -60,13 +63,13 @@ pub fn read(path: &Path, cell: &str) -> Result<Shapes> {
 fn orientation(strans: &Option<GdsStrans>, path: &Path, cell: &str) -> Result<Orientation> {
     let Some(strans) = strans else { return Ok(Orientation::R0) };
     if strans.abs_mag || strans.abs_angle || strans.mag.is_some_and(|m| m != 1.0) {
-        return Err(io(path, format!("{cell} places a cell magnified or at an absolute angle")));
+        return Err(unreadable(path, format!("{cell} places a cell magnified or at an absolute angle")));
     }
     let angle = strans.angle.unwrap_or(0.0);
     let quarter = [0.0, 90.0, 180.0, 270.0]
         .iter()
-        .position(|&q| q == angle)
-        .ok_or_else(|| io(path, format!("{cell} places a cell at {angle} degrees")))?;
+        .position(|&q| q == angle.rem_euclid(360.0))
+        .ok_or_else(|| unreadable(path, format!("{cell} places a cell at {angle} degrees")))?;
     use Orientation::*;
     Ok(match (strans.reflected, quarter) {
         (false, 0) => R0,
@@ -80,7 +83,8 @@ fn orientation(strans: &Option<GdsStrans>, path: &Path, cell: &str) -> Result<Or
     })
 }
 
-fn is_read(layer: i16, datatype: i16) -> Option<Layer> {
+/// Tap or diffusion, the two layers that the check reads.
+fn checked_layer(layer: i16, datatype: i16) -> Option<Layer> {
     [TAP, DIFF].into_iter().find(|l| l.number == layer && l.datatype == datatype)
 }
 
@@ -107,23 +111,25 @@ fn flatten(
     placements: &mut Vec<Transform>,
     shapes: &mut Shapes,
 ) -> Result<()> {
-    if placements.len() > MOST_DEPTH {
-        return Err(io(path, format!("references below {cell} nest deeper than {MOST_DEPTH}")));
+    if placements.len() > DEEPEST_NESTING {
+        return Err(unreadable(path, format!("references below {cell} nest deeper than {DEEPEST_NESTING}")));
     }
     let structure = library
         .structs
         .iter()
         .find(|s| s.name == cell)
-        .ok_or_else(|| io(path, format!("places a cell {cell} that it does not hold")))?;
+        .ok_or_else(|| unreadable(path, format!("places a cell {cell} that it does not hold")))?;
 
     for element in &structure.elems {
         match element {
             GdsElement::GdsBoundary(boundary) => {
-                let Some(layer) = is_read(boundary.layer, boundary.datatype) else { continue };
+                let Some(layer) = checked_layer(boundary.layer, boundary.datatype) else { continue };
                 let points: Vec<(i64, i64)> =
                     boundary.xy.iter().map(|p| (p.x as i64 * scale, p.y as i64 * scale)).collect();
                 let rect = rectangle(&points).ok_or_else(|| {
-                    io(path, format!("{cell} has a {} outline that is not a rectangle at {:?}", layer.name, points.first()))
+                    let (x, y) = points.first().copied().unwrap_or_default();
+                    let at = point_place(x, y);
+                    unreadable(path, format!("{cell} has a {} outline that is not a rectangle, from {at}", layer.name))
                 })?;
                 let rect = placements.iter().rev().fold(rect, |r, t| t.rect(&r));
                 if layer == TAP {
@@ -132,17 +138,18 @@ fn flatten(
                     shapes.diffusion.push(rect);
                 }
             }
-            GdsElement::GdsPath(p) if is_read(p.layer, p.datatype).is_some() => {
-                return Err(io(path, format!("{cell} has a path on layer {}/{}", p.layer, p.datatype)));
+            GdsElement::GdsPath(p) if checked_layer(p.layer, p.datatype).is_some() => {
+                return Err(unreadable(path, format!("{cell} has a path on layer {}/{}", p.layer, p.datatype)));
             }
-            GdsElement::GdsBox(b) if is_read(b.layer, b.boxtype).is_some() => {
-                return Err(io(path, format!("{cell} has a box on layer {}/{}", b.layer, b.boxtype)));
+            GdsElement::GdsBox(b) if checked_layer(b.layer, b.boxtype).is_some() => {
+                return Err(unreadable(path, format!("{cell} has a box on layer {}/{}", b.layer, b.boxtype)));
             }
-            GdsElement::GdsNode(n) if is_read(n.layer, n.nodetype).is_some() => {
-                return Err(io(path, format!("{cell} has a node on layer {}/{}", n.layer, n.nodetype)));
+            GdsElement::GdsNode(n) if checked_layer(n.layer, n.nodetype).is_some() => {
+                return Err(unreadable(path, format!("{cell} has a node on layer {}/{}", n.layer, n.nodetype)));
             }
             GdsElement::GdsArrayRef(a) => {
-                return Err(io(path, format!("{cell} places {} as an array, which the check does not read", a.name)));
+                let text = format!("{cell} places {} as an array, which the check does not read", a.name);
+                return Err(unreadable(path, text));
             }
             GdsElement::GdsStructRef(reference) => {
                 let at = Point::new(reference.xy.x as i64 * scale, reference.xy.y as i64 * scale);
@@ -159,47 +166,68 @@ fn flatten(
 
 // ==== Compressed grid =========================================================
 
+/// Cells between the distinct x and y edges of the shapes, with a frame of
+/// cells all round, indexed row by row.
 struct Grid {
     xs:    Vec<i64>,
     ys:    Vec<i64>,
-    /// Tap group of each cell, if it is a wall.
+    /// Tap group of each cell that a tap shape covers.
     group: Vec<Option<usize>>,
 }
 
 impl Grid {
-    fn width(&self) -> usize {
+    fn columns(&self) -> usize {
         self.xs.len() - 1
     }
 
-    fn height(&self) -> usize {
+    fn rows(&self) -> usize {
         self.ys.len() - 1
     }
 
-    fn index(&self, i: usize, j: usize) -> usize {
-        j * self.width() + i
+    fn index(&self, column: usize, row: usize) -> usize {
+        row * self.columns() + column
     }
 
-    fn extent(&self, i: usize, j: usize) -> Rect {
-        Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1])
+    fn position(&self, index: usize) -> (usize, usize) {
+        (index % self.columns(), index / self.columns())
+    }
+
+    fn extent(&self, index: usize) -> Rect {
+        let (column, row) = self.position(index);
+        Rect::new(self.xs[column], self.ys[row], self.xs[column + 1], self.ys[row + 1])
     }
 
     /// Column and row ranges of the cells that a rectangle covers.
-    fn span(&self, rect: &Rect) -> (std::ops::Range<usize>, std::ops::Range<usize>) {
+    fn span(&self, rect: &Rect) -> (Range<usize>, Range<usize>) {
         let at = |edges: &[i64], value: i64| edges.binary_search(&value).expect("an edge of the grid");
         (at(&self.xs, rect.x0)..at(&self.xs, rect.x1), at(&self.ys, rect.y0)..at(&self.ys, rect.y1))
     }
 
-    fn neighbours(&self, i: usize, j: usize, diagonal: bool) -> impl Iterator<Item = (usize, usize)> + '_ {
+    fn covered(&self, rect: &Rect) -> Vec<usize> {
+        let (columns, rows) = self.span(rect);
+        rows.flat_map(|row| columns.clone().map(move |column| (column, row)))
+            .map(|(column, row)| self.index(column, row))
+            .collect()
+    }
+
+    fn neighbours(&self, index: usize, diagonal: bool) -> Vec<usize> {
         let steps: &[(i64, i64)] = if diagonal {
             &[(-1, -1), (0, -1), (1, -1), (-1, 0), (1, 0), (-1, 1), (0, 1), (1, 1)]
         } else {
             &[(0, -1), (-1, 0), (1, 0), (0, 1)]
         };
-        steps.iter().filter_map(move |(di, dj)| {
-            let (ni, nj) = (i as i64 + di, j as i64 + dj);
-            let inside = ni >= 0 && nj >= 0 && (ni as usize) < self.width() && (nj as usize) < self.height();
-            inside.then_some((ni as usize, nj as usize))
-        })
+        let (column, row) = self.position(index);
+        steps
+            .iter()
+            .map(|(across, up)| (column as i64 + across, row as i64 + up))
+            .filter(|&(c, r)| c >= 0 && r >= 0 && (c as usize) < self.columns() && (r as usize) < self.rows())
+            .map(|(c, r)| self.index(c as usize, r as usize))
+            .collect()
+    }
+
+    fn on_frame(&self, index: usize) -> bool {
+        let (column, row) = self.position(index);
+        column == 0 || row == 0 || column + 1 == self.columns() || row + 1 == self.rows()
     }
 }
 
@@ -214,31 +242,26 @@ fn grid(shapes: &Shapes) -> Grid {
     ys.dedup();
 
     let mut grid = Grid { group: vec![None; (xs.len() - 1) * (ys.len() - 1)], xs, ys };
-    let mut wall = vec![false; grid.group.len()];
+    let mut tap = vec![false; grid.group.len()];
     for rect in &shapes.tap {
-        let (columns, rows) = grid.span(rect);
-        for j in rows {
-            for i in columns.clone() {
-                wall[grid.index(i, j)] = true;
-            }
+        for index in grid.covered(rect) {
+            tap[index] = true;
         }
     }
 
     // Tap groups by shared edges
     let mut next = 0;
-    for start in 0..wall.len() {
-        if !wall[start] || grid.group[start].is_some() {
+    for start in 0..tap.len() {
+        if !tap[start] || grid.group[start].is_some() {
             continue;
         }
         grid.group[start] = Some(next);
-        let mut queue = VecDeque::from([(start % grid.width(), start / grid.width())]);
-        while let Some((i, j)) = queue.pop_front() {
-            let neighbours: Vec<_> = grid.neighbours(i, j, false).collect();
-            for (ni, nj) in neighbours {
-                let k = grid.index(ni, nj);
-                if wall[k] && grid.group[k].is_none() {
-                    grid.group[k] = Some(next);
-                    queue.push_back((ni, nj));
+        let mut queue = VecDeque::from([start]);
+        while let Some(index) = queue.pop_front() {
+            for neighbour in grid.neighbours(index, false) {
+                if tap[neighbour] && grid.group[neighbour].is_none() {
+                    grid.group[neighbour] = Some(next);
+                    queue.push_back(neighbour);
                 }
             }
         }
@@ -249,16 +272,16 @@ fn grid(shapes: &Shapes) -> Grid {
 
 // ==== Proof ===================================================================
 
-/// One ring that the fill passes, with where it enters and what it reaches.
+/// One ring that does not enclose every device diffusion.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Opening {
     /// Ring number, 1 for the outermost.
     pub ring:    usize,
     pub rings:   usize,
-    /// Open places on the ring's edge, in nanometres.
+    /// Where the fill enters the ring's extent, in nanometres.
     pub gaps:    Vec<Rect>,
-    /// Device diffusion that the fill reaches, in nanometres.
-    pub reached: Vec<Rect>,
+    /// Device diffusion that the ring leaves outside or covers, in nanometres.
+    pub outside: Vec<Rect>,
 }
 
 /// Position of a rectangle in micrometres.
@@ -274,14 +297,20 @@ impl fmt::Display for Opening {
         for gap in &self.gaps {
             lines.push(format!("{ring} is open at {}", place(gap)));
         }
-        for diffusion in &self.reached {
-            lines.push(format!("{ring} lets the fill reach device diffusion at {}", place(diffusion)));
+        for diffusion in &self.outside {
+            lines.push(format!("{ring} does not enclose device diffusion at {}", place(diffusion)));
         }
         write!(f, "{}", lines.join("\n"))
     }
 }
 
 /// The openings of the given number of nested rings; none when all are closed.
+///
+/// The rings are the tap groups of largest extent, and each is proven with
+/// its own shapes as the only walls, so that no other tap can close it. The
+/// fill steps to all eight neighbours, so taps that meet only at a corner
+/// leave a ring open. A diffusion shape counts as enclosed only where no
+/// cell of it is reached or covered by the ring.
 pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Opening>> {
     if rings == 0 {
         return Err(Error::Parameter(format!("no ring of {cell} is asked for")));
@@ -295,51 +324,42 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Opening>> 
     let grid = grid(shapes);
 
     // Rings: the tap groups of largest extent
-    let groups = grid.group.iter().flatten().max().map_or(0, |g| g + 1);
-    let mut extents: Vec<(usize, Rect)> = (0..groups)
-        .map(|g| {
-            let cells = (0..grid.group.len()).filter(|&k| grid.group[k] == Some(g));
-            let rects: Vec<Rect> = cells.map(|k| grid.extent(k % grid.width(), k / grid.width())).collect();
-            (g, Rect::bounding(&rects).expect("a group has cells"))
-        })
-        .collect();
+    let mut extents: Vec<Option<Rect>> = Vec::new();
+    for (index, group) in grid.group.iter().enumerate() {
+        let Some(group) = *group else { continue };
+        if extents.len() <= group {
+            extents.resize(group + 1, None);
+        }
+        let cell_extent = grid.extent(index);
+        extents[group] = Some(extents[group].map_or(cell_extent, |e| e.union(&cell_extent)));
+    }
+    let mut extents: Vec<(usize, Rect)> =
+        extents.into_iter().enumerate().map(|(g, e)| (g, e.expect("a group has cells"))).collect();
     extents.sort_by_key(|(_, r)| (std::cmp::Reverse(r.width() as i128 * r.height() as i128), *r));
     if extents.len() < rings {
-        return Err(Error::Parameter(format!(
-            "{cell} has {} separate tap shapes where {rings} rings are expected",
-            extents.len()
-        )));
+        let found = match extents.len() {
+            1 => "one tap group".to_string(),
+            count => format!("{count} tap groups"),
+        };
+        return Err(Error::Parameter(format!("{cell} has {found} where {rings} nested rings are expected")));
     }
 
-    let chosen: Vec<usize> = extents.iter().take(rings).map(|(g, _)| *g).collect();
     let mut openings = Vec::new();
     for (number, (group, extent)) in extents.iter().take(rings).enumerate() {
-        let wall: Vec<bool> = grid
-            .group
-            .iter()
-            .map(|g| g.is_some_and(|g| g == *group || !chosen.contains(&g)))
-            .collect();
+        let wall: Vec<bool> = grid.group.iter().map(|g| *g == Some(*group)).collect();
         let reached = fill(&grid, &wall);
-        let opening = Opening {
-            ring:    number + 1,
-            rings,
-            gaps:    gaps(&grid, &reached, &wall, extent),
-            reached: shapes
-                .diffusion
-                .iter()
-                .filter(|d| {
-                    let (columns, rows) = grid.span(d);
-                    rows.into_iter().any(|j| columns.clone().any(|i| reached[grid.index(i, j)]))
-                })
-                .copied()
-                .collect(),
-        };
-        if !opening.reached.is_empty() {
-            let mut opening = opening;
-            opening.reached.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
-            opening.reached.dedup();
-            openings.push(opening);
+        let mut outside: Vec<Rect> = shapes
+            .diffusion
+            .iter()
+            .filter(|d| grid.covered(d).into_iter().any(|index| reached[index] || wall[index]))
+            .copied()
+            .collect();
+        if outside.is_empty() {
+            continue;
         }
+        outside.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
+        outside.dedup();
+        openings.push(Opening { ring: number + 1, rings, gaps: gaps(&grid, &reached, &wall, extent), outside });
     }
     Ok(openings)
 }
@@ -347,22 +367,15 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Opening>> 
 /// Cells that the fill from the frame reaches.
 fn fill(grid: &Grid, wall: &[bool]) -> Vec<bool> {
     let mut reached = vec![false; grid.group.len()];
-    let mut queue = VecDeque::new();
-    for j in 0..grid.height() {
-        for i in 0..grid.width() {
-            let frame = i == 0 || j == 0 || i + 1 == grid.width() || j + 1 == grid.height();
-            if frame {
-                reached[grid.index(i, j)] = true;
-                queue.push_back((i, j));
-            }
-        }
+    let mut queue: VecDeque<usize> = (0..reached.len()).filter(|&index| grid.on_frame(index)).collect();
+    for &index in &queue {
+        reached[index] = true;
     }
-    while let Some((i, j)) = queue.pop_front() {
-        for (ni, nj) in grid.neighbours(i, j, true) {
-            let k = grid.index(ni, nj);
-            if !reached[k] && !wall[k] {
-                reached[k] = true;
-                queue.push_back((ni, nj));
+    while let Some(index) = queue.pop_front() {
+        for neighbour in grid.neighbours(index, true) {
+            if !reached[neighbour] && !wall[neighbour] {
+                reached[neighbour] = true;
+                queue.push_back(neighbour);
             }
         }
     }
@@ -372,36 +385,37 @@ fn fill(grid: &Grid, wall: &[bool]) -> Vec<bool> {
 /// Reached cells inside a ring's extent that touch its outside, merged into
 /// one rectangle for each connected run.
 fn gaps(grid: &Grid, reached: &[bool], wall: &[bool], extent: &Rect) -> Vec<Rect> {
-    let (columns, rows) = grid.span(extent);
-    let inside = |i: usize, j: usize| columns.contains(&i) && rows.contains(&j);
-    let entry = |i: usize, j: usize| {
-        inside(i, j)
-            && reached[grid.index(i, j)]
-            && !wall[grid.index(i, j)]
-            && grid.neighbours(i, j, true).any(|(ni, nj)| !inside(ni, nj))
+    let inside: Vec<usize> = grid.covered(extent);
+    let mut within = vec![false; grid.group.len()];
+    for &index in &inside {
+        within[index] = true;
+    }
+    let entry = |index: usize| {
+        within[index]
+            && reached[index]
+            && !wall[index]
+            && grid.neighbours(index, true).into_iter().any(|n| !within[n])
     };
 
     let mut seen = vec![false; grid.group.len()];
     let mut found = Vec::new();
-    for j in rows.clone() {
-        for i in columns.clone() {
-            if seen[grid.index(i, j)] || !entry(i, j) {
-                continue;
-            }
-            seen[grid.index(i, j)] = true;
-            let mut rect = grid.extent(i, j);
-            let mut queue = VecDeque::from([(i, j)]);
-            while let Some((ci, cj)) = queue.pop_front() {
-                for (ni, nj) in grid.neighbours(ci, cj, true) {
-                    if !seen[grid.index(ni, nj)] && entry(ni, nj) {
-                        seen[grid.index(ni, nj)] = true;
-                        rect = rect.union(&grid.extent(ni, nj));
-                        queue.push_back((ni, nj));
-                    }
+    for start in inside {
+        if seen[start] || !entry(start) {
+            continue;
+        }
+        seen[start] = true;
+        let mut rect = grid.extent(start);
+        let mut queue = VecDeque::from([start]);
+        while let Some(index) = queue.pop_front() {
+            for neighbour in grid.neighbours(index, true) {
+                if !seen[neighbour] && entry(neighbour) {
+                    seen[neighbour] = true;
+                    rect = rect.union(&grid.extent(neighbour));
+                    queue.push_back(neighbour);
                 }
             }
-            found.push(rect);
         }
+        found.push(rect);
     }
     found.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
     found

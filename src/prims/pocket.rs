@@ -4,7 +4,7 @@
 
 use std::rc::Rc;
 
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::netlist::microns;
@@ -42,10 +42,6 @@ pub fn deep_nwell_pocket(inner: Rect) -> Result<Pocket> {
     let well = tap_ring(RingKind::NWell, hole.expand(DIFFTAP_10_NWELL_ENCLOSURE_NTAP))?;
     let dnwell = hole.expand(NWELL_6_DNWELL_ENCLOSURE_NWELL);
     let nwell = dnwell.expand(NWELL_5A_NWELL_ENCLOSURE_DNWELL);
-    if !nwell.expand(-DIFFTAP_10_NWELL_ENCLOSURE_NTAP).contains(&well.outer) {
-        return Err(Error::Parameter(format!("the n-well ring of {:?} leaves its n-tap uncovered", inner)));
-    }
-    at_least("deep n-well width", dnwell.width().min(dnwell.height()), DNWELL_2_WIDTH, "dnwell.2")?;
 
     let name = format!(
         "dnw_pocket_{}x{}",

@@ -22,7 +22,7 @@ pub const RING_WIDTH: i64 = LICON_1_SIZE + 2 * LICON_7_TAP_ENCLOSURE_DIRECTIONAL
 pub enum RingKind {
     /// p+ tap in the substrate.
     PTap,
-    /// n+ tap in an n-well that covers the ring and its inside.
+    /// n+ tap, in the n-well that the guard ring or the pocket draws.
     NWell,
 }
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_beyond.spice  Pocket pair cell with 30 mV in series with GA
+* pair_dnw_cells_beyond.spice  Pocket pair, 30 mV in series with GA
 * ------------------------------------------------------------------------------
 
 .subckt ndiffpair_dnw DA DB GA GB S B NW

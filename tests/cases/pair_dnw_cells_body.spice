@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_body.spice  Pocket pair cell with one B finger's body at 0 V
+* pair_dnw_cells_body.spice  Pocket pair, one B finger body at 0 V
 * ------------------------------------------------------------------------------
 * One B finger of eight takes its body from the 0 V node, every other finger
 * from B. With B tied to S, the tail sits at 0.9 V - VGS, near 0.27 V, and the

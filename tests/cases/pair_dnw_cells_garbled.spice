@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_garbled.spice  Pocket pair cell cut off in its B device line
+* pair_dnw_cells_garbled.spice  Pocket pair cut off in its B device
 * ------------------------------------------------------------------------------
 
 .subckt ndiffpair_dnw DA DB GA GB S B NW

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_kit.spice  Pocket pair cell as bare kit fingers, no wiring
+* pair_dnw_cells_kit.spice  Pocket pair as bare kit fingers
 * ------------------------------------------------------------------------------
 
 .subckt ndiffpair_dnw DA DB GA GB S B NW

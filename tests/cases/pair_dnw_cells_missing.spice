@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_missing.spice  The ring pair under its own name, no pocket pair
+* pair_dnw_cells_missing.spice  The ring pair alone, no pocket pair
 * ------------------------------------------------------------------------------
 
 .subckt ndiffpair DA DB GA GB S B

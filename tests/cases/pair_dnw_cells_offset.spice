@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_offset.spice  Pocket pair cell with 0.5 mV in series with GA
+* pair_dnw_cells_offset.spice  Pocket pair, 0.5 mV in series with GA
 * ------------------------------------------------------------------------------
 * The A gate sits 0.5 mV below GA, so the currents cross at V(GA) - V(GB) =
 * +0.5 mV.

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_open.spice  Pocket pair cell with the B drain left open
+* pair_dnw_cells_open.spice  Pocket pair with the B drain open
 * ------------------------------------------------------------------------------
 
 .subckt ndiffpair_dnw DA DB GA GB S B NW

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pair_dnw_cells_swapped.spice  Pocket pair cell with 0.5 mV in series with GB
+* pair_dnw_cells_swapped.spice  Pocket pair, 0.5 mV in series with GB
 * ------------------------------------------------------------------------------
 * The B gate sits 0.5 mV below GB, so the currents cross at V(GA) - V(GB) =
 * -0.5 mV.

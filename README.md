@@ -109,7 +109,8 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | other Release 1 rows and cells                         | not built                                  |              | pending |
 | `.ci/run` on two cores                                 | 6 min 50 s                                 | 60 min       | met     |
 
-The datasheets are `doc/unit_cells.rst` for the unit cells,
-`doc/arrays.rst` for the arrays, mirrors and pair, and `doc/rings.rst` for
-the deep n-well pocket, `ndiffpair_dnw` and the ring check. The review findings with
-the tests that cover them are in `doc/design_review.rst`.
+The unit cells are described in "MOS unit cells, datasheet", the arrays,
+mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
+n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well pocket and
+guard-ring check, datasheet". The review findings with the tests that cover
+them are in "Trillage design review findings".
