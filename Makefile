@@ -24,8 +24,8 @@ test:
 bench-test:
 	tests/bench/unit_bench.sh
 	tests/bench/mirror_bench.sh
-	tests/bench/pair_bench.sh
-	tests/bench/pair_dnw_bench.sh
+	tests/bench/pair_bench.sh pair
+	tests/bench/pair_bench.sh pair_dnw
 	tests/bench/arrays_bench.sh
 
 # ==== Views ===================================================================

@@ -318,7 +318,8 @@ against ``tests/cases/nmirror_netlister.spice``. The bench tests of
 ``tests/bench/`` run the benches ``mirror``, ``pair`` and ``arrays`` on
 stand-in cells of bare kit fingers with known errors in both directions, and
 check that an open terminal, a missing cell and a garbled netlist void the
-run.
+run. The pair's test also reads an offset of 19.5 mV, just inside its sweep
+of ±20 mV, and checks that one of 20.5 mV voids the run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
 goldens, extraction and the LEF check for all eight cells, and ``signoff run

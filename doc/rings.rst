@@ -263,17 +263,19 @@ its top side removed fails, and the report names that ring. Rings placed two
 levels down, turned by 90° or mirrored, and a placement at −90°, are reported
 where hand-worked coordinates put them. A missing file, a truncated file, a
 file that is not GDS, a missing cell, a cell without tap, a cell without
-diffusion, one ring where two are expected, a call that asks for no ring and
-an L-shaped tap outline are errors. Every catalogue cell with rings passes,
-and the command exits with 1 on an open ring, names an unknown cell and exits
-with 2 on a usage error.
+diffusion, one ring where two are expected, a call that asks for no ring, a
+database unit of 0.5 nm and an L-shaped tap outline are errors. A ring 32
+cells down is read, and one 33 cells down is an error. Every catalogue cell
+with rings passes, and the command exits with 1 on an open ring, names an
+unknown cell and exits with 2 on a usage error.
 
-The bench test of ``pair_dnw`` runs the bench on stand-in cells of bare kit
-fingers. A series source of 0.5 mV on either gate reads ±0.5 mV. One B finger
-whose body is held at 0 V reads −4.9 mV, near the −5 mV that its body effect
-predicts, which shows that the bench ties the body to the source. An offset
-beyond the sweep, an open drain, a missing cell and a garbled netlist void the
-run.
+The bench test of ``pair_dnw`` is the one of ``pair`` on stand-in cells of
+bare kit fingers. A series source of 0.5 mV on either gate reads ±0.5 mV, and
+one of 19.5 mV, just inside the sweep, reads 19.5 mV. One B finger whose body
+is held at 0 V reads −4.9 mV, near the −5 mV that its body effect predicts,
+which shows that the bench ties the body to the source. Offsets of 20.5 mV,
+just outside the sweep, and 30 mV, an open drain, a missing cell and a
+garbled netlist void the run.
 
 The pocket tests hold the n-well's overlap of the deep n-well, the tap-to-well
 spacings of both rings, the implants at the deep n-well's edge, the refusal

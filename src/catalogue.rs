@@ -277,6 +277,14 @@ fn array_cell(
     ArrayCell { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), array, enclosure }
 }
 
+/// The two sides of the pair, with or without a pocket.
+fn pair_devices() -> Vec<ArrayDevice> {
+    vec![
+        device('A', MosType::Nfet, 2000, 1000, 8, "DA", "GA", "S"),
+        device('B', MosType::Nfet, 2000, 1000, 8, "DB", "GB", "S"),
+    ]
+}
+
 pub fn catalogue() -> Vec<Rc<dyn Generator>> {
     use MosType::{Nfet, Pfet};
     vec![
@@ -337,10 +345,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
         Rc::new(array_cell(
             "ndiffpair",
             &["DA", "DB", "GA", "GB", "S", "B"],
-            vec![
-                device('A', Nfet, 2000, 1000, 8, "DA", "GA", "S"),
-                device('B', Nfet, 2000, 1000, 8, "DB", "GB", "S"),
-            ],
+            pair_devices(),
             "ABBAABBA/BAABBAAB",
             "B",
             Enclosure::Ring(RingKind::PTap),
@@ -348,10 +353,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
         Rc::new(array_cell(
             "ndiffpair_dnw",
             &["DA", "DB", "GA", "GB", "S", "B", "NW"],
-            vec![
-                device('A', Nfet, 2000, 1000, 8, "DA", "GA", "S"),
-                device('B', Nfet, 2000, 1000, 8, "DB", "GB", "S"),
-            ],
+            pair_devices(),
             "ABBAABBA/BAABBAAB",
             "B",
             Enclosure::Pocket { well: "NW".to_string() },

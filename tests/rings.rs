@@ -420,6 +420,38 @@ fn garbled_gds_is_an_error() {
     assert!(check(&path, "garbled", 1).is_err());
 }
 
+/// A closed ring in a chain of cells, each placing the next.
+fn nested(name: &str, depth: usize) -> PathBuf {
+    let mut cell = Cell::new(format!("{name}_0"));
+    cell.add_all(TAP, segments(inner()));
+    cell.add(DIFF, device());
+    for level in 1..=depth {
+        let mut above = Cell::new(format!("{name}_{level}"));
+        above.place(Rc::new(cell), Transform::translate(10, 0));
+        cell = above;
+    }
+    let path = scratch(&format!("{name}.gds"));
+    gds::write(&cell, &path).expect("a written GDS");
+    path
+}
+
+#[test]
+fn nesting_of_32_levels_is_read_and_33_is_an_error() {
+    assert!(check(&nested("deep_32", 32), "deep_32_32", 1).expect("32 levels").is_empty());
+    let error = check(&nested("deep_33", 33), "deep_33_33", 1).expect_err("33 levels");
+    assert!(error.to_string().contains("nest deeper than 32"), "{error}");
+}
+
+#[test]
+fn database_unit_under_a_nanometre_is_an_error() {
+    let path = write("half_nanometre", &segments(inner()), &[device()]);
+    let mut library = GdsLibrary::load(&path).expect("the GDS");
+    library.units = gds21::GdsUnits::new(0.5e-3, 0.5e-9);
+    library.save(&path).expect("a rewritten GDS");
+    let error = check(&path, "half_nanometre", 1).expect_err("a 0.5 nm unit");
+    assert!(error.to_string().contains("not a whole number of nanometres"), "{error}");
+}
+
 #[test]
 fn tap_outline_that_is_not_a_rectangle_is_an_error() {
     let mut library = GdsLibrary::new("bent");

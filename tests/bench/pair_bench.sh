@@ -1,31 +1,51 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# pair_bench.sh            Stand-in cells through the pair bench
+# pair_bench.sh            Stand-in cells through a pair bench
 # ------------------------------------------------------------------------------
+# The argument names the bench, pair or pair_dnw, and its cases are
+# tests/cases/BENCH_cells_*.spice.
 
-bench_name=pair
+case ${1:-} in
+    pair|pair_dnw) bench_name=$1 ;;
+    *) echo "usage: $0 pair|pair_dnw" >&2; exit 2 ;;
+esac
 source "$(dirname "$0")/harness.sh"
+cells=${bench_name}_cells
 
 # ==== Cases ===================================================================
 
-run pair_cells_kit; status=$?
-vos=$(figure vos_mv pair_cells_kit)
+run ${cells}_kit; status=$?
+vos=$(figure vos_mv ${cells}_kit)
 expect "bare kit fingers give an offset under 1 uV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" -1e-3 1e-3)" "$folder/pair_cells_kit.log"
+    "$([ $status -eq 0 ] && within "$vos" -1e-3 1e-3)" "$folder/${cells}_kit.log"
 
-run pair_cells_offset; status=$?
-vos=$(figure vos_mv pair_cells_offset)
+run ${cells}_offset; status=$?
+vos=$(figure vos_mv ${cells}_offset)
 expect "0.5 mV in series with GA reads +0.5 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" 0.499 0.501)" "$folder/pair_cells_offset.log"
+    "$([ $status -eq 0 ] && within "$vos" 0.499 0.501)" "$folder/${cells}_offset.log"
 
-run pair_cells_swapped; status=$?
-vos=$(figure vos_mv pair_cells_swapped)
+run ${cells}_swapped; status=$?
+vos=$(figure vos_mv ${cells}_swapped)
 expect "0.5 mV in series with GB reads -0.5 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" -0.501 -0.499)" "$folder/pair_cells_swapped.log"
+    "$([ $status -eq 0 ] && within "$vos" -0.501 -0.499)" "$folder/${cells}_swapped.log"
 
-for void in "pair_cells_beyond:an offset of 30 mV, outside the sweep," "pair_cells_open:an open drain" \
-            "pair_cells_missing:a missing cell" "pair_cells_garbled:a garbled cell netlist"; do
-    case=${void%%:*}
+run ${cells}_edge; status=$?
+vos=$(figure vos_mv ${cells}_edge)
+expect "19.5 mV in series with GA, just inside the sweep, reads +19.5 mV ($vos mV)" \
+    "$([ $status -eq 0 ] && within "$vos" 19.49 19.51)" "$folder/${cells}_edge.log"
+
+# A body held at 0 V instead of the tail reads zero, and a swapped side reads
+# a positive offset; either falls outside the range.
+if [ "$bench_name" = pair_dnw ]; then
+    run ${cells}_body; status=$?
+    vos=$(figure vos_mv ${cells}_body)
+    expect "one B finger's body at 0 V reads about -5 mV ($vos mV)" \
+        "$([ $status -eq 0 ] && within "$vos" -10 -2)" "$folder/${cells}_body.log"
+fi
+
+for void in "beyond:an offset of 20.5 mV, just outside the sweep," "far:an offset of 30 mV" \
+            "open:an open drain" "missing:a missing cell" "garbled:a garbled cell netlist"; do
+    case=${cells}_${void%%:*}
     run "$case"; status=$?
     vos=$(figure vos_mv "$case")
     expect "${void#*:} voids the run" \
