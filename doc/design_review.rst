@@ -21,8 +21,7 @@ The project stands at Release 1 step 3. The library core, the unit cells
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
 ``ndiffpair`` and the pair in a deep n-well pocket ``ndiffpair_dnw`` are
 judged by ``signoff run signoff/primitives.toml``, and their guard rings by
-the ring check. The
-findings and their cover are as follows.
+the ring check. The findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1

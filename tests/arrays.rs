@@ -3,13 +3,13 @@
 // ------------------------------------------------------------------------------
 
 use trillage::catalogue::{find, ArrayCell, Enclosure, Generator};
-use trillage::layout::Cell;
-use trillage::prims::ring::RingKind;
 use trillage::devices::mos::{MosParams, MosType};
 use trillage::error::Error;
+use trillage::layout::Cell;
 use trillage::netlist::spice;
 use trillage::prims::array::{ArrayDevice, MosArray};
 use trillage::prims::pattern::Pattern;
+use trillage::prims::ring::RingKind;
 
 const AB: [char; 2] = ['A', 'B'];
 
