@@ -27,6 +27,9 @@ bench-test:
 	tests/bench/pair_bench.sh pair
 	tests/bench/pair_bench.sh pair_dnw
 	tests/bench/arrays_bench.sh
+	tests/bench/rstring_bench.sh
+	tests/bench/mim_bench.sh
+	tests/bench/rtemp_bench.sh
 
 # ==== Views ===================================================================
 

@@ -9,19 +9,20 @@ Trillage design review findings
 1 Introduction
 ==============
 
-This is the project's own table of the findings R1 to R10 of "Design review of
-the architecture", section 1, with the test or run that covers each. Section 3
-adds two cases that were filed later against the plan.
+This is the project's own table of the findings R1 to R10 and R12 of "Design
+review of the architecture", section 1, with the test or run that covers
+each. Section 3 adds two cases that were filed later against the plan.
 
 2 Findings
 ==========
 
-The project stands at Release 1 step 3. The library core, the unit cells
+The project stands at Release 1 step 4. The library core, the unit cells
 ``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
-``ndiffpair`` and the pair in a deep n-well pocket ``ndiffpair_dnw`` are
-judged by ``signoff run signoff/primitives.toml``, and their guard rings by
-the ring check. The findings and their cover are as follows.
+``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
+resistor string ``rstring`` and the MIM array ``mim_array`` are judged by
+``signoff run signoff/primitives.toml``, and the guard rings of the MOS cells
+by the ring check. The findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,7 @@ the ring check. The findings and their cover are as follows.
      - Each configuration is signed off once, the amplifier at 15 corners,
        and one PGA transient gives every gain.
      - ``.ci/run``, timed on two cores with ``taskset -c 0,1``.
-     - Run at Release 1 steps 1 to 3. The time is in the status table of
+     - Run at Release 1 steps 1 to 4. The time is in the status table of
        "Trillage", section 5.
    * - R6
      - A shorted feedback capacitor stores nothing, leaving ±3.9 mV
@@ -111,6 +112,19 @@ the ring check. The findings and their cover are as follows.
      - A second run steps all bottom plates with the top plate floating.
      - ``full_scale`` against the summed extracted capacitance.
      - Not yet run. The DAC array is not built.
+   * - R12
+     - ngspice drops the temperature coefficient of ``res_xhigh_po``, so a
+       0.69 × 4.6 µm resistor read 14,508 Ω at 27 °C and 14,476 Ω at
+       125 °C against about −22 % from the kit's coefficients.
+     - blocker
+     - A corrected copy of the resistor under the project's own names in
+       ``models/``, simulated by command benches on a netlist copy that
+       carries those names.
+     - Own row ``resistor_temperature`` on the bench ``rtemp``, and later the
+       amplifier's ``supply``, ``loop``, ``psrr`` and ``startup``.
+     - Run at Release 1 step 4 on ``rstring``, within 0.3 % of the
+       coefficients at every corner ("Resistor string and MIM array,
+       datasheet", section 6). The amplifier is not built.
 
 3 Cases from the second review of the plan
 ==========================================

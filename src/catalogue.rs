@@ -4,16 +4,21 @@
 
 use std::rc::Rc;
 
+use crate::devices::mim::MimParams;
 use crate::devices::mos::{mos, MosParams, MosType};
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
 use crate::layout::Cell;
 use crate::netlist::Subckt;
 use crate::prims::array::{ArrayDevice, MosArray};
+use crate::prims::mim_array::{mim_array, MimArrayParams};
 use crate::prims::pocket::deep_nwell_pocket;
-use crate::prims::ring::{guard_ring, inner_box, RingKind};
+use crate::prims::ring::{clearance, guard_ring, inner_box, RingKind};
+use crate::prims::string::{resistor_string, StringParams};
 use crate::route::{risers, route_row, via_stack, VIA_PAD};
-use crate::tech::{Layer, LI1, MET1, MET2};
+use crate::tech::{
+    grid_down, grid_up, Layer, LI1, MET1, MET2, MET4, POLY_9_RESISTOR_SPACING, PSDM, VIA, VIA_1A_SIZE,
+};
 use crate::tile::stack;
 
 /// A catalogue cell: one value gives both its layout and its netlist.
@@ -216,6 +221,180 @@ impl Generator for ArrayCell {
     }
 }
 
+// ==== Resistor string in its ring =============================================
+
+/// A resistor string inside a p-tap ring. Ports are the upper end, the taps
+/// from the lower end up, the lower end and the ring.
+#[derive(Debug, Clone)]
+pub struct StringCell {
+    pub name:   String,
+    pub string: StringParams,
+}
+
+impl StringCell {
+    /// Node names from the lower end up: BOT, T1 and on, TOP.
+    fn nodes(&self) -> Vec<String> {
+        let mut nodes = vec!["BOT".to_string()];
+        nodes.extend((1..self.string.segments).map(|k| format!("T{k}")));
+        nodes.push("TOP".to_string());
+        nodes
+    }
+
+    fn ports(&self) -> Vec<String> {
+        let mut ports = vec!["TOP".to_string()];
+        ports.extend((1..self.string.segments).map(|k| format!("T{k}")));
+        ports.push("BOT".to_string());
+        ports.push("B".to_string());
+        ports
+    }
+}
+
+impl Generator for StringCell {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn layout(&self) -> Result<Cell> {
+        let string = resistor_string(self.string, &format!("{}_row", self.name))?;
+        let content = string
+            .cell
+            .bbox()
+            .ok_or_else(|| Error::Parameter(format!("{} draws nothing", self.name)))?;
+
+        // The tap keeps the poly resistor spacing from the poly.
+        let margin = clearance();
+        let clear = string.poly.expand(POLY_9_RESISTOR_SPACING);
+        let inner = Rect::new(
+            grid_down(clear.x0.min(content.x0 - margin)),
+            grid_down(clear.y0.min(content.y0 - margin)),
+            grid_up(clear.x1.max(content.x1 + margin)),
+            grid_up(clear.y1.max(content.y1 + margin)),
+        );
+        let ring = guard_ring(RingKind::PTap, inner)?;
+
+        let mut top = Cell::new(self.name.clone());
+        top.place(string.cell.clone(), Transform::default());
+        top.place(ring.cell.clone(), Transform::default());
+
+        // One p implant up to the ring, which the string and the tap share
+        top.add(PSDM, inner);
+
+        // Dummy heads to the ring
+        for (pad, left) in &string.dummies {
+            let tie = if *left {
+                Rect::new(inner.x0, pad.y0, pad.x1, pad.y1)
+            } else {
+                Rect::new(pad.x0, pad.y0, inner.x1, pad.y1)
+            };
+            top.add(MET1, tie);
+        }
+
+        // Pins in port order
+        let nodes = self.nodes();
+        for port in self.ports() {
+            match nodes.iter().position(|node| *node == port) {
+                Some(k) => top.add_pin(&port, MET1, string.nodes[k]),
+                None => top.add_pin(&port, MET1, ring.segments[0]),
+            }
+        }
+        Ok(at_origin(top))
+    }
+
+    fn netlist(&self) -> Result<Vec<Subckt>> {
+        let string = resistor_string(self.string, &format!("{}_row", self.name))?;
+        let ports = self.ports();
+        let ports: Vec<&str> = ports.iter().map(String::as_str).collect();
+        let nodes = self.nodes();
+        let nodes: Vec<&str> = nodes.iter().map(String::as_str).collect();
+        let mut subckt = Subckt::new(self.name.clone(), &ports);
+        subckt.resistors = string.cards(&nodes, "B")?;
+        Ok(vec![subckt])
+    }
+
+    fn rings(&self) -> usize {
+        0
+    }
+}
+
+// ==== MIM array in its ring ===================================================
+
+/// A MIM array inside a p-tap ring. Ports are the common top plate, one
+/// bottom-plate net per group in bus order, and the ring, which the dummy
+/// units' plates also tie to.
+#[derive(Debug, Clone)]
+pub struct MimArrayCell {
+    pub name:  String,
+    pub array: MimArrayParams,
+}
+
+impl MimArrayCell {
+    fn ports(&self) -> Vec<String> {
+        let mut ports = vec!["TOP".to_string()];
+        ports.extend(self.array.groups.iter().map(|(_, net)| net.clone()));
+        ports.push("B".to_string());
+        ports
+    }
+}
+
+impl Generator for MimArrayCell {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn layout(&self) -> Result<Cell> {
+        let array = mim_array(self.array.clone(), &format!("{}_units", self.name))?;
+        let content = array
+            .cell
+            .bbox()
+            .ok_or_else(|| Error::Parameter(format!("{} draws nothing", self.name)))?;
+        let ring = guard_ring(RingKind::PTap, inner_box(content))?;
+
+        let mut top = Cell::new(self.name.clone());
+        top.place(array.cell.clone(), Transform::default());
+        top.place(ring.cell.clone(), Transform::default());
+
+        // Body tracks onto the ring at both ends
+        let [bottom, upper, _, _] = ring.segments;
+        for track in &array.body_tracks {
+            top.add(MET2, Rect::new(track.x0, bottom.y0, track.x1, upper.y1));
+            for segment in [bottom, upper] {
+                let center = Rect::new(track.x0, segment.y0, track.x1, segment.y1).center();
+                let via = Rect::new(
+                    center.x - VIA_1A_SIZE / 2,
+                    center.y - VIA_1A_SIZE / 2,
+                    center.x + VIA_1A_SIZE / 2,
+                    center.y + VIA_1A_SIZE / 2,
+                );
+                top.add(VIA, via);
+            }
+        }
+
+        // Pins in port order
+        top.add_pin("TOP", MET4, array.top);
+        for (net, bus) in &array.buses {
+            top.add_pin(net, MET1, *bus);
+        }
+        top.add_pin("B", MET1, bottom);
+        if top.pins.iter().map(|p| p.name.clone()).collect::<Vec<_>>() != self.ports() {
+            return Err(Error::Parameter(format!("{} pins do not follow its ports", self.name)));
+        }
+        Ok(at_origin(top))
+    }
+
+    fn netlist(&self) -> Result<Vec<Subckt>> {
+        let array = mim_array(self.array.clone(), &format!("{}_units", self.name))?;
+        let ports = self.ports();
+        let ports: Vec<&str> = ports.iter().map(String::as_str).collect();
+        let mut subckt = Subckt::new(self.name.clone(), &ports);
+        subckt.capacitors = array.cards("TOP", "B");
+        Ok(vec![subckt])
+    }
+
+    fn rings(&self) -> usize {
+        0
+    }
+}
+
 /// The same cell moved so that its lower-left corner lies at the origin, as
 /// its LEF abstract places it.
 fn at_origin(cell: Cell) -> Cell {
@@ -358,6 +537,22 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             "B",
             Enclosure::Pocket { well: "NW".to_string() },
         )),
+        Rc::new(StringCell {
+            name:   "rstring".to_string(),
+            string: StringParams { segments: 8, length: 4000, dummies: 1 },
+        }),
+        Rc::new(MimArrayCell {
+            name:  "mim_array".to_string(),
+            array: MimArrayParams {
+                unit:    MimParams { width: 4000, length: 4000 },
+                map:     "4884/8128/82T8/4884".to_string(),
+                groups:  [('1', "G1"), ('2', "G2"), ('4', "G4"), ('8', "G8"), ('T', "GT")]
+                    .iter()
+                    .map(|(letter, net)| (*letter, net.to_string()))
+                    .collect(),
+                dummies: 1,
+            },
+        }),
     ]
 }
 

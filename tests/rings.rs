@@ -518,3 +518,21 @@ fn command_refuses_a_cell_outside_the_catalogue_and_a_missing_file_list() {
     assert_eq!(run(&["check", "rings"]).0, 2);
     assert_eq!(run(&["check", "wells", path.to_str().expect("a path")]).0, 2);
 }
+
+#[test]
+fn passive_cells_are_listed_but_not_ring_checked() {
+    let (code, listed) = run(&["list", "--rings"]);
+    assert_eq!(code, 0, "{listed}");
+    assert!(!listed.lines().any(|l| l == "rstring" || l == "mim_array"), "{listed}");
+    let (_, all) = run(&["list"]);
+    assert!(all.lines().any(|l| l == "rstring") && all.lines().any(|l| l == "mim_array"), "{all}");
+
+    let folder = scratch("passive");
+    std::fs::create_dir_all(&folder).expect("a folder");
+    let cell = catalogue().into_iter().find(|c| c.name() == "rstring").expect("a catalogue cell");
+    let path = folder.join("rstring.gds");
+    gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
+    let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("the catalogue checks no ring of rstring"), "{text}");
+}

@@ -12,7 +12,7 @@ use lef21::{
 use super::Cell;
 use crate::error::{Error, Result};
 use crate::geom::Rect;
-use crate::tech::{LI1, MET1, MET2};
+use crate::tech::{LI1, MET1, MET2, MET3, MET4};
 
 fn microns(nanometres: i64) -> LefDecimal {
     LefDecimal::new(nanometres, 3).normalize()
@@ -56,7 +56,7 @@ pub fn abstract_view(cell: &Cell) -> Result<LefLibrary> {
         });
     }
 
-    for metal in [LI1, MET1, MET2] {
+    for metal in [LI1, MET1, MET2, MET3, MET4] {
         let rects = cell.flat_on(metal);
         if !rects.is_empty() {
             lef.obs.push(layer(metal.name, &rects));

@@ -22,6 +22,29 @@ pub struct MosCard {
     pub multiplier: u32,
 }
 
+/// A kit resistor instance: its two ends and the terminal under its body.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ResistorCard {
+    pub name:   String,
+    pub model:  String,
+    pub plus:   String,
+    pub minus:  String,
+    pub body:   String,
+    pub length: i64,
+}
+
+/// A kit MIM capacitor instance, top plate first.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CapacitorCard {
+    pub name:       String,
+    pub model:      String,
+    pub top:        String,
+    pub bottom:     String,
+    pub width:      i64,
+    pub length:     i64,
+    pub multiplier: u32,
+}
+
 /// An instance of another subcircuit.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SubcktInstance {
@@ -32,10 +55,12 @@ pub struct SubcktInstance {
 
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Subckt {
-    pub name:      String,
-    pub ports:     Vec<String>,
-    pub devices:   Vec<MosCard>,
-    pub instances: Vec<SubcktInstance>,
+    pub name:       String,
+    pub ports:      Vec<String>,
+    pub devices:    Vec<MosCard>,
+    pub resistors:  Vec<ResistorCard>,
+    pub capacitors: Vec<CapacitorCard>,
+    pub instances:  Vec<SubcktInstance>,
 }
 
 /// Nanometres as a micron figure with no trailing zeros.
@@ -71,6 +96,37 @@ impl MosCard {
     }
 }
 
+impl ResistorCard {
+    /// The card in the form of the kit's xschem symbol, which the model's
+    /// wrapper reads as l in microns.
+    pub fn line(&self) -> String {
+        format!(
+            "X{} {} {} {} {} L={} mult=1 m=1",
+            self.name,
+            self.plus,
+            self.minus,
+            self.body,
+            self.model,
+            microns(self.length)
+        )
+    }
+}
+
+impl CapacitorCard {
+    pub fn line(&self) -> String {
+        format!(
+            "X{} {} {} {} W={} L={} m={}",
+            self.name,
+            self.top,
+            self.bottom,
+            self.model,
+            microns(self.width),
+            microns(self.length),
+            self.multiplier
+        )
+    }
+}
+
 impl Subckt {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
         Subckt { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), ..Default::default() }
@@ -81,6 +137,12 @@ impl Subckt {
         let _ = writeln!(out, ".subckt {} {}", self.name, self.ports.join(" "));
         for device in &self.devices {
             let _ = writeln!(out, "{}", device.line());
+        }
+        for resistor in &self.resistors {
+            let _ = writeln!(out, "{}", resistor.line());
+        }
+        for capacitor in &self.capacitors {
+            let _ = writeln!(out, "{}", capacitor.line());
         }
         for instance in &self.instances {
             let _ = writeln!(out, "X{} {} {}", instance.name, instance.connections.join(" "), instance.subckt);

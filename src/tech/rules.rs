@@ -88,6 +88,58 @@ pub const M2_2_SPACING:                     i64 = 140;
 pub const M2_4_VIA_ENCLOSURE:               i64 = 55;
 pub const M2_5_VIA_ENCLOSURE_DIRECTIONAL:   i64 = 85;
 
+// ==== Metal 3, metal 4 and their vias =========================================
+
+pub const VIA2_1A_SIZE:                     i64 = 200;
+pub const VIA2_2_SPACING:                   i64 = 200;
+pub const VIA2_4_M2_ENCLOSURE:              i64 = 40;
+pub const VIA2_5_M2_ENCLOSURE_DIRECTIONAL:  i64 = 85;
+pub const M3_1_WIDTH:                       i64 = 300;
+pub const M3_2_SPACING:                     i64 = 300;
+pub const M3_4_VIA2_ENCLOSURE:              i64 = 65;
+pub const VIA3_1_SIZE:                      i64 = 200;
+pub const VIA3_2_SPACING:                   i64 = 200;
+pub const VIA3_4_M3_ENCLOSURE:              i64 = 60;
+pub const VIA3_5_M3_ENCLOSURE_DIRECTIONAL:  i64 = 90;
+pub const M4_1_WIDTH:                       i64 = 300;
+pub const M4_2_SPACING:                     i64 = 300;
+pub const M4_3_VIA3_ENCLOSURE:              i64 = 65;
+pub const M4_5AB_WIDE_SPACING:              i64 = 400;
+
+// ==== MIM capacitor ===========================================================
+
+pub const CAPM_1_WIDTH:                     i64 = 1000;
+pub const CAPM_2A_SPACING:                  i64 = 840;
+pub const CAPM_2B_BOTTOM_PLATE_SPACING:     i64 = 1200;
+pub const CAPM_3_M3_ENCLOSURE:              i64 = 140;
+pub const CAPM_4_VIA3_ENCLOSURE:            i64 = 140;
+pub const CAPM_5_VIA3_SPACING:              i64 = 140;
+pub const CAPM_8_VIA2_SPACING:              i64 = 140;
+
+/// Magic's full rules hold unrelated met3 this far from a MIM top plate,
+/// which is capm.2b plus capm.3.
+pub const CAPM_11_UNRELATED_M3_SPACING:     i64 = 1340;
+
+// ==== Precision poly resistor =================================================
+
+pub const POLY_9_RESISTOR_SPACING:          i64 = 480;
+pub const LICON_1B_RESISTOR_CONTACT_WIDTH:  i64 = 190;
+pub const LICON_1C_RESISTOR_CONTACT_LENGTH: i64 = 2000;
+pub const URPM_1A_WIDTH:                    i64 = 1270;
+pub const URPM_2_SPACING:                   i64 = 840;
+pub const RPM_3_POLY_RESISTOR_ENCLOSURE:    i64 = 200;
+pub const RPM_4_PSDM_ENCLOSURE:             i64 = 110;
+pub const RPM_5_NPC_ENCLOSURE:              i64 = 95;
+
+/// Magic's full rules ask for this much head beyond the resistor body
+/// (licon.1c plus li.5 at both ends of the contact).
+pub const RESISTOR_HEAD_LENGTH:             i64 = 2160;
+
+/// The kit's least body length of res_xhigh_po. It is the device's
+/// published minimum, which Magic's device generator also holds, and no
+/// periphery rule names it.
+pub const RES_XHIGH_PO_MIN_LENGTH:          i64 = 500;
+
 // ==== Parameter checks ========================================================
 
 /// Refuse a length that is not on the manufacturing grid.

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* rstring_cells_edge.spice  Ideal string, tap 1 just inside +0.5 %
+* ------------------------------------------------------------------------------
+* Tap 1 reads 7 x 0.044 / (8 x 8.044) = +0.478618 %.
+
+.subckt rstring TOP T1 T2 T3 T4 T5 T6 T7 BOT B
+R1 BOT T1  10.44k
+R2 T1  T2  10k
+R3 T2  T3  10k
+R4 T3  T4  10k
+R5 T4  T5  10k
+R6 T5  T6  10k
+R7 T6  T7  10k
+R8 T7  TOP 10k
+.ends rstring

@@ -60,14 +60,15 @@ The LEF writer removes it.
 | `src/tech/`                 | layer map and periphery rule values                |
 | `src/geom/`, `src/layout/`  | rectangles, transforms, cells, GDS and LEF writers |
 | `src/netlist/`              | subcircuits, device cards and the SPICE writer     |
-| `src/devices/`              | MOS finger device and contact arrays               |
-| `src/prims/`                | finger patterns, MOS arrays, rings and DNW pocket  |
+| `src/devices/`              | MOS finger, poly resistor, MIM unit, contacts      |
+| `src/prims/`                | MOS arrays, rings, DNW pocket, string, MIM array   |
 | `src/tile/`                 | row stacking with alternate rows mirrored          |
 | `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/check/`                | the guard-ring closure check                       |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
+| `models/`                   | the corrected copy of the kit's poly resistor      |
 | `signoff/`                  | configuration, locked limits and `pending`         |
 | `tests/`                    | unit tests, cases and fault patches                |
 | `doc/`                      | datasheets, checks and the review table            |
@@ -89,28 +90,36 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
-| eight cells: drc, lvs with both sources, pex, lef      | clean and matched                          |              | passed  |
+| ten cells: drc, lvs with both sources, pex, lef        | clean and matched                          |              | passed  |
 | ring check, nine rings in eight cells                  | closed                                     |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
 | `nmirror_ratio_error`                                  | +0.056 % to +0.079 %, most at ff_cold_rclo | ±1 %         | met     |
 | `pmirror_ratio_error`                                  | −0.0005 % to −0.0003 %                     | ±1 %         | met     |
 | `pair_offset`                                          | −2.8·10⁻⁶ mV to −2.7·10⁻⁶ mV               | ±0.1 mV      | met     |
+| `string_tap_error`                                     | +0.01178 % to +0.01181 %, at tap 3         | ±0.5 %       | met     |
+| `mim_ratio_error`                                      | −0.033 % to −0.024 %, most at ff_cold_rclo | ±0.5 %       | met     |
+| `resistor_temperature`, own row of finding R12         | −0.280 % to +0.156 %, most at ff_cold_rclo | ±1 %         | met     |
 | `pair_offset_sigma`, 40 samples at tt                  | 1.416 mV                                   |              | stretch |
 | `nmos_array_match`, `pmos_array_match`                 | +0.0031 % to +0.0040 %, under 10⁻⁵ %       |              | stretch |
 | `dnw_pair_offset`                                      | −2.9·10⁻⁶ mV to −2.7·10⁻⁶ mV               |              | stretch |
 | `dnw_pair_offset_sigma`, 40 samples at tt              | 1.355 mV                                   |              | stretch |
+| `mim_unit_capacitance`                                 | 31.169 fF to 42.085 fF, 36.346 fF at tt    |              | stretch |
+| `resistor_temperature_kit`                             | −14.39 % to +29.72 %                       |              | stretch |
 | areas of `nmos_unit`, `pmos_unit`                      | 23.25 µm², 30.54 µm²                       |              |         |
 | areas of `nmos_interdigitated`, `pmos_common_centroid` | 112.32 µm², 181.71 µm²                     |              |         |
 | areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
 | area of `ndiffpair_dnw`                                | 345.27 µm²                                 |              |         |
+| areas of `rstring`, `mim_array`                        | 135.02 µm², 1309.70 µm²                    |              |         |
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
-| other Release 1 rows and cells                         | not built                                  |              | pending |
+| cell `pnp_unit`                                        | not built                                  |              | pending |
 | `.ci/run` on two cores                                 | 6 min 21 s                                 | 60 min       | met     |
 
 The unit cells are described in "MOS unit cells, datasheet", the arrays,
 mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
 n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well pocket and
-guard-ring check, datasheet". The review findings with the tests that cover
+guard-ring check, datasheet", and the resistor string, the MIM array, the
+choice of the MIM unit and the corrected resistor model in "Resistor string
+and MIM array, datasheet". The review findings with the tests that cover
 them are in "Trillage design review findings".
