@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 * Tap k of eight equal segments should sit at k/8 of the span from BOT to TOP.
 * The figure is the error of largest magnitude over taps 1 to 7, with its
-* sign, in percent of the span. The taps carry no load. The kit's segment
-* loses body resistance as its upper end rises above the substrate, about
-* 0.05 % per volt, so bare kit segments read +0.012 % at tap 4.
+* sign, in percent of the span, and each tap's error is printed beside it.
+* The taps carry no load. The kit's segment loses body resistance as its
+* terminal r1 rises above the substrate, about 0.05 % per volt, so bare kit
+* segments with r1 at the upper end read +0.012 % at tap 4.
 
 vstring_top       string_top       0  {vdd}
 vstring_bottom    string_bottom    0  0
@@ -14,7 +15,7 @@ xstring           string_top string_tap1 string_tap2 string_tap3 string_tap4
 
 * ==== Measurement =============================================================
 * The string must carry more than 1 uA at both ends, some 15 times below the
-* least expected (15.6 uA at ss_hot_rchi), and every tap must lie strictly
+* least expected (15.5 uA at ss_hot_rchi), and every tap must lie strictly
 * between the two ends, or the deck stops before printing any figure. An open
 * segment thus voids the run rather than reading a large error. The taps are
 * counted inside rather than outside because ngspice drops a tap that nothing
@@ -42,6 +43,7 @@ if top_current_ua > least_current_ua & bottom_current_ua > least_current_ua & ta
   let worst_tap     = 0
   foreach tap 1 2 3 4 5 6 7
     let error_pct = (v(string_tap$tap) - v(string_bottom) - $tap / 8 * span) / span * 100
+    let error_pct_tap$tap = error_pct
     if abs(error_pct) > abs(tap_error_pct)
       let tap_error_pct = error_pct
       let worst_tap     = $tap
@@ -50,6 +52,8 @@ if top_current_ua > least_current_ua & bottom_current_ua > least_current_ua & ta
   let string_current_ua = top_current_ua
   print tap_error_pct
   print worst_tap string_current_ua
+  print error_pct_tap1 error_pct_tap2 error_pct_tap3 error_pct_tap4
+  print error_pct_tap5 error_pct_tap6 error_pct_tap7
 else
   echo Error: the string carries under 1 uA or a tap is missing or outside its ends
   quit 1

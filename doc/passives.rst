@@ -36,8 +36,8 @@ netlister's output. The ports of ``rstring`` are as follows.
      - Net
      - Pin
    * - TOP
-     - upper end of segment 8
-     - met1 pad of its lower head
+     - upper end of the string, the lower head of segment 8
+     - met1 pad of that head
    * - T1 to T7
      - tap k between segments k and k + 1, T1 next to BOT
      - met1 strap across the two heads
@@ -81,8 +81,12 @@ plates on B.
 The device generator draws one straight poly body of W = 0.69 µm. The poly
 resistor marker (66/13) covers the body between the inner edges of the two
 contact slots, and that length is L, the length that Magic extracts and the
-kit's model reads as l. A length under the kit's least L of 0.5 µm, or off
-the 5 nm grid, is refused with an error that names the rule and the value.
+kit's model reads as l. Magic reads each head as reaching 0.08 µm into the
+marker, so the body that its rules check is the marker less 0.16 µm, and its
+rule P+ poly.1a, a least body width of 0.35 µm held in both directions, then
+asks for L of at least 0.51 µm. The kit's own device generator allows
+0.5 µm, which Magic's rules refuse. A length under 0.51 µm, or off the 5 nm
+grid, is refused with an error that names the rule and the value.
 The following table gives the head and the covers with the rule that sets
 each.
 
@@ -127,8 +131,9 @@ space (poly.9). Tap k joins segments k and k + 1 at their upper heads for odd
 k and at their lower heads for even k, so TOP and BOT both leave from the
 lower heads. Every strap is the same met1 bar across two neighbouring heads,
 so every tap carries the same wiring. The p+ implant, the nitride poly cut
-and the 2 kΩ/sq implant are drawn once over the whole row, since one cover
-per segment would break their spacing rules. The p+ implant fills the ring's
+and the 2 kΩ/sq implant each get one cover over the whole row, which merges
+with the segments' own, since separate covers would break their spacing
+rules. The p+ implant fills the ring's
 inside and meets the ring's own, since the 0.48 µm from the poly to the tap
 leaves no room for the 0.38 µm implant spacing. The heads of each dummy are
 tied to the ring in met1. The cell measures 13.25 µm × 10.19 µm, 135.02 µm².
@@ -181,19 +186,21 @@ by that plate. The cell measures 33.09 µm × 39.58 µm, 1309.70 µm².
 4 Choice of the MIM unit
 ========================
 
-The unit of 4 µm × 4 µm is chosen for the 128-unit DAC array of Release 3,
-whose column pitch is at most 7.5 µm ("Trillage architecture", section 8.2).
-Two bounds decide it. The kT/C noise sampled on the whole array must stay
-under half an LSB of the 14-bit conversion at every corner, and the unit with its bottom
-plate spacing must leave room in the column for the met4 lanes that shield
-the top-plate net.
+The unit of 4 µm × 4 µm is chosen for the 128-unit DAC array of Release 3.
+The column pitch of that array is at most 7.5 µm, as in "Area-efficient
+readout with 14-bit SAR-ADC for CMOS image sensors", sections 1 and 4, and as
+the stretch row ``column_pitch`` of the DAC's specification states. Two
+bounds decide the unit. This datasheet takes the kT/C noise sampled on the
+whole array to stay under half an LSB of the 14-bit conversion at every
+corner, and the unit with its bottom-plate spacing must leave room in the
+column for the met4 lanes that shield the top-plate net.
 
 The kit's model gives a unit C0 = Ca·(W + dw)·(L + dw), with Ca = 2.0 fF/µm²
 and dw = 0.15 µm at the typical corner, 1.78 fF/µm² and 0.055 µm at the low
-one and 2.23 fF/µm² and 0.245 µm at the high one. The LSB of a 1.5 V range
-over 14 bits is 91.55 µV, and its quantisation noise LSB/√12 is 26.4 µV. The
-following table gives the noise √(kT/128·C0) of the array by hand for three
-unit sizes.
+one and 2.23 fF/µm² and 0.245 µm at the high one. The range of 1.5 V over 14
+bits of the same paper, section 3, gives an LSB of 91.55 µV, whose
+quantisation noise LSB/√12 is 26.4 µV. The following table gives the noise
+√(kT/(128·C0)) of the array by hand for three unit sizes.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +250,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` within the
 run of ``.ci/run`` that "Trillage", section 5, records. Both cells pass DRC in
 the KLayout deck and Magic's full rules, LVS against the xschem golden and
 against the netlister's output, extraction and the LEF check. The following
-table gives the rows of the specification and the project's own rows for
+table gives the rows of the specification and the project's stretch row for
 these cells at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
 .. list-table::
@@ -264,36 +271,39 @@ these cells at the three corners tt, ss_hot_rchi and ff_cold_rclo.
      - −0.0243 %
      - −0.0329 %
      - ±0.5 %
-   * - ``resistor_temperature``, project row
-     - 0 %
-     - +0.156 %
-     - −0.280 %
-     - ±1 %
    * - ``mim_unit_capacitance``, stretch
      - 36.346 fF
      - 42.085 fF
      - 31.169 fF
      -
-   * - ``resistor_temperature_kit``, stretch
-     - 0 %
-     - +29.72 %
-     - −14.39 %
-     -
 
-The string carries 17.82 µA, 15.54 µA and 20.95 µA at the three corners. The
-extracted wiring capacitance is 7.42 fF in ``rstring`` and 104.97 fF in
-``mim_array``.
+The project's row ``resistor_temperature`` and the stretch row
+``resistor_temperature_kit`` of the same run are given in section 6. The
+string carries 17.82 µA, 15.54 µA and 20.95 µA at the three corners.
+Both cells are extracted with wiring resistance and capacitance, as every
+other cell of the configuration. Magic's resistance extraction served both,
+so neither is set to capacitance alone. The extracted wiring capacitance is
+7.42 fF in ``rstring`` and 104.97 fF in ``mim_array``.
 
 5.2 Resistor string
 -------------------
 
 The tap error comes from the kit's substrate term, which lowers a segment's
-body resistance by about 0.053 % for each volt that its upper end stands
-above B. The segments' upper ends rise by 0.225 V apiece, which bows tap k
-upwards by about 0.0117 % × k(8 − k)/16 of the span, +0.0117 % at tap 4 by
-hand. Bare kit segments read +0.0118 % at tap 4 in the bench test (section
-7). On the layout tap 3 reads 0.00003 % more than tap 4, so the straps add no
-error that the bench can see.
+body resistance by about 0.0526 % for each volt that its terminal r1 stands
+above B. With r1 at the upper end of every segment, the upper ends rising by
+0.225 V apiece, and the body 98.5 % of a segment, tap k bows upwards by about
+0.0117 % × k(8 − k)/16 of the span, +0.0117 % at tap 4 by hand. Bare kit
+segments so written read +0.0118 % at tap 4 in the bench test (section 7).
+
+The extracted netlist writes r1 at the lower end of segments 1, 3, 5 and 7
+and at the upper end of the others, since Magic orders a resistor's
+terminals by its own rule and LVS does not compare their order. The r1 ends
+then stand at 0, 2, 2, 4, 4, 6, 6 and 8 steps of 0.225 V, which flattens the
+bow to 0.5, 0.75, 1, 1, 1, 0.75 and 0.5 of its peak, and the bench prints
++0.01178 %, +0.01175 % and +0.01172 % for taps 3, 4 and 5 at tt. The
+string's figure thus
+depends on that order, by at most the 0.0117 % of the bow, and not on the
+straps.
 
 The string's resistance by hand, from the kit's body and head equations at
 tt without the voltage terms, is 8 × (12.43 kΩ + 2 × 92.1 Ω) = 100.93 kΩ. The
@@ -311,8 +321,9 @@ two parts. The kit's model gives 2.0 fF/µm² × (4 + 0.15 µm)² = 34.445 fF at
 tt, of which 32.0 fF is the area and 2.4 fF the fringe that the width bias dw
 stands for. The extracted netlist adds 1.901 fF of wiring capacitance between
 TOP and G1. Magic's coefficients give 1.05 fF of it by hand, 84.03 aF/µm²
-under the 12.46 µm² of the unit's met4 plate, and at most 0.93 fF of met4
-edge fringe over the plate's margin. The sum 34.445 + 1.901 = 36.346 fF
+under the 12.46 µm² of the unit's met4 plate, and at most 0.93 fF of fringe,
+70.52 aF/µm along the 13.1 µm of the plate's edge that the straps leave,
+over the bottom plate's margin. The sum 34.445 + 1.901 = 36.346 fF
 matches the measured 36.346 fF, and 40.185 + 1.901 and 29.269 + 1.901 match
 the high and low corners to 0.001 fF. A factor of two or a missing fringe
 term would differ by 2.4 fF or more.
@@ -404,20 +415,24 @@ as "Trillage architecture", section 2, gives.
 =======
 
 ``cargo test`` holds the generators to their rules and intent. A resistor of
-L = 495 nm is refused naming the rule and both values, and one of 500 nm is
+L = 505 nm is refused naming the rule and both values, and one of 510 nm is
 drawn. A length off the grid is refused. A MIM side of 995 nm is refused
 under capm.1 in either direction, and 1000 nm is drawn. Both cards follow the
 kit's xschem symbols. The string's ports run TOP, T1 to T7, BOT and B, its
 cards run from BOT to TOP with both dummies on B, every tap strap is the same
 bar, alternating between the upper and lower heads, and no tap lies closer
 than 0.48 µm to the poly. A string without segments and cards with the wrong
-number of nodes are refused. A map with rows of unequal length, an unknown
-letter or a group without a unit, an array without dummies and a column with
-more nets than a unit has tracks are refused. The group centroids of the
-catalogue map are checked, and the array's cards hold 1, 2, 4, 8 and 1 units
-and 20 dummies on B. Every active unit touches exactly two met4 straps of the
-same area and no spine, every dummy only its own tie, and no unit touches the
-TOP bus. Every body track lands on both sides of the ring with a via.
+number of nodes are refused, and a string of seven segments with two dummies
+at each end ends at an upper head. Every pin of ``rstring`` lies on its node.
+A map with rows of unequal length, an unknown letter or a group without a
+unit, and an array without dummies are refused. A 1.5 µm unit holds three
+tracks, so a column of two groups beside the body is drawn and one of three
+groups is refused. The catalogue's map, read back from its cards, holds 1,
+2, 4, 8 and 1 units, and its group centroids lie where section 3.4 gives
+them. Its 20 dummies have both plates on B. Every active unit touches exactly
+two met4 straps of the same area and no spine, every dummy only its own tie,
+and the met4 joined to the TOP bus holds every active unit's plate and no
+dummy's. Every body track lands on both sides of the ring with a via.
 
 The bench tests run each bench in plain ngspice at tt on stand-in cells. The
 following table gives their cases.
@@ -432,7 +447,8 @@ following table gives their cases.
      - bare kit segments, +0.0118 % at tap 4, hand +0.0117 %. Ideal
        segments with segment 2 10 % high, +0.926 % at tap 2, and with
        segment 6 10 % high, −0.772 % at tap 5. Segment 1 4.8 % high,
-       +0.522 %, just past the limit, and 4.4 % high, +0.479 %, just inside.
+       +0.522 %, and 4.8 % low, −0.528 %, just past the limit on either
+       side, and 4.4 % high, +0.479 %, just inside.
      - an open segment, a tap that nothing touches, a missing cell, a
        garbled cell netlist
    * - ``mim``

@@ -25,21 +25,21 @@
 + w = 1  l = 1
 
 * Effective length and width
-.param leff   = {l-0.0592}
-+      weff   = {w-0.056+2*sw_polycd}
+.param leff     = {l-0.0592}
++      weff     = {w-0.056+2*sw_polycd}
 
 * Voltage coefficient
-+      bp2    = -0.1228
-+      bq2    = 1.304
-+      bp22   = -0.2874
-+      bp23   = 0.5252
++      bp2      = -0.1228
++      bq2      = 1.304
++      bp22     = -0.2874
++      bp23     = 0.5252
 
 * Substrate coefficient
-+      sub1   = 1.2
-+      sub2   = 41.26e-3
-+      sub3   = 8.697e-3
-+      sub4   = 24
-+      sub5   = 39.86
++      sub1     = 1.2
++      sub2     = 41.26e-3
++      sub3     = 8.697e-3
++      sub4     = 24
++      sub5     = 39.86
 
 * Temperature coefficient of the body
 +      tc1body  = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -47,11 +47,11 @@
 +      tnombody = 25
 
 * Head and body with mismatch
-+      rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
-+      rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
-+      Efac   = {1/leff*(1+bp22/w+bp23*min(0.2,leff-0.5)*log(leff/w))}
-+      rhead  = {rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult))}
-+      rbody  = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}
++      rhead0   = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
++      rbody0   = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
++      Efac     = {1/leff*(1+bp22/w+bp23*min(0.2,leff-0.5)*log(leff/w))}
++      rhead    = {rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult))}
++      rbody    = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}
 
 rend1  r0 t1  reshead  r = {rhead}
 rend2  t2 r1  reshead  r = {rhead}

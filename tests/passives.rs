@@ -52,11 +52,12 @@ fn overlaps(a: &Rect, b: &Rect) -> bool {
 
 #[test]
 fn resistor_just_under_the_least_length_is_refused() {
-    let error = res_xhigh_po(495).expect_err("495 nm is under the kit's 500 nm");
+    // Magic reads a 505 nm marker as a 345 nm body, under its 350 nm.
+    let error = res_xhigh_po(505).expect_err("505 nm leaves Magic too short a body");
     let text = error.to_string();
-    assert_eq!(rule_and_value(error), ("res_xhigh_po lmin", 495));
-    assert!(text.contains("495") && text.contains("500"), "{text}");
-    assert!(res_xhigh_po(500).is_ok());
+    assert_eq!(rule_and_value(error), ("P+ poly.1a", 505));
+    assert!(text.contains("505") && text.contains("510"), "{text}");
+    assert!(res_xhigh_po(510).is_ok());
 }
 
 #[test]
@@ -122,12 +123,31 @@ fn every_tap_strap_is_the_same_bar() {
 }
 
 #[test]
+fn odd_string_ends_at_an_upper_head() {
+    let string = resistor_string(StringParams { segments: 7, length: 2000, dummies: 2 }, "s").expect("a string");
+    assert_eq!(string.nodes.len(), 8);
+    assert!(string.nodes[7].y0 > 1000 && string.nodes[0].y1 < 1000, "{:?}", string.nodes);
+    assert_eq!(string.dummies.len(), 8);
+    assert_eq!(string.dummies.iter().filter(|(_, left)| *left).count(), 4);
+    assert_eq!(string.cards(&["A", "B", "C", "D", "E", "F", "G", "H"], "S").expect("cards").len(), 11);
+}
+
+#[test]
 fn string_pins_sit_on_its_nodes() {
     let cell = find("rstring").expect("a catalogue cell").layout().expect("a layout");
     let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["TOP", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "BOT", "B"]);
-    let strap = cell.pins[1].rect;
-    assert!(cell.pins[1..8].iter().all(|p| (p.rect.width(), p.rect.height()) == (strap.width(), strap.height())));
+
+    // Node k of the string is BOT for k = 0, Tk between and TOP for k = 8.
+    let string = resistor_string(StringParams { segments: 8, length: 4000, dummies: 1 }, "s").expect("a string");
+    let bottom = cell.pins[8].rect;
+    let (dx, dy) = (bottom.x0 - string.nodes[0].x0, bottom.y0 - string.nodes[0].y0);
+    let mut pins = vec![bottom];
+    pins.extend(cell.pins[1..8].iter().map(|p| p.rect));
+    pins.push(cell.pins[0].rect);
+    for (k, pin) in pins.iter().enumerate() {
+        assert_eq!(*pin, string.nodes[k].translate(dx, dy), "node {k}");
+    }
 }
 
 #[test]
@@ -158,28 +178,36 @@ fn malformed_maps_are_refused() {
 }
 
 #[test]
-fn column_with_more_nets_than_tracks_is_refused() {
-    let mut narrow = array_params("1/2/4/8/T");
-    narrow.unit = MimParams { width: 1500, length: 1500 };
-    let text = parameter_text(mim_array(narrow, "a").expect_err("six nets under a 1.5 um unit"));
-    assert!(text.contains("needs 6 tracks"), "{text}");
+fn column_with_one_net_more_than_its_tracks_is_refused() {
+    // A 1.5 um unit holds three tracks, the body and two groups.
+    let three = |map: &str| MimArrayParams {
+        unit:    MimParams { width: 1500, length: 1500 },
+        map:     map.to_string(),
+        groups:  vec![('1', "G1".to_string()), ('2', "G2".to_string()), ('4', "G4".to_string())],
+        dummies: 1,
+    };
+    assert!(mim_array(three("12/44"), "a").is_ok());
+    let text = parameter_text(mim_array(three("1/2/4"), "a").expect_err("four nets under a 1.5 um unit"));
+    assert!(text.contains("needs 4 tracks, and a 1500 nm unit holds 3"), "{text}");
 }
 
 #[test]
-fn group_centroids_lie_at_the_centre() {
-    let array = mim_array(array_params("4884/8128/82T8/4884"), "a").expect("an array");
+fn catalogue_group_centroids_lie_at_the_centre() {
+    // The catalogue's cards hold the active units in map order, rows first.
+    let subckt = netlist("mim_array");
+    let letter = |net: &str| if net == "GT" { 'T' } else { net.chars().nth(1).expect("a group net") };
+    let active: Vec<char> = subckt.capacitors.iter().filter(|c| c.top == "TOP").map(|c| letter(&c.bottom)).collect();
+    let rows: Vec<String> = active.chunks(4).map(|row| row.iter().collect()).collect();
+    assert_eq!(rows.join("/"), "4884/8128/82T8/4884");
+
     let mut sums: BTreeMap<String, (f64, f64, f64)> = BTreeMap::new();
-    for (i, row) in array.places.iter().enumerate() {
-        for (j, place) in row.iter().enumerate() {
-            if let Some(net) = place {
-                let entry = sums.entry(net.clone()).or_default();
-                *entry = (entry.0 + i as f64, entry.1 + j as f64, entry.2 + 1.0);
-            }
-        }
+    for (k, card) in subckt.capacitors.iter().filter(|c| c.top == "TOP").enumerate() {
+        let entry = sums.entry(card.bottom.clone()).or_default();
+        *entry = (entry.0 + (k / 4) as f64, entry.1 + (k % 4) as f64, entry.2 + 1.0);
     }
     let centroid = |net: &str| {
         let (i, j, n) = sums[net];
-        (i / n - 2.5, j / n - 2.5)
+        (i / n - 1.5, j / n - 1.5)
     };
     for net in ["G2", "G4", "G8"] {
         assert_eq!(centroid(net), (0.0, 0.0), "{net}");
@@ -213,6 +241,33 @@ fn top_plate_reaches_every_active_unit_alike_and_no_dummy() {
     assert_eq!(active.len(), 16);
     assert!(active.iter().all(|r| r.1 == 2 && r.2 == active[0].2 && !r.3), "{active:?}");
     assert!(reached.iter().filter(|r| !r.0).all(|r| r.1 == 1 && !r.3), "dummies: {reached:?}");
+
+    // The met4 joined to the top-plate bus holds every active plate and no dummy's.
+    let metal = array.cell.flat_on(tech::MET4);
+    let mut joined = vec![false; metal.len()];
+    let mut frontier: Vec<usize> = (0..metal.len()).filter(|&k| overlaps(&metal[k], &array.top)).collect();
+    for &k in &frontier {
+        joined[k] = true;
+    }
+    while let Some(k) = frontier.pop() {
+        for other in 0..metal.len() {
+            let touching = metal[k].x0 <= metal[other].x1
+                && metal[other].x0 <= metal[k].x1
+                && metal[k].y0 <= metal[other].y1
+                && metal[other].y0 <= metal[k].y1;
+            if !joined[other] && touching {
+                joined[other] = true;
+                frontier.push(other);
+            }
+        }
+    }
+    for (i, row) in array.places.iter().enumerate() {
+        for (j, place) in row.iter().enumerate() {
+            let top = array.unit.top.translate(j as i64 * pitch_x, (rows - 1 - i) as i64 * pitch_y);
+            let on_bus = metal.iter().zip(&joined).any(|(m, &joined)| joined && *m == top);
+            assert_eq!(on_bus, place.is_some(), "unit ({i}, {j})");
+        }
+    }
 }
 
 #[test]

@@ -22,9 +22,13 @@ pub const XHIGH_PO_MODEL: &str = "sky130_fd_pr__res_xhigh_po_0p69";
 /// and 0.70 um.
 pub const XHIGH_PO_WIDTH: i64 = 690;
 
-/// Poly beyond the body at each end: the slot and the poly's directional
-/// enclosure of it.
-pub const HEAD_EXTENSION: i64 = LICON_1C_RESISTOR_CONTACT_LENGTH + LICON_8A_POLY_ENCLOSURE_DIRECTIONAL;
+/// Poly beyond the marker at each end, the slot and the poly's directional
+/// enclosure of it, which makes Magic's head as long as its rule asks.
+pub const HEAD_EXTENSION: i64 = RESISTOR_HEAD_LENGTH - RESISTOR_HEAD_REACH;
+
+/// The least marker length that leaves Magic a body of its least width.
+/// The kit's device generator allows 0.5 um, which Magic's rules refuse.
+pub const LEAST_LENGTH: i64 = P_POLY_1A_RESISTOR_WIDTH + 2 * RESISTOR_HEAD_REACH;
 
 /// A drawn resistor and the places of its terminals.
 #[derive(Debug, Clone)]
@@ -55,7 +59,7 @@ impl Resistor {
 /// Refuse a body length that the kit cannot make, naming the rule.
 pub fn check_length(length: i64) -> Result<()> {
     on_grid("resistor body length", length)?;
-    at_least("resistor body length", length, RES_XHIGH_PO_MIN_LENGTH, "res_xhigh_po lmin")
+    at_least("resistor body length", length, LEAST_LENGTH, "P+ poly.1a")
 }
 
 // ==== Generator ===============================================================
@@ -109,6 +113,11 @@ pub fn res_xhigh_po(length: i64) -> Result<Resistor> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn head_is_the_slot_and_its_enclosure() {
+        assert_eq!(HEAD_EXTENSION, LICON_1C_RESISTOR_CONTACT_LENGTH + LICON_8A_POLY_ENCLOSURE_DIRECTIONAL);
+    }
 
     #[test]
     fn marker_spans_the_inner_slot_edges() {

@@ -136,7 +136,7 @@ pub fn mim_array(params: MimArrayParams, name: &str) -> Result<MimArray> {
         .collect();
     let origin = |i: usize, j: usize| (j as i64 * pitch_x, (rows - 1 - i) as i64 * pitch_y);
 
-    // Tracks under each column: the body first, then its groups in bus order
+    // Tracks under each column, the body's first
     let positions = (params.unit.width - TRACK_WIDTH) / TRACK_PITCH + 1;
     let offset = grid_down((params.unit.width - (positions - 1) * TRACK_PITCH - TRACK_WIDTH) / 2);
     let track_x = |j: usize, k: usize| origin(0, j).0 + offset + k as i64 * TRACK_PITCH;
@@ -182,10 +182,12 @@ pub fn mim_array(params: MimArrayParams, name: &str) -> Result<MimArray> {
         }
     }
 
-    // Top plate: spines beside every active column, straps, bus above
+    // Top-plate spines, straps and bus. Each spine runs on one pitch past
+    // the lowest active row, so that the lowest units see the same spine
+    // beside them as the others. The bus keeps the spacing of wide met4
+    // from the top row's bottom plates, and so from their met4.
     let lowest_active = origin(rows - d - 1, 0).1;
-    let top_bus_y0 = origin(0, 0).1 + params.unit.length + CAPM_3_M3_ENCLOSURE + M4_5AB_WIDE_SPACING;
-    let top_bus_y0 = grid_up(top_bus_y0);
+    let top_bus_y0 = grid_up(origin(0, 0).1 + params.unit.length + CAPM_3_M3_ENCLOSURE + M4_5AB_WIDE_SPACING);
     let channel = |j: usize| origin(0, j).0 + params.unit.width + (pitch_x - params.unit.width) / 2;
     let mut spines = Vec::new();
     for j in d - 1..columns - d {

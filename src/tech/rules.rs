@@ -135,10 +135,13 @@ pub const RPM_5_NPC_ENCLOSURE:              i64 = 95;
 /// (licon.1c plus li.5 at both ends of the contact).
 pub const RESISTOR_HEAD_LENGTH:             i64 = 2160;
 
-/// The kit's least body length of res_xhigh_po. It is the device's
-/// published minimum, which Magic's device generator also holds, and no
-/// periphery rule names it.
-pub const RES_XHIGH_PO_MIN_LENGTH:          i64 = 500;
+/// Magic reads each contact head as reaching this far into the resistor
+/// marker, so the body that it checks is the marker less twice this.
+pub const RESISTOR_HEAD_REACH:              i64 = 80;
+
+/// Magic's least width of a p+ poly resistor body, which it holds in both
+/// directions, so that it also bounds the body's length.
+pub const P_POLY_1A_RESISTOR_WIDTH:         i64 = 350;
 
 // ==== Parameter checks ========================================================
 

@@ -38,6 +38,11 @@ error=$(figure tap_error_pct rstring_cells_beyond); tap=$(figure worst_tap rstri
 expect "first segment 4.8 % high reads +0.521869 %, just past the limit ($error %, tap $tap)" \
     "$([ $status -eq 0 ] && [ "$(within "$tap" 1 1)" = yes ] && within "$error" 0.521769 0.521969)" "$folder/rstring_cells_beyond.log"
 
+run rstring_cells_below; status=$?
+error=$(figure tap_error_pct rstring_cells_below); tap=$(figure worst_tap rstring_cells_below)
+expect "first segment 4.8 % low reads -0.528169 %, just past the limit ($error %, tap $tap)" \
+    "$([ $status -eq 0 ] && [ "$(within "$tap" 1 1)" = yes ] && within "$error" -0.528269 -0.528069)" "$folder/rstring_cells_below.log"
+
 run rstring_cells_edge; status=$?
 error=$(figure tap_error_pct rstring_cells_edge); tap=$(figure worst_tap rstring_cells_edge)
 expect "first segment 4.4 % high reads +0.478618 %, just inside the limit ($error %, tap $tap)" \
