@@ -448,15 +448,18 @@ following table gives their cases.
        segments with segment 2 10 % high, +0.926 % at tap 2, and with
        segment 6 10 % high, −0.772 % at tap 5. Segment 1 4.8 % high,
        +0.522 %, and 4.8 % low, −0.528 %, just past the limit on either
-       side, and 4.4 % high, +0.479 %, just inside.
-     - an open segment, a tap that nothing touches, a missing cell, a
-       garbled cell netlist
+       side, and 4.4 % high, +0.479 %, just inside. Segments of 210 kΩ,
+       1.071 µA, just over the bench's floor of 1 µA, 0 %.
+     - segments of 240 kΩ, 0.938 µA, just under the floor, an open segment,
+       a tap that nothing touches, a missing cell, a garbled cell netlist
    * - ``mim``
      - ideal units and bare kit units, 0 % and 34.445 fF. G8 units 0.52 %
        larger and 0.52 % smaller, ±0.52 %. 20 fF from G1 to B, which leaves
-       0 % and 34.445 fF.
-     - an open G1 plate, a G8 group of seven units, a missing cell, a
-       garbled cell netlist
+       0 % and 34.445 fF. Units of 10.5 fF, just over the bench's floor of
+       10 fF, 0 %.
+     - units of 9.5 fF, just under the floor, a G8 group of nine units,
+       past the bench's bound of 8.5 units, an open G1 plate, a G8 group of
+       seven units, a missing cell, a garbled cell netlist
    * - ``rtemp``
      - bare kit segments at 125 °C, +0.082 % and +27.25 % for the kit.
        Plain resistors without a coefficient, +27.6 %, which fails the row.

@@ -13,12 +13,10 @@ use crate::netlist::Subckt;
 use crate::prims::array::{ArrayDevice, MosArray};
 use crate::prims::mim_array::{mim_array, MimArrayParams};
 use crate::prims::pocket::deep_nwell_pocket;
-use crate::prims::ring::{clearance, guard_ring, inner_box, RingKind};
+use crate::prims::ring::{guard_ring, inner_box, RingKind};
 use crate::prims::string::{resistor_string, StringParams};
 use crate::route::{risers, route_row, via_stack, VIA_PAD};
-use crate::tech::{
-    grid_down, grid_up, Layer, LI1, MET1, MET2, MET4, POLY_9_RESISTOR_SPACING, PSDM, VIA, VIA_1A_SIZE,
-};
+use crate::tech::{Layer, LI1, MET1, MET2, MET4, POLY_9_RESISTOR_SPACING, PSDM, VIA, VIA_1A_SIZE};
 use crate::tile::stack;
 
 /// A catalogue cell: one value gives both its layout and its netlist.
@@ -262,14 +260,7 @@ impl Generator for StringCell {
             .ok_or_else(|| Error::Parameter(format!("{} draws nothing", self.name)))?;
 
         // The tap keeps the poly resistor spacing from the poly.
-        let margin = clearance();
-        let clear = string.poly.expand(POLY_9_RESISTOR_SPACING);
-        let inner = Rect::new(
-            grid_down(clear.x0.min(content.x0 - margin)),
-            grid_down(clear.y0.min(content.y0 - margin)),
-            grid_up(clear.x1.max(content.x1 + margin)),
-            grid_up(clear.y1.max(content.y1 + margin)),
-        );
+        let inner = inner_box(content).union(&string.poly.expand(POLY_9_RESISTOR_SPACING));
         let ring = guard_ring(RingKind::PTap, inner)?;
 
         let mut top = Cell::new(self.name.clone());

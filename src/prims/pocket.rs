@@ -8,7 +8,7 @@ use crate::error::Result;
 use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::netlist::microns;
-use crate::prims::ring::{tap_ring, Ring, RingKind};
+use crate::prims::ring::{band, tap_ring, Ring, RingKind};
 use crate::tech::*;
 
 #[derive(Debug, Clone)]
@@ -19,16 +19,6 @@ pub struct Pocket {
     /// The n-tap ring in the n-well on the deep n-well's edge.
     pub well:   Ring,
     pub dnwell: Rect,
-}
-
-/// The four sides of a band between two nested boxes.
-fn band(outer: Rect, inner: Rect) -> [Rect; 4] {
-    [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ]
 }
 
 // ==== Generator ===============================================================

@@ -68,6 +68,17 @@ pub fn inner_box(extent: Rect) -> Rect {
     )
 }
 
+/// The four sides of a band between two nested boxes: bottom, top, left and
+/// right, the lower and upper sides spanning the full width.
+pub fn band(outer: Rect, inner: Rect) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
 // ==== Generators ==============================================================
 
 /// A guard ring: the tap ring, and for an n-tap ring the n-well over it and
@@ -101,11 +112,8 @@ pub fn tap_ring(kind: RingKind, inner: Rect) -> Result<Ring> {
     let w = RING_WIDTH;
     let outer = inner.expand(w);
 
-    let bottom = Rect::new(outer.x0, outer.y0, outer.x1, inner.y0);
-    let top = Rect::new(outer.x0, inner.y1, outer.x1, outer.y1);
-    let left = Rect::new(outer.x0, inner.y0, inner.x0, inner.y1);
-    let right = Rect::new(inner.x1, inner.y0, outer.x1, inner.y1);
-    let segments = [bottom, top, left, right];
+    let segments = band(outer, inner);
+    let [bottom, top, left, right] = segments;
 
     for segment in segments {
         cell.add(TAP, segment);

@@ -40,7 +40,17 @@ error=$(figure ratio_error_pct mim_cells_substrate); c1=$(figure c1_ff mim_cells
 expect "20 fF from G1 to B leaves 0 % and 34.445 fF ($error %, $c1 fF)" \
     "$([ $status -eq 0 ] && [ "$(within "$c1" 34.44 34.45)" = yes ] && within "$error" -1e-6 1e-6)" "$folder/mim_cells_substrate.log"
 
-for void in "mim_cells_open:an open G1 plate" "mim_cells_short:a G8 unit left out" \
+# The G1 unit must exceed 10 fF and G8 must lie within half a unit of eight.
+# Ideal units of 10.5 fF read 0 %, and units of 9.5 fF and a ninth G8 unit
+# void the run below.
+
+run mim_cells_small; status=$?
+error=$(figure ratio_error_pct mim_cells_small); c1=$(figure c1_ff mim_cells_small)
+expect "units of 10.5 fF, just over the floor, read 0 % and 10.5 fF ($error %, $c1 fF)" \
+    "$([ $status -eq 0 ] && [ "$(within "$c1" 10.499 10.501)" = yes ] && within "$error" -1e-6 1e-6)" "$folder/mim_cells_small.log"
+
+for void in "mim_cells_faint:units of 9.5 fF, just under the floor," "mim_cells_extra:a ninth G8 unit" \
+            "mim_cells_open:an open G1 plate" "mim_cells_short:a G8 unit left out" \
             "mim_cells_missing:a missing cell" "mim_cells_garbled:a garbled cell netlist"; do
     case=${void%%:*}
     run "$case"; status=$?

@@ -48,7 +48,16 @@ error=$(figure tap_error_pct rstring_cells_edge); tap=$(figure worst_tap rstring
 expect "first segment 4.4 % high reads +0.478618 %, just inside the limit ($error %, tap $tap)" \
     "$([ $status -eq 0 ] && [ "$(within "$tap" 1 1)" = yes ] && within "$error" 0.478518 0.478718)" "$folder/rstring_cells_edge.log"
 
-for void in "rstring_cells_open:an open segment" "rstring_cells_floating:a tap that nothing touches" \
+# The string must carry 1 uA. Ideal segments of 210 kohm carry 1.071 uA and
+# read 0 %, and segments of 240 kohm carry 0.938 uA and void the run below.
+
+run rstring_cells_weak; status=$?
+error=$(figure tap_error_pct rstring_cells_weak)
+expect "a string carrying 1.071 uA, just over the floor, reads 0 % ($error %)" \
+    "$([ $status -eq 0 ] && within "$error" -1e-6 1e-6)" "$folder/rstring_cells_weak.log"
+
+for void in "rstring_cells_faint:a string carrying 0.938 uA, just under the floor," \
+            "rstring_cells_open:an open segment" "rstring_cells_floating:a tap that nothing touches" \
             "rstring_cells_missing:a missing cell" "rstring_cells_garbled:a garbled cell netlist"; do
     case=${void%%:*}
     run "$case"; status=$?
