@@ -114,7 +114,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | cell `pnp_unit`                                        | not built                                  |              | pending |
-| `.ci/run` on two cores                                 | 10 min 17 s                                | 60 min       | met     |
+| `.ci/run` on two cores                                 | 13 min 9 s                                 | 60 min       | met     |
 
 The unit cells are described in "MOS unit cells, datasheet", the arrays,
 mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
