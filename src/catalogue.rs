@@ -4,6 +4,7 @@
 
 use std::rc::Rc;
 
+use crate::devices::contacts::VIA_PAD;
 use crate::devices::mim::MimParams;
 use crate::devices::mos::{mos, MosParams, MosType};
 use crate::error::{Error, Result};
@@ -15,7 +16,7 @@ use crate::prims::mim_array::{mim_array, MimArrayParams};
 use crate::prims::pocket::deep_nwell_pocket;
 use crate::prims::ring::{guard_ring, inner_box, RingKind};
 use crate::prims::string::{resistor_string, StringParams};
-use crate::route::{risers, route_row, via_stack, VIA_PAD};
+use crate::route::{risers, route_row, via_stack};
 use crate::tech::{Layer, LI1, MET1, MET2, MET4, POLY_9_RESISTOR_SPACING, PSDM, VIA, VIA_1A_SIZE};
 use crate::tile::stack;
 

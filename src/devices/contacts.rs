@@ -3,7 +3,13 @@
 // ------------------------------------------------------------------------------
 
 use crate::geom::Rect;
-use crate::tech::grid_down;
+use crate::tech::*;
+
+/// Width of a via pad and of a riser.
+pub const VIA_PAD: i64 = VIA_1A_SIZE + 2 * VIA_5A_M1_ENCLOSURE_DIRECTIONAL;
+
+/// How far a via pad reaches beyond a contact column's strap on each side.
+pub const VIA_PAD_OVERHANG: i64 = (VIA_PAD - (CT_1_SIZE + 2 * M1_4_MCON_ENCLOSURE)) / 2;
 
 /// How many cuts of a size and spacing fit along a length.
 pub fn count(length: i64, size: i64, space: i64) -> i64 {

@@ -380,12 +380,12 @@ impl MosArray {
             for (column, strap) in plan.columns.iter().zip(&column_pads) {
                 let Some(strap) = strap else { continue };
                 let gap = (pad.x0 - strap.x1).max(strap.x0 - pad.x1);
-                if column.role == Role::Trunk && gap < M1_2_SPACING + crate::route::VIA_PAD_OVERHANG {
+                if column.role == Role::Trunk && gap < M1_2_SPACING + contacts::VIA_PAD_OVERHANG {
                     return Err(Error::Rule {
                         rule:    "m1.2",
                         what:    format!("gap between the gate line of {} and a drain strap", gate.net),
                         value:   gap,
-                        limit:   M1_2_SPACING + crate::route::VIA_PAD_OVERHANG,
+                        limit:   M1_2_SPACING + contacts::VIA_PAD_OVERHANG,
                         meaning: "the array needs at least",
                     });
                 }

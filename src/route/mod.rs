@@ -9,7 +9,7 @@
 
 use std::collections::BTreeMap;
 
-use crate::devices::contacts;
+use crate::devices::contacts::{self, VIA_PAD};
 use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::prims::array::{Role, RowDevices};
@@ -21,12 +21,6 @@ pub const BUS_WIDTH: i64 = 480;
 
 /// Width of a met2 trunk, which holds two vias across.
 pub const TRUNK_WIDTH: i64 = 2 * VIA_1A_SIZE + VIA_2_SPACING + 2 * VIA_5A_M1_ENCLOSURE_DIRECTIONAL;
-
-/// Width of a via pad and of a riser.
-pub const VIA_PAD: i64 = VIA_1A_SIZE + 2 * VIA_5A_M1_ENCLOSURE_DIRECTIONAL;
-
-/// How far a via pad reaches beyond a contact column's strap on each side.
-pub const VIA_PAD_OVERHANG: i64 = (VIA_PAD - (CT_1_SIZE + 2 * M1_4_MCON_ENCLOSURE)) / 2;
 
 // ==== Vias ====================================================================
 
