@@ -26,7 +26,8 @@ pub trait Generator {
     fn layout(&self) -> Result<Cell>;
     fn netlist(&self) -> Result<Vec<Subckt>>;
 
-    /// How many nested tap rings the ring check proves around the devices.
+    /// How many tap rings the ring check proves around the devices, resistor
+    /// bodies and MIM plates, nested or side by side.
     fn rings(&self) -> usize;
 }
 
@@ -304,7 +305,7 @@ impl Generator for StringCell {
     }
 
     fn rings(&self) -> usize {
-        0
+        1
     }
 }
 
@@ -383,7 +384,7 @@ impl Generator for MimArrayCell {
     }
 
     fn rings(&self) -> usize {
-        0
+        1
     }
 }
 

@@ -39,20 +39,27 @@ fn check_rings(path: &Path) -> trillage::Result<bool> {
     if generator.rings() == 0 {
         return Err(trillage::Error::Parameter(format!("the catalogue checks no ring of {cell}")));
     }
-    let openings = rings::check(path, cell, generator.rings())?;
-    for opening in &openings {
-        for line in opening.to_string().lines() {
+    let shapes = rings::read(path, cell)?;
+    let findings = rings::prove(&shapes, generator.rings(), cell)?;
+    for finding in &findings {
+        for line in finding.to_string().lines() {
             println!("{cell}: {line}");
         }
     }
-    if openings.is_empty() {
-        let rings = match generator.rings() {
+    if findings.is_empty() {
+        let closed = match generator.rings() {
             1 => "one ring".to_string(),
-            count => format!("{count} nested rings"),
+            count => format!("{count} rings"),
         };
-        println!("{cell}: {rings} closed around every device diffusion");
+        let guarded: Vec<String> = rings::Guarded::ALL
+            .iter()
+            .map(|kind| (kind, shapes.of(*kind).len()))
+            .filter(|(_, count)| *count > 0)
+            .map(|(kind, count)| format!("{count} {} shape{}", kind.noun(), if count == 1 { "" } else { "s" }))
+            .collect();
+        println!("{cell}: {closed} closed around {}", guarded.join(" and "));
     }
-    Ok(openings.is_empty())
+    Ok(findings.is_empty())
 }
 
 fn main() -> ExitCode {

@@ -260,3 +260,49 @@ fn abstract_refuses_a_cell_off_the_origin() {
     assert!(lef::abstract_view(&cell).is_err());
     assert!(lef::abstract_view(&Cell::new("empty")).is_err());
 }
+
+// ==== Sources =================================================================
+
+/// The crate paths that a module's files name, `crate::route` and the like.
+fn modules_named(folder: &str) -> Vec<String> {
+    let mut named = Vec::new();
+    for entry in std::fs::read_dir(folder).expect("a source folder") {
+        let path = entry.expect("an entry").path();
+        let text = std::fs::read_to_string(&path).expect("a source file");
+        for (at, _) in text.match_indices("crate::") {
+            let rest = &text[at + "crate::".len()..];
+            let end = rest.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(rest.len());
+            named.push(rest[..end].to_string());
+        }
+    }
+    named
+}
+
+#[test]
+fn router_depends_on_the_primitives_and_not_the_other_way() {
+    assert!(modules_named("src/route").contains(&"prims".to_string()));
+    let prims = modules_named("src/prims");
+    assert!(!prims.is_empty());
+    assert!(!prims.contains(&"route".to_string()), "{prims:?}");
+}
+
+#[test]
+fn every_fault_patch_applies_without_offset_or_fuzz() {
+    let mut patches = 0;
+    for entry in std::fs::read_dir("tests/faults").expect("the fault folder") {
+        let path = entry.expect("an entry").path();
+        if path.extension().and_then(|e| e.to_str()) != Some("patch") {
+            continue;
+        }
+        let output = std::process::Command::new("patch")
+            .args(["-p1", "--dry-run", "--fuzz=0", "--input"])
+            .arg(&path)
+            .output()
+            .expect("patch runs");
+        let said = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        assert!(output.status.success(), "{}: {said}", path.display());
+        assert!(!said.contains("offset") && !said.contains("fuzz"), "{}: {said}", path.display());
+        patches += 1;
+    }
+    assert!(patches >= 2, "{patches} patches");
+}

@@ -8,10 +8,10 @@ use std::rc::Rc;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
 use trillage::catalogue::{catalogue, find};
-use trillage::check::rings::{check, prove, Opening, Shapes};
+use trillage::check::rings::{check, prove, Finding, Guarded, Shapes};
 use trillage::geom::{Orientation, Rect, Transform};
 use trillage::layout::{gds, Cell};
-use trillage::tech::{DIFF, MET1, TAP};
+use trillage::tech::{Layer, CAPM, DIFF, MET1, POLYRES, TAP};
 
 const WIDTH: i64 = 410;
 
@@ -40,14 +40,21 @@ fn cut_bottom(mut taps: Vec<Rect>, a: i64, b: i64) -> Vec<Rect> {
     taps
 }
 
-fn write(name: &str, taps: &[Rect], diffusion: &[Rect]) -> PathBuf {
+fn write_layers(name: &str, taps: &[Rect], guarded: &[(Layer, Rect)]) -> PathBuf {
     let mut cell = Cell::new(name);
     cell.add_all(TAP, taps.iter().copied());
-    cell.add_all(DIFF, diffusion.iter().copied());
+    for (layer, rect) in guarded {
+        cell.add(*layer, *rect);
+    }
     cell.add(MET1, Rect::new(0, 0, 200, 200));
     let path = scratch(&format!("{name}.gds"));
     gds::write(&cell, &path).expect("a written GDS");
     path
+}
+
+fn write(name: &str, taps: &[Rect], diffusion: &[Rect]) -> PathBuf {
+    let guarded: Vec<(Layer, Rect)> = diffusion.iter().map(|r| (DIFF, *r)).collect();
+    write_layers(name, taps, &guarded)
 }
 
 fn inner() -> Rect {
@@ -58,34 +65,85 @@ fn device() -> Rect {
     Rect::new(1000, 1000, 3000, 2000)
 }
 
-fn open(name: &str, taps: &[Rect], diffusion: &[Rect], rings: usize) -> Vec<Opening> {
+fn findings(name: &str, taps: &[Rect], diffusion: &[Rect], rings: usize) -> Vec<Finding> {
     check(&write(name, taps, diffusion), name, rings).expect("a readable cell")
+}
+
+/// An open ring as the check reports it.
+#[derive(Debug, Clone, PartialEq)]
+struct Open {
+    ring:    Rect,
+    gaps:    Vec<Rect>,
+    outside: Vec<Rect>,
+}
+
+fn opens(findings: &[Finding]) -> Vec<Open> {
+    findings
+        .iter()
+        .filter_map(|f| match f {
+            Finding::Open { ring, gaps, outside } => {
+                Some(Open { ring: *ring, gaps: gaps.clone(), outside: outside.iter().map(|(_, r)| *r).collect() })
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+fn only_open(findings: &[Finding]) -> Open {
+    let opens = opens(findings);
+    assert_eq!(opens.len(), 1, "{findings:?}");
+    opens[0].clone()
+}
+
+fn count(findings: &[Finding]) -> Option<(usize, usize)> {
+    findings.iter().find_map(|f| match f {
+        Finding::Count { found, stated } => Some((*found, *stated)),
+        _ => None,
+    })
+}
+
+fn loose(findings: &[Finding]) -> Vec<Rect> {
+    findings
+        .iter()
+        .filter_map(|f| match f {
+            Finding::Loose { shape, .. } => Some(*shape),
+            _ => None,
+        })
+        .collect()
+}
+
+fn text(findings: &[Finding]) -> String {
+    findings.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("\n")
 }
 
 // ==== Closed and open rings ===================================================
 
 #[test]
 fn closed_ring_passes() {
-    assert!(open("closed", &segments(inner()), &[device()], 1).is_empty());
+    assert!(findings("closed", &segments(inner()), &[device()], 1).is_empty());
 }
 
 #[test]
-fn one_grid_step_gap_fails_and_names_the_place() {
+fn one_grid_step_gap_fails_and_names_ring_and_place() {
     let taps = cut_bottom(segments(inner()), 2000, 2005);
-    let openings = open("step_gap", &taps, &[device()], 1);
-    assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].outside, vec![device()]);
-    let gap = openings[0].gaps[0];
+    let found = findings("step_gap", &taps, &[device()], 1);
+    assert_eq!(count(&found), Some((0, 1)));
+    let open = only_open(&found);
+    assert_eq!(open.ring, inner().expand(WIDTH));
+    assert_eq!(open.outside, vec![device()]);
+    let gap = open.gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y0), (2000, 2005, -WIDTH), "{gap:?}");
-    assert!(openings[0].to_string().contains("is open at x 2.000 to 2.005, y -0.410"), "{}", openings[0]);
+    let text = text(&found);
+    assert!(text.contains("the ring at x -0.410 to 4.410, y -0.410 to 3.410 um is open at x 2.000 to 2.005"), "{text}");
+    assert!(text.contains("does not enclose device diffusion at x 1.000 to 3.000, y 1.000 to 2.000 um"), "{text}");
+    assert!(text.contains("no closed ring found where the catalogue states 1"), "{text}");
 }
 
 #[test]
 fn gap_narrower_than_a_tap_fails() {
     let taps = cut_bottom(segments(inner()), 2000, 2100);
-    let openings = open("narrow_gap", &taps, &[device()], 1);
-    assert_eq!(openings.len(), 1);
-    assert_eq!((openings[0].gaps[0].x0, openings[0].gaps[0].x1), (2000, 2100));
+    let open = only_open(&findings("narrow_gap", &taps, &[device()], 1));
+    assert_eq!((open.gaps[0].x0, open.gaps[0].x1), (2000, 2100));
 }
 
 #[test]
@@ -97,24 +155,26 @@ fn corners_that_only_touch_leave_the_ring_open() {
         Rect::new(inner().x0, inner().y1, inner().x1, outer.y1),
         Rect::new(outer.x0, inner().y0, inner().x0, outer.y1),
     ];
-    let openings = open("corner_touch", &taps, &[device()], 1);
-    assert_eq!(openings.len(), 1, "the fill passes where two taps meet at a point");
+    let found = findings("corner_touch", &taps, &[device()], 1);
+    assert_eq!(count(&found), Some((0, 1)), "the fill passes where two taps meet at a point");
+    assert!(!opens(&found).is_empty(), "{found:?}");
 }
 
 #[test]
 fn diffusion_just_outside_the_ring_fails() {
     let outside = Rect::new(4000 + WIDTH + 5, 1000, 4000 + WIDTH + 505, 2000);
-    let openings = open("outside", &segments(inner()), &[device(), outside], 1);
-    assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].outside, vec![outside]);
-    assert!(openings[0].gaps.is_empty());
+    let found = findings("outside", &segments(inner()), &[device(), outside], 1);
+    assert_eq!(loose(&found), vec![outside]);
+    assert!(opens(&found).is_empty());
+    assert!(text(&found).contains("device diffusion at x 4.415 to 4.915, y 1.000 to 2.000 um lies outside every ring"));
 }
 
 #[test]
 fn diffusion_across_the_ring_fails() {
     let across = Rect::new(3500, 1000, 4600, 2000);
-    let openings = open("across", &segments(inner()), &[device(), across], 1);
-    assert_eq!(openings[0].outside, vec![across]);
+    let open = only_open(&findings("across", &segments(inner()), &[device(), across], 1));
+    assert_eq!(open.outside, vec![across]);
+    assert!(open.gaps.is_empty());
 }
 
 #[test]
@@ -123,14 +183,14 @@ fn gaps_are_reported_in_place_order_whatever_the_drawing_order() {
     let left = taps.remove(taps.len() - 2);
     taps.push(Rect::new(left.x0, left.y0, 1000, left.y1));
     taps.push(Rect::new(1100, left.y0, left.x1, left.y1));
-    let forward = open("two_gaps_forward", &taps, &[device()], 1);
+    let forward = findings("two_gaps_forward", &taps, &[device()], 1);
     taps.reverse();
-    let backward = open("two_gaps_backward", &taps, &[device()], 1);
+    let backward = findings("two_gaps_backward", &taps, &[device()], 1);
     assert_eq!(forward, backward);
 
-    // The piece cut out between the gaps belongs to no ring and is reported
-    // with them as one open place.
-    let gaps: Vec<(i64, i64)> = forward[0].gaps.iter().map(|g| (g.x0, g.x1)).collect();
+    // The piece cut out between the gaps belongs to no ring around the
+    // device and is reported with them as one open place.
+    let gaps: Vec<(i64, i64)> = only_open(&forward).gaps.iter().map(|g| (g.x0, g.x1)).collect();
     assert_eq!(gaps, vec![(1000, 3100)]);
 }
 
@@ -145,12 +205,16 @@ fn gaps_on_two_sides_are_reported_in_place_order_whatever_the_drawing_order() {
         Rect::new(outer.x0, 1600, inner().x0, inner().y1),
         Rect::new(inner().x1, inner().y0, outer.x1, inner().y1),
     ];
-    let forward = open("two_sides_forward", &taps, &[device()], 1);
+    let forward = findings("two_sides_forward", &taps, &[device()], 1);
     taps.reverse();
-    let backward = open("two_sides_backward", &taps, &[device()], 1);
+    let backward = findings("two_sides_backward", &taps, &[device()], 1);
     assert_eq!(forward, backward);
-    assert!(!forward[0].gaps.is_empty());
-    assert_eq!(forward[0].outside, vec![device()]);
+
+    // The two gaps cut the ring into two pieces, and each piece whose extent
+    // overlaps the device reports it.
+    let opens = opens(&forward);
+    assert_eq!(opens.len(), 2, "{forward:?}");
+    assert!(opens.iter().all(|o| !o.gaps.is_empty() && o.outside == vec![device()]), "{forward:?}");
 }
 
 #[test]
@@ -158,10 +222,10 @@ fn reached_diffusion_is_reported_in_place_order_whatever_the_drawing_order() {
     let taps = cut_bottom(segments(inner()), 2000, 2100);
     let left = Rect::new(500, 500, 1500, 2500);
     let right = Rect::new(2500, 500, 3500, 2500);
-    let forward = open("two_reached_forward", &taps, &[left, right], 1);
-    let backward = open("two_reached_backward", &taps, &[right, left], 1);
+    let forward = findings("two_reached_forward", &taps, &[left, right], 1);
+    let backward = findings("two_reached_backward", &taps, &[right, left], 1);
     assert_eq!(forward, backward);
-    assert_eq!(forward[0].outside, vec![left, right]);
+    assert_eq!(only_open(&forward).outside, vec![left, right]);
 }
 
 #[test]
@@ -170,8 +234,32 @@ fn ring_cut_in_two_fails() {
     let top = taps.remove(0);
     taps.push(Rect::new(top.x0, top.y0, 3000, top.y1));
     taps.push(Rect::new(3100, top.y0, top.x1, top.y1));
-    let openings = open("cut_in_two", &taps, &[device()], 1);
-    assert_eq!(openings[0].outside, vec![device()]);
+    let found = findings("cut_in_two", &taps, &[device()], 1);
+    assert_eq!(count(&found), Some((0, 1)));
+    assert!(opens(&found).iter().any(|o| o.outside == vec![device()]), "{found:?}");
+}
+
+#[test]
+fn diffusion_under_a_tap_plate_is_not_enclosed() {
+    let plate = inner().expand(WIDTH);
+    let open = only_open(&findings("plate", &[plate], &[device()], 1));
+    assert_eq!(open.outside, vec![device()]);
+}
+
+#[test]
+fn tap_strip_inside_a_closed_ring_is_not_taken_for_a_ring() {
+    let mut taps = segments(inner());
+    taps.push(Rect::new(500, 2500, 3500, 2800));
+    assert!(findings("inner_strip", &taps, &[device()], 1).is_empty());
+}
+
+#[test]
+fn open_ring_is_not_closed_by_a_tap_loop_inside_it() {
+    let mut taps = segments(inner());
+    taps.remove(1);
+    taps.extend(segments(Rect::new(800, 800, 3200, 2200)).into_iter().map(|r| r.expand(-100)));
+    let open = only_open(&findings("shielded", &taps, &[device()], 1));
+    assert_eq!(open.outside, vec![device()]);
 }
 
 // ==== Nested rings ============================================================
@@ -193,78 +281,218 @@ fn two_rings(outer_gap: bool, inner_gap: bool) -> Vec<Rect> {
 
 #[test]
 fn two_closed_rings_around_one_cell_pass() {
-    assert!(open("two_closed", &two_rings(false, false), &[device()], 2).is_empty());
+    assert!(findings("two_closed", &two_rings(false, false), &[device()], 2).is_empty());
 }
 
 #[test]
 fn an_open_outer_ring_fails_though_the_inner_one_is_closed() {
     let mut taps = two_rings(true, false);
-    let openings = open("outer_open", &taps, &[device()], 2);
-    assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].ring, 1);
-
-    // The largest tap group is ring 1 whichever is drawn first.
+    let found = findings("outer_open", &taps, &[device()], 2);
+    assert_eq!(count(&found), Some((1, 2)));
+    assert_eq!(only_open(&found).ring, inner().expand(2 * WIDTH + 1000));
     taps.reverse();
-    assert_eq!(open("outer_open_reversed", &taps, &[device()], 2), openings);
+    assert_eq!(findings("outer_open_reversed", &taps, &[device()], 2), found);
 }
 
 #[test]
 fn an_open_inner_ring_fails_though_the_outer_one_is_closed() {
     let mut taps = two_rings(false, true);
-    let openings = open("inner_open", &taps, &[device()], 2);
-    assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].ring, 2);
-    assert!(openings[0].to_string().contains("ring 2 of 2 is open"), "{}", openings[0]);
+    let found = findings("inner_open", &taps, &[device()], 2);
+    assert_eq!(count(&found), Some((1, 2)));
+    assert_eq!(only_open(&found).ring, inner().expand(WIDTH));
+    assert!(text(&found).contains("the ring at x -0.410 to 4.410, y -0.410 to 3.410 um is open"), "{found:?}");
     taps.reverse();
-    assert_eq!(open("inner_open_reversed", &taps, &[device()], 2), openings);
+    assert_eq!(findings("inner_open_reversed", &taps, &[device()], 2), found);
 }
 
 #[test]
-fn open_ring_is_not_closed_by_a_tap_loop_inside_it() {
-    let mut taps = segments(inner());
-    taps.remove(1);
-    taps.extend(segments(Rect::new(800, 800, 3200, 2200)).into_iter().map(|r| r.expand(-100)));
-    let openings = open("shielded", &taps, &[device()], 1);
-    assert_eq!(openings.len(), 1);
-    assert_eq!(openings[0].outside, vec![device()]);
+fn inner_ring_beside_the_devices_guards_nothing() {
+    let mut taps = segments(inner().expand(WIDTH + 3000));
+    taps.extend(segments(Rect::new(5000, 0, 6000, 1000)));
+    let found = findings("empty_inner", &taps, &[device()], 2);
+    assert_eq!(found, vec![Finding::Empty { ring: Rect::new(5000, 0, 6000, 1000).expand(WIDTH), inside: Rect::new(5000, 0, 6000, 1000) }]);
+    assert!(text(&found).contains("guards nothing inside x 5.000 to 6.000, y 0.000 to 1.000 um"), "{found:?}");
 }
 
 #[test]
-fn diffusion_under_a_tap_plate_is_not_enclosed() {
-    let plate = inner().expand(WIDTH);
-    let openings = open("plate", &[plate], &[device()], 1);
-    assert_eq!(openings[0].outside, vec![device()]);
+fn one_ring_where_two_are_stated_fails_and_two_where_one_is_stated_fails() {
+    let found = findings("one_of_two", &segments(inner()), &[device()], 2);
+    assert_eq!(found, vec![Finding::Count { found: 1, stated: 2 }]);
+    assert!(text(&found).contains("one closed ring found where the catalogue states 2"), "{found:?}");
+    let found = findings("two_of_one", &two_rings(false, false), &[device()], 1);
+    assert_eq!(found, vec![Finding::Count { found: 2, stated: 1 }]);
+}
+
+// ==== Rings side by side ======================================================
+
+fn left_box() -> Rect {
+    Rect::new(0, 0, 3000, 3000)
+}
+
+fn right_box() -> Rect {
+    Rect::new(5000, 0, 9000, 3000)
+}
+
+fn side_devices() -> Vec<Rect> {
+    vec![Rect::new(1000, 1000, 2000, 2000), Rect::new(6000, 1000, 8000, 2000)]
+}
+
+fn side_by_side(left_gap: bool, right_gap: bool) -> Vec<Rect> {
+    let mut taps = if left_gap { cut_bottom(segments(left_box()), 1400, 1500) } else { segments(left_box()) };
+    taps.extend(if right_gap { cut_bottom(segments(right_box()), 7000, 7100) } else { segments(right_box()) });
+    taps
 }
 
 #[test]
-fn rings_side_by_side_are_read_as_open() {
+fn two_closed_rings_side_by_side_pass() {
+    assert!(findings("side_closed", &side_by_side(false, false), &side_devices(), 2).is_empty());
+}
+
+#[test]
+fn a_gap_in_either_ring_side_by_side_fails_and_names_that_ring_in_either_drawing_order() {
+    for (left_gap, ring, gap) in [(true, left_box(), (1400, 1500)), (false, right_box(), (7000, 7100))] {
+        let mut taps = side_by_side(left_gap, !left_gap);
+        let found = findings("side_open", &taps, &side_devices(), 2);
+        assert_eq!(count(&found), Some((1, 2)));
+        let open = only_open(&found);
+        assert_eq!(open.ring, ring.expand(WIDTH));
+        assert_eq!((open.gaps[0].x0, open.gaps[0].x1), gap);
+        let own: Vec<Rect> = side_devices().into_iter().filter(|d| ring.contains(d)).collect();
+        assert_eq!(open.outside, own);
+
+        taps.reverse();
+        assert_eq!(findings("side_open_reversed", &taps, &side_devices(), 2), found);
+        let mut devices = side_devices();
+        devices.reverse();
+        assert_eq!(findings("side_open_devices_reversed", &taps, &devices, 2), found);
+    }
+}
+
+#[test]
+fn diffusion_outside_both_rings_side_by_side_fails() {
+    let between = Rect::new(3800, 1000, 4200, 2000);
+    let mut devices = side_devices();
+    devices.push(between);
+    let found = findings("side_between", &side_by_side(false, false), &devices, 2);
+    assert_eq!(found, vec![Finding::Loose { kind: Guarded::Diffusion, shape: between }]);
+}
+
+#[test]
+fn two_rings_that_share_a_side_pass_and_a_gap_in_that_side_merges_them() {
     let left = Rect::new(0, 0, 3000, 3000);
-    let right = Rect::new(5000, 0, 8000, 3000);
+    let right = Rect::new(3000 + WIDTH, 0, 7000, 3000);
+    let devices = [Rect::new(1000, 1000, 2000, 2000), Rect::new(4500, 1000, 6000, 2000)];
     let mut taps = segments(left);
     taps.extend(segments(right));
-    let devices = [Rect::new(1000, 1000, 2000, 2000), Rect::new(6000, 1000, 7000, 2000)];
-    assert!(!open("side_by_side", &taps, &devices, 1).is_empty());
-    assert!(!open("side_by_side_two", &taps, &devices, 2).is_empty());
+    assert!(findings("shared_side", &taps, &devices, 2).is_empty());
+
+    // The shared side cut at y from 1.4 to 1.5 um
+    let shared = Rect::new(3000, 0, 3000 + WIDTH, 3000);
+    let mut cut: Vec<Rect> = taps.into_iter().filter(|r| !shared.contains(r)).collect();
+    cut.push(Rect::new(3000, 0, 3000 + WIDTH, 1400));
+    cut.push(Rect::new(3000, 1500, 3000 + WIDTH, 3000));
+    let found = findings("shared_side_cut", &cut, &devices, 2);
+    assert_eq!(found, vec![Finding::Count { found: 1, stated: 2 }]);
 }
 
 #[test]
-fn tap_strip_inside_a_closed_ring_is_not_taken_for_a_ring() {
-    let mut taps = segments(inner());
-    taps.push(Rect::new(500, 2500, 3500, 2800));
-    assert!(open("inner_strip", &taps, &[device()], 1).is_empty());
+fn n_well_ring_beside_a_p_tap_ring_as_the_amplifier_places_them_passes() {
+    let nmos = find("nmos_unit").expect("a catalogue cell").layout().expect("a layout");
+    let pmos = find("pmos_unit").expect("a catalogue cell").layout().expect("a layout");
+    let nmos_extent = nmos.bbox().expect("a drawn cell");
+
+    // The p-tap ring's implant and the n-well stay 0.5 um apart.
+    let mut block = Cell::new("side_by_side_block");
+    block.place(Rc::new(nmos), Transform::default());
+    block.place(Rc::new(pmos), Transform::translate(nmos_extent.x1 + 500, 0));
+    let path = scratch("side_by_side_block.gds");
+    gds::write(&block, &path).expect("a written GDS");
+    assert!(check(&path, "side_by_side_block", 2).expect("a readable cell").is_empty());
+
+    // The same with the top side of the n-well ring's tap removed
+    let layout = block.flat_on(TAP);
+    let highest = layout.iter().copied().filter(|r| r.x0 > nmos_extent.x1).max_by_key(|r| (r.y1, r.width())).expect("taps");
+    let shapes = Shapes {
+        tap:     layout.into_iter().filter(|r| *r != highest).collect(),
+        guarded: block.flat_on(DIFF).into_iter().map(|r| (Guarded::Diffusion, r)).collect(),
+    };
+    let found = prove(&shapes, 2, "side_by_side_block").expect("a proof");
+    assert_eq!(count(&found), Some((1, 2)));
+    let open = only_open(&found);
+    assert!(open.ring.x0 > nmos_extent.x1, "{open:?}");
+}
+
+// ==== Passive cells ===========================================================
+
+#[test]
+fn resistor_bodies_and_mim_plates_are_read_and_guarded() {
+    let body = Rect::new(1000, 500, 1690, 2500);
+    let plate = Rect::new(2000, 500, 3500, 2500);
+    let path = write_layers("passive_closed", &segments(inner()), &[(POLYRES, body), (CAPM, plate)]);
+    assert!(check(&path, "passive_closed", 1).expect("a readable cell").is_empty());
+
+    let beyond = Rect::new(5000, 500, 6500, 2500);
+    let path = write_layers("passive_loose", &segments(inner()), &[(POLYRES, body), (CAPM, beyond)]);
+    let found = check(&path, "passive_loose", 1).expect("a readable cell");
+    assert_eq!(found, vec![Finding::Loose { kind: Guarded::Plate, shape: beyond }]);
+    assert!(text(&found).contains("MIM plate at x 5.000 to 6.500"), "{found:?}");
+
+    let path = write_layers("passive_open", &cut_bottom(segments(inner()), 1200, 1300), &[(POLYRES, body)]);
+    let found = check(&path, "passive_open", 1).expect("a readable cell");
+    assert!(text(&found).contains("does not enclose resistor body at x 1.000 to 1.690"), "{found:?}");
+}
+
+/// A catalogue cell's tap and guarded shapes, less the tap shape that a
+/// choice picks.
+fn catalogue_shapes_without(name: &str, pick: impl Fn(&[Rect]) -> Rect) -> (Shapes, Rect) {
+    let layout = find(name).expect("a catalogue cell").layout().expect("a layout");
+    let tap = layout.flat_on(TAP);
+    let removed = pick(&tap);
+    let mut guarded = Vec::new();
+    for kind in Guarded::ALL {
+        guarded.extend(layout.flat_on(kind.layer()).into_iter().map(|r| (kind, r)));
+    }
+    (Shapes { tap: tap.into_iter().filter(|r| *r != removed).collect(), guarded }, removed)
+}
+
+/// The top side of ring k from the outside, the k-th highest of the wide taps.
+fn top_side(ring: usize) -> impl Fn(&[Rect]) -> Rect {
+    move |taps: &[Rect]| {
+        let widest = taps.iter().map(|r| r.width()).max().expect("taps");
+        let mut sides: Vec<Rect> = taps.iter().filter(|r| 2 * r.width() > widest).copied().collect();
+        sides.sort_by_key(|r| std::cmp::Reverse(r.y1));
+        sides[ring - 1]
+    }
 }
 
 #[test]
-fn one_ring_where_two_are_expected_is_an_error() {
-    let error = check(&write("one_of_two", &segments(inner()), &[device()]), "one_of_two", 2)
-        .expect_err("only one ring");
-    assert!(error.to_string().contains("has one tap group where 2 nested rings are expected"), "{error}");
+fn either_pocket_ring_open_alone_fails_and_is_named() {
+    for ring in [1, 2] {
+        let (shapes, removed) = catalogue_shapes_without("ndiffpair_dnw", top_side(ring));
+        let found = prove(&shapes, 2, "ndiffpair_dnw").expect("a proof");
+        assert_eq!(count(&found), Some((1, 2)));
+        let open = only_open(&found);
+        assert_eq!((open.ring.x0, open.ring.x1), (removed.x0, removed.x1), "ring {ring}");
+    }
 }
 
 #[test]
-fn asking_for_no_ring_is_an_error() {
-    assert!(check(&write("none_asked", &segments(inner()), &[device()]), "none_asked", 0).is_err());
+fn string_and_mim_rings_without_their_top_side_fail() {
+    for (name, kind) in [("rstring", Guarded::Resistor), ("mim_array", Guarded::Plate)] {
+        let (shapes, removed) = catalogue_shapes_without(name, top_side(1));
+        assert!(!shapes.of(kind).is_empty(), "{name}");
+        let closed = Shapes { tap: [shapes.tap.clone(), vec![removed]].concat(), ..shapes.clone() };
+        assert!(prove(&closed, 1, name).expect("a proof").is_empty(), "{name}");
+
+        let found = prove(&shapes, 1, name).expect("a proof");
+        assert_eq!(count(&found), Some((0, 1)), "{name}");
+        let open = only_open(&found);
+        assert_eq!((open.ring.x0, open.ring.x1), (removed.x0, removed.x1), "{name}");
+        assert_eq!(open.outside.len(), shapes.of(kind).len(), "{name}");
+    }
 }
+
+// ==== Placed cells ============================================================
 
 #[test]
 fn ring_in_a_placed_and_mirrored_subcell_is_read_where_it_lies() {
@@ -275,8 +503,7 @@ fn ring_in_a_placed_and_mirrored_subcell_is_read_where_it_lies() {
     top.add(DIFF, Rect::new(11_000, 18_000, 13_000, 19_000));
     let path = scratch("placed.gds");
     gds::write(&top, &path).expect("a written GDS");
-    let openings = check(&path, "placed", 1).expect("a readable cell");
-    let gap = openings[0].gaps[0];
+    let gap = only_open(&check(&path, "placed", 1).expect("a readable cell")).gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y1), (12_000, 12_100, 20_000 + WIDTH), "{gap:?}");
 }
 
@@ -291,9 +518,7 @@ fn placed_gap(name: &str, transform: Transform, device: Rect) -> Rect {
     top.add(DIFF, device);
     let path = scratch(&format!("{name}.gds"));
     gds::write(&top, &path).expect("a written GDS");
-    let openings = check(&path, name, 1).expect("a readable cell");
-    assert_eq!(openings.len(), 1, "{name}");
-    openings[0].gaps[0]
+    only_open(&check(&path, name, 1).expect("a readable cell")).gaps[0]
 }
 
 #[test]
@@ -345,36 +570,8 @@ fn angle_of_minus_90_degrees_reads_as_270() {
 
     // Turned by 270 degrees, (x, y) goes to (y, -x), so the bottom side lies
     // at x = -0.41 to 0 um and the gap at y = 10 - 2.1 to 10 - 2 um.
-    let openings = check(&path, "negative", 1).expect("a readable cell");
-    let gap = openings[0].gaps[0];
+    let gap = only_open(&check(&path, "negative", 1).expect("a readable cell")).gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y0, gap.y1), (-WIDTH, 0, 7_900, 8_000), "{gap:?}");
-}
-
-/// The catalogue cell's tap and diffusion, less the tap shape that a choice
-/// picks.
-fn catalogue_shapes_without(name: &str, pick: impl Fn(&[Rect]) -> Rect) -> Shapes {
-    let layout = find(name).expect("a catalogue cell").layout().expect("a layout");
-    let tap = layout.flat_on(TAP);
-    let removed = pick(&tap);
-    Shapes { tap: tap.into_iter().filter(|r| *r != removed).collect(), diffusion: layout.flat_on(DIFF) }
-}
-
-#[test]
-fn either_pocket_ring_open_alone_fails_and_is_named() {
-    // The top sides of the two rings are the two highest of the wide taps.
-    let top_side = |ring: usize| {
-        move |taps: &[Rect]| {
-            let widest = taps.iter().map(|r| r.width()).max().expect("taps");
-            let mut sides: Vec<Rect> = taps.iter().filter(|r| 2 * r.width() > widest).copied().collect();
-            sides.sort_by_key(|r| std::cmp::Reverse(r.y1));
-            sides[ring - 1]
-        }
-    };
-    for ring in [1, 2] {
-        let shapes = catalogue_shapes_without("ndiffpair_dnw", top_side(ring));
-        let openings = prove(&shapes, 2, "ndiffpair_dnw").expect("a proof");
-        assert_eq!(openings.iter().map(|o| o.ring).collect::<Vec<_>>(), vec![ring]);
-    }
 }
 
 // ==== Errors ==================================================================
@@ -386,9 +583,9 @@ fn cell_without_a_ring_is_an_error() {
 }
 
 #[test]
-fn cell_without_diffusion_is_an_error() {
-    let error = check(&write("no_diffusion", &segments(inner()), &[]), "no_diffusion", 1).expect_err("no diffusion");
-    assert!(error.to_string().contains("no device diffusion"), "{error}");
+fn cell_with_nothing_to_guard_is_an_error() {
+    let error = check(&write("no_diffusion", &segments(inner()), &[]), "no_diffusion", 1).expect_err("nothing");
+    assert!(error.to_string().contains("no device diffusion, resistor body or MIM plate"), "{error}");
 }
 
 #[test]
@@ -473,18 +670,18 @@ fn tap_outline_that_is_not_a_rectangle_is_an_error() {
 // ==== Catalogue and command ===================================================
 
 #[test]
-fn every_ringed_catalogue_cell_is_closed() {
+fn every_catalogue_cell_is_closed() {
     let mut checked = Vec::new();
-    for cell in catalogue().into_iter().filter(|c| c.rings() > 0) {
+    for cell in catalogue() {
+        assert!(cell.rings() > 0, "{} has no ring to check", cell.name());
         let path = scratch(&format!("catalogue_{}.gds", cell.name()));
         gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
-        let openings = check(&path, cell.name(), cell.rings()).expect("a readable cell");
-        assert!(openings.is_empty(), "{}: {openings:?}", cell.name());
+        let found = check(&path, cell.name(), cell.rings()).expect("a readable cell");
+        assert!(found.is_empty(), "{}: {found:?}", cell.name());
         checked.push((cell.name().to_string(), cell.rings()));
     }
-    for name in ["nmirror", "pmirror", "ndiffpair", "nmos_interdigitated", "pmos_common_centroid"] {
-        assert!(checked.iter().any(|(n, r)| n == name && *r == 1), "{name} is not checked");
-    }
+    assert_eq!(checked.len(), 10);
+    assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 11);
     assert!(checked.contains(&("ndiffpair_dnw".to_string(), 2)));
 }
 
@@ -495,7 +692,7 @@ fn run(args: &[&str]) -> (i32, String) {
 }
 
 #[test]
-fn command_fails_on_an_open_ring_and_names_cell_and_place() {
+fn command_fails_on_an_open_ring_and_names_cell_ring_and_place() {
     let folder = scratch("command");
     std::fs::create_dir_all(&folder).expect("a folder");
     let taps = cut_bottom(segments(inner()), 2000, 2100);
@@ -506,7 +703,10 @@ fn command_fails_on_an_open_ring_and_names_cell_and_place() {
     gds::write(&cell, &path).expect("a written GDS");
     let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
     assert_eq!(code, 1, "{text}");
-    assert!(text.contains("nmirror: ring 1 of 1 is open at x 2.000 to 2.100"), "{text}");
+    assert!(
+        text.contains("nmirror: the ring at x -0.410 to 4.410, y -0.410 to 3.410 um is open at x 2.000 to 2.100"),
+        "{text}"
+    );
 }
 
 #[test]
@@ -520,19 +720,19 @@ fn command_refuses_a_cell_outside_the_catalogue_and_a_missing_file_list() {
 }
 
 #[test]
-fn passive_cells_are_listed_but_not_ring_checked() {
+fn passive_cells_are_ring_checked_around_what_they_guard() {
     let (code, listed) = run(&["list", "--rings"]);
     assert_eq!(code, 0, "{listed}");
-    assert!(!listed.lines().any(|l| l == "rstring" || l == "mim_array"), "{listed}");
-    let (_, all) = run(&["list"]);
-    assert!(all.lines().any(|l| l == "rstring") && all.lines().any(|l| l == "mim_array"), "{all}");
+    assert!(listed.lines().any(|l| l == "rstring") && listed.lines().any(|l| l == "mim_array"), "{listed}");
 
     let folder = scratch("passive");
     std::fs::create_dir_all(&folder).expect("a folder");
-    let cell = catalogue().into_iter().find(|c| c.name() == "rstring").expect("a catalogue cell");
-    let path = folder.join("rstring.gds");
-    gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
-    let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
-    assert_eq!(code, 1, "{text}");
-    assert!(text.contains("the catalogue checks no ring of rstring"), "{text}");
+    for (name, said) in [("rstring", "10 resistor body shapes"), ("mim_array", "36 MIM plate shapes")] {
+        let cell = find(name).expect("a catalogue cell");
+        let path = folder.join(format!("{name}.gds"));
+        gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
+        let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
+        assert_eq!(code, 0, "{text}");
+        assert!(text.contains(&format!("{name}: one ring closed around {said}")), "{text}");
+    }
 }

@@ -11,7 +11,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStrans};
 
 use crate::error::{Error, Result};
 use crate::geom::{Orientation, Point, Rect, Transform};
-use crate::tech::{Layer, DIFF, TAP};
+use crate::tech::{Layer, CAPM, DIFF, POLYRES, TAP};
 
 /// References nested deeper than this are taken for a loop.
 const DEEPEST_NESTING: usize = 32;
@@ -21,11 +21,46 @@ const FRAME: i64 = 1000;
 
 // ==== Shapes ==================================================================
 
-/// The tap and device diffusion of one cell, flattened, in nanometres.
+/// What a ring guards, each read from its own layer.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Guarded {
+    Diffusion,
+    Resistor,
+    Plate,
+}
+
+impl Guarded {
+    pub const ALL: [Guarded; 3] = [Guarded::Diffusion, Guarded::Resistor, Guarded::Plate];
+
+    pub fn layer(&self) -> Layer {
+        match self {
+            Guarded::Diffusion => DIFF,
+            Guarded::Resistor => POLYRES,
+            Guarded::Plate => CAPM,
+        }
+    }
+
+    pub fn noun(&self) -> &'static str {
+        match self {
+            Guarded::Diffusion => "device diffusion",
+            Guarded::Resistor => "resistor body",
+            Guarded::Plate => "MIM plate",
+        }
+    }
+}
+
+/// The tap of one cell and what its rings guard, flattened, in nanometres.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Shapes {
-    pub tap:       Vec<Rect>,
-    pub diffusion: Vec<Rect>,
+    pub tap:     Vec<Rect>,
+    pub guarded: Vec<(Guarded, Rect)>,
+}
+
+impl Shapes {
+    /// Shapes of one kind of guarded layer only.
+    pub fn of(&self, kind: Guarded) -> Vec<Rect> {
+        self.guarded.iter().filter(|(k, _)| *k == kind).map(|(_, r)| *r).collect()
+    }
 }
 
 fn unreadable(path: &Path, text: impl fmt::Display) -> Error {
@@ -37,7 +72,7 @@ fn point_place(x: i64, y: i64) -> String {
     format!("({:.3}, {:.3}) um", x as f64 / 1000.0, y as f64 / 1000.0)
 }
 
-/// The tap and diffusion of a cell in a GDS file.
+/// The tap and guarded shapes of a cell in a GDS file.
 pub fn read(path: &Path, cell: &str) -> Result<Shapes> {
     if !path.is_file() {
         return Err(unreadable(path, "no such file"));
@@ -83,9 +118,11 @@ fn orientation(strans: &Option<GdsStrans>, path: &Path, cell: &str) -> Result<Or
     })
 }
 
-/// Tap or diffusion, the two layers that the check reads.
+/// Tap and the guarded layers, the layers that the check reads.
 fn checked_layer(layer: i16, datatype: i16) -> Option<Layer> {
-    [TAP, DIFF].into_iter().find(|l| l.number == layer && l.datatype == datatype)
+    let mut layers = vec![TAP];
+    layers.extend(Guarded::ALL.iter().map(Guarded::layer));
+    layers.into_iter().find(|l| l.number == layer && l.datatype == datatype)
 }
 
 /// A closed axis-parallel rectangle, or None for any other outline.
@@ -132,10 +169,9 @@ fn flatten(
                     unreadable(path, format!("{cell} has a {} outline that is not a rectangle, from {at}", layer.name))
                 })?;
                 let rect = placements.iter().rev().fold(rect, |r, t| t.rect(&r));
-                if layer == TAP {
-                    shapes.tap.push(rect);
-                } else {
-                    shapes.diffusion.push(rect);
+                match Guarded::ALL.into_iter().find(|kind| kind.layer() == layer) {
+                    Some(kind) => shapes.guarded.push((kind, rect)),
+                    None => shapes.tap.push(rect),
                 }
             }
             GdsElement::GdsPath(p) if checked_layer(p.layer, p.datatype).is_some() => {
@@ -172,7 +208,8 @@ struct Grid {
     xs:    Vec<i64>,
     ys:    Vec<i64>,
     /// Tap group of each cell that a tap shape covers.
-    group: Vec<Option<usize>>,
+    group:  Vec<Option<usize>>,
+    groups: usize,
 }
 
 impl Grid {
@@ -232,7 +269,7 @@ impl Grid {
 }
 
 fn grid(shapes: &Shapes) -> Grid {
-    let all: Vec<&Rect> = shapes.tap.iter().chain(&shapes.diffusion).collect();
+    let all: Vec<&Rect> = shapes.tap.iter().chain(shapes.guarded.iter().map(|(_, r)| r)).collect();
     let extent = Rect::bounding(all.iter().copied()).expect("shapes to grid").expand(FRAME);
     let mut xs: Vec<i64> = all.iter().flat_map(|r| [r.x0, r.x1]).chain([extent.x0, extent.x1]).collect();
     let mut ys: Vec<i64> = all.iter().flat_map(|r| [r.y0, r.y1]).chain([extent.y0, extent.y1]).collect();
@@ -241,7 +278,7 @@ fn grid(shapes: &Shapes) -> Grid {
     ys.sort_unstable();
     ys.dedup();
 
-    let mut grid = Grid { group: vec![None; (xs.len() - 1) * (ys.len() - 1)], xs, ys };
+    let mut grid = Grid { group: vec![None; (xs.len() - 1) * (ys.len() - 1)], groups: 0, xs, ys };
     let mut tap = vec![false; grid.group.len()];
     for rect in &shapes.tap {
         for index in grid.covered(rect) {
@@ -267,21 +304,24 @@ fn grid(shapes: &Shapes) -> Grid {
         }
         next += 1;
     }
+    grid.groups = next;
     grid
 }
 
 // ==== Proof ===================================================================
 
-/// One ring that does not enclose every device diffusion.
+/// One way in which a cell's rings fail to guard what they should.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Opening {
-    /// Ring number, 1 for the outermost.
-    pub ring:    usize,
-    pub rings:   usize,
-    /// Where the fill enters the ring's extent, in nanometres.
-    pub gaps:    Vec<Rect>,
-    /// Device diffusion that the ring leaves outside or covers, in nanometres.
-    pub outside: Vec<Rect>,
+pub enum Finding {
+    /// More or fewer closed rings than the catalogue states.
+    Count { found: usize, stated: usize },
+    /// A tap group that does not close round the guarded shapes within its
+    /// extent, with the places where the fill enters that extent.
+    Open { ring: Rect, gaps: Vec<Rect>, outside: Vec<(Guarded, Rect)> },
+    /// A guarded shape beyond the extent of every tap group.
+    Loose { kind: Guarded, shape: Rect },
+    /// A closed ring with nothing inside that it guards.
+    Empty { ring: Rect, inside: Rect },
 }
 
 /// Position of a rectangle in micrometres.
@@ -290,78 +330,149 @@ pub fn place(rect: &Rect) -> String {
     format!("x {} to {}, y {} to {} um", um(rect.x0), um(rect.x1), um(rect.y0), um(rect.y1))
 }
 
-impl fmt::Display for Opening {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        let ring = format!("ring {} of {}", self.ring, self.rings);
-        let mut lines = Vec::new();
-        for gap in &self.gaps {
-            lines.push(format!("{ring} is open at {}", place(gap)));
-        }
-        for diffusion in &self.outside {
-            lines.push(format!("{ring} does not enclose device diffusion at {}", place(diffusion)));
-        }
-        write!(f, "{}", lines.join("\n"))
+fn rings_named(count: usize) -> String {
+    match count {
+        0 => "no closed ring".to_string(),
+        1 => "one closed ring".to_string(),
+        count => format!("{count} closed rings"),
     }
 }
 
-/// The openings of the given number of nested rings; none when all are closed.
+impl fmt::Display for Finding {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Finding::Count { found, stated } => {
+                write!(f, "{} found where the catalogue states {stated}", rings_named(*found))
+            }
+            Finding::Open { ring, gaps, outside } => {
+                let ring = format!("the ring at {}", place(ring));
+                let mut lines: Vec<String> = gaps.iter().map(|gap| format!("{ring} is open at {}", place(gap))).collect();
+                for (kind, shape) in outside {
+                    lines.push(format!("{ring} does not enclose {} at {}", kind.noun(), place(shape)));
+                }
+                write!(f, "{}", lines.join("\n"))
+            }
+            Finding::Loose { kind, shape } => write!(f, "{} at {} lies outside every ring", kind.noun(), place(shape)),
+            Finding::Empty { ring, inside } => {
+                write!(f, "the ring at {} guards nothing inside {}", place(ring), place(inside))
+            }
+        }
+    }
+}
+
+/// One tap group proven with its own shapes as the only walls.
+struct Proof {
+    extent:  Rect,
+    wall:    Vec<bool>,
+    reached: Vec<bool>,
+    /// Hole of each cell that the fill does not reach, numbered within the group.
+    hole:    Vec<Option<usize>>,
+    holes:   Vec<Rect>,
+}
+
+impl Proof {
+    /// The hole that holds every cell of a shape, if one does.
+    fn holding(&self, cells: &[usize]) -> Option<usize> {
+        let first = self.hole[*cells.first()?]?;
+        cells.iter().all(|&index| self.hole[index] == Some(first)).then_some(first)
+    }
+}
+
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+fn by_place(rect: &Rect) -> (i64, i64, i64, i64) {
+    (rect.y0, rect.x0, rect.y1, rect.x1)
+}
+
+/// Every way in which the rings fail to guard the cell; none when they guard it.
 ///
-/// The rings are the tap groups of largest extent, and each is proven with
-/// its own shapes as the only walls, so that no other tap can close it. The
-/// fill steps to all eight neighbours, so taps that meet only at a corner
-/// leave a ring open. A diffusion shape counts as enclosed only where no
-/// cell of it is reached or covered by the ring.
-pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Opening>> {
+/// A ring is the inside of one tap group: the cells that a fill from the
+/// frame does not reach when that group's shapes are the only walls. The fill
+/// steps to all eight neighbours, so taps that meet only at a corner leave a
+/// ring open, and no other tap can close it. Rings may be nested, side by
+/// side or share a side. Each tap group must hold in one ring every guarded
+/// shape that its extent overlaps, every guarded shape must lie within the
+/// extent of some tap group, each ring must hold a guarded shape, and the
+/// rings must be as many as stated.
+pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> {
     if rings == 0 {
         return Err(Error::Parameter(format!("no ring of {cell} is asked for")));
     }
-    if shapes.diffusion.is_empty() {
-        return Err(Error::Parameter(format!("{cell} has no device diffusion to enclose")));
+    if shapes.guarded.is_empty() {
+        return Err(Error::Parameter(format!(
+            "{cell} has no device diffusion, resistor body or MIM plate to enclose"
+        )));
     }
     if shapes.tap.is_empty() {
         return Err(Error::Parameter(format!("{cell} has no tap, so no ring can be found")));
     }
     let grid = grid(shapes);
 
-    // Rings: the tap groups of largest extent
-    let mut extents: Vec<Option<Rect>> = Vec::new();
+    // Extent of each tap group
+    let mut extents: Vec<Option<Rect>> = vec![None; grid.groups];
     for (index, group) in grid.group.iter().enumerate() {
-        let Some(group) = *group else { continue };
-        if extents.len() <= group {
-            extents.resize(group + 1, None);
+        if let Some(group) = *group {
+            let cell_extent = grid.extent(index);
+            extents[group] = Some(extents[group].map_or(cell_extent, |e| e.union(&cell_extent)));
         }
-        let cell_extent = grid.extent(index);
-        extents[group] = Some(extents[group].map_or(cell_extent, |e| e.union(&cell_extent)));
-    }
-    let mut extents: Vec<(usize, Rect)> =
-        extents.into_iter().enumerate().map(|(g, e)| (g, e.expect("a group has cells"))).collect();
-    extents.sort_by_key(|(_, r)| (std::cmp::Reverse(r.width() as i128 * r.height() as i128), *r));
-    if extents.len() < rings {
-        let found = match extents.len() {
-            1 => "one tap group".to_string(),
-            count => format!("{count} tap groups"),
-        };
-        return Err(Error::Parameter(format!("{cell} has {found} where {rings} nested rings are expected")));
     }
 
-    let mut openings = Vec::new();
-    for (number, (group, extent)) in extents.iter().take(rings).enumerate() {
-        let wall: Vec<bool> = grid.group.iter().map(|g| *g == Some(*group)).collect();
-        let reached = fill(&grid, &wall);
-        let mut outside: Vec<Rect> = shapes
-            .diffusion
-            .iter()
-            .filter(|d| grid.covered(d).into_iter().any(|index| reached[index] || wall[index]))
-            .copied()
-            .collect();
-        if outside.is_empty() {
-            continue;
-        }
-        outside.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
-        outside.dedup();
-        openings.push(Opening { ring: number + 1, rings, gaps: gaps(&grid, &reached, &wall, extent), outside });
+    // Groups, the widest first
+    let mut proofs: Vec<Proof> = extents
+        .into_iter()
+        .enumerate()
+        .map(|(group, extent)| {
+            let wall: Vec<bool> = grid.group.iter().map(|g| *g == Some(group)).collect();
+            let reached = fill(&grid, &wall);
+            let (hole, holes) = holes(&grid, &wall, &reached);
+            Proof { extent: extent.expect("a group has cells"), wall, reached, hole, holes }
+        })
+        .collect();
+    proofs.sort_by_key(|p| (std::cmp::Reverse(p.extent.width() as i128 * p.extent.height() as i128), by_place(&p.extent)));
+
+    let mut guarded = shapes.guarded.clone();
+    guarded.sort_by_key(|(kind, r)| (by_place(r), *kind));
+    guarded.dedup();
+    let cells: Vec<Vec<usize>> = guarded.iter().map(|(_, r)| grid.covered(r)).collect();
+
+    let mut findings = Vec::new();
+    let found: usize = proofs.iter().map(|p| p.holes.len()).sum();
+    if found != rings {
+        findings.push(Finding::Count { found, stated: rings });
     }
-    Ok(openings)
+
+    // Each group round what its extent overlaps
+    for proof in &proofs {
+        let outside: Vec<(Guarded, Rect)> = guarded
+            .iter()
+            .zip(&cells)
+            .filter(|((_, shape), own)| overlaps(shape, &proof.extent) && proof.holding(own).is_none())
+            .map(|(shape, _)| *shape)
+            .collect();
+        if !outside.is_empty() {
+            let gaps = gaps(&grid, &proof.reached, &proof.wall, &proof.extent);
+            findings.push(Finding::Open { ring: proof.extent, gaps, outside });
+        }
+    }
+
+    // Shapes beyond every group
+    for (kind, shape) in &guarded {
+        if !proofs.iter().any(|p| overlaps(shape, &p.extent)) {
+            findings.push(Finding::Loose { kind: *kind, shape: *shape });
+        }
+    }
+
+    // Rings that hold nothing
+    for proof in &proofs {
+        for (number, inside) in proof.holes.iter().enumerate() {
+            if !cells.iter().any(|own| proof.holding(own) == Some(number)) {
+                findings.push(Finding::Empty { ring: proof.extent, inside: *inside });
+            }
+        }
+    }
+    Ok(findings)
 }
 
 /// Cells that the fill from the frame reaches.
@@ -380,6 +491,34 @@ fn fill(grid: &Grid, wall: &[bool]) -> Vec<bool> {
         }
     }
     reached
+}
+
+/// The cells that neither the fill nor the walls take, joined into holes
+/// through all eight neighbours, with the extent of each hole.
+fn holes(grid: &Grid, wall: &[bool], reached: &[bool]) -> (Vec<Option<usize>>, Vec<Rect>) {
+    let free = |index: usize| !wall[index] && !reached[index];
+    let mut hole = vec![None; grid.group.len()];
+    let mut extents = Vec::new();
+    for start in 0..hole.len() {
+        if !free(start) || hole[start].is_some() {
+            continue;
+        }
+        let number = extents.len();
+        hole[start] = Some(number);
+        let mut extent = grid.extent(start);
+        let mut queue = VecDeque::from([start]);
+        while let Some(index) = queue.pop_front() {
+            for neighbour in grid.neighbours(index, true) {
+                if free(neighbour) && hole[neighbour].is_none() {
+                    hole[neighbour] = Some(number);
+                    extent = extent.union(&grid.extent(neighbour));
+                    queue.push_back(neighbour);
+                }
+            }
+        }
+        extents.push(extent);
+    }
+    (hole, extents)
 }
 
 /// Reached cells inside a ring's extent that touch its outside, merged into
@@ -417,11 +556,11 @@ fn gaps(grid: &Grid, reached: &[bool], wall: &[bool], extent: &Rect) -> Vec<Rect
         }
         found.push(rect);
     }
-    found.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
+    found.sort_by_key(by_place);
     found
 }
 
 /// Reads a cell and proves its rings.
-pub fn check(path: &Path, cell: &str, rings: usize) -> Result<Vec<Opening>> {
+pub fn check(path: &Path, cell: &str, rings: usize) -> Result<Vec<Finding>> {
     prove(&read(path, cell)?, rings, cell)
 }
