@@ -4,9 +4,7 @@
 
 SHELL := /bin/bash
 
-# The target folder lies outside the repository, so that the copies that
-# signoff makes for faults reuse the compiled dependencies.
-export CARGO_TARGET_DIR ?= /tmp/trillage-target
+export CARGO_TARGET_DIR := $(CURDIR)/target
 
 CONFIGS    := signoff/primitives.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
