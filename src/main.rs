@@ -12,7 +12,8 @@ use trillage::netlist;
 
 const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]
        trillage list [--rings]
-       trillage check rings build/gds/CELL.gds ...";
+       trillage check rings build/gds/CELL.gds ...
+       trillage source-hash";
 
 fn build(cells: &[std::rc::Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
     for cell in cells {
@@ -136,6 +137,10 @@ fn main() -> ExitCode {
                     ExitCode::FAILURE
                 }
             }
+        }
+        Some("source-hash") if args.len() == 1 => {
+            println!("{}", env!("TRILLAGE_SOURCE_HASH"));
+            ExitCode::SUCCESS
         }
         _ => {
             eprintln!("{USAGE}");
