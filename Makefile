@@ -6,11 +6,12 @@ SHELL := /bin/bash
 
 export CARGO_TARGET_DIR := $(CURDIR)/target
 
+TRILLAGE   := $(CARGO_TARGET_DIR)/release/trillage
 CONFIGS    := signoff/primitives.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all test bench-test views xschem rings signoff netlister-lvs pending clean
+.PHONY: all test bench-test binary views xschem rings signoff netlister-lvs pending clean
 
 all: views xschem rings signoff netlister-lvs pending
 
@@ -29,10 +30,28 @@ bench-test:
 	tests/bench/mim_bench.sh
 	tests/bench/rtemp_bench.sh
 
+# ==== Binary ==================================================================
+
+# A binary runs only if it was built from this checkout's sources. The word
+# echoed after its output keeps the last newline from being stripped, so that
+# only one hash line from a binary that exits cleanly passes.
+binary:
+	cargo build --release --quiet
+	@held=$$(tools/source-hash) || exit 1; \
+	output=$$($(TRILLAGE) source-hash && echo end); \
+	if [[ ! $$output =~ ^[0-9a-f]{64}$$'\n'end$$ ]]; then \
+	    echo "refusing $(TRILLAGE): it printed no source hash" >&2; exit 1; \
+	fi; \
+	built=$${output%%$$'\n'end}; \
+	if [ "$$built" != "$$held" ]; then \
+	    echo "refusing $(TRILLAGE): built from sources $$built, the checkout holds $$held" >&2; exit 1; \
+	fi; \
+	echo "$(TRILLAGE): built from the checkout's sources $$built"
+
 # ==== Views ===================================================================
 
-views:
-	cargo run --release --quiet -- build --out build
+views: binary
+	$(TRILLAGE) build --out build
 
 # Runs that start in one second can cut a netlist short; the undo setting
 # keeps them apart.
@@ -49,8 +68,8 @@ xschem: $(SCHEMATICS)
 
 # The catalogue names the cells whose guard rings are proven closed.
 rings: views
-	cells=$$(cargo run --release --quiet -- list --rings) && \
-	    cargo run --release --quiet -- check rings $$(printf 'build/gds/%s.gds ' $$cells)
+	cells=$$($(TRILLAGE) list --rings) && \
+	    $(TRILLAGE) check rings $$(printf 'build/gds/%s.gds ' $$cells)
 
 # ==== Sign-off ================================================================
 
