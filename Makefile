@@ -17,6 +17,7 @@ all: views xschem rings signoff netlister-lvs pending
 
 test:
 	cargo test --release
+	tests/binary/foreign_binary.sh
 	$(MAKE) bench-test
 	$(MAKE) all
 
