@@ -41,7 +41,8 @@ refused() {
 binary "$scratch/own.log" "$root"; status=$?
 held=$(tools/source-hash)
 expect "the tree's own binary passes ($held)" \
-    "$([ $status -eq 0 ] && grep -qF "sources $held" "$scratch/own.log" && echo yes || echo no)" "$scratch/own.log"
+    "$([ $status -eq 0 ] && [ -n "$held" ] && grep -qF "sources $held" "$scratch/own.log" && echo yes || echo no)" \
+    "$scratch/own.log"
 
 # ==== A copy with the ring_gap fault ==========================================
 
