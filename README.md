@@ -33,11 +33,23 @@ OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
 
 `make` runs each configuration once, whole, against the xschem golden, and
 then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
-the netlister's output. Cargo builds into `/tmp/trillage-target`, outside the
-repository, so that the copies that signoff makes for faults reuse the
-compiled dependencies. `make test` also runs the bench tests of
-`tests/bench/`. `.ci/run` checks that every tool is present, creates
-`$HOME/.xschem` and calls `make test`.
+the netlister's output. `make test` also runs the bench tests of
+`tests/bench/` and the binary test of `tests/binary/`. `.ci/run` checks that
+every tool is present, creates `$HOME/.xschem` and calls `make test`.
+
+Cargo builds into `target/` of each checkout, and of each copy that signoff
+makes for a fault, so that each runs only a binary built from its own
+sources. `make views` and `make rings` first run `make binary`, which builds
+the binary and refuses it unless `trillage source-hash` prints the hash that
+`tools/source-hash` gives of the checkout's sources.
+
+A fresh target folder took 66 s and 69 s to build in two runs of
+`taskset -c 0,1 cargo build --release` on this machine, of the sources of
+the parent of the commit that wrote this paragraph. In a run of `signoff run
+signoff/primitives.toml --only faults` on the same commit and all eight
+cores, signoff copied the built target folder with the project, so that each
+fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
+caught both faults in 67 s.
 
 ## 3 Crates
 
@@ -66,6 +78,7 @@ The LEF writer removes it.
 | `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/check/`                | the guard-ring closure check                       |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
+| `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
 | `models/`                   | the corrected copy of the kit's poly resistor      |
