@@ -24,7 +24,7 @@ expect() {
     fi
 }
 
-# make binary in a checkout, with the status and output kept in the log.
+# make binary in a checkout, with its output kept in a log.
 binary() {
     local log=$1 checkout=$2
     shift 2
@@ -51,7 +51,7 @@ mkdir "$copy"
 { git ls-files -z | tar --null -T - -cf - | tar -C "$copy" -xf - &&
     patch -d "$copy" -p1 < tests/faults/ring_gap.patch; } > "$scratch/copy.log" 2>&1
 status=$?
-expect "the committed sources copy and take the ring_gap patch" \
+expect "the committed sources are copied and take the ring_gap patch" \
     "$([ $status -eq 0 ] && echo yes || echo no)" "$scratch/copy.log"
 
 # The copy starts from the tree's dependencies. Every file of the trillage
