@@ -319,7 +319,13 @@ against ``tests/cases/nmirror_netlister.spice``. The bench tests of
 stand-in cells of bare kit fingers with known errors in both directions, and
 check that an open terminal, a missing cell and a garbled netlist void the
 run. The pair's test also reads an offset of 19.5 mV, just inside its sweep
-of ±20 mV, and checks that one of 20.5 mV voids the run.
+of ±20 mV, and checks that one of 20.5 mV voids the run. It holds the bench's
+floor of 1 µA on each drain current at zero input with a cell that has 10 mV
+in series with GA and an equal current fed from ground into each drain. Fed
+currents of 8.03 µA leave 1.055 µA on the A drain, just over the floor, and
+the run reads +10 mV. Fed currents of 8.13 µA leave 0.955 µA, just under the
+floor, and void the run. The same two cells with the 10 mV in series with GB
+leave those currents on the B drain, and read −10 mV and void the run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
 goldens, extraction and the LEF check for all eight cells, and ``signoff run

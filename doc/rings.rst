@@ -273,9 +273,14 @@ The bench test of ``pair_dnw`` is the one of ``pair`` on stand-in cells of
 bare kit fingers. A series source of 0.5 mV on either gate reads ±0.5 mV, and
 one of 19.5 mV, just inside the sweep, reads 19.5 mV. One B finger whose body
 is held at 0 V reads −4.9 mV, near the −5 mV that its body effect predicts,
-which shows that the bench ties the body to the source. Offsets of 20.5 mV,
-just outside the sweep, and 30 mV, an open drain, a missing cell and a
-garbled netlist void the run.
+which shows that the bench ties the body to the source. A cell with 10 mV in
+series with GA and 8.04 µA fed from ground into each drain leaves 1.051 µA on
+the A drain at zero input, just over the bench's floor of 1 µA, and reads
++10 mV. With 8.14 µA fed into each drain it leaves 0.951 µA, just under the
+floor, and voids the run. With the 10 mV in series with GB instead, the same
+currents are left on the B drain, and the two cells read −10 mV and void the
+run. Offsets of 20.5 mV, just outside the sweep, and
+30 mV, an open drain, a missing cell and a garbled netlist void the run.
 
 The pocket tests hold the n-well's overlap of the deep n-well, the tap-to-well
 spacings of both rings, the implants at the deep n-well's edge, the refusal

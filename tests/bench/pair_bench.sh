@@ -34,6 +34,20 @@ vos=$(figure vos_mv ${cells}_edge)
 expect "19.5 mV in series with GA, just inside the sweep, reads +19.5 mV ($vos mV)" \
     "$([ $status -eq 0 ] && within "$vos" 19.49 19.51)" "$folder/${cells}_edge.log"
 
+# The smaller drain current must exceed 1 uA at zero input. The weak cells
+# leave just over 1 uA on one drain and read 10 mV, and the faint cells leave
+# just under 1 uA and void the run below.
+
+run ${cells}_weak; status=$?
+vos=$(figure vos_mv ${cells}_weak)
+expect "an A drain just over 1 uA, with 10 mV in series with GA, reads +10 mV ($vos mV)" \
+    "$([ $status -eq 0 ] && within "$vos" 9.99 10.01)" "$folder/${cells}_weak.log"
+
+run ${cells}_weak_b; status=$?
+vos=$(figure vos_mv ${cells}_weak_b)
+expect "a B drain just over 1 uA, with 10 mV in series with GB, reads -10 mV ($vos mV)" \
+    "$([ $status -eq 0 ] && within "$vos" -10.01 -9.99)" "$folder/${cells}_weak_b.log"
+
 # A body held at 0 V instead of the tail reads zero, and a swapped side reads
 # a positive offset; either falls outside the range.
 if [ "$bench_name" = pair_dnw ]; then
@@ -44,7 +58,9 @@ if [ "$bench_name" = pair_dnw ]; then
 fi
 
 for void in "beyond:an offset of 20.5 mV, just outside the sweep," "far:an offset of 30 mV" \
-            "open:an open drain" "missing:a missing cell" "garbled:a garbled cell netlist"; do
+            "faint:an A drain just under 1 uA" "faint_b:a B drain just under 1 uA" \
+            "open:an open drain" "missing:a missing cell" \
+            "garbled:a garbled cell netlist"; do
     case=${cells}_${void%%:*}
     run "$case"; status=$?
     vos=$(figure vos_mv "$case")
