@@ -67,7 +67,7 @@ xschem: $(SCHEMATICS)
 
 # ==== Own checks ==============================================================
 
-# The catalogue names the cells whose guard rings are proven closed.
+# The catalogue states the rings of every cell, and each is proven closed.
 rings: views
 	cells=$$($(TRILLAGE) list --rings) && \
 	    $(TRILLAGE) check rings $$(printf 'build/gds/%s.gds ' $$cells)

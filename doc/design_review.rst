@@ -10,8 +10,8 @@ Trillage design review findings
 ==============
 
 This is the project's own table of the findings R1 to R10 and R12 of "Design
-review of the architecture", section 1, with the test or run that covers
-each. Section 3 adds two cases that were filed later against the plan.
+review of the architecture", section 1, and R16 and R17 of its section 4,
+with the test or run that covers each. Section 3 adds two cases that were filed later against the plan.
 
 2 Findings
 ==========
@@ -21,8 +21,8 @@ The project stands at Release 1 step 4. The library core, the unit cells
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
 ``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
 resistor string ``rstring`` and the MIM array ``mim_array`` are judged by
-``signoff run signoff/primitives.toml``, and the guard rings of the MOS cells
-by the ring check. The findings and their cover are as follows.
+``signoff run signoff/primitives.toml``, and the rings of every cell by the
+ring check. The findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +125,35 @@ by the ring check. The findings and their cover are as follows.
      - Run at Release 1 step 4 on ``rstring``, within 0.3 % of the
        coefficients at every corner ("Resistor string and MIM array,
        datasheet", section 6). The amplifier is not built.
+   * - R16
+     - The one Cargo folder outside the repository let a checkout run
+       another's binary. ``make views`` in a working tree ran the binary of a
+       clean clone's ``ring_gap`` fault copy and wrote a ``mim_array``
+       without the top side of its ring, and the clean run of the
+       ``ring_gap`` command ran that fault's binary, so signoff reported the
+       fault as an error.
+     - blocker
+     - Cargo builds into ``target/`` of each checkout and of each copy that
+       signoff makes. The binary carries the hash of its sources, and
+       ``make views`` and ``make rings`` refuse a binary whose hash differs
+       from the checkout's, naming both.
+     - ``tests/binary/foreign_binary.sh`` in ``make test``, which builds a
+       copy patched with ``ring_gap`` and expects the clean tree to refuse
+       its binary, and a missing, silent, garbled or failing one.
+     - Passed in the run of ``.ci/run`` that "Trillage", section 5, records.
+   * - R17
+     - The ring check proved only nested rings around device diffusion. The
+       rings of ``rstring`` and ``mim_array`` were never checked, and an
+       n-well ring beside a p-tap ring was read as open.
+     - major
+     - Each ring is the inside of its own tap group, nested, side by side or
+       sharing a side, and resistor bodies and MIM plates are guarded as
+       device diffusion is. The catalogue states a ring for ``rstring`` and
+       ``mim_array``.
+     - The ring check cases of "Deep n-well pocket and guard-ring check,
+       datasheet", section 7, and ``make rings`` over the ten cells.
+     - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
+       eleven rings closed in ten cells.
 
 3 Cases from the second review of the plan
 ==========================================

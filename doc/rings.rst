@@ -17,9 +17,11 @@ it, and an inner p-tap ring that contacts the pocket's body. The cell
 datasheet", section 1, with its p-tap guard ring replaced by such a pocket.
 Its devices, pattern, wiring and dummies are those of ``ndiffpair``.
 
-The ring check proves, on the written GDS, that every cell of the catalogue
-that sits in a guard ring is closed inside it. It runs in ``make test`` and
-fails CI when a ring is open or cannot be found.
+The ring check proves, on the written GDS, that every ring of every cell of
+the catalogue is closed around what it guards. A ring may guard device
+diffusion, resistor bodies or MIM plates, and rings may be nested or lie side
+by side. The check runs in ``make test`` and fails CI when a ring is open,
+missing or empty, or when a guarded shape lies in no ring.
 
 2 Ports
 =======
@@ -166,49 +168,97 @@ substrate outside the pocket.
 
 ``trillage check rings build/gds/CELL.gds ...`` reads each file, finds the
 cell that the file is named after in the catalogue and takes from it the
-number of nested rings to prove. It flattens the cell's tap (65/44) and
-diffusion (65/20) shapes and builds a grid on their distinct x and y edges,
-with one frame cell all round. Tap shapes that share an edge form one tap
-group, and the groups of largest extent are the rings, the outermost first.
+number of rings to prove. It flattens the cell's tap (65/44) shapes and the
+shapes that rings guard, which the following table lists, and builds a grid
+on their distinct x and y edges, with one frame cell all round. Tap shapes
+that share an edge form one tap group.
 
-Each ring is proven on its own, with its own tap shapes as the only walls, so
-that neither an inner ring nor any other tap can close it. A flood fill
-starts from the frame and steps to all eight neighbours of each cell, so two
-tap shapes that meet only at a corner leave the ring open. A diffusion shape
-is enclosed when the fill reaches none of it and the ring covers none of it.
-Every diffusion shape that a ring does not enclose is reported, in µm in the
-cell's frame, together with the places where the fill first enters the
-ring's extent. A piece of tap cut out of a ring belongs to no ring and is
-reported as part of the open place. Where a whole side is missing, the extent
-shrinks to the other three sides, and the place reported is the strip just
-inside the missing side.
+.. list-table::
+   :header-rows: 1
 
-The following table gives the cells that the catalogue marks for the check.
+   * - Guarded shape
+     - Layer
+   * - device diffusion
+     - diff, 65/20
+   * - resistor body
+     - poly.res, 66/13
+   * - MIM plate
+     - capm, 89/44
+
+Each tap group is proven on its own, with its own shapes as the only walls,
+so that no other tap can close it. A flood fill starts from the frame and
+steps to all eight neighbours of each cell, so two tap shapes that meet only
+at a corner leave a ring open. The cells that the fill does not reach form
+the group's holes, joined through all eight neighbours, and each hole is one
+ring. A group drawn as two loops that share a side has two rings, and a tap
+strip or an open loop has none. The cell passes when all four conditions of
+the following table hold, and each one that fails is reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Report when it fails
+   * - The rings found are as many as the catalogue states.
+     - the counts found and stated
+   * - Every guarded shape that a tap group's extent overlaps lies wholly in
+       one ring of that group, and on no tap.
+     - the group's extent, the places where the fill enters that extent, and
+       each such shape
+   * - Every guarded shape lies within the extent of some tap group.
+     - each such shape
+   * - Every ring holds a guarded shape.
+     - the group's extent and the ring's inside
+
+A ring is named by the extent of its tap group, in µm in the cell's frame.
+Groups are taken widest first, so the report does not depend on the order in
+which the shapes are drawn. A piece of tap cut out of a ring forms a group of
+its own, and is reported with the open place where its extent overlaps a
+guarded shape. Where a whole side is missing, the extent shrinks to the other
+three sides, and the place reported is the strip just inside the missing
+side. The second condition is what holds nested rings. Each ring of the
+pocket overlaps the pair, so each must close round it, and an open ring is
+found even where another ring closes round the same devices.
+
+The following table gives the rings that the catalogue states for each cell,
+eleven in the ten cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Cells
      - Rings
+     - Guarded shapes
    * - ``nmos_unit``, ``pmos_unit``, ``nmos_interdigitated``,
        ``pmos_common_centroid``, ``nmirror``, ``pmirror``, ``ndiffpair``
      - 1, the guard ring
+     - device diffusion
    * - ``ndiffpair_dnw``
      - 2, the n-tap ring and the p-tap body ring
+     - device diffusion
+   * - ``rstring``
+     - 1, the p-tap ring
+     - the ten resistor bodies, dummies included
+   * - ``mim_array``
+     - 1, the p-tap ring
+     - the 36 MIM plates, dummies included
 
 5.2 Results and errors
 ----------------------
 
-A closed cell prints one line. A ring that does not enclose every diffusion
-shape prints one line for each open place and one for each such shape, and
-the command exits with status 1, as in this output of the fault of section 6
-on ``nmirror``. The top side of the ring is missing, so the open place is the
-strip below y = 5.52 µm.
+A closed cell prints one line, which names its rings and counts the shapes
+they guard. In the run of ``make rings`` on the commit that wrote this
+section, every cell of the catalogue passed. A cell whose rings fail prints
+one line for each failed condition, each open place and each shape left
+outside, and the command exits with status 1, as in this output of the fault
+of section 6 on ``nmirror``. The top side of the ring is missing, so the
+ring has no inside and the open place is the strip below y = 5.52 µm.
 
 .. code-block:: text
 
-   nmirror: ring 1 of 1 is open at x 0.535 to 16.775, y 3.370 to 5.520 um
-   nmirror: ring 1 of 1 does not enclose device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
+   nmirror: no closed ring found where the catalogue states 1
+   nmirror: the ring at x 0.125 to 17.185, y 0.125 to 5.520 um is open at x 0.535 to 16.775, y 3.370 to 5.520 um
+   nmirror: the ring at x 0.125 to 17.185, y 0.125 to 5.520 um does not enclose device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
 
 The following conditions are errors, each of which fails the command with a
 message that names the file or cell. None of them is read as a closed ring.
@@ -226,22 +276,24 @@ message that names the file or cell. None of them is read as a closed ring.
      - the cell
    * - a cell of the file's name that the catalogue does not hold or check
      - the cell
-   * - a tap or diffusion outline that is not a rectangle, a path, box or
+   * - a tap or guarded outline that is not a rectangle, a path, box or
        node on those layers, an array reference, a placement that is
        magnified or turned by other than a right angle, or references nested
        more than 32 deep
      - the cell and the element
-   * - no device diffusion
+   * - no device diffusion, resistor body or MIM plate
      - the cell
-   * - no tap, or fewer tap groups than nested rings
-     - the cell and the counts
+   * - no tap
+     - the cell
 
 6 Fault
 =======
 
 The fault ``ring_gap`` applies ``tests/faults/ring_gap.patch`` to a copy of
 the project. The patch makes the tap ring generator leave out the top side of
-every ring, in guard rings and in both rings of the pocket. The fault entry
+every ring, in the guard rings, the rings of ``rstring`` and ``mim_array``
+and both rings of the pocket. A test of ``cargo test`` applies every fault
+patch in a dry run and fails where one needs an offset or fuzz to apply. The fault entry
 rebuilds the views and runs ``make rings``, and signoff counts it caught when
 the command fails and prints ``is open at``. In the sign-off run of section 4
 it was caught.
@@ -250,24 +302,58 @@ it was caught.
 =======
 
 ``cargo test`` covers the check on small GDS files written into a temporary
-folder. A closed ring passes, and so does a closed ring with a tap strip
-inside it. A gap of one grid step (5 nm) and a gap of 0.1 µm, narrower than a
-tap, fail and name their place. Taps that meet only at a corner, diffusion
-5 nm outside the ring, diffusion across the ring and diffusion under a tap
-plate fail. A ring cut in two fails, and so does an open ring around a closed
-tap loop that shields the diffusion. Rings side by side fail. Gaps, reached
-diffusion and the outer of two rings are reported the same whichever shape is
-drawn first. Two closed rings pass, and an open outer ring around a closed
-inner one fails, as does the converse. Either ring of ``ndiffpair_dnw`` with
-its top side removed fails, and the report names that ring. Rings placed two
-levels down, turned by 90° or mirrored, and a placement at −90°, are reported
-where hand-worked coordinates put them. A missing file, a truncated file, a
-file that is not GDS, a missing cell, a cell without tap, a cell without
-diffusion, one ring where two are expected, a call that asks for no ring, a
-database unit of 0.5 nm and an L-shaped tap outline are errors. A ring 32
-cells down is read, and one 33 cells down is an error. Every catalogue cell
-with rings passes, and the command exits with 1 on an open ring, names an
-unknown cell and exits with 2 on a usage error.
+folder. The following table lists its cases by the condition of section 5.1
+that each one tries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cases
+   * - one ring
+     - A closed ring passes, and so does a closed ring with a tap strip inside
+       it. A gap of one grid step (5 nm) and a gap of 0.1 µm fail and name the
+       ring and the place. Taps that meet only at a corner, diffusion 5 nm
+       outside the ring, diffusion across the ring, diffusion under a tap
+       plate, a ring cut in two and an open ring around a closed tap loop
+       that shields the diffusion fail.
+   * - nested rings
+     - Two closed rings pass. An open outer ring around a closed inner one
+       fails, as does the converse, and each names the open ring. A closed
+       inner ring beside the devices inside a closed outer ring guards
+       nothing and fails. One ring where two are stated and two where one is
+       stated fail. Either ring of ``ndiffpair_dnw`` with its top side
+       removed fails, and the report names that ring.
+   * - rings side by side
+     - Two closed rings side by side pass. A gap in either one fails and
+       names that ring, whichever ring and whichever device is drawn first.
+       Diffusion between the two rings fails. Two rings that share a side
+       pass, and a gap in the shared side, which merges them into one, fails.
+       ``nmos_unit`` placed 0.5 µm beside ``pmos_unit``, a p-tap ring beside
+       an n-well ring as the amplifier places them, passes, and fails with
+       the top side of the n-well ring's tap removed.
+   * - passive cells
+     - A resistor body and a MIM plate in a closed ring pass, a MIM plate
+       outside it fails and is named as one, and a resistor body in an open
+       ring fails. ``rstring`` and ``mim_array`` pass, and each fails with the
+       top side of its ring removed, with every resistor body or plate named.
+   * - order and placement
+     - Gaps, reached diffusion and either of two rings are reported the same
+       whichever shape is drawn first. Rings placed two levels down, turned
+       by 90° or mirrored, and a placement at −90°, are reported where
+       hand-worked coordinates put them.
+   * - errors
+     - A missing file, a truncated file, a file that is not GDS, a missing
+       cell, a cell without tap, a cell with nothing to guard, a call that
+       asks for no ring, a database unit of 0.5 nm and an L-shaped tap
+       outline are errors. A ring 32 cells down is read, and one 33 cells
+       down is an error.
+   * - catalogue and command
+     - Every catalogue cell states at least one ring, eleven in all, and
+       passes. The command passes ``rstring`` and ``mim_array`` and counts
+       their shapes, exits with 1 on an open ring and names the cell, the
+       ring and the place, names an unknown cell, and exits with 2 on a usage
+       error.
 
 The bench test of ``pair_dnw`` is the one of ``pair`` on stand-in cells of
 bare kit fingers. A series source of 0.5 mV on either gate reads ±0.5 mV, and
@@ -279,8 +365,8 @@ the A drain at zero input, just over the bench's floor of 1 µA, and reads
 +10 mV. With 8.14 µA fed into each drain it leaves 0.951 µA, just under the
 floor, and voids the run. With the 10 mV in series with GB instead, the same
 currents are left on the B drain, and the two cells read −10 mV and void the
-run. Offsets of 20.5 mV, just outside the sweep, and
-30 mV, an open drain, a missing cell and a garbled netlist void the run.
+run. Offsets of 20.5 mV, just outside the sweep, and 30 mV, an open drain, a
+missing cell and a garbled netlist void the run.
 
 The pocket tests hold the n-well's overlap of the deep n-well, the tap-to-well
 spacings of both rings, the implants at the deep n-well's edge, the refusal
@@ -290,10 +376,10 @@ devices and the left-to-right symmetry of its layout.
 8 Limits
 ========
 
-The check proves nested rings that each surround every device diffusion of
-the cell. Rings side by side, each around a part of the cell, are read as
-open and are not served yet. It proves the tap shapes only. The continuity of
-the pocket's n-well ring over the deep n-well's edge is held by the kit's rule
-nwell.5a in Magic's full DRC, which the sign-off runs. Array references are
-refused, whatever their layers. Finding each ring's extent costs one pass
-over the grid, and the fills one pass for each ring.
+The check proves the tap shapes only. The continuity of the pocket's n-well
+ring over the deep n-well's edge is held by the kit's rule nwell.5a in
+Magic's full DRC, which the sign-off runs. The check reads no implant, so a
+loop of p-tap and n-tap pieces that abut is read as one closed ring. A guarded shape that a tap group's extent overlaps must lie in a ring
+of that group, so a tap strip bent round a device is read as an open ring.
+Array references are refused, whatever their layers. The check fills the
+grid once for each tap group.

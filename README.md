@@ -34,8 +34,9 @@ OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
 `make` runs each configuration once, whole, against the xschem golden, and
 then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
 the netlister's output. `make test` also runs the bench tests of
-`tests/bench/` and the binary test of `tests/binary/`. `.ci/run` checks that
-every tool is present, creates `$HOME/.xschem` and calls `make test`.
+`tests/bench/` and the binary test of `tests/binary/`. `.ci/run` installs
+patch and git where they are missing, checks that every tool is present,
+creates `$HOME/.xschem` and calls `make test`.
 
 Cargo builds into `target/` of each checkout, and of each copy that signoff
 makes for a fault, so that each runs only a binary built from its own
@@ -76,7 +77,7 @@ The LEF writer removes it.
 | `src/prims/`                | MOS arrays, rings, DNW pocket, string, MIM array   |
 | `src/tile/`                 | row stacking with alternate rows mirrored          |
 | `src/route/`                | straps, trunks, risers and via arrays              |
-| `src/check/`                | the guard-ring closure check                       |
+| `src/check/`                | the ring closure check                             |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
@@ -89,8 +90,8 @@ The LEF writer removes it.
 `trillage build` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and
 `build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
 writes `build/xschem/CELL.spice`. `make rings` runs `trillage check rings`
-on the GDS of every cell that the catalogue marks, and fails when a ring is
-open.
+on the GDS of every cell of the catalogue, which states how many rings each
+cell has, and fails when a ring is open, missing or empty.
 
 ## 5 Status
 
@@ -104,7 +105,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
 | ten cells: drc, lvs with both sources, pex, lef        | clean and matched                          |              | passed  |
-| ring check, nine rings in eight cells                  | closed                                     |              | passed  |
+| ring check, eleven rings in ten cells                  | closed                                     |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
 | `nmirror_ratio_error`                                  | +0.056 % to +0.079 %, most at ff_cold_rclo | ±1 %         | met     |
