@@ -255,11 +255,59 @@ fn tap_strip_inside_a_closed_ring_is_not_taken_for_a_ring() {
 
 #[test]
 fn open_ring_is_not_closed_by_a_tap_loop_inside_it() {
+    // The loop's sides stop 0.1 um short of each corner, so it is open too.
     let mut taps = segments(inner());
     taps.remove(1);
     taps.extend(segments(Rect::new(800, 800, 3200, 2200)).into_iter().map(|r| r.expand(-100)));
-    let open = only_open(&findings("shielded", &taps, &[device()], 1));
-    assert_eq!(open.outside, vec![device()]);
+    let found = findings("shielded", &taps, &[device()], 1);
+    assert_eq!(count(&found), Some((0, 1)));
+    assert!(opens(&found).iter().any(|o| o.ring == Rect::new(-WIDTH, -WIDTH, 4000 + WIDTH, 3000)), "{found:?}");
+}
+
+#[test]
+fn closed_loop_inside_an_open_ring_takes_its_place_as_a_listed_miss() {
+    // Where the count states one ring, the closed loop guards the device and
+    // the open tap around it is no ring.
+    let mut taps = segments(inner());
+    taps.remove(1);
+    taps.extend(segments(Rect::new(800, 800, 3200, 2200)));
+    assert!(findings("shielded_closed", &taps, &[device()], 1).is_empty());
+    let found = findings("shielded_closed_two", &taps, &[device()], 2);
+    assert_eq!(count(&found), Some((1, 2)));
+    assert_eq!(only_open(&found).ring, Rect::new(-WIDTH, -WIDTH, 4000 + WIDTH, 3000));
+}
+
+#[test]
+fn tap_that_bends_round_a_device_without_closing_is_no_ring() {
+    // An L strip outside a closed ring, whose extent holds the ring
+    let mut taps = segments(inner());
+    taps.push(Rect::new(-1000, -1410, 5410, -1010));
+    taps.push(Rect::new(5010, -1410, 5410, 4410));
+    assert!(findings("l_outside", &taps, &[device()], 1).is_empty());
+
+    // An L tie inside a closed ring, bent round the device
+    let mut taps = segments(Rect::new(0, 0, 8000, 6000));
+    taps.push(Rect::new(1000, 1000, 6000, 1300));
+    taps.push(Rect::new(5700, 1300, 6000, 5000));
+    assert!(findings("l_inside", &taps, &[Rect::new(2000, 2000, 5000, 4500)], 1).is_empty());
+
+    // A spur from one ring that passes over its neighbour
+    let mut taps = segments(Rect::new(0, 0, 4000, 6000));
+    taps.extend(segments(Rect::new(6000, 0, 10000, 3000)));
+    taps.push(Rect::new(4410, 4500, 11000, 4900));
+    let devices = [Rect::new(1000, 1000, 3000, 5000), Rect::new(7000, 1000, 9000, 2000)];
+    assert!(findings("spur", &taps, &devices, 2).is_empty());
+}
+
+#[test]
+fn tap_bar_across_a_ring_makes_two_rings() {
+    let mut taps = segments(inner());
+    taps.push(Rect::new(1900, 0, 2100, 3000));
+    let left = Rect::new(500, 1000, 1500, 2000);
+    let right = Rect::new(2500, 1000, 3500, 2000);
+    assert!(findings("bar_both", &taps, &[left, right], 2).is_empty());
+    assert!(findings("bar_left", &taps, &[left], 2).is_empty());
+    assert_eq!(findings("bar_both_one", &taps, &[left, right], 1), vec![Finding::Count { found: 2, stated: 1 }]);
 }
 
 // ==== Nested rings ============================================================
@@ -306,12 +354,43 @@ fn an_open_inner_ring_fails_though_the_outer_one_is_closed() {
 }
 
 #[test]
-fn inner_ring_beside_the_devices_guards_nothing() {
+fn closed_ring_that_holds_nothing_still_counts_as_a_listed_miss() {
+    // A ring beside the devices inside the outer ring guards nothing, but
+    // the count takes every closed loop of tap.
     let mut taps = segments(inner().expand(WIDTH + 3000));
     taps.extend(segments(Rect::new(5000, 0, 6000, 1000)));
-    let found = findings("empty_inner", &taps, &[device()], 2);
-    assert_eq!(found, vec![Finding::Empty { ring: Rect::new(5000, 0, 6000, 1000).expand(WIDTH), inside: Rect::new(5000, 0, 6000, 1000) }]);
-    assert!(text(&found).contains("guards nothing inside x 5.000 to 6.000, y 0.000 to 1.000 um"), "{found:?}");
+    assert!(findings("empty_inner", &taps, &[device()], 2).is_empty());
+}
+
+#[test]
+fn nested_rings_joined_by_tap_or_lying_against_each_other_count_every_loop() {
+    // One bridge leaves the band between the rings closed, and two cut it
+    // into two loops.
+    let outer = inner().expand(WIDTH + 1000);
+    let mut taps = two_rings(false, false);
+    taps.push(Rect::new(inner().x1 + WIDTH, 1400, outer.x1, 1600));
+    assert!(findings("one_bridge", &taps, &[device()], 2).is_empty());
+    taps.push(Rect::new(outer.x0, 1400, inner().x0 - WIDTH, 1600));
+    assert!(findings("two_bridges", &taps, &[device()], 3).is_empty());
+    assert_eq!(findings("two_bridges_two", &taps, &[device()], 2), vec![Finding::Count { found: 3, stated: 2 }]);
+
+    // A gap in the outer ring of the bridged pair opens one loop.
+    let mut taps = two_rings(true, false);
+    taps.push(Rect::new(inner().x1 + WIDTH, 1400, outer.x1, 1600));
+    assert_eq!(count(&findings("one_bridge_open", &taps, &[device()], 2)), Some((1, 2)));
+
+    let mut taps = segments(outer);
+    taps.extend(segments(Rect::new(outer.x0 + WIDTH, 0, 3000, 3000)));
+    let found = findings("against", &taps, &[Rect::new(0, 1000, 2000, 2000)], 2);
+    assert!(found.is_empty(), "{found:?}");
+}
+
+#[test]
+fn device_between_two_nested_rings_passes_as_a_listed_miss() {
+    // The stated count cannot say which ring a shape belongs in, so a
+    // device in the band between the pocket's rings is read as guarded.
+    let between = Rect::new(-1300, 1000, -500, 2000);
+    assert!(findings("between", &two_rings(false, false), &[device(), between], 2).is_empty());
 }
 
 #[test]
@@ -420,6 +499,26 @@ fn n_well_ring_beside_a_p_tap_ring_as_the_amplifier_places_them_passes() {
     assert_eq!(count(&found), Some((1, 2)));
     let open = only_open(&found);
     assert!(open.ring.x0 > nmos_extent.x1, "{open:?}");
+}
+
+#[test]
+fn two_units_side_by_side_inside_a_guard_ring_that_touches_them_pass() {
+    use trillage::prims::ring::{guard_ring, RingKind};
+
+    let unit = Rc::new(find("nmos_unit").expect("a catalogue cell").layout().expect("a layout"));
+    let extent = unit.bbox().expect("a drawn cell");
+    let mut block = Cell::new("units_in_a_ring");
+    block.place(unit.clone(), Transform::default());
+    block.place(unit, Transform::translate(extent.x1 + 500, 0));
+    let around = Rect::new(extent.x0, extent.y0, 2 * extent.x1 + 500, extent.y1);
+
+    // The outer ring's inner edge lies on the units' ring edges.
+    let ring = guard_ring(RingKind::PTap, around.expand(-125)).expect("a ring");
+    block.place(ring.cell.clone(), Transform::default());
+    let path = scratch("units_in_a_ring.gds");
+    gds::write(&block, &path).expect("a written GDS");
+    let found = check(&path, "units_in_a_ring", 3).expect("a readable cell");
+    assert!(found.is_empty(), "{found:?}");
 }
 
 // ==== Passive cells ===========================================================
@@ -664,6 +763,24 @@ fn tap_outline_that_is_not_a_rectangle_is_an_error() {
     let path = scratch("bent.gds");
     library.save(&path).expect("a written GDS");
     let error = check(&path, "bent", 1).expect_err("an L-shaped tap");
+    assert!(error.to_string().contains("not a rectangle"), "{error}");
+}
+
+#[test]
+fn tap_outline_crossing_itself_is_an_error() {
+    let mut library = GdsLibrary::new("bow");
+    let mut cell = GdsStruct::new("bow");
+    let outline = [(-410, -410), (4410, 0), (4410, -410), (-410, 0), (-410, -410)];
+    cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+        layer: TAP.number,
+        datatype: TAP.datatype,
+        xy: GdsPoint::vec(&outline),
+        ..Default::default()
+    }));
+    library.structs.push(cell);
+    let path = scratch("bow.gds");
+    library.save(&path).expect("a written GDS");
+    let error = check(&path, "bow", 1).expect_err("two triangles");
     assert!(error.to_string().contains("not a rectangle"), "{error}");
 }
 

@@ -137,7 +137,13 @@ fn rectangle(points: &[(i64, i64)]) -> Option<Rect> {
     let rect = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
     let corners = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1)];
     let every_corner = corners.iter().all(|c| points.contains(c));
-    (every_corner && !rect.is_empty()).then_some(rect)
+
+    // Four corners joined across a diagonal draw two triangles, not the box.
+    let square_edges = (0..4).all(|k| {
+        let (a, b) = (points[k], points[(k + 1) % 4]);
+        a.0 == b.0 || a.1 == b.1
+    });
+    (every_corner && square_edges && !rect.is_empty()).then_some(rect)
 }
 
 fn flatten(
@@ -318,10 +324,8 @@ pub enum Finding {
     /// A tap group that does not close round the guarded shapes within its
     /// extent, with the places where the fill enters that extent.
     Open { ring: Rect, gaps: Vec<Rect>, outside: Vec<(Guarded, Rect)> },
-    /// A guarded shape beyond the extent of every tap group.
+    /// A guarded shape in no ring and beyond the extent of every tap group.
     Loose { kind: Guarded, shape: Rect },
-    /// A closed ring with nothing inside that it guards.
-    Empty { ring: Rect, inside: Rect },
 }
 
 /// Position of a rectangle in micrometres.
@@ -353,9 +357,6 @@ impl fmt::Display for Finding {
                 write!(f, "{}", lines.join("\n"))
             }
             Finding::Loose { kind, shape } => write!(f, "{} at {} lies outside every ring", kind.noun(), place(shape)),
-            Finding::Empty { ring, inside } => {
-                write!(f, "the ring at {} guards nothing inside {}", place(ring), place(inside))
-            }
         }
     }
 }
@@ -367,7 +368,7 @@ struct Proof {
     reached: Vec<bool>,
     /// Hole of each cell that the fill does not reach, numbered within the group.
     hole:    Vec<Option<usize>>,
-    holes:   Vec<Rect>,
+    holes:   usize,
 }
 
 impl Proof {
@@ -388,14 +389,16 @@ fn by_place(rect: &Rect) -> (i64, i64, i64, i64) {
 
 /// Every way in which the rings fail to guard the cell; none when they guard it.
 ///
-/// A ring is the inside of one tap group: the cells that a fill from the
-/// frame does not reach when that group's shapes are the only walls. The fill
-/// steps to all eight neighbours, so taps that meet only at a corner leave a
-/// ring open, and no other tap can close it. Rings may be nested, side by
-/// side or share a side. Each tap group must hold in one ring every guarded
-/// shape that its extent overlaps, every guarded shape must lie within the
-/// extent of some tap group, each ring must hold a guarded shape, and the
-/// rings must be as many as stated.
+/// A ring is a hole of one tap group: the cells that a fill from the frame
+/// does not reach when that group's shapes are the only walls, joined
+/// through all eight neighbours. The fill steps to all eight neighbours too,
+/// so taps that meet only at a corner leave a ring open, and no other tap
+/// can close it. Rings may be nested, side by side or share a side, and a
+/// gap anywhere in a loop of tap takes one ring from the count. The cell
+/// passes when the rings are as many as stated and every guarded shape lies
+/// wholly in one. A cell that fails also gets, for each tap group
+/// whose extent overlaps a shape outside its rings, the places where the fill
+/// enters that extent, so that an open ring is named where it lies.
 pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> {
     if rings == 0 {
         return Err(Error::Parameter(format!("no ring of {cell} is asked for")));
@@ -437,13 +440,18 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
     guarded.dedup();
     let cells: Vec<Vec<usize>> = guarded.iter().map(|(_, r)| grid.covered(r)).collect();
 
+    let found: usize = proofs.iter().map(|p| p.holes).sum();
+    let enclosed: Vec<bool> = cells.iter().map(|own| proofs.iter().any(|p| p.holding(own).is_some())).collect();
+    if found == rings && enclosed.iter().all(|&e| e) {
+        return Ok(Vec::new());
+    }
+
     let mut findings = Vec::new();
-    let found: usize = proofs.iter().map(|p| p.holes.len()).sum();
     if found != rings {
         findings.push(Finding::Count { found, stated: rings });
     }
 
-    // Each group round what its extent overlaps
+    // Groups round shapes that lie outside their rings
     for proof in &proofs {
         let outside: Vec<(Guarded, Rect)> = guarded
             .iter()
@@ -458,18 +466,9 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
     }
 
     // Shapes beyond every group
-    for (kind, shape) in &guarded {
-        if !proofs.iter().any(|p| overlaps(shape, &p.extent)) {
+    for ((kind, shape), inside) in guarded.iter().zip(&enclosed) {
+        if !inside && !proofs.iter().any(|p| overlaps(shape, &p.extent)) {
             findings.push(Finding::Loose { kind: *kind, shape: *shape });
-        }
-    }
-
-    // Rings that hold nothing
-    for proof in &proofs {
-        for (number, inside) in proof.holes.iter().enumerate() {
-            if !cells.iter().any(|own| proof.holding(own) == Some(number)) {
-                findings.push(Finding::Empty { ring: proof.extent, inside: *inside });
-            }
         }
     }
     Ok(findings)
@@ -493,32 +492,29 @@ fn fill(grid: &Grid, wall: &[bool]) -> Vec<bool> {
     reached
 }
 
-/// The cells that neither the fill nor the walls take, joined into holes
-/// through all eight neighbours, with the extent of each hole.
-fn holes(grid: &Grid, wall: &[bool], reached: &[bool]) -> (Vec<Option<usize>>, Vec<Rect>) {
+/// The cells that neither the fill nor the walls take, joined into numbered
+/// holes through all eight neighbours, and the number of holes.
+fn holes(grid: &Grid, wall: &[bool], reached: &[bool]) -> (Vec<Option<usize>>, usize) {
     let free = |index: usize| !wall[index] && !reached[index];
     let mut hole = vec![None; grid.group.len()];
-    let mut extents = Vec::new();
+    let mut number = 0;
     for start in 0..hole.len() {
         if !free(start) || hole[start].is_some() {
             continue;
         }
-        let number = extents.len();
         hole[start] = Some(number);
-        let mut extent = grid.extent(start);
         let mut queue = VecDeque::from([start]);
         while let Some(index) = queue.pop_front() {
             for neighbour in grid.neighbours(index, true) {
                 if free(neighbour) && hole[neighbour].is_none() {
                     hole[neighbour] = Some(number);
-                    extent = extent.union(&grid.extent(neighbour));
                     queue.push_back(neighbour);
                 }
             }
         }
-        extents.push(extent);
+        number += 1;
     }
-    (hole, extents)
+    (hole, number)
 }
 
 /// Reached cells inside a ring's extent that touch its outside, merged into

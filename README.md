@@ -91,7 +91,7 @@ The LEF writer removes it.
 `build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
 writes `build/xschem/CELL.spice`. `make rings` runs `trillage check rings`
 on the GDS of every cell of the catalogue, which states how many rings each
-cell has, and fails when a ring is open, missing or empty.
+cell has, and fails when a ring is open or missing.
 
 ## 5 Status
 
