@@ -315,12 +315,13 @@ that each one tries.
    * - nested rings
      - Two closed rings pass. An open outer ring around a closed inner one
        fails, as does the converse, and each names the open ring. One ring
-       where two are stated and two where one is stated fail. Two nested
-       rings joined by one tap bridge are two rings and pass, with two
-       bridges they are three, and a gap in the outer ring of the bridged
-       pair fails. An inner ring that lies against the outer one passes.
-       Either ring of ``ndiffpair_dnw`` with its top side removed fails, and
-       the report names that ring.
+       where two are stated and two where one is stated fail. A device across
+       the inner of two rings fails though the outer one holds it. Two nested
+       rings joined by one tap bridge are two rings and pass, with two bridges
+       they are three, and a gap in the outer ring of the bridged pair fails.
+       An inner ring that lies against the outer one passes. Either ring of
+       ``ndiffpair_dnw`` with its top side removed fails, and the report names
+       that ring.
    * - rings side by side
      - Two closed rings side by side pass. A gap in either one fails and
        names that ring, whichever ring and whichever device is drawn first.

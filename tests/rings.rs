@@ -134,7 +134,8 @@ fn one_grid_step_gap_fails_and_names_ring_and_place() {
     let gap = open.gaps[0];
     assert_eq!((gap.x0, gap.x1, gap.y0), (2000, 2005, -WIDTH), "{gap:?}");
     let text = text(&found);
-    assert!(text.contains("the ring at x -0.410 to 4.410, y -0.410 to 3.410 um is open at x 2.000 to 2.005"), "{text}");
+    let said = "the ring at x -0.410 to 4.410, y -0.410 to 3.410 um is open at x 2.000 to 2.005";
+    assert!(text.contains(said), "{text}");
     assert!(text.contains("does not enclose device diffusion at x 1.000 to 3.000, y 1.000 to 2.000 um"), "{text}");
     assert!(text.contains("no closed ring found where the catalogue states 1"), "{text}");
 }
@@ -166,7 +167,8 @@ fn diffusion_just_outside_the_ring_fails() {
     let found = findings("outside", &segments(inner()), &[device(), outside], 1);
     assert_eq!(loose(&found), vec![outside]);
     assert!(opens(&found).is_empty());
-    assert!(text(&found).contains("device diffusion at x 4.415 to 4.915, y 1.000 to 2.000 um lies outside every ring"));
+    let said = "device diffusion at x 4.415 to 4.915, y 1.000 to 2.000 um lies outside every ring";
+    assert!(text(&found).contains(said), "{found:?}");
 }
 
 #[test]
@@ -354,6 +356,14 @@ fn an_open_inner_ring_fails_though_the_outer_one_is_closed() {
 }
 
 #[test]
+fn device_on_the_inner_of_two_rings_fails_though_the_outer_one_holds_it() {
+    let across = Rect::new(3500, 1000, 4200, 2000);
+    let found = findings("on_inner", &two_rings(false, false), &[device(), across], 2);
+    assert_eq!(only_open(&found).outside, vec![across]);
+    assert_eq!(count(&found), None);
+}
+
+#[test]
 fn closed_ring_that_holds_nothing_still_counts_as_a_listed_miss() {
     // A ring beside the devices inside the outer ring guards nothing, but
     // the count takes every closed loop of tap.
@@ -490,7 +500,8 @@ fn n_well_ring_beside_a_p_tap_ring_as_the_amplifier_places_them_passes() {
 
     // The same with the top side of the n-well ring's tap removed
     let layout = block.flat_on(TAP);
-    let highest = layout.iter().copied().filter(|r| r.x0 > nmos_extent.x1).max_by_key(|r| (r.y1, r.width())).expect("taps");
+    let beside = layout.iter().copied().filter(|r| r.x0 > nmos_extent.x1);
+    let highest = beside.max_by_key(|r| (r.y1, r.width())).expect("taps");
     let shapes = Shapes {
         tap:     layout.into_iter().filter(|r| *r != highest).collect(),
         guarded: block.flat_on(DIFF).into_iter().map(|r| (Guarded::Diffusion, r)).collect(),

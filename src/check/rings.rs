@@ -350,13 +350,16 @@ impl fmt::Display for Finding {
             }
             Finding::Open { ring, gaps, outside } => {
                 let ring = format!("the ring at {}", place(ring));
-                let mut lines: Vec<String> = gaps.iter().map(|gap| format!("{ring} is open at {}", place(gap))).collect();
+                let mut lines: Vec<String> =
+                    gaps.iter().map(|gap| format!("{ring} is open at {}", place(gap))).collect();
                 for (kind, shape) in outside {
                     lines.push(format!("{ring} does not enclose {} at {}", kind.noun(), place(shape)));
                 }
                 write!(f, "{}", lines.join("\n"))
             }
-            Finding::Loose { kind, shape } => write!(f, "{} at {} lies outside every ring", kind.noun(), place(shape)),
+            Finding::Loose { kind, shape } => {
+                write!(f, "{} at {} lies outside every ring", kind.noun(), place(shape))
+            }
         }
     }
 }
@@ -396,9 +399,9 @@ fn by_place(rect: &Rect) -> (i64, i64, i64, i64) {
 /// can close it. Rings may be nested, side by side or share a side, and a
 /// gap anywhere in a loop of tap takes one ring from the count. The cell
 /// passes when the rings are as many as stated and every guarded shape lies
-/// wholly in one. A cell that fails also gets, for each tap group
-/// whose extent overlaps a shape outside its rings, the places where the fill
-/// enters that extent, so that an open ring is named where it lies.
+/// wholly in one and on no tap. A cell that fails also gets, for each tap
+/// group whose extent overlaps a shape outside its rings, the places where
+/// the fill enters that extent, so that an open ring is named where it lies.
 pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> {
     if rings == 0 {
         return Err(Error::Parameter(format!("no ring of {cell} is asked for")));
@@ -433,7 +436,8 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
             Proof { extent: extent.expect("a group has cells"), wall, reached, hole, holes }
         })
         .collect();
-    proofs.sort_by_key(|p| (std::cmp::Reverse(p.extent.width() as i128 * p.extent.height() as i128), by_place(&p.extent)));
+    let area = |r: &Rect| r.width() as i128 * r.height() as i128;
+    proofs.sort_by_key(|p| (std::cmp::Reverse(area(&p.extent)), by_place(&p.extent)));
 
     let mut guarded = shapes.guarded.clone();
     guarded.sort_by_key(|(kind, r)| (by_place(r), *kind));
@@ -441,7 +445,9 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
     let cells: Vec<Vec<usize>> = guarded.iter().map(|(_, r)| grid.covered(r)).collect();
 
     let found: usize = proofs.iter().map(|p| p.holes).sum();
-    let enclosed: Vec<bool> = cells.iter().map(|own| proofs.iter().any(|p| p.holding(own).is_some())).collect();
+    let off_tap = |own: &Vec<usize>| own.iter().all(|&index| grid.group[index].is_none());
+    let enclosed: Vec<bool> =
+        cells.iter().map(|own| off_tap(own) && proofs.iter().any(|p| p.holding(own).is_some())).collect();
     if found == rings && enclosed.iter().all(|&e| e) {
         return Ok(Vec::new());
     }
