@@ -50,7 +50,8 @@ the parent of the commit that wrote this paragraph. In a run of `signoff run
 signoff/primitives.toml --only faults` on the same commit and all eight
 cores, signoff copied the built target folder with the project, so that each
 fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
-caught both faults in 67 s.
+caught both faults in 67 s. In the two-core run of section 5 the fault check
+took 27 s.
 
 ## 3 Crates
 
@@ -106,6 +107,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
 | ten cells: drc, lvs with both sources, pex, lef        | clean and matched                          |              | passed  |
 | ring check, eleven rings in ten cells                  | closed                                     |              | passed  |
+| binary test, the binary of a `ring_gap` copy           | refused, both hashes named                 |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
 | `nmirror_ratio_error`                                  | +0.056 % to +0.079 %, most at ff_cold_rclo | ±1 %         | met     |
@@ -128,7 +130,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | cell `pnp_unit`                                        | not built                                  |              | pending |
-| `.ci/run` on two cores                                 | 13 min 9 s                                 | 60 min       | met     |
+| `.ci/run` on two cores                                 | 15 min 13 s                                | 60 min       | met     |
 
 The unit cells are described in "MOS unit cells, datasheet", the arrays,
 mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
