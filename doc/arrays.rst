@@ -328,7 +328,7 @@ floor, and void the run. The same two cells with the 10 mV in series with GB
 leave those currents on the B drain, and read −10 mV and void the run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
-goldens, extraction and the LEF check for all eight cells, and ``signoff run
+goldens, extraction and the LEF check for all ten cells, and ``signoff run
 signoff/primitives.toml -D source=netlister --only lvs`` passes against the
 netlister's output.
 

@@ -18,9 +18,10 @@ ring of 20 dummy units around them, inside a p-tap ring. Its unit is the one
 that the PGA bank and the 128-unit DAC array of Release 3 will tile
 (section 4).
 
-Neither cell holds device diffusion, so the ring check of "Deep n-well pocket
-and guard-ring check, datasheet", section 5, does not apply to them, and the
-catalogue marks no ring in either.
+The catalogue states one ring for each cell. The ring check of "Deep n-well
+pocket and guard-ring check, datasheet", section 5, proves the ring of
+``rstring`` closed around its ten resistor bodies and that of ``mim_array``
+around its 36 MIM plates.
 
 2 Ports
 =======

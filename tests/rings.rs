@@ -759,40 +759,34 @@ fn database_unit_under_a_nanometre_is_an_error() {
     assert!(error.to_string().contains("not a whole number of nanometres"), "{error}");
 }
 
-#[test]
-fn tap_outline_that_is_not_a_rectangle_is_an_error() {
-    let mut library = GdsLibrary::new("bent");
-    let mut cell = GdsStruct::new("bent");
-    let outline = [(0, 0), (2000, 0), (2000, 1000), (1000, 1000), (1000, 2000), (0, 2000), (0, 0)];
+/// The ring check's error on a cell of one tap outline.
+fn outline_error(name: &str, outline: &[(i32, i32)]) -> String {
+    let mut library = GdsLibrary::new(name);
+    let mut cell = GdsStruct::new(name);
     cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
         layer: TAP.number,
         datatype: TAP.datatype,
-        xy: GdsPoint::vec(&outline),
+        xy: GdsPoint::vec(outline),
         ..Default::default()
     }));
     library.structs.push(cell);
-    let path = scratch("bent.gds");
+    let path = scratch(&format!("{name}.gds"));
     library.save(&path).expect("a written GDS");
-    let error = check(&path, "bent", 1).expect_err("an L-shaped tap");
-    assert!(error.to_string().contains("not a rectangle"), "{error}");
+    check(&path, name, 1).expect_err(name).to_string()
+}
+
+#[test]
+fn tap_outline_that_is_not_a_rectangle_is_an_error() {
+    let outline = [(0, 0), (2000, 0), (2000, 1000), (1000, 1000), (1000, 2000), (0, 2000), (0, 0)];
+    let error = outline_error("bent", &outline);
+    assert!(error.contains("not a rectangle"), "{error}");
 }
 
 #[test]
 fn tap_outline_crossing_itself_is_an_error() {
-    let mut library = GdsLibrary::new("bow");
-    let mut cell = GdsStruct::new("bow");
     let outline = [(-410, -410), (4410, 0), (4410, -410), (-410, 0), (-410, -410)];
-    cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-        layer: TAP.number,
-        datatype: TAP.datatype,
-        xy: GdsPoint::vec(&outline),
-        ..Default::default()
-    }));
-    library.structs.push(cell);
-    let path = scratch("bow.gds");
-    library.save(&path).expect("a written GDS");
-    let error = check(&path, "bow", 1).expect_err("two triangles");
-    assert!(error.to_string().contains("not a rectangle"), "{error}");
+    let error = outline_error("bow", &outline);
+    assert!(error.contains("not a rectangle"), "{error}");
 }
 
 // ==== Catalogue and command ===================================================

@@ -14,39 +14,21 @@ cells=${bench_name}_cells
 
 # ==== Cases ===================================================================
 
-run ${cells}_kit; status=$?
-vos=$(figure vos_mv ${cells}_kit)
-expect "bare kit fingers give an offset under 1 uV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" -1e-3 1e-3)" "$folder/${cells}_kit.log"
-
-run ${cells}_offset; status=$?
-vos=$(figure vos_mv ${cells}_offset)
-expect "0.5 mV in series with GA reads +0.5 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" 0.499 0.501)" "$folder/${cells}_offset.log"
-
-run ${cells}_swapped; status=$?
-vos=$(figure vos_mv ${cells}_swapped)
-expect "0.5 mV in series with GB reads -0.5 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" -0.501 -0.499)" "$folder/${cells}_swapped.log"
-
-run ${cells}_edge; status=$?
-vos=$(figure vos_mv ${cells}_edge)
-expect "19.5 mV in series with GA, just inside the sweep, reads +19.5 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" 19.49 19.51)" "$folder/${cells}_edge.log"
-
-# The smaller drain current must exceed 1 uA at zero input. The weak cells
-# leave just over 1 uA on one drain and read 10 mV, and the faint cells leave
-# just under 1 uA and void the run below.
-
-run ${cells}_weak; status=$?
-vos=$(figure vos_mv ${cells}_weak)
-expect "an A drain just over 1 uA, with 10 mV in series with GA, reads +10 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" 9.99 10.01)" "$folder/${cells}_weak.log"
-
-run ${cells}_weak_b; status=$?
-vos=$(figure vos_mv ${cells}_weak_b)
-expect "a B drain just over 1 uA, with 10 mV in series with GB, reads -10 mV ($vos mV)" \
-    "$([ $status -eq 0 ] && within "$vos" -10.01 -9.99)" "$folder/${cells}_weak_b.log"
+# Each reading case gives its name, the window of its figure and what it is.
+# The weak cells leave just over 1 uA on one drain at zero input, the floor
+# that the bench holds, and the faint cells below leave just under it.
+for reading in "kit|-1e-3|1e-3|bare kit fingers give an offset under 1 uV" \
+               "offset|0.499|0.501|0.5 mV in series with GA reads +0.5 mV" \
+               "swapped|-0.501|-0.499|0.5 mV in series with GB reads -0.5 mV" \
+               "edge|19.49|19.51|19.5 mV in series with GA, just inside the sweep, reads +19.5 mV" \
+               "weak|9.99|10.01|an A drain just over 1 uA, with 10 mV in series with GA, reads +10 mV" \
+               "weak_b|-10.01|-9.99|a B drain just over 1 uA, with 10 mV in series with GB, reads -10 mV"; do
+    IFS='|' read -r name low high what <<< "$reading"
+    case=${cells}_$name
+    run "$case"; status=$?
+    vos=$(figure vos_mv "$case")
+    expect "$what ($vos mV)" "$([ $status -eq 0 ] && within "$vos" "$low" "$high")" "$folder/$case.log"
+done
 
 # A body held at 0 V instead of the tail reads zero, and a swapped side reads
 # a positive offset; either falls outside the range.
