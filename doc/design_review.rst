@@ -10,8 +10,9 @@ Trillage design review findings
 ==============
 
 This is the project's own table of the findings R1 to R10 and R12 of "Design
-review of the architecture", section 1, and R16 and R17 of its section 4,
-with the test or run that covers each. Section 3 adds two cases that were filed later against the plan.
+review of the architecture", section 1, and R16 and R17 of its section 4, with
+the test or run that covers each. Section 3 adds two cases that were filed
+later against the plan.
 
 2 Findings
 ==========
@@ -146,7 +147,7 @@ ring check. The findings and their cover are as follows.
        rings of ``rstring`` and ``mim_array`` were never checked, and an
        n-well ring beside a p-tap ring was read as open.
      - major
-     - Each ring is the inside of its own tap group, nested, side by side or
+     - Every closed loop of one tap group is a ring, nested, side by side or
        sharing a side, and resistor bodies and MIM plates are guarded as
        device diffusion is. The catalogue states a ring for ``rstring`` and
        ``mim_array``.

@@ -51,7 +51,7 @@ signoff/primitives.toml --only faults` on the same commit and all eight
 cores, signoff copied the built target folder with the project, so that each
 fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
 caught both faults in 67 s. In the two-core run of section 5 the fault check
-took 27 s.
+took 25 s.
 
 ## 3 Crates
 
@@ -130,7 +130,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | cell `pnp_unit`                                        | not built                                  |              | pending |
-| `.ci/run` on two cores                                 | 15 min 13 s                                | 60 min       | met     |
+| `.ci/run` on two cores                                 | 15 min 40 s                                | 60 min       | met     |
 
 The unit cells are described in "MOS unit cells, datasheet", the arrays,
 mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
