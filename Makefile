@@ -8,12 +8,13 @@ export CARGO_TARGET_DIR := $(CURDIR)/target
 
 TRILLAGE   := $(CARGO_TARGET_DIR)/release/trillage
 CONFIGS    := signoff/primitives.toml
+SWEEP      := tests/cases/sweep_cells.txt
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all test bench-test binary views xschem rings signoff netlister-lvs pending clean
+.PHONY: all test bench-test binary views xschem rings signoff netlister-lvs sweep-views sweep pending clean
 
-all: views xschem rings signoff netlister-lvs pending
+all: views xschem rings signoff netlister-lvs sweep pending
 
 test:
 	cargo test --release
@@ -79,6 +80,15 @@ signoff: views xschem
 
 netlister-lvs: views
 	for config in $(CONFIGS); do signoff run $$config -D source=netlister --only lvs || exit 1; done
+
+# ==== Generator sweep =========================================================
+
+sweep-views: binary
+	rm -rf build/sweep
+	$(TRILLAGE) sweep $(SWEEP) --out build/sweep
+
+sweep: sweep-views
+	signoff run signoff/sweep.toml
 
 pending:
 	@echo "==== signoff/pending ===="

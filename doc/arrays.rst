@@ -9,10 +9,10 @@ MOS arrays, mirrors and pair, datasheet
 1 Description
 =============
 
-Five cells of Release 1 are drawn by the MOS array generator, stacked by the
+Seven cells of Release 1 are drawn by the MOS array generator, stacked by the
 tiler, wired by the router and closed in a guard ring. Every finger is an
-``nfet_01v8`` or ``pfet_01v8`` of L = 1 µm, and every row ends in a dummy
-finger at both sides. The netlister and the xschem goldens write each finger
+``nfet_01v8`` or ``pfet_01v8`` of L = 1 µm, except in the two cascode pairs,
+which use L = 0.5 µm, and every row ends in a dummy finger at both sides. The netlister and the xschem goldens write each finger
 as a single-finger device multiplied by m, as the extraction writes them
 (finding F1 of "Trillage design review findings", section 4).
 
@@ -52,10 +52,24 @@ fingers of each row from left to right, the bottom row first.
      - 8 and 8 of 2 µm
      - ``ABBAABBA/BAABBAAB``
      - p-tap
+   * - ``ncascode_pair``
+     - NMOS cascodes A and B on one gate, a source each
+     - 4 and 4 of 2 µm
+     - ``AABB/BBAA``
+     - p-tap
+   * - ``pcascode_pair``
+     - PMOS cascodes A and B on one gate, a source each
+     - 4 and 4 of 4 µm
+     - ``AABB/BBAA``
+     - n-well with n-tap
 
 The same generator draws ``ndiffpair_dnw``, which is ``ndiffpair`` inside a
 deep n-well pocket with its body and n-well as ports. Its pocket, ports and
 figures are given in "Deep n-well pocket and guard-ring check, datasheet".
+
+The cascode pairs stand for the folded cascode's M5, M6 and M7, M8 of the
+plan ("Trillage architecture", section 7.1), whose sources are separate nets.
+Their sizes are not the amplifier's, which its sizing will set.
 
 The mirror ``nmirror`` keeps the two input fingers together in the middle of
 its row. Its source diffusion is then shared along the whole row. A single
@@ -67,8 +81,9 @@ of each input finger.
 
 The ports are labelled with pin shapes in the top cell, in the order of the
 table, which is also the order of the xschem goldens. A drain or gate net is
-pinned on its met2 trunk in the top row, a source net on its met1 bus and the
-body on the lower side of the ring.
+pinned on its met2 trunk in the top row, a shared source net on its met1 bus,
+each of several source nets on its met2 trunk in the top row, and the body on
+the lower side of the ring.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +100,9 @@ body on the lower side of the ring.
    * - ``pmirror``
      - IN, OUT, VDD
      - VDD, the ring, which is also the source
+   * - ``ncascode_pair``, ``pcascode_pair``
+     - DA, DB, G, SA, SB, B
+     - B, the ring
 
 IN is the drain and gate of the diode and the gate of the output device.
 
@@ -97,10 +115,24 @@ IN is the drain and gate of the diode and the gate of the output device.
 The gates run vertically over one horizontal diffusion per row. Each finger
 is oriented so that the diffusion between two neighbours carries one net, and
 the generator chooses the orientations that leave the fewest diffusion breaks.
-All five patterns need none. Every diffusion column holds as many licons as
-its width allows, and every column that met1 reaches holds an mcon column. Every gate has its own contacted poly
-head above the diffusion, at least 0.235 µm from a p-diffusion (licon.9 with
-psdm.5a) and 0.17 µm of li1 away from the columns.
+Among those it takes one whose end diffusions are sources where it can, so
+that the dummies load a source rather than a drain. The five common-source
+patterns need no break, and the cascode pairs need one in each row, between
+A and B. Every diffusion column holds as many licons as its width allows,
+and every column that met1 reaches holds an mcon column. Every gate has its
+own contacted poly head above the diffusion, at least 0.235 µm from a
+p-diffusion (licon.9 with psdm.5a) and 0.17 µm of li1 away from the columns.
+
+A gate shorter than 0.33 µm gets a head widened on both sides to 0.33 µm,
+which holds one licon with the licon.8a enclosure. The space from a contact
+column to a gate is 0.055 µm (licon.11) from L = 0.55 µm up. Below that it
+grows to 0.33 µm less half the length, 0.255 µm at L = 0.15 µm, so that a
+drain strap's via pad keeps m1.2 from the gate line beside it and the
+widened heads keep poly.2. A gate head carries as many mcons across as its
+li1 holds, while its met1 line and via pad keep m1.2 from the drain straps
+and from the next gate line, and the line stays narrower than 3 µm, so that
+the wide-metal spacing of m1.3a and m1.3b never applies. The line is
+0.23 µm wide up to L = 0.905 µm and 2.75 µm from L = 3.07 µm.
 
 A dummy finger shares the end diffusion of its row. Its gate and its outer
 diffusion are tied in li1 to the body, through the ring where the body is
@@ -110,14 +142,24 @@ drain and the body at the other three terminals.
 3.2 Wiring
 ----------
 
-Source columns are strapped down on met1 to a met1 bus under the row. Drain
-columns and gate heads are strapped up on met1 to one met2 trunk per net,
-each crossing with two vias. A row's trunks are ordered by the device that
-its first finger belongs to, so that in ``ABBA/BAAB`` each device has the
-nearest trunk in one row and the farther one in the other.
+Where the devices share one source net, source columns are strapped down on
+met1 to a met1 bus under the row. Its centre lies at least 0.315 µm below
+the diffusion, so that two rows facing across it keep nsdm.2, psdm.2 and
+poly.2 at every finger width. Drain columns and gate heads are strapped up on
+met1 to one met2 trunk per net, each crossing with two vias. A row's trunks
+are ordered by the device that its first finger belongs to, so that in
+``ABBA/BAAB`` each device has the nearest trunk in one row and the farther
+one in the other. Where two lines of one net land on their trunk closer than
+m1.2, as a diode's drain strap and the gate line beside it do up to
+L = 0.635 µm, their landings are joined in met1.
+
+Where each device has its own source net, every source net has a met2 trunk
+under the row, as the drain and gate nets have above it, and the source
+columns are strapped down to them in the same way.
 
 Two rows are stacked with the bottom row mirrored, so that both rows share
-one source bus in the middle and their trunks lie at the outer sides. Met1
+one source bus in the middle and their trunks lie at the outer sides. Rows
+with several source nets keep their own source trunks, 0.14 µm apart. Met1
 risers at both sides join the trunks of each net across the rows. Where the
 source is the body, the bus runs into the ring, through met1 in one row and
 through met2 bars at both ends in two rows. Every cell is symmetric left to
@@ -156,13 +198,26 @@ extracted, in the run of section 4.
      - 18.43 µm × 13.34 µm
      - 245.86 µm²
      - 51.03 fF
+   * - ``ncascode_pair``
+     - 12.09 µm × 14.28 µm
+     - 172.65 µm²
+     - 33.74 fF
+   * - ``pcascode_pair``
+     - 12.2 µm × 18.28 µm
+     - 223.02 µm²
+     - 73.20 fF
+
+The five cells that were drawn before the generator took a source net per
+device and every gate length are drawn exactly as before, and their sizes
+and figures are unchanged.
 
 4 Results
 =========
 
 The figures below come from ``signoff run signoff/primitives.toml`` within
 the run of ``.ci/run`` that "Trillage", section 5, records. They are of
-the extracted netlists with ``parasitics = "rc"``.
+the extracted netlists with ``parasitics = "rc"``. No bench measures the
+cascode pairs, which signoff judges in DRC, LVS, extraction and LEF alone.
 
 4.1 Mirrors
 -----------
@@ -310,11 +365,20 @@ is. Both properties of the kit are entered as findings F2 and F3 of
 empty pattern or row, an unknown letter, rows of unequal length), the
 centroids of ``ABBA/BAAB``, ``ABBAABBA``, ``ABBAABBA/BAABBAAB`` and
 ``BBBBAABBBB`` against ``AABB``, and every refusal of the generator with a
-case on each side of its bound. It also covers the finger counts, the
+case on each side of its bound: L of 0.145 and 0.15 µm, W of 0.415 and
+0.42 µm, a length off the grid, and L of 4.005 µm and W of 5.005 µm against
+4 µm and 5 µm. It draws every length of the range in 5 nm steps at
+W = 0.42 µm and every width at L = 1 µm, in two rows, and holds the shared
+bus at least 0.315 µm deep at every width. It holds the contact-to-gate space
+and the gate line width to hand values at lengths on both sides of each step,
+the gate line under 3 µm at every length, the widened heads at L = 0.15 µm,
+the joined landings of a diode at L = 0.55 and 0.635 µm and none at 1 µm,
+the dummies of a cascode pair on its sources, and the source trunks and pins
+of an array with a source per device. It also covers the finger counts, the
 diffusion breaks, ports without pins and pins without ports, the
-left-to-right symmetry of the five cells against an ``AABB`` array that
-fails it, the tiler's shared source bus, and the netlister's ``nmirror``
-against ``tests/cases/nmirror_netlister.spice``. The bench tests of
+left-to-right symmetry of the five palindromic cells against an ``AABB``
+array that fails it, the tiler's shared source bus, and the netlister's
+``nmirror`` against ``tests/cases/nmirror_netlister.spice``. The bench tests of
 ``tests/bench/`` run the benches ``mirror``, ``pair`` and ``arrays`` on
 stand-in cells of bare kit fingers with known errors in both directions, and
 check that an open terminal, a missing cell and a garbled netlist void the
@@ -328,21 +392,109 @@ floor, and void the run. The same two cells with the 10 mV in series with GB
 leave those currents on the B drain, and read −10 mV and void the run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
-goldens, extraction and the LEF check for all ten cells, and ``signoff run
+goldens, extraction and the LEF check for all twelve cells, and ``signoff run
 signoff/primitives.toml -D source=netlister --only lvs`` passes against the
-netlister's output.
+netlister's output. The reader of the sweep file of section 8 is tested on a
+missing file, short and long lines, a garbled number, kind, type, enclosure
+and source column, a name given twice and a file with no set, each refused
+with the file and line.
 
 7 Limits of the generator
 =========================
 
-The generator draws arrays of one device type, finger width and length, with
-one source net and in one or two rows. A gate carries its poly contacts
-without widening, so it must be at least 0.33 µm long. Each gate head's met1
-pad widens with every mcon that fits it, and the pad must keep the m1.2
-spacing and a via pad's overhang from the drain straps beside it. A sweep of
-L from 0.33 µm to 1.4 µm in 5 nm steps found that lengths from 0.55 to
-0.665 µm, from 0.91 to 1.005 µm and from 1.27 to 1.345 µm are drawn, and that
-the lengths between are refused. The cells here use 1 µm. The generator
-refuses anything else with an error that names the cause. The guard rings
-are proven closed by the ring check of "Deep n-well pocket and guard-ring
-check, datasheet", section 5.
+The generator draws arrays of one device type, finger width and gate length,
+in one or two rows, with one source net or a source net per device, inside a
+guard ring or, for nfet arrays, a deep n-well pocket. Its range is every gate
+length on the 5 nm grid from 0.15 µm to 4 µm and every finger width from
+0.42 µm to 5 µm, which the sweep of section 8 draws clean. The generator
+refuses a length under 0.15 µm with poly.1a, a width under 0.42 µm with
+difftap.2 and a size off the grid with x.1a, each naming the value. It
+refuses a length over 4 µm or a width over 5 µm with the range itself, which
+no rule of the kit sets but beyond which the sweep has drawn nothing. A gate
+on a source or the body, and the body as one of several source nets, are
+refused by name. The guard rings are proven closed by the ring check of "Deep
+n-well pocket and guard-ring check, datasheet", section 5.
+
+8 Generator sweep
+=================
+
+The configuration ``signoff/sweep.toml`` judges 223 fixed parameter sets of
+``tests/cases/sweep_cells.txt``, which ``trillage sweep`` draws into
+``build/sweep/`` with their netlister output and LEF. Signoff runs DRC, LVS
+against the netlister and the LEF check on every set, and no bench. No set
+is drawn at random. The following table gives the groups of sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sets
+     - What they hold
+   * - ``draw_01`` to ``draw_13``
+     - 13
+     - the sets of a random draw that failed DRC on the previous generator
+   * - ``edge_01`` to ``edge_20``
+     - 20
+     - W of 0.42 and 5 µm with L of 0.15 and 4 µm, each in one and two rows,
+       in a ring and a pocket, with one source and a source per device
+   * - ``length_01a`` to ``length_69b``
+     - 138
+     - a one-row mirror and a two-row array at W = 1 µm at each length 5 nm
+       below, at and 5 nm above every step of the previous and present
+       generator's gate pads and spaces, from 0.15 µm to 4 µm
+   * - ``width_01a`` to ``width_13d``
+     - 52
+     - two-row arrays at L = 1 µm and cascode pairs at L = 0.5 µm, at and
+       5 nm below every step of the contact columns from 0.59 µm to 4.67 µm
+
+Three faults, each a patch that brings back one defect of the previous
+generator, must fail the sweep's DRC. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Defect brought back
+     - Must fail
+   * - ``bus_follows_pads``
+     - the shared source bus hangs from the lowest contact pad
+     - ``drc`` of ``draw_02``
+   * - ``unbridged_diode``
+     - a diode's two landings on its trunk stay apart
+     - ``drc`` of ``draw_08``
+   * - ``licon_space_only``
+     - every gate keeps only licon.11 from its contact columns
+     - ``drc`` of ``edge_01``
+
+In the run of ``.ci/run`` that "Trillage", section 5, records, all 223 sets
+passed DRC, LVS and the LEF check, and all three faults were caught. The
+spec check of the configuration stays open, because signoff asks an analog
+configuration for a binding row that a bench measures and the sweep's
+specification has none. Its row in ``signoff/pending`` gives that reason.
+
+The same sets were drawn once by the generator of the commit before this
+one, with the sweep reader added and every refused set skipped, and judged by
+``signoff run signoff/sweep.toml --only drc,lvs,lef`` on the 114 sets that it
+drew. It refused 109 sets, 74 for m1.2, 19 because their devices have
+separate sources and 16 for licon.8a. Of the 114 that it drew, all passed LVS
+and LEF and 48 failed DRC, among them all thirteen ``draw`` sets. The
+following table gives the rules that they broke.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Sets
+     - Defect
+   * - nsdm.1, psdm.1
+     - 35
+     - two rows' implants too close where the bus follows the pads
+   * - poly.2
+     - 12
+     - two rows' poly ends too close, in the same sets
+   * - m1.2
+     - 6
+     - a diode's drain strap and gate line landing apart on one trunk
+   * - m1.3ab, met1.3a, met1.3b
+     - 9
+     - gate lines wider than 3 µm without wide-metal spacing

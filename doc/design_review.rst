@@ -10,7 +10,7 @@ Trillage design review findings
 ==============
 
 This is the project's own table of the findings R1 to R10 and R12 of "Design
-review of the architecture", section 1, and R16 and R17 of its section 4, with
+review of the architecture", section 1, and R16 to R18 of its section 4, with
 the test or run that covers each. Section 3 adds two cases that were filed
 later against the plan.
 
@@ -21,9 +21,11 @@ The project stands at Release 1 step 4. The library core, the unit cells
 ``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
 ``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
-resistor string ``rstring`` and the MIM array ``mim_array`` are judged by
-``signoff run signoff/primitives.toml``, and the rings of every cell by the
-ring check. The findings and their cover are as follows.
+cascode pairs ``ncascode_pair`` and ``pcascode_pair``, the resistor string
+``rstring`` and the MIM array ``mim_array`` are judged by ``signoff run
+signoff/primitives.toml``, the rings of every cell by the ring check, and the
+array generator's fixed parameter sets by ``signoff run
+signoff/sweep.toml``. The findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +154,27 @@ ring check. The findings and their cover are as follows.
        device diffusion is. The catalogue states a ring for ``rstring`` and
        ``mim_array``.
      - The ring check cases of "Deep n-well pocket and guard-ring check,
-       datasheet", section 7, and ``make rings`` over the ten cells.
+       datasheet", section 7, and ``make rings`` over every catalogue cell.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
-       eleven rings closed in ten cells.
+       thirteen rings closed in twelve cells.
+   * - R18
+     - The MOS array generator drew gate lengths only in bands, took one
+       source net, and 13 of 50 cells of a random draw failed DRC, for
+       implant and poly spacing between two rows, m1.2 in mirrors and
+       wide-metal spacing of long gates.
+     - blocker
+     - The generator draws every length from 0.15 µm to 4 µm and every
+       finger width from 0.42 µm to 5 µm clean, with a source net per device.
+       A fixed sweep of parameter sets, the thirteen failing ones among them,
+       runs through DRC, LVS and LEF in CI under its own configuration.
+     - ``signoff/sweep.toml`` over the 223 sets of
+       ``tests/cases/sweep_cells.txt``, with three faults that bring back
+       the three defects ("MOS arrays, mirrors and pair, datasheet",
+       section 8).
+     - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
+       223 sets clean in DRC, LVS and LEF and three faults caught. The spec
+       check stays open on a ``tool:`` row of ``signoff/pending``, because
+       signoff asks for a bench-measured row that the sweep has none of.
 
 3 Cases from the second review of the plan
 ==========================================

@@ -218,7 +218,7 @@ count, so an open outer ring is found even where a closed inner one holds the
 same devices.
 
 The following table gives the rings that the catalogue states for each cell,
-eleven in the ten cells.
+thirteen in the twelve cells.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,8 @@ eleven in the ten cells.
      - Rings
      - Guarded shapes
    * - ``nmos_unit``, ``pmos_unit``, ``nmos_interdigitated``,
-       ``pmos_common_centroid``, ``nmirror``, ``pmirror``, ``ndiffpair``
+       ``pmos_common_centroid``, ``nmirror``, ``pmirror``, ``ndiffpair``,
+       ``ncascode_pair``, ``pcascode_pair``
      - 1, the guard ring
      - device diffusion
    * - ``ndiffpair_dnw``
@@ -357,7 +358,7 @@ that each one tries.
      - The three cases of section 8 that pass though a designer would want
        them to fail are kept as tests that state what the check returns.
    * - catalogue and command
-     - Every catalogue cell states at least one ring, eleven in all, and
+     - Every catalogue cell states at least one ring, thirteen in all, and
        passes. The command passes ``rstring`` and ``mim_array`` and counts
        their shapes, exits with 1 on an open ring and names the cell, the
        ring and the place, names an unknown cell, and exits with 2 on a usage

@@ -89,8 +89,9 @@ pub enum Enclosure {
 }
 
 /// A pattern-driven array inside its guard ring or pocket. Trunk nets are
-/// pinned on the top row's trunk, the source on its bus, the body on its
-/// ring and a pocket's n-well on the outer ring.
+/// pinned on the top row's trunk, a shared source on its bus and each of
+/// several sources on its trunk, the body on its ring and a pocket's n-well
+/// on the outer ring.
 #[derive(Debug, Clone)]
 pub struct ArrayCell {
     pub name:      String,
@@ -106,14 +107,18 @@ impl Generator for ArrayCell {
 
     fn layout(&self) -> Result<Cell> {
         let array = &self.array;
-        let nets = array.trunk_nets();
+        let shared_source = array.shared_source();
+        let mut nets = array.trunk_nets();
+        if shared_source.is_none() {
+            nets.extend(array.source_nets());
+        }
         let rows = array.pattern.rows().len();
 
         // Rows, routed and stacked
         let mut routed = Vec::new();
         for row in 0..rows {
             let devices = array.draw_row(row, &format!("{}_row{}", self.name, row + 1))?;
-            routed.push(route_row(devices, &array.row_trunk_nets(row)));
+            routed.push(route_row(devices, &array.row_trunk_nets(row), &array.row_source_nets(row)));
         }
         let placements = stack(&routed.iter().map(|r| r.reach).collect::<Vec<_>>());
 
@@ -122,8 +127,10 @@ impl Generator for ArrayCell {
         let mut buses = Vec::new();
         let mut body = Vec::new();
         for (row, transform) in routed.into_iter().zip(&placements) {
-            trunks.extend(row.trunks.iter().map(|(net, r)| (net.clone(), transform.rect(r))));
-            buses.push(transform.rect(&row.bus));
+            for (net, r) in row.trunks.iter().chain(&row.source_trunks) {
+                trunks.push((net.clone(), transform.rect(r)));
+            }
+            buses.extend(row.bus.iter().map(|r| transform.rect(r)));
             body.extend(row.body.iter().map(|r| transform.rect(r)));
             top.place(Rc::new(row.cell), *transform);
         }
@@ -159,7 +166,7 @@ impl Generator for ArrayCell {
         }
 
         // Source bus to the ring where the source is the body
-        if array.source() == array.body {
+        if shared_source.as_ref() == Some(&array.body) {
             let bus = buses[0];
             if rows == 1 {
                 top.add(MET1, Rect::new(bus.x0, inner.y0, bus.x1, bus.y0));
@@ -186,8 +193,10 @@ impl Generator for ArrayCell {
                 pins.push((net.clone(), MET2, rect));
             }
         }
-        if array.source() != array.body {
-            pins.push((array.source().to_string(), MET1, buses[buses.len() - 1]));
+        if let (Some(source), Some(bus)) = (&shared_source, buses.last()) {
+            if *source != array.body {
+                pins.push((source.clone(), MET1, *bus));
+            }
         }
         pins.push((array.body.clone(), MET1, ring.segments[0]));
         if let Some((net, segment)) = well {
@@ -457,6 +466,15 @@ fn pair_devices() -> Vec<ArrayDevice> {
     ]
 }
 
+/// Two cascodes on one gate, each on its own source, as the folded cascode's
+/// M5, M6 and M7, M8 are.
+fn cascode_devices(kind: MosType, width: i64) -> Vec<ArrayDevice> {
+    vec![
+        device('A', kind, width, 500, 4, "DA", "G", "SA"),
+        device('B', kind, width, 500, 4, "DB", "G", "SB"),
+    ]
+}
+
 pub fn catalogue() -> Vec<Rc<dyn Generator>> {
     use MosType::{Nfet, Pfet};
     vec![
@@ -529,6 +547,22 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             "ABBAABBA/BAABBAAB",
             "B",
             Enclosure::Pocket { well: "NW".to_string() },
+        )),
+        Rc::new(array_cell(
+            "ncascode_pair",
+            &["DA", "DB", "G", "SA", "SB", "B"],
+            cascode_devices(Nfet, 2000),
+            "AABB/BBAA",
+            "B",
+            Enclosure::Ring(RingKind::PTap),
+        )),
+        Rc::new(array_cell(
+            "pcascode_pair",
+            &["DA", "DB", "G", "SA", "SB", "B"],
+            cascode_devices(Pfet, 4000),
+            "AABB/BBAA",
+            "B",
+            Enclosure::Ring(RingKind::NWell),
         )),
         Rc::new(StringCell {
             name:   "rstring".to_string(),

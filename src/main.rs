@@ -9,10 +9,12 @@ use trillage::catalogue::{catalogue, find, Generator};
 use trillage::check::rings;
 use trillage::layout::{gds, lef};
 use trillage::netlist;
+use trillage::sweep;
 
 const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]
        trillage list [--rings]
        trillage check rings build/gds/CELL.gds ...
+       trillage sweep FILE [--out FOLDER]
        trillage source-hash";
 
 fn build(cells: &[std::rc::Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
@@ -138,6 +140,29 @@ fn main() -> ExitCode {
                 }
             }
             match build(&cells, &out) {
+                Ok(()) => ExitCode::SUCCESS,
+                Err(error) => {
+                    eprintln!("trillage: {error}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        Some("sweep") => {
+            let (file, out) = match &args[1..] {
+                [file] => (file, PathBuf::from("build/sweep")),
+                [file, flag, folder] if flag == "--out" => (file, PathBuf::from(folder)),
+                _ => {
+                    eprintln!("{USAGE}");
+                    return ExitCode::from(2);
+                }
+            };
+            let cells = sweep::read(Path::new(file)).and_then(|cases| {
+                cases
+                    .iter()
+                    .map(|case| case.cell().map(|cell| std::rc::Rc::new(cell) as std::rc::Rc<dyn Generator>))
+                    .collect::<trillage::Result<Vec<_>>>()
+            });
+            match cells.and_then(|cells| build(&cells, &out)) {
                 Ok(()) => ExitCode::SUCCESS,
                 Err(error) => {
                     eprintln!("trillage: {error}");

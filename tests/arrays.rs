@@ -7,9 +7,10 @@ use trillage::devices::mos::{MosParams, MosType};
 use trillage::error::Error;
 use trillage::layout::Cell;
 use trillage::netlist::spice;
-use trillage::prims::array::{ArrayDevice, MosArray};
+use trillage::prims::array::{head_width, ArrayDevice, MosArray, LONGEST_GATE, WIDEST_FINGER};
 use trillage::prims::pattern::Pattern;
 use trillage::prims::ring::RingKind;
+use trillage::route::{route_row, RoutedRow, SOURCE_DEPTH};
 
 const AB: [char; 2] = ['A', 'B'];
 
@@ -132,10 +133,28 @@ fn repeated_letter_is_refused() {
 }
 
 #[test]
-fn separate_sources_are_refused() {
-    let mut other = nfet('B', 2, "DB", "GB");
-    other.source = "S2".to_string();
-    assert!(array_refusal(vec![nfet('A', 2, "DA", "GA"), other], "ABBA").contains("one source net"));
+fn separate_sources_are_drawn() {
+    let mut devices = vec![nfet('A', 2, "DA", "GA"), nfet('B', 2, "DB", "GB")];
+    devices[1].source = "T".to_string();
+    let array = MosArray::new(devices, "ABBA", "B").expect("a source per device");
+    assert_eq!(array.source_nets(), ["S", "T"]);
+    assert_eq!(array.shared_source(), None);
+}
+
+#[test]
+fn body_among_several_sources_is_refused() {
+    let mut devices = vec![nfet('A', 2, "DA", "GA"), nfet('B', 2, "DB", "GB")];
+    devices[1].source = "B".to_string();
+    let error = array_refusal(devices, "ABBA");
+    assert!(error.contains("body B is one of the sources"), "{error}");
+}
+
+#[test]
+fn gate_on_a_source_or_the_body_is_refused() {
+    for gate in ["S", "B"] {
+        let error = array_refusal(vec![nfet('A', 2, "DA", gate), nfet('B', 2, "DB", "GB")], "ABBA");
+        assert!(error.contains(&format!("gate on {gate}")), "{error}");
+    }
 }
 
 #[test]
@@ -147,35 +166,165 @@ fn third_row_is_refused() {
     assert!(MosArray::new(devices(), "AB/BA", "B").is_ok());
 }
 
-#[test]
-fn gate_without_room_for_its_contact_is_refused() {
-    let error = MosArray::new(vec![sized('A', 325, 2), sized('B', 325, 2)], "ABBA", "B")
-        .expect_err("325 nm holds no poly contact with its enclosure");
-    assert!(matches!(error, Error::Rule { rule: "licon.8a", value: 325, .. }), "{error}");
-    assert!(MosArray::new(vec![sized('A', 330, 2), sized('B', 330, 2)], "ABBA", "B").is_ok());
+// ==== Sizes ===================================================================
+
+fn sized_array(length: i64, width: i64, pattern: &str) -> MosArray {
+    let count = |letter: char| pattern.chars().filter(|c| *c == letter).count() as u32;
+    let mut devices = vec![sized('A', length, count('A')), sized('B', length, count('B'))];
+    for device in &mut devices {
+        device.params.width = width;
+    }
+    MosArray::new(devices, pattern, "B").expect("a size of the range")
 }
 
-// A gate head's met1 pad widens with each mcon that fits it, so the lengths
-// that leave the m1.2 spacing and a via pad's overhang to the drain straps
-// come in bands. A sweep of L from 0.33 to 1.4 um in 5 nm steps found that
-// 0.55 to 0.665 um, 0.91 to 1.005 um and 1.27 to 1.345 um are drawn, and that
-// the lengths between are refused.
-#[test]
-fn gate_line_too_near_a_drain_strap_is_refused() {
-    let row = |length: i64| {
-        MosArray::new(vec![sized('A', length, 2), sized('B', length, 2)], "ABBA", "B")
-            .expect("a legal array")
-            .draw_row(0, "probe")
-    };
-    for (length, drawn) in [(545, false), (550, true), (665, true), (670, false), (1005, true), (1010, false)] {
-        match row(length) {
-            Ok(_) => assert!(drawn, "L = {length} nm must be refused"),
-            Err(error) => {
-                assert!(!drawn, "L = {length} nm must be drawn: {error}");
-                assert!(matches!(error, Error::Rule { rule: "m1.2", .. }), "{error}");
-            }
-        }
+fn size_refusal(length: i64, width: i64) -> Error {
+    let mut devices = vec![sized('A', length, 2), sized('B', length, 2)];
+    for device in &mut devices {
+        device.params.width = width;
     }
+    MosArray::new(devices, "ABBA", "B").expect_err("a size out of the range")
+}
+
+#[test]
+fn sizes_beyond_the_range_are_refused() {
+    assert!(matches!(size_refusal(145, 1000), Error::Rule { rule: "poly.1a", value: 145, .. }));
+    assert!(matches!(size_refusal(1000, 415), Error::Rule { rule: "difftap.2", value: 415, .. }));
+    assert!(matches!(size_refusal(152, 1000), Error::Rule { rule: "x.1a", value: 152, .. }));
+    let long = size_refusal(4005, 1000).to_string();
+    assert!(long.contains("gate length of 4005 nm") && long.contains("ends at 4000 nm"), "{long}");
+    let wide = size_refusal(1000, 5005).to_string();
+    assert!(wide.contains("width per finger of 5005 nm") && wide.contains("ends at 5000 nm"), "{wide}");
+    sized_array(150, 420, "ABBA");
+    sized_array(4000, 5000, "ABBA");
+}
+
+// Hand values: the via pad (0.32 um), m1.2 and the strap (0.23 um) ask for
+// 0.415 um between the centres of a drain column and a gate, which is
+// 0.085 um + space + L/2.
+#[test]
+fn gate_space_grows_below_0p55_um() {
+    for (length, space) in [(150, 255), (155, 255), (500, 80), (545, 60), (550, 55), (1000, 55), (4000, 55)] {
+        assert_eq!(sized_array(length, 1000, "ABBA").gate_space(), space, "L = {length} nm");
+    }
+}
+
+#[test]
+fn short_gate_gets_a_widened_head() {
+    let row = sized_array(150, 420, "ABBA").draw_row(0, "probe").expect("a drawn row");
+    let heads: Vec<_> = row.cell.shapes.iter().filter(|(layer, r)| layer.name == "poly" && r.width() == 330).collect();
+    assert_eq!(heads.len(), row.plan.gates.len(), "one 0.33 um head over each 0.15 um gate");
+    assert_eq!(head_width(150), 330);
+    assert_eq!(head_width(330), 330);
+    assert_eq!(head_width(1000), 1000);
+}
+
+#[test]
+fn gate_lines_stay_under_the_wide_metal_width() {
+    for (length, line) in [(150, 230), (905, 230), (910, 590), (1000, 590), (3065, 2390), (3070, 2750), (4000, 2750)] {
+        assert_eq!(sized_array(length, 1000, "ABBA").gate_line_width(), line, "L = {length} nm");
+    }
+    for length in (150..=LONGEST_GATE).step_by(5) {
+        assert!(sized_array(length, 1000, "ABBA").gate_line_width() < 3000, "L = {length} nm");
+    }
+}
+
+fn cell_of(array: MosArray, ports: &[&str]) -> ArrayCell {
+    ArrayCell {
+        name:      "probe".to_string(),
+        ports:     ports.iter().map(|p| p.to_string()).collect(),
+        array,
+        enclosure: Enclosure::Ring(RingKind::PTap),
+    }
+}
+
+#[test]
+fn every_length_and_width_of_the_range_is_drawn() {
+    let ports = ["DA", "DB", "GA", "GB", "S", "B"];
+    for length in (150..=LONGEST_GATE).step_by(5) {
+        let layout = cell_of(sized_array(length, 420, "AB/BA"), &ports).layout();
+        assert!(layout.is_ok(), "L = {length} nm: {:?}", layout.err());
+    }
+    for width in (420..=WIDEST_FINGER).step_by(5) {
+        let layout = cell_of(sized_array(1000, width, "AB/BA"), &ports).layout();
+        assert!(layout.is_ok(), "W = {width} nm: {:?}", layout.err());
+    }
+}
+
+// Hand value: implants 0.125 um beyond the diffusion and 0.38 um apart put
+// the shared bus's centre 0.315 um below each row.
+#[test]
+fn shared_bus_lies_deep_enough_at_every_width() {
+    assert_eq!(SOURCE_DEPTH, 315);
+    for width in (420..=WIDEST_FINGER).step_by(5) {
+        let array = sized_array(1000, width, "AB/BA");
+        let row = array.draw_row(0, "probe").expect("a drawn row");
+        let routed = route_row(row, &array.row_trunk_nets(0), &array.row_source_nets(0));
+        assert!(routed.reach.source >= SOURCE_DEPTH, "W = {width} nm: bus at {}", routed.reach.source);
+    }
+}
+
+fn mirror_row(length: i64) -> RoutedRow {
+    let device = |letter: char, drain: &str| ArrayDevice {
+        drain: drain.to_string(),
+        gate: "IN".to_string(),
+        source: "B".to_string(),
+        ..sized(letter, length, 1)
+    };
+    let array = MosArray::new(vec![device('A', "IN"), device('B', "OUT")], "AB", "B").expect("a mirror");
+    let row = array.draw_row(0, "probe").expect("a drawn row");
+    route_row(row, &array.row_trunk_nets(0), &array.row_source_nets(0))
+}
+
+fn bridges(row: &RoutedRow) -> usize {
+    let (_, band) = row.trunks.iter().find(|(net, _)| net == "IN").expect("an IN trunk");
+    row.cell
+        .shapes
+        .iter()
+        .filter(|(layer, r)| layer.name == "met1" && r.width() < 140 && r.y0 >= band.y0 && r.y1 <= band.y1)
+        .count()
+}
+
+#[test]
+fn diode_landings_closer_than_m1_2_are_bridged() {
+    assert_eq!(bridges(&mirror_row(550)), 1);
+    assert_eq!(bridges(&mirror_row(635)), 1);
+    assert_eq!(bridges(&mirror_row(1000)), 0);
+}
+
+#[test]
+fn dummies_sit_on_sources_where_breaks_allow() {
+    let cascode = |letter: char, drain: &str, source: &str| ArrayDevice {
+        drain: drain.to_string(),
+        gate: "G".to_string(),
+        source: source.to_string(),
+        ..sized(letter, 500, 2)
+    };
+    let array = MosArray::new(vec![cascode('A', "DA", "SA"), cascode('B', "DB", "SB")], "AABB", "B")
+        .expect("a cascode pair");
+    let plan = array.plan(0);
+    assert_eq!(plan.islands.len(), 2);
+    assert_eq!(plan.dummy_drains, ["SA".to_string(), "SB".to_string()]);
+}
+
+#[test]
+fn several_sources_get_trunks_of_their_own() {
+    let array = MosArray::new(
+        vec![
+            ArrayDevice { source: "SA".to_string(), ..nfet('A', 2, "DA", "G") },
+            ArrayDevice { source: "SB".to_string(), ..nfet('B', 2, "DB", "G") },
+        ],
+        "AABB",
+        "B",
+    )
+    .expect("a cascode pair");
+    let row = array.draw_row(0, "probe").expect("a drawn row");
+    let routed = route_row(row, &array.row_trunk_nets(0), &array.row_source_nets(0));
+    assert!(routed.bus.is_none());
+    let nets: Vec<&str> = routed.source_trunks.iter().map(|(net, _)| net.as_str()).collect();
+    assert_eq!(nets, ["SA", "SB"]);
+    let cell = cell_of(array, &["DA", "DB", "G", "SA", "SB", "B"]).layout().expect("a layout");
+    let pins: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(pins, ["DA", "DB", "G", "SA", "SB", "B"]);
 }
 
 // ==== Ports and pins ==========================================================

@@ -802,8 +802,8 @@ fn every_catalogue_cell_is_closed() {
         assert!(found.is_empty(), "{}: {found:?}", cell.name());
         checked.push((cell.name().to_string(), cell.rings()));
     }
-    assert_eq!(checked.len(), 10);
-    assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 11);
+    assert_eq!(checked.len(), 12);
+    assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 13);
     assert!(checked.contains(&("ndiffpair_dnw".to_string(), 2)));
 }
 

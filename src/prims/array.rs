@@ -7,9 +7,10 @@
 // both, and the diffusion is broken where it cannot be. Each row ends in a
 // dummy finger at both sides, whose gate and outer diffusion are tied to the
 // body. The source side of a row lies below it and the drain and gate side
-// above it, where every gate has its own contacted poly head.
+// above it, where every gate has its own contacted poly head. A gate too
+// short to hold its contact gets a head widened on both sides.
 
-use crate::devices::contacts;
+use crate::devices::contacts::{self, VIA_PAD};
 use crate::devices::mos::{MosParams, MosType};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
@@ -19,8 +20,20 @@ use crate::prims::pattern::Pattern;
 use crate::tech::*;
 
 /// The most rows that the router joins: two rows face each other across one
-/// shared source bus.
+/// shared source bus, or across their own source trunks.
 pub const MOST_ROWS: usize = 2;
+
+/// The longest gate and the widest finger of the range that the sweep
+/// configuration proves clean.
+pub const LONGEST_GATE:  i64 = 4000;
+pub const WIDEST_FINGER: i64 = 5000;
+
+/// Width of a met1 line over one column of mcons.
+pub const LINE_WIDTH: i64 = CT_1_SIZE + 2 * M1_4_MCON_ENCLOSURE;
+
+/// Widest gate line, kept under the 3 um above which m1.3a and m1.3b ask
+/// for wide-metal spacing.
+pub const WIDEST_GATE_LINE: i64 = 3000;
 
 /// One device of an array, named by the letter that the pattern uses for it.
 #[derive(Debug, Clone, PartialEq)]
@@ -113,12 +126,8 @@ impl MosArray {
             }
             letters.push(device.letter);
         }
-        at_least(
-            "gate length in an array",
-            length,
-            LICON_1_SIZE + 2 * LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
-            "licon.8a",
-        )?;
+        within_range("gate length", length, LONGEST_GATE)?;
+        within_range("width per finger", width, WIDEST_FINGER)?;
 
         let pattern = Pattern::parse(pattern, &letters)?;
         for device in &devices {
@@ -136,14 +145,44 @@ impl MosArray {
                 pattern.rows().len()
             )));
         }
-        if devices.iter().any(|d| d.source != first.source) {
-            return Err(Error::Parameter("the devices of an array share one source net".to_string()));
+        let array = MosArray { devices, pattern, body: body.to_string(), kind, width, length };
+        let sources = array.source_nets();
+        if sources.len() > 1 && sources.iter().any(|net| *net == array.body) {
+            return Err(Error::Parameter(format!(
+                "the body {} is one of the sources {sources:?}, and only an array with one \
+                 source net ties its source to the body",
+                array.body
+            )));
         }
-        Ok(MosArray { devices, pattern, body: body.to_string(), kind, width, length })
+        for device in &array.devices {
+            if array.role(&device.gate) != Role::Trunk {
+                return Err(Error::Parameter(format!(
+                    "device {} has its gate on {}, a source or the body, and gates reach \
+                     their trunks above the row",
+                    device.name, device.gate
+                )));
+            }
+        }
+        Ok(array)
     }
 
-    pub fn source(&self) -> &str {
-        &self.devices[0].source
+    /// The source nets in the order of the devices.
+    pub fn source_nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for device in &self.devices {
+            if !nets.contains(&device.source) {
+                nets.push(device.source.clone());
+            }
+        }
+        nets
+    }
+
+    /// The one source net of an array whose devices share it.
+    pub fn shared_source(&self) -> Option<String> {
+        match self.source_nets().as_slice() {
+            [net] => Some(net.clone()),
+            _ => None,
+        }
     }
 
     fn device(&self, letter: char) -> &ArrayDevice {
@@ -151,7 +190,7 @@ impl MosArray {
     }
 
     pub fn role(&self, net: &str) -> Role {
-        if net == self.source() {
+        if self.devices.iter().any(|d| d.source == net) {
             Role::Source
         } else if net == self.body {
             Role::Body
@@ -178,6 +217,19 @@ impl MosArray {
         self.nets_of(letters.iter().map(|&letter| self.device(letter)))
     }
 
+    /// The source nets of one row, nearest first, in the order in which the
+    /// row's fingers name their devices.
+    pub fn row_source_nets(&self, row: usize) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for &letter in self.pattern.rows()[row].iter().chain(self.devices.iter().map(|d| &d.letter)) {
+            let source = &self.device(letter).source;
+            if !nets.contains(source) {
+                nets.push(source.clone());
+            }
+        }
+        nets
+    }
+
     fn nets_of<'a>(&self, devices: impl Iterator<Item = &'a ArrayDevice>) -> Vec<String> {
         let mut nets: Vec<String> = Vec::new();
         for device in devices {
@@ -190,17 +242,67 @@ impl MosArray {
         nets
     }
 
+    // ==== Spacing =============================================================
+
+    /// Space from a contact column to a gate. At licon.11 alone a short gate
+    /// would bring a via pad on a drain strap within m1.2 of the next gate
+    /// line, and widened heads within poly.2 of each other, so the space
+    /// grows as the gate shortens, up to 0.255 um at L = 0.15 um.
+    pub fn gate_space(&self) -> i64 {
+        let length = self.length;
+        let metal = VIA_PAD + 2 * M1_2_SPACING + LINE_WIDTH - LICON_1_SIZE - length;
+        let head = head_width(length) + POLY_2_SPACING - LICON_1_SIZE - length;
+        grid_up(ceil_half(metal.max(head)).max(LICON_11_SPACING_GATE))
+    }
+
+    /// Centre distance from a contact column to a neighbouring gate, doubled.
+    fn column_to_gate_doubled(&self) -> i64 {
+        LICON_1_SIZE + 2 * self.gate_space() + self.length
+    }
+
+    /// The met1 width of every gate line: as many mcons across the head as
+    /// fit its li1 while the line and its via pad keep m1.2 to the drain
+    /// straps beside it and to the next gate line.
+    pub fn gate_line_width(&self) -> i64 {
+        let fit = contacts::count(self.head_li_width(), CT_1_SIZE, CT_2_SPACING).max(1);
+        let beside = self.column_to_gate_doubled();
+        let next = self.length + 2 * self.gate_space() + LICON_1_SIZE;
+        let width = |n: i64| n * CT_1_SIZE + (n - 1) * CT_2_SPACING + 2 * M1_4_MCON_ENCLOSURE;
+        let fits = |line: i64| {
+            let at_via = line.max(VIA_PAD);
+            line <= WIDEST_GATE_LINE
+                && beside >= line + 2 * M1_2_SPACING + VIA_PAD
+                && beside >= at_via + 2 * M1_2_SPACING + LINE_WIDTH
+                && 2 * next >= at_via + line + 2 * M1_2_SPACING
+        };
+        (1..=fit).rev().map(width).find(|&line| fits(line)).unwrap_or(LINE_WIDTH)
+    }
+
+    /// The li1 across a gate head, over as many licons as fit its poly.
+    fn head_li_width(&self) -> i64 {
+        let poly = head_width(self.length) - 2 * LICON_8A_POLY_ENCLOSURE_DIRECTIONAL;
+        let licons = contacts::count(poly, LICON_1_SIZE, LICON_2_SPACING).max(1);
+        licons * LICON_1_SIZE + (licons - 1) * LICON_2_SPACING + 2 * LI_5_LICON_ENCLOSURE_DIRECTIONAL
+    }
+
     // ==== Planning ============================================================
 
-    /// Orient every finger so that the fewest diffusion breaks remain.
+    /// Orient every finger so that the fewest diffusion breaks remain, and
+    /// among those so that the end diffusions, which the dummies load, are
+    /// sources where they can be.
     fn orientations(&self, row: &[char]) -> Vec<bool> {
         let sides = |letter: char, flipped: bool| {
             let device = self.device(letter);
             if flipped { (&device.drain, &device.source) } else { (&device.source, &device.drain) }
         };
+        let drain_end = |net: &String| usize::from(self.role(net) != Role::Source);
 
-        // Breaks up to each finger for each orientation, and the choice before it.
-        let mut cost: Vec<[usize; 2]> = vec![[0, 0]];
+        // A break costs more than both ends on drains together.
+        const BREAK: usize = 3;
+
+        // Cost up to each finger for each orientation, and the choice before it.
+        let first = [drain_end(sides(row[0], false).0), drain_end(sides(row[0], true).0)];
+        let mut cost: Vec<[usize; 2]> = vec![first];
         let mut back: Vec<[usize; 2]> = vec![[0, 0]];
         for i in 1..row.len() {
             let mut here = [usize::MAX; 2];
@@ -209,7 +311,7 @@ impl MosArray {
                 for before in 0..2 {
                     let right = sides(row[i - 1], before == 1).1;
                     let left = sides(row[i], now == 1).0;
-                    let total = cost[i - 1][before] + usize::from(right != left);
+                    let total = cost[i - 1][before] + BREAK * usize::from(right != left);
                     if total < here[now] {
                         here[now] = total;
                         from[now] = before;
@@ -220,7 +322,8 @@ impl MosArray {
             back.push(from);
         }
         let last = row.len() - 1;
-        let mut state = if cost[last][1] < cost[last][0] { 1 } else { 0 };
+        let end = |state: usize| cost[last][state] + drain_end(sides(row[last], state == 1).1);
+        let mut state = if end(1) < end(0) { 1 } else { 0 };
         let mut flips = vec![false; row.len()];
         for i in (0..row.len()).rev() {
             flips[i] = state == 1;
@@ -249,13 +352,14 @@ impl MosArray {
         };
         let mut island_start = 0;
         let mut cursor = 0;
+        let space = self.gate_space();
         let column = |plan: &mut RowPlan, cursor: &mut i64, net: &str, first: bool| {
-            let x = *cursor + if first { LICON_5C_DIFF_ENCLOSURE_DIRECTIONAL } else { LICON_11_SPACING_GATE };
+            let x = *cursor + if first { LICON_5C_DIFF_ENCLOSURE_DIRECTIONAL } else { space };
             plan.columns.push(Column { net: net.to_string(), x, role: self.role(net) });
             *cursor = x + LICON_1_SIZE;
         };
         let gate = |plan: &mut RowPlan, cursor: &mut i64, net: &str, dummy: Option<usize>| {
-            let x = *cursor + LICON_11_SPACING_GATE;
+            let x = *cursor + space;
             plan.gates.push(Gate { net: net.to_string(), x, dummy });
             *cursor = x + self.length;
         };
@@ -335,16 +439,23 @@ impl MosArray {
         };
         let head_y = grid_up((li_top + LI_3_SPACING).max(width + to_diffusion));
         let poly_top = head_y + LICON_1_SIZE + LICON_8A_POLY_ENCLOSURE_DIRECTIONAL;
+        let flare = grid_up(ceil_half(head_width(length) - length));
+        let line_width = self.gate_line_width();
+        let mcon_span = line_width - 2 * M1_4_MCON_ENCLOSURE;
         let mut gate_pads = Vec::new();
         let mut head_licons = Vec::new();
         for gate in &plan.gates {
             cell.add(POLY, Rect::new(gate.x, -POLY_8_ENDCAP, gate.x + length, poly_top));
-            let area = Rect::new(
-                gate.x + LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
-                head_y,
-                gate.x + length - LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
-                head_y + LICON_1_SIZE,
+            let head = Rect::new(
+                gate.x - flare,
+                head_y - LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
+                gate.x + length + flare,
+                poly_top,
             );
+            if flare > 0 {
+                cell.add(POLY, head);
+            }
+            let area = head.expand(-LICON_8A_POLY_ENCLOSURE_DIRECTIONAL);
             let licons = contacts::fill(area, LICON_1_SIZE, LICON_2_SPACING);
             let extent = contacts::extent(&licons)
                 .ok_or_else(|| Error::Parameter(format!("no contact fits a {length} nm gate")))?;
@@ -361,7 +472,9 @@ impl MosArray {
                     gate_pads.push(None);
                 }
                 None => {
-                    let mcons = contacts::fill(li, CT_1_SIZE, CT_2_SPACING);
+                    let inset = grid_down((li.width() - mcon_span) / 2);
+                    let area = Rect::new(li.x0 + inset, li.y0, li.x0 + inset + mcon_span, li.y1);
+                    let mcons = contacts::fill(area, CT_1_SIZE, CT_2_SPACING);
                     let mcon_extent = contacts::extent(&mcons)
                         .ok_or_else(|| Error::Parameter("no mcon fits a gate head".to_string()))?;
                     let pad = mcon_extent.expand_xy(M1_4_MCON_ENCLOSURE, M1_5_MCON_ENCLOSURE_DIRECTIONAL);
@@ -373,24 +486,6 @@ impl MosArray {
         }
         let heads = Rect::bounding(head_licons.iter()).expect("every row has gates");
         cell.add(NPC, heads.expand(LICON_15_NPC_ENCLOSURE));
-
-        // Gate lines and column straps run side by side through the head band.
-        for (gate, pad) in plan.gates.iter().zip(&gate_pads) {
-            let Some(pad) = pad else { continue };
-            for (column, strap) in plan.columns.iter().zip(&column_pads) {
-                let Some(strap) = strap else { continue };
-                let gap = (pad.x0 - strap.x1).max(strap.x0 - pad.x1);
-                if column.role == Role::Trunk && gap < M1_2_SPACING + contacts::VIA_PAD_OVERHANG {
-                    return Err(Error::Rule {
-                        rule:    "m1.2",
-                        what:    format!("gap between the gate line of {} and a drain strap", gate.net),
-                        value:   gap,
-                        limit:   M1_2_SPACING + contacts::VIA_PAD_OVERHANG,
-                        meaning: "the array needs at least",
-                    });
-                }
-            }
-        }
 
         Ok(RowDevices { cell, plan, column_pads, column_li, gate_pads })
     }
@@ -432,4 +527,27 @@ impl MosArray {
         }
         cards
     }
+}
+
+// ==== Sizes ===================================================================
+
+/// Poly width of a gate head: the gate, or the least poly that encloses a
+/// licon by licon.8a on both sides.
+pub fn head_width(length: i64) -> i64 {
+    length.max(LICON_1_SIZE + 2 * LICON_8A_POLY_ENCLOSURE_DIRECTIONAL)
+}
+
+fn ceil_half(value: i64) -> i64 {
+    (value + 1).div_euclid(2)
+}
+
+/// Refuse a size beyond the range that the sweep configuration proves.
+fn within_range(what: &str, value: i64, most: i64) -> Result<()> {
+    if value > most {
+        return Err(Error::Parameter(format!(
+            "{what} of {value} nm is beyond the array generator's range, which ends at {most} nm \
+             and is proven clean by the sweep configuration"
+        )));
+    }
+    Ok(())
 }

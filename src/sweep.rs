@@ -1,0 +1,186 @@
+// ------------------------------------------------------------------------------
+// sweep.rs                 Fixed parameter sets of the array generator
+// ------------------------------------------------------------------------------
+//
+// Each line of a sweep file names a cell and gives one parameter set: the
+// kind of array, the device type, finger width and gate length in nm, the
+// finger pattern, the enclosure and whether the devices share one source.
+// Blank lines and lines from '#' on are ignored.
+
+use std::path::Path;
+
+use crate::catalogue::{ArrayCell, Enclosure};
+use crate::devices::mos::{MosParams, MosType};
+use crate::error::{Error, Result};
+use crate::prims::array::{ArrayDevice, MosArray};
+use crate::prims::ring::RingKind;
+
+/// How the devices of a set are wired.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    /// Every device has its own drain and gate.
+    Array,
+    /// The first device in letter order is the diode, and the others mirror it.
+    Mirror,
+    /// Every device has its own drain, and all share one gate.
+    Cascode,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct SweepCase {
+    pub name:        String,
+    pub kind:        Kind,
+    pub mos:         MosType,
+    pub width:       i64,
+    pub length:      i64,
+    pub pattern:     String,
+    pub pocket:      bool,
+    /// A source net per device, or one shared by all.
+    pub own_sources: bool,
+}
+
+const COLUMNS: [&str; 8] = ["cell", "kind", "type", "width", "length", "pattern", "enclosure", "sources"];
+
+// ==== Reader ==================================================================
+
+pub fn read(path: &Path) -> Result<Vec<SweepCase>> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| Error::Io(format!("cannot read sweep file {}: {error}", path.display())))?;
+    parse(&text, &path.display().to_string())
+}
+
+pub fn parse(text: &str, file: &str) -> Result<Vec<SweepCase>> {
+    let mut cases: Vec<SweepCase> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.split('#').next().unwrap_or("").trim();
+        if line.is_empty() {
+            continue;
+        }
+        let at = |what: String| Error::Parameter(format!("{file}, line {}: {what}", index + 1));
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != COLUMNS.len() {
+            return Err(at(format!(
+                "{} fields where {} are expected ({})",
+                fields.len(),
+                COLUMNS.len(),
+                COLUMNS.join(", ")
+            )));
+        }
+        let number = |column: usize| {
+            fields[column]
+                .parse::<i64>()
+                .map_err(|_| at(format!("{} {:?} is not a whole number of nm", COLUMNS[column], fields[column])))
+        };
+        let kind = match fields[1] {
+            "array" => Kind::Array,
+            "mirror" => Kind::Mirror,
+            "cascode" => Kind::Cascode,
+            other => return Err(at(format!("kind {other:?} is none of array, mirror and cascode"))),
+        };
+        let mos = match fields[2] {
+            "nfet" => MosType::Nfet,
+            "pfet" => MosType::Pfet,
+            other => return Err(at(format!("type {other:?} is neither nfet nor pfet"))),
+        };
+        let pocket = match fields[6] {
+            "ring" => false,
+            "pocket" => true,
+            other => return Err(at(format!("enclosure {other:?} is neither ring nor pocket"))),
+        };
+        let own_sources = match fields[7] {
+            "one" => false,
+            "each" => true,
+            other => return Err(at(format!("sources {other:?} is neither one nor each"))),
+        };
+        let name = fields[0].to_string();
+        if cases.iter().any(|case| case.name == name) {
+            return Err(at(format!("cell {name} is named twice")));
+        }
+        cases.push(SweepCase {
+            name,
+            kind,
+            mos,
+            width: number(3)?,
+            length: number(4)?,
+            pattern: fields[5].to_string(),
+            pocket,
+            own_sources,
+        });
+    }
+    if cases.is_empty() {
+        return Err(Error::Parameter(format!("{file} holds no parameter set")));
+    }
+    Ok(cases)
+}
+
+// ==== Cells ===================================================================
+
+impl SweepCase {
+    /// The device letters of the pattern in alphabetical order.
+    fn letters(&self) -> Vec<char> {
+        let mut letters: Vec<char> = self.pattern.chars().filter(|c| *c != '/').collect();
+        letters.sort_unstable();
+        letters.dedup();
+        letters
+    }
+
+    /// The set drawn as an array cell in its ring or pocket, with the body B
+    /// and a pocket's n-well NW.
+    pub fn cell(&self) -> Result<ArrayCell> {
+        if self.pocket && self.mos == MosType::Pfet {
+            return Err(Error::Parameter(format!(
+                "{}: a deep n-well pocket holds nfet arrays only",
+                self.name
+            )));
+        }
+        let letters = self.letters();
+        let outputs = letters.len() - 1;
+        let mut devices = Vec::new();
+        for (index, &letter) in letters.iter().enumerate() {
+            let (drain, gate) = match self.kind {
+                Kind::Array => (format!("D{letter}"), format!("G{letter}")),
+                Kind::Cascode => (format!("D{letter}"), "G".to_string()),
+                Kind::Mirror if index == 0 => ("IN".to_string(), "IN".to_string()),
+                Kind::Mirror if outputs == 1 => ("OUT".to_string(), "IN".to_string()),
+                Kind::Mirror => (format!("OUT{letter}"), "IN".to_string()),
+            };
+            let source = match (self.own_sources, self.kind) {
+                (true, _) => format!("S{letter}"),
+                (false, Kind::Mirror) => "B".to_string(),
+                (false, _) => "S".to_string(),
+            };
+            let fingers = self.pattern.chars().filter(|c| *c == letter).count() as u32;
+            devices.push(ArrayDevice {
+                name: letter.to_string(),
+                letter,
+                params: MosParams { kind: self.mos, width: self.width, length: self.length, fingers },
+                drain,
+                gate,
+                source,
+            });
+        }
+
+        // Ports: drains, gates and sources in device order, then the body
+        let mut ports: Vec<String> = Vec::new();
+        let drains = devices.iter().map(|d| &d.drain);
+        let gates = devices.iter().map(|d| &d.gate);
+        let sources = devices.iter().map(|d| &d.source);
+        for net in drains.chain(gates).chain(sources) {
+            if net != "B" && !ports.contains(net) {
+                ports.push(net.clone());
+            }
+        }
+        ports.push("B".to_string());
+        let enclosure = match (self.pocket, self.mos) {
+            (true, _) => {
+                ports.push("NW".to_string());
+                Enclosure::Pocket { well: "NW".to_string() }
+            }
+            (false, MosType::Nfet) => Enclosure::Ring(RingKind::PTap),
+            (false, MosType::Pfet) => Enclosure::Ring(RingKind::NWell),
+        };
+        let array = MosArray::new(devices, &self.pattern, "B")
+            .map_err(|error| Error::Parameter(format!("{}: {error}", self.name)))?;
+        Ok(ArrayCell { name: self.name.clone(), ports, array, enclosure })
+    }
+}

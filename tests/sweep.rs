@@ -1,0 +1,161 @@
+// ------------------------------------------------------------------------------
+// sweep.rs                 Sweep file reader and the sweep configuration
+// ------------------------------------------------------------------------------
+
+use std::path::Path;
+
+use trillage::catalogue::Generator;
+use trillage::devices::mos::MosType;
+use trillage::sweep::{parse, read, Kind, SweepCase};
+
+const FILE: &str = "tests/cases/sweep_cells.txt";
+
+fn refusal(text: &str) -> String {
+    parse(text, "probe.txt").expect_err("the text must be refused").to_string()
+}
+
+fn committed() -> Vec<SweepCase> {
+    read(Path::new(FILE)).expect("the committed sweep file")
+}
+
+// ==== Reader ==================================================================
+
+#[test]
+fn line_is_read_with_every_column() {
+    let cases = parse("# a comment\n\nstep_01 cascode pfet 420 150 AB/BA pocket each  # note\n", "probe.txt")
+        .expect("a legal line");
+    let case = &cases[0];
+    assert_eq!(case.name, "step_01");
+    assert_eq!((case.kind, case.mos, case.width, case.length), (Kind::Cascode, MosType::Pfet, 420, 150));
+    assert_eq!(case.pattern, "AB/BA");
+    assert!(case.pocket && case.own_sources);
+}
+
+#[test]
+fn missing_file_is_refused() {
+    let error = read(Path::new("tests/cases/no_such_sweep.txt")).expect_err("no file").to_string();
+    assert!(error.contains("tests/cases/no_such_sweep.txt"), "{error}");
+}
+
+#[test]
+fn short_and_long_lines_are_refused() {
+    let error = refusal("a array nfet 420 150 AB ring\n");
+    assert!(error.contains("probe.txt, line 1") && error.contains("7 fields"), "{error}");
+    let error = refusal("\na array nfet 420 150 AB ring one extra\n");
+    assert!(error.contains("line 2") && error.contains("9 fields"), "{error}");
+}
+
+#[test]
+fn garbled_values_are_refused() {
+    for (text, said) in [
+        ("a array nfet 4x0 150 AB ring one", "width \"4x0\""),
+        ("a array nfet 420 0.15 AB ring one", "length \"0.15\""),
+        ("a bank nfet 420 150 AB ring one", "kind \"bank\""),
+        ("a array nmos 420 150 AB ring one", "type \"nmos\""),
+        ("a array nfet 420 150 AB well one", "enclosure \"well\""),
+        ("a array nfet 420 150 AB ring two", "sources \"two\""),
+    ] {
+        let error = refusal(text);
+        assert!(error.contains("line 1") && error.contains(said), "{text}: {error}");
+    }
+}
+
+#[test]
+fn repeated_name_and_empty_file_are_refused() {
+    let error = refusal("a array nfet 420 150 AB ring one\na mirror nfet 420 150 AB ring one\n");
+    assert!(error.contains("line 2") && error.contains("named twice"), "{error}");
+    assert!(refusal("# nothing\n\n").contains("no parameter set"));
+}
+
+#[test]
+fn pocket_around_a_pfet_is_refused() {
+    let case = &parse("a array pfet 420 150 AB pocket one", "probe.txt").expect("a legal line")[0];
+    let error = case.cell().expect_err("a pfet pocket").to_string();
+    assert!(error.contains("nfet arrays only"), "{error}");
+}
+
+// ==== Cells of a set ==========================================================
+
+#[test]
+fn mirror_names_its_diode_and_outputs() {
+    let case = &parse("m mirror nfet 1000 1000 CBAABC ring one", "probe.txt").expect("a legal line")[0];
+    let cell = case.cell().expect("a mirror");
+    assert_eq!(cell.ports, ["IN", "OUTB", "OUTC", "B"]);
+    let cards = cell.netlist().expect("a netlist")[0].devices.clone();
+    let card = |name: &str| cards.iter().find(|card| card.name == name).expect("a card").clone();
+    assert_eq!((card("MA").drain.as_str(), card("MA").gate.as_str()), ("IN", "IN"));
+    assert_eq!((card("MC").drain.as_str(), card("MC").source.as_str()), ("OUTC", "B"));
+}
+
+#[test]
+fn cascode_sets_get_a_source_per_device() {
+    let case = &parse("c cascode nfet 1000 500 AABB/BBAA pocket each", "probe.txt").expect("a legal line")[0];
+    let cell = case.cell().expect("a cascode pair");
+    assert_eq!(cell.ports, ["DA", "DB", "G", "SA", "SB", "B", "NW"]);
+    assert!(cell.layout().is_ok());
+}
+
+// ==== Committed sweep =========================================================
+
+// The sets of the random draw that failed DRC on the old generator, as the
+// issue that asked for the sweep lists them.
+#[test]
+fn every_failing_set_of_the_draw_is_held() {
+    let draw = [
+        ("nfet", 3830, 1315, "ABAB/BABA", true, false),
+        ("pfet", 4170, 1325, "BAAB/BBAA", false, false),
+        ("nfet", 3940, 1270, "RRRN/RRRR", true, false),
+        ("pfet", 3425, 1320, "ABBAABBA/BAABBAAB", false, false),
+        ("pfet", 4245, 1345, "RCC/RRR", false, false),
+        ("pfet", 4130, 1285, "AABB/BBAA", false, false),
+        ("nfet", 4510, 620, "WDDWWDDW/DWWDDWWD", false, false),
+        ("nfet", 420, 550, "AB", false, true),
+        ("pfet", 420, 550, "A/B", false, true),
+        ("nfet", 4045, 555, "CBBBAABBBC/CBBBAABBBC", false, true),
+        ("pfet", 4885, 615, "BABB/CBBC", false, true),
+        ("nfet", 1090, 3510, "AABBAABB/BBAABBAA", false, false),
+        ("nfet", 1325, 3795, "VDDDV", true, false),
+    ];
+    let cases = committed();
+    for (mos, width, length, pattern, pocket, mirror) in draw {
+        let held = cases.iter().any(|case| {
+            case.mos.short_name() == mos
+                && (case.width, case.length, case.pattern.as_str(), case.pocket) == (width, length, pattern, pocket)
+                && (case.kind == Kind::Mirror) == mirror
+        });
+        assert!(held, "{mos} {width} {length} {pattern} is not in {FILE}");
+    }
+}
+
+#[test]
+fn sweep_holds_the_edges_of_every_range() {
+    let cases = committed();
+    let some = |test: &dyn Fn(&SweepCase) -> bool| cases.iter().any(test);
+    for width in [420, 5000] {
+        for length in [150, 4000] {
+            assert!(some(&|c| c.width == width && c.length == length && c.pattern.contains('/')));
+            assert!(some(&|c| c.width == width && c.length == length && !c.pattern.contains('/')));
+            assert!(some(&|c| c.width == width && c.length == length && c.pocket));
+            assert!(some(&|c| c.width == width && c.length == length && c.own_sources));
+            assert!(some(&|c| c.width == width && c.length == length && !c.own_sources));
+        }
+    }
+}
+
+#[test]
+fn sweep_configuration_lists_every_set_in_order() {
+    let config = std::fs::read_to_string("signoff/sweep.toml").expect("the sweep configuration");
+    let start = config.find("cells").expect("a cells list");
+    let list = &config[start..config[start..].find(']').expect("a closed list") + start];
+    let listed: Vec<&str> = list.split('"').skip(1).step_by(2).collect();
+    let names: Vec<String> = committed().into_iter().map(|case| case.name).collect();
+    assert_eq!(listed, names);
+}
+
+#[test]
+fn every_set_of_the_sweep_is_drawn() {
+    for case in committed() {
+        let cell = case.cell().unwrap_or_else(|error| panic!("{error}"));
+        assert!(cell.layout().is_ok(), "{} is not drawn", case.name);
+    }
+}

@@ -33,7 +33,10 @@ OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
 
 `make` runs each configuration once, whole, against the xschem golden, and
 then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
-the netlister's output. `make test` also runs the bench tests of
+the netlister's output. It then draws the fixed parameter sets of the array
+generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
+`signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
+netlister and LEF. `make test` also runs the bench tests of
 `tests/bench/` and the binary test of `tests/binary/`. `.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
 creates `$HOME/.xschem` and calls `make test`.
@@ -80,6 +83,7 @@ The LEF writer removes it.
 | `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/check/`                | the ring closure check                             |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
+| `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
@@ -92,7 +96,9 @@ The LEF writer removes it.
 `build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
 writes `build/xschem/CELL.spice`. `make rings` runs `trillage check rings`
 on the GDS of every cell of the catalogue, which states how many rings each
-cell has, and fails when a ring is open or missing.
+cell has, and fails when a ring is open or missing. `make sweep` writes the
+same three views of every set of the sweep file into `build/sweep/` and signs
+them off.
 
 ## 5 Status
 
@@ -100,13 +106,16 @@ The figures below were recorded from one run of `.ci/run` on a clean clone,
 on this machine, limited to two cores with `taskset -c 0,1`, with an empty
 HOME and an empty Cargo target folder. The run was of the parent of the
 commit that recorded this table, which changed documents only. The sign-off
-figures are those of `signoff run signoff/primitives.toml` inside that run,
-and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
+figures are those of `signoff run signoff/primitives.toml` and `signoff run
+signoff/sweep.toml` inside that run, and every row is held at the three
+corners tt, ss_hot_rchi and ff_cold_rclo.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
-| ten cells: drc, lvs with both sources, pex, lef        | clean and matched                          |              | passed  |
-| ring check, eleven rings in ten cells                  | closed                                     |              | passed  |
+| twelve cells: drc, lvs with both sources, pex, lef     | clean and matched                          |              | passed  |
+| ring check, thirteen rings in twelve cells             | closed                                     |              | passed  |
+| sweep, 223 parameter sets: drc, lvs, lef               | clean and matched                          |              | passed  |
+| sweep, spec check                                      | no bench-measured row, `tool:` row         |              | pending |
 | binary test, the binary of a `ring_gap` copy           | refused, both hashes named                 |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
@@ -126,9 +135,12 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | areas of `nmos_interdigitated`, `pmos_common_centroid` | 112.32 µm², 181.71 µm²                     |              |         |
 | areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
 | area of `ndiffpair_dnw`                                | 345.27 µm²                                 |              |         |
+| areas of `ncascode_pair`, `pcascode_pair`              | 172.65 µm², 223.02 µm²                     |              |         |
 | areas of `rstring`, `mim_array`                        | 135.02 µm², 1309.70 µm²                    |              |         |
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
+| sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
+| sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
 | cell `pnp_unit`                                        | not built                                  |              | pending |
 | `.ci/run` on two cores                                 | 15 min 40 s                                | 60 min       | met     |
 
