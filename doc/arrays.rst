@@ -162,8 +162,9 @@ one source bus in the middle and their trunks lie at the outer sides. Rows
 with several source nets keep their own source trunks, 0.14 µm apart. Met1
 risers at both sides join the trunks of each net across the rows. Where the
 source is the body, the bus runs into the ring, through met1 in one row and
-through met2 bars at both ends in two rows. Every cell is symmetric left to
-right, a property that a unit test checks on the drawn shapes.
+through met2 bars at both ends in two rows. Every cell whose pattern reads
+the same from the right is symmetric left to right, a property that a unit
+test checks on the drawn shapes. The cascode pairs' ``AABB/BBAA`` is not.
 
 3.3 Size
 --------
@@ -207,9 +208,11 @@ extracted, in the run of section 4.
      - 223.02 µm²
      - 73.20 fF
 
-The five cells that were drawn before the generator took a source net per
-device and every gate length are drawn exactly as before, and their sizes
-and figures are unchanged.
+The five cells above the cascode pairs and ``ndiffpair_dnw`` were drawn
+before the generator took a source net per device and every gate length. The
+GDS that the present generator writes for each of them is equal byte for
+byte to that of the previous commit, so their sizes and figures are
+unchanged.
 
 4 Results
 =========

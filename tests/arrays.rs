@@ -263,14 +263,14 @@ fn shared_bus_lies_deep_enough_at_every_width() {
     }
 }
 
-fn mirror_row(length: i64) -> RoutedRow {
+fn mirror_row(length: i64, pattern: &str) -> RoutedRow {
     let device = |letter: char, drain: &str| ArrayDevice {
         drain: drain.to_string(),
         gate: "IN".to_string(),
         source: "B".to_string(),
         ..sized(letter, length, 1)
     };
-    let array = MosArray::new(vec![device('A', "IN"), device('B', "OUT")], "AB", "B").expect("a mirror");
+    let array = MosArray::new(vec![device('A', "IN"), device('B', "OUT")], pattern, "B").expect("a mirror");
     let row = array.draw_row(0, "probe").expect("a drawn row");
     route_row(row, &array.row_trunk_nets(0), &array.row_source_nets(0))
 }
@@ -284,11 +284,16 @@ fn bridges(row: &RoutedRow) -> usize {
         .count()
 }
 
+// At L = 0.635 um the diode's gate line and drain column lie 0.4575 um apart
+// centre to centre, so the grid leaves their landings 0.135 um apart on one
+// side of a gate and 0.14 um on the other, where no bridge is needed.
 #[test]
 fn diode_landings_closer_than_m1_2_are_bridged() {
-    assert_eq!(bridges(&mirror_row(550)), 1);
-    assert_eq!(bridges(&mirror_row(635)), 1);
-    assert_eq!(bridges(&mirror_row(1000)), 0);
+    for (length, joined) in [(550, [1, 1]), (635, [1, 0]), (1000, [0, 0])] {
+        for (pattern, count) in ["AB", "BA"].iter().zip(joined) {
+            assert_eq!(bridges(&mirror_row(length, pattern)), count, "{pattern} at L = {length} nm");
+        }
+    }
 }
 
 #[test]
@@ -299,11 +304,13 @@ fn dummies_sit_on_sources_where_breaks_allow() {
         source: source.to_string(),
         ..sized(letter, 500, 2)
     };
-    let array = MosArray::new(vec![cascode('A', "DA", "SA"), cascode('B', "DB", "SB")], "AABB", "B")
-        .expect("a cascode pair");
-    let plan = array.plan(0);
-    assert_eq!(plan.islands.len(), 2);
-    assert_eq!(plan.dummy_drains, ["SA".to_string(), "SB".to_string()]);
+    for (pattern, ends) in [("AABB", ["SA", "SB"]), ("BBAA", ["SB", "SA"])] {
+        let array = MosArray::new(vec![cascode('A', "DA", "SA"), cascode('B', "DB", "SB")], pattern, "B")
+            .expect("a cascode pair");
+        let plan = array.plan(0);
+        assert_eq!(plan.islands.len(), 2);
+        assert_eq!(plan.dummy_drains, ends.map(String::from), "{pattern}");
+    }
 }
 
 #[test]
