@@ -4,6 +4,7 @@
 
 pub mod catalogue;
 pub mod check;
+pub mod datasheet;
 pub mod devices;
 pub mod error;
 pub mod geom;
