@@ -12,9 +12,9 @@ SWEEP      := tests/cases/sweep_cells.txt
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all test bench-test binary views xschem rings signoff netlister-lvs sweep-views sweep pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep pending clean
 
-all: views xschem rings signoff netlister-lvs sweep pending
+all: views xschem rings signoff datasheet netlister-lvs sweep pending
 
 test:
 	cargo test --release
@@ -55,6 +55,11 @@ binary:
 views: binary
 	$(TRILLAGE) build --out build
 
+# The committed LEF views, which sign-off holds equal to the built ones
+lef-views: views
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
 # Runs that start in one second can cut a netlist short; the undo setting
 # keeps them apart.
 xschem: $(SCHEMATICS)
@@ -77,6 +82,18 @@ rings: views
 
 signoff: views xschem
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The committed datasheet must be what the generator writes from this run.
+datasheet: signoff
+	mkdir -p build/doc
+	$(TRILLAGE) datasheet --out build/doc/primitives_datasheet.rst
+	diff -u doc/primitives_datasheet.rst build/doc/primitives_datasheet.rst
+
+# After a change of figures, the run's copies and the datasheet to commit
+datasheet-update: signoff
+	cp build/signoff/primitives-xschem/spec/values.csv tests/cases/datasheet_values.csv
+	cp build/signoff/primitives-xschem/report.json tests/cases/datasheet_report.json
+	$(TRILLAGE) datasheet --out doc/primitives_datasheet.rst
 
 netlister-lvs: views
 	for config in $(CONFIGS); do signoff run $$config -D source=netlister --only lvs || exit 1; done

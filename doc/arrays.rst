@@ -395,7 +395,7 @@ floor, and void the run. The same two cells with the 10 mV in series with GB
 leave those currents on the B drain, and read −10 mV and void the run.
 
 ``signoff run signoff/primitives.toml`` passes DRC, LVS against the xschem
-goldens, extraction and the LEF check for all twelve cells, and ``signoff run
+goldens, extraction and the LEF check for all thirteen cells, and ``signoff run
 signoff/primitives.toml -D source=netlister --only lvs`` passes against the
 netlister's output. The reader of the sweep file of section 8 is tested on a
 missing file, short and long lines, a garbled number, kind, type, enclosure

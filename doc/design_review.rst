@@ -17,12 +17,13 @@ later against the plan.
 2 Findings
 ==========
 
-The project stands at Release 1 step 4. The library core, the unit cells
+The project stands at Release 1 step 5. The library core, the unit cells
 ``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
 ``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
 cascode pairs ``ncascode_pair`` and ``pcascode_pair``, the resistor string
-``rstring`` and the MIM array ``mim_array`` are judged by ``signoff run
+``rstring``, the MIM array ``mim_array`` and the vertical pnp ``pnp_unit``
+are judged by ``signoff run
 signoff/primitives.toml``, the rings of every cell by the ring check, and the
 array generator's fixed parameter sets by ``signoff run
 signoff/sweep.toml``. The findings and their cover are as follows.
@@ -156,7 +157,7 @@ signoff/sweep.toml``. The findings and their cover are as follows.
      - The ring check cases of "Deep n-well pocket and guard-ring check,
        datasheet", section 7, and ``make rings`` over every catalogue cell.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
-       thirteen rings closed in twelve cells.
+       fifteen rings closed in thirteen cells.
    * - R18
      - The MOS array generator drew gate lengths only in bands, took one
        source net, and 13 of 50 cells of a random draw failed DRC, for

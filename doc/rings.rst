@@ -218,7 +218,7 @@ count, so an open outer ring is found even where a closed inner one holds the
 same devices.
 
 The following table gives the rings that the catalogue states for each cell,
-thirteen in the twelve cells.
+fifteen in the thirteen cells.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +234,9 @@ thirteen in the twelve cells.
    * - ``ndiffpair_dnw``
      - 2, the n-tap ring and the p-tap body ring
      - device diffusion
+   * - ``pnp_unit``
+     - 2, the n-tap base ring and the p-tap collector ring
+     - the emitter diffusion
    * - ``rstring``
      - 1, the p-tap ring
      - the ten resistor bodies, dummies included
@@ -358,7 +361,7 @@ that each one tries.
      - The three cases of section 8 that pass though a designer would want
        them to fail are kept as tests that state what the check returns.
    * - catalogue and command
-     - Every catalogue cell states at least one ring, thirteen in all, and
+     - Every catalogue cell states at least one ring, fifteen in all, and
        passes. The command passes ``rstring`` and ``mim_array`` and counts
        their shapes, exits with 1 on an open ring and names the cell, the
        ring and the place, names an unknown cell, and exits with 2 on a usage

@@ -7,6 +7,7 @@ use std::rc::Rc;
 use crate::devices::contacts::VIA_PAD;
 use crate::devices::mim::MimParams;
 use crate::devices::mos::{mos, MosParams, MosType};
+use crate::devices::pnp::pnp;
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
 use crate::layout::Cell;
@@ -397,6 +398,45 @@ impl Generator for MimArrayCell {
     }
 }
 
+// ==== PNP unit ================================================================
+
+/// One vertical pnp inside its base ring and its collector ring, ports C, B
+/// and E in the kit model's order.
+#[derive(Debug, Clone)]
+pub struct PnpCell {
+    pub name: String,
+}
+
+pub const PNP_PORTS: [&str; 3] = ["C", "B", "E"];
+
+impl Generator for PnpCell {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn layout(&self) -> Result<Cell> {
+        let device = pnp()?;
+        let mut top = Cell::new(self.name.clone());
+        top.place(device.cell.clone(), Transform::default());
+        top.add_pin("C", MET1, device.collector.segments[0]);
+        top.add_pin("B", MET1, device.base.segments[0]);
+        top.add_pin("E", MET1, device.pad);
+        Ok(at_origin(top))
+    }
+
+    fn netlist(&self) -> Result<Vec<Subckt>> {
+        let device = pnp()?;
+        let mut subckt = Subckt::new(self.name.clone(), &PNP_PORTS);
+        subckt.bipolars.push(device.card("Q1", "C", "B", "E"));
+        Ok(vec![subckt])
+    }
+
+    /// The base ring and the collector ring, nested around the emitter.
+    fn rings(&self) -> usize {
+        2
+    }
+}
+
 /// The same cell moved so that its lower-left corner lies at the origin, as
 /// its LEF abstract places it.
 fn at_origin(cell: Cell) -> Cell {
@@ -568,6 +608,7 @@ pub fn catalogue() -> Vec<Rc<dyn Generator>> {
             name:   "rstring".to_string(),
             string: StringParams { segments: 8, length: 4000, dummies: 1 },
         }),
+        Rc::new(PnpCell { name: "pnp_unit".to_string() }),
         Rc::new(MimArrayCell {
             name:  "mim_array".to_string(),
             array: MimArrayParams {

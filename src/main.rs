@@ -4,20 +4,97 @@
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::rc::Rc;
+
+use clap::{Parser, Subcommand};
 
 use trillage::catalogue::{catalogue, find, Generator};
 use trillage::check::rings;
 use trillage::layout::{gds, lef};
-use trillage::netlist;
-use trillage::sweep;
+use trillage::{datasheet, netlist, sweep};
 
-const USAGE: &str = "usage: trillage build [--out FOLDER] [CELL ...]
-       trillage list [--rings]
-       trillage check rings build/gds/CELL.gds ...
-       trillage sweep FILE [--out FOLDER]
-       trillage source-hash";
+#[derive(Parser)]
+#[command(name = "trillage", about = "SKY130 analog layout primitives: views, checks and datasheets")]
+struct Command {
+    #[command(subcommand)]
+    action: Action,
+}
 
-fn build(cells: &[std::rc::Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
+#[derive(Subcommand)]
+enum Action {
+    /// Write the GDS, LEF and netlister SPICE of catalogue cells
+    Build {
+        /// Folder that receives gds/, lef/ and netlister/
+        #[arg(long, default_value = "build")]
+        out:   PathBuf,
+        /// Cells to write, every catalogue cell if none is named
+        #[arg(value_parser = catalogue_cell)]
+        cells: Vec<String>,
+    },
+
+    /// List the catalogue's cells
+    List {
+        /// Only the cells whose rings the ring check proves
+        #[arg(long)]
+        rings: bool,
+    },
+
+    /// Run one of the project's own checks on written views
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
+
+    /// Write the views of every parameter set of a sweep file
+    Sweep {
+        /// The sweep file, one parameter set a line
+        file: PathBuf,
+        /// Folder that receives gds/, lef/ and netlister/
+        #[arg(long, default_value = "build/sweep")]
+        out:  PathBuf,
+    },
+
+    /// Write the primitives datasheet from a sign-off run
+    Datasheet {
+        /// The configuration that the run signed off
+        #[arg(long, default_value = "signoff/primitives.toml")]
+        config: PathBuf,
+        /// The run's folder, which holds report.json and spec/values.csv
+        #[arg(long, default_value = "build/signoff/primitives-xschem")]
+        run:    PathBuf,
+        /// The datasheet to write
+        #[arg(long, default_value = "doc/primitives_datasheet.rst")]
+        out:    PathBuf,
+    },
+
+    /// Print the hash of the sources that this binary was built from
+    SourceHash,
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// Prove the tap rings of catalogue cells closed around what they guard
+    Rings {
+        /// Written GDS files, each named after its catalogue cell
+        #[arg(required = true)]
+        files: Vec<PathBuf>,
+    },
+}
+
+/// Accept only the name of a catalogue cell.
+fn catalogue_cell(name: &str) -> Result<String, String> {
+    match find(name) {
+        Some(_) => Ok(name.to_string()),
+        None => {
+            let names: Vec<String> = catalogue().iter().map(|cell| cell.name().to_string()).collect();
+            Err(format!("no cell {name} in the catalogue, which holds {}", names.join(", ")))
+        }
+    }
+}
+
+// ==== Actions =================================================================
+
+fn build(cells: &[Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
     for cell in cells {
         let gds_path = out.join("gds").join(format!("{}.gds", cell.name()));
         let lef_path = out.join("lef").join(format!("{}.lef", cell.name()));
@@ -65,118 +142,74 @@ fn check_rings(path: &Path) -> trillage::Result<bool> {
     Ok(findings.is_empty())
 }
 
+fn check_all_rings(files: &[PathBuf]) -> ExitCode {
+    let mut open = 0;
+    for file in files {
+        match check_rings(file) {
+            Ok(true) => {}
+            Ok(false) => open += 1,
+            Err(error) => {
+                eprintln!("trillage: ring check: {error}");
+                open += 1;
+            }
+        }
+    }
+    if open > 0 {
+        eprintln!("trillage: ring check failed on {open} of {} cells", files.len());
+        return ExitCode::FAILURE;
+    }
+    println!("ring check passed on {} cells", files.len());
+    ExitCode::SUCCESS
+}
+
+fn sweep_cells(file: &Path) -> trillage::Result<Vec<Rc<dyn Generator>>> {
+    let mut cells: Vec<Rc<dyn Generator>> = Vec::new();
+    for case in sweep::read(file)? {
+        cells.push(Rc::new(case.cell()?));
+    }
+    Ok(cells)
+}
+
+fn write_datasheet(config: &Path, run: &Path, out: &Path) -> trillage::Result<()> {
+    let text = datasheet::write(config, &run.join("spec").join("values.csv"), &run.join("report.json"))?;
+    std::fs::write(out, text).map_err(|error| trillage::Error::Io(format!("cannot write {}: {error}", out.display())))?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn outcome(result: trillage::Result<()>) -> ExitCode {
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("trillage: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match args.first().map(String::as_str) {
-        Some("list") => {
-            let only_ringed = match &args[1..] {
-                [] => false,
-                [flag] if flag == "--rings" => true,
-                _ => {
-                    eprintln!("{USAGE}");
-                    return ExitCode::from(2);
-                }
+    match Command::parse().action {
+        Action::Build { out, cells } => {
+            let cells = match cells.is_empty() {
+                true => catalogue(),
+                false => cells.iter().filter_map(|name| find(name)).collect(),
             };
+            outcome(build(&cells, &out))
+        }
+        Action::List { rings } => {
             for cell in catalogue() {
-                if !only_ringed || cell.rings() > 0 {
+                if !rings || cell.rings() > 0 {
                     println!("{}", cell.name());
                 }
             }
             ExitCode::SUCCESS
         }
-        Some("check") => {
-            let files = match &args[1..] {
-                [what, files @ ..] if what == "rings" && !files.is_empty() => files,
-                _ => {
-                    eprintln!("{USAGE}");
-                    return ExitCode::from(2);
-                }
-            };
-            let mut open = 0;
-            for file in files {
-                match check_rings(Path::new(file)) {
-                    Ok(true) => {}
-                    Ok(false) => open += 1,
-                    Err(error) => {
-                        eprintln!("trillage: ring check: {error}");
-                        open += 1;
-                    }
-                }
-            }
-            if open > 0 {
-                eprintln!("trillage: ring check failed on {open} of {} cells", files.len());
-                return ExitCode::FAILURE;
-            }
-            println!("ring check passed on {} cells", files.len());
-            ExitCode::SUCCESS
-        }
-        Some("build") => {
-            let mut out = PathBuf::from("build");
-            let mut names = Vec::new();
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                match arg.as_str() {
-                    "--out" => match rest.next() {
-                        Some(folder) => out = PathBuf::from(folder),
-                        None => {
-                            eprintln!("{USAGE}");
-                            return ExitCode::from(2);
-                        }
-                    },
-                    name => names.push(name.to_string()),
-                }
-            }
-            let mut cells = Vec::new();
-            if names.is_empty() {
-                cells = catalogue();
-            }
-            for name in &names {
-                match find(name) {
-                    Some(cell) => cells.push(cell),
-                    None => {
-                        eprintln!("trillage: no cell {name} in the catalogue");
-                        return ExitCode::FAILURE;
-                    }
-                }
-            }
-            match build(&cells, &out) {
-                Ok(()) => ExitCode::SUCCESS,
-                Err(error) => {
-                    eprintln!("trillage: {error}");
-                    ExitCode::FAILURE
-                }
-            }
-        }
-        Some("sweep") => {
-            let (file, out) = match &args[1..] {
-                [file] => (file, PathBuf::from("build/sweep")),
-                [file, flag, folder] if flag == "--out" => (file, PathBuf::from(folder)),
-                _ => {
-                    eprintln!("{USAGE}");
-                    return ExitCode::from(2);
-                }
-            };
-            let cells = sweep::read(Path::new(file)).and_then(|cases| {
-                cases
-                    .iter()
-                    .map(|case| case.cell().map(|cell| std::rc::Rc::new(cell) as std::rc::Rc<dyn Generator>))
-                    .collect::<trillage::Result<Vec<_>>>()
-            });
-            match cells.and_then(|cells| build(&cells, &out)) {
-                Ok(()) => ExitCode::SUCCESS,
-                Err(error) => {
-                    eprintln!("trillage: {error}");
-                    ExitCode::FAILURE
-                }
-            }
-        }
-        Some("source-hash") if args.len() == 1 => {
+        Action::Check { check: Check::Rings { files } } => check_all_rings(&files),
+        Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
+        Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
+        Action::SourceHash => {
             println!("{}", env!("TRILLAGE_SOURCE_HASH"));
             ExitCode::SUCCESS
-        }
-        _ => {
-            eprintln!("{USAGE}");
-            ExitCode::from(2)
         }
     }
 }

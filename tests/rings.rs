@@ -802,9 +802,10 @@ fn every_catalogue_cell_is_closed() {
         assert!(found.is_empty(), "{}: {found:?}", cell.name());
         checked.push((cell.name().to_string(), cell.rings()));
     }
-    assert_eq!(checked.len(), 12);
-    assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 13);
+    assert_eq!(checked.len(), 13);
+    assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 15);
     assert!(checked.contains(&("ndiffpair_dnw".to_string(), 2)));
+    assert!(checked.contains(&("pnp_unit".to_string(), 2)));
 }
 
 fn run(args: &[&str]) -> (i32, String) {

@@ -80,5 +80,6 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
     // lef21 0.2.0 ends the MACRO line with a semicolon, which LEF and its own
     // reader do not allow.
     let text = text.replace(&format!("MACRO {} ; ", cell.name), &format!("MACRO {}", cell.name));
-    std::fs::write(path, text).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
+    let banner = format!("# {}.lef  Written by trillage build from the catalogue.\n", cell.name);
+    std::fs::write(path, banner + &text).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
 }

@@ -45,6 +45,17 @@ pub struct CapacitorCard {
     pub multiplier: u32,
 }
 
+/// A kit bipolar instance, in the model's order of collector, base, emitter.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BipolarCard {
+    pub name:       String,
+    pub model:      String,
+    pub collector:  String,
+    pub base:       String,
+    pub emitter:    String,
+    pub multiplier: u32,
+}
+
 /// An instance of another subcircuit.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SubcktInstance {
@@ -60,6 +71,7 @@ pub struct Subckt {
     pub devices:    Vec<MosCard>,
     pub resistors:  Vec<ResistorCard>,
     pub capacitors: Vec<CapacitorCard>,
+    pub bipolars:   Vec<BipolarCard>,
     pub instances:  Vec<SubcktInstance>,
 }
 
@@ -127,6 +139,12 @@ impl CapacitorCard {
     }
 }
 
+impl BipolarCard {
+    pub fn line(&self) -> String {
+        format!("X{} {} {} {} {} m={}", self.name, self.collector, self.base, self.emitter, self.model, self.multiplier)
+    }
+}
+
 impl Subckt {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
         Subckt { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), ..Default::default() }
@@ -143,6 +161,9 @@ impl Subckt {
         }
         for capacitor in &self.capacitors {
             let _ = writeln!(out, "{}", capacitor.line());
+        }
+        for bipolar in &self.bipolars {
+            let _ = writeln!(out, "{}", bipolar.line());
         }
         for instance in &self.instances {
             let _ = writeln!(out, "X{} {} {}", instance.name, instance.connections.join(" "), instance.subckt);

@@ -45,6 +45,7 @@ pub const VIA3:    Layer = layer("via3",     70, 44);
 pub const MET4:    Layer = layer("met4",     71, 20);
 pub const CAPM:    Layer = layer("capm",     89, 44);
 pub const URPM:    Layer = layer("urpm",     79, 20);
+pub const PNPID:   Layer = layer("pnp",      82, 44);
 
 // ==== Pin and label layers ====================================================
 

@@ -61,11 +61,14 @@ of the primitives took 33 s, and that of the sweep 196 s.
 The library uses the following crates from crates.io, at the versions that
 `Cargo.lock` holds.
 
-| Crate  | Version | Use                          |
-|--------|---------|------------------------------|
-| gds21  | 0.2.0   | GDS writer and reader        |
-| lef21  | 0.2.0   | LEF writer and reader        |
-| chrono | 0.4.46  | the fixed GDS timestamps     |
+| Crate      | Version | Use                                          |
+|------------|---------|----------------------------------------------|
+| gds21      | 0.2.0   | GDS writer and reader                        |
+| lef21      | 0.2.0   | LEF writer and reader                        |
+| chrono     | 0.4.46  | the fixed GDS timestamps                     |
+| clap       | 4.6.10  | the command line                             |
+| serde_json | 1.0.157 | the sign-off report that the datasheet reads |
+| toml       | 0.8.23  | the configuration that the datasheet reads   |
 
 lef21 0.2.0 ends a MACRO line with a semicolon, which its own reader refuses.
 The LEF writer removes it.
@@ -77,13 +80,15 @@ The LEF writer removes it.
 | `src/tech/`                 | layer map and periphery rule values                |
 | `src/geom/`, `src/layout/`  | rectangles, transforms, cells, GDS and LEF writers |
 | `src/netlist/`              | subcircuits, device cards and the SPICE writer     |
-| `src/devices/`              | MOS finger, poly resistor, MIM unit, contacts      |
+| `src/devices/`              | MOS finger, poly resistor, MIM unit, pnp, contacts |
 | `src/prims/`                | MOS arrays, rings, DNW pocket, string, MIM array   |
 | `src/tile/`                 | row stacking with alternate rows mirrored          |
 | `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/check/`                | the ring closure check                             |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
+| `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
+| `lef/`                      | committed LEF views of the catalogue cells         |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
 | `benches/`                  | ngspice benches of the specification               |
@@ -93,8 +98,13 @@ The LEF writer removes it.
 | `doc/`                      | datasheets, checks and the review table            |
 
 `trillage build` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and
-`build/netlister/CELL.spice` for every catalogue cell, and `make xschem`
-writes `build/xschem/CELL.spice`. `make rings` runs `trillage check rings`
+`build/netlister/CELL.spice` for every catalogue cell, or for the cells that
+it names, and `make xschem` writes `build/xschem/CELL.spice`. `trillage
+--help` and the `--help` of each command give their arguments. Help exits
+with status 0, a usage error or an unknown cell with 2, and a failed build or
+check with 1. The LEF views are also committed in `lef/`, and sign-off holds
+them equal to the built ones, so that a change of an abstract fails until
+`make lef-views` has copied the new views and they are committed. `make rings` runs `trillage check rings`
 on the GDS of every cell of the catalogue, which states how many rings each
 cell has, and fails when a ring is open or missing. `make sweep` writes the
 same three views of every set of the sweep file into `build/sweep/` and signs
