@@ -31,6 +31,7 @@ bench-test:
 	tests/bench/rstring_bench.sh
 	tests/bench/mim_bench.sh
 	tests/bench/rtemp_bench.sh
+	tests/bench/pnp_bench.sh
 
 # ==== Binary ==================================================================
 
