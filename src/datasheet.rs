@@ -406,7 +406,9 @@ fn document(config: &str, configuration: &Configuration, measures: &[Vec<Measure
         "The following table gives every row of the specification, those of ``{limits}`` first \
          and then those of ``{config}``. The worst value and the state are those of the run's \
          ``report.json``. The least and greatest values and the corners at which they were \
-         measured are those of its ``spec/values.csv``. A stretch row has no limit."
+         measured are those of its ``spec/values.csv``. A stretch row has no limit, and the \
+         report gives for it the value at tt, or the statistic of its samples, in the column of \
+         the worst value."
     );
     let _ = writeln!(text, "1 Rows\n======\n\n{}\n", wrap(&about_rows, "", ""));
     text.push_str(&table(&["Row", "Measures", "Limit", "Worst", "Least", "Greatest", "State"], &rows));

@@ -98,12 +98,12 @@ fn every_row_and_cell_is_given_in_order() {
     let rows = [
         "nmos_current_ratio", "pmos_current_ratio", "nmirror_ratio_error", "pmirror_ratio_error", "pair_offset",
         "string_tap_error", "mim_ratio_error", "pair_offset_sigma", "nmos_array_match", "pmos_array_match",
-        "dnw_pair_offset", "dnw_pair_offset_sigma", "mim_unit_capacitance", "resistor_temperature_kit",
-        "resistor_temperature",
+        "dnw_pair_offset", "dnw_pair_offset_sigma", "mim_unit_capacitance", "resistor_temperature_kit", "pnp_vbe",
+        "pnp_vbe_slope", "resistor_temperature",
     ];
     let cells = [
         "nmos_unit", "pmos_unit", "nmos_interdigitated", "pmos_common_centroid", "nmirror", "pmirror", "ndiffpair",
-        "ndiffpair_dnw", "ncascode_pair", "pcascode_pair", "rstring", "mim_array",
+        "ndiffpair_dnw", "ncascode_pair", "pcascode_pair", "rstring", "mim_array", "pnp_unit",
     ];
     for names in [&rows[..], &cells[..]] {
         let positions: Vec<usize> = names.iter().map(|name| position(name)).collect();
@@ -260,10 +260,11 @@ fn unparsed_value_is_refused() {
 #[test]
 fn garbled_lines_are_refused() {
     let report = report().to_string();
+    let ghost = format!("line {}: row ghost_row is no row of signoff/primitives.toml", text(VALUES).lines().count() + 1);
     for (values, said) in [
         (text(VALUES).replacen("0.98824324522,,layout", "0.98824324522,", 1), "line 2: 4 fields where the header has 5"),
         (text(VALUES).replacen("\"tt, sigma of 40 samples\"", "\"tt, sigma", 1), "line 23: a quoted field"),
-        (text(VALUES) + "ghost_row,tt,1.0,,layout\n", "line 43: row ghost_row is no row of signoff/primitives.toml"),
+        (text(VALUES) + "ghost_row,tt,1.0,,layout\n", ghost.as_str()),
         (text(VALUES).replacen("0.06656142314,%", "0.06656142314,mV", 1), "line 8: row nmirror_ratio_error is in \"mV\""),
     ] {
         let error = refusal("lines", &values, &report);

@@ -33,7 +33,11 @@ OPEN` has failed only on rows of `signoff/pending`, which `make` prints.
 
 `make` runs each configuration once, whole, against the xschem golden, and
 then `signoff run signoff/NAME.toml -D source=netlister --only lvs` against
-the netlister's output. It then draws the fixed parameter sets of the array
+the netlister's output. After the run of `signoff/primitives.toml` it writes
+the datasheet of that run with `trillage datasheet` and fails unless it
+equals the committed `doc/primitives_datasheet.rst`. When the figures change,
+`make datasheet-update` copies the run's `spec/values.csv` and `report.json`
+into `tests/cases/` and rewrites the datasheet, for committing together. It then draws the fixed parameter sets of the array
 generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
 `signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
 netlister and LEF. `make test` also runs the bench tests of
@@ -122,8 +126,10 @@ corners tt, ss_hot_rchi and ff_cold_rclo.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
-| twelve cells: drc, lvs with both sources, pex, lef     | clean and matched                          |              | passed  |
-| ring check, thirteen rings in twelve cells             | closed                                     |              | passed  |
+| thirteen cells: drc, lvs with both sources, pex, lef   | clean and matched                          |              | passed  |
+| committed LEF views of the thirteen cells              | equal to the rebuilt ones                  |              | passed  |
+| `doc/primitives_datasheet.rst`                         | equal to the generator's output on the run |              | passed  |
+| ring check, fifteen rings in thirteen cells            | closed                                     |              | passed  |
 | sweep, 223 parameter sets: drc, lvs, lef               | clean and matched                          |              | passed  |
 | sweep, spec check                                      | no bench-measured row, `tool:` row         |              | pending |
 | binary test, the binary of a `ring_gap` copy           | refused, both hashes named                 |              | passed  |
@@ -141,23 +147,26 @@ corners tt, ss_hot_rchi and ff_cold_rclo.
 | `dnw_pair_offset_sigma`, 40 samples at tt              | 1.355 mV                                   |              | stretch |
 | `mim_unit_capacitance`                                 | 31.169 fF to 42.085 fF, 36.346 fF at tt    |              | stretch |
 | `resistor_temperature_kit`                             | −14.39 % to +29.72 %                       |              | stretch |
+| `pnp_vbe`                                              | 572.4 mV to 849.8 mV, 742.7 mV at tt       |              | stretch |
+| `pnp_vbe_slope`                                        | 55.02 mV to 97.64 mV, 71.65 mV at tt       |              | stretch |
 | areas of `nmos_unit`, `pmos_unit`                      | 23.25 µm², 30.54 µm²                       |              |         |
 | areas of `nmos_interdigitated`, `pmos_common_centroid` | 112.32 µm², 181.71 µm²                     |              |         |
 | areas of `nmirror`, `pmirror`, `ndiffpair`             | 104.81 µm², 164.67 µm², 245.86 µm²         |              |         |
 | area of `ndiffpair_dnw`                                | 345.27 µm²                                 |              |         |
 | areas of `ncascode_pair`, `pcascode_pair`              | 172.65 µm², 223.02 µm²                     |              |         |
-| areas of `rstring`, `mim_array`                        | 135.02 µm², 1309.70 µm²                    |              |         |
+| areas of `rstring`, `mim_array`, `pnp_unit`            | 135.02 µm², 1309.70 µm², 13.91 µm²         |              |         |
 | fault `sparse_contacts`                                | caught by `nmos_current_ratio`             |              | passed  |
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
 | sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
-| cell `pnp_unit`                                        | not built                                  |              | pending |
 | `.ci/run` on two cores                                 | 22 min 23 s                                | 60 min       | met     |
 
-The unit cells are described in "MOS unit cells, datasheet", the arrays,
-mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and the deep
-n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well pocket and
-guard-ring check, datasheet", and the resistor string, the MIM array, the
-choice of the MIM unit and the corrected resistor model in "Resistor string
-and MIM array, datasheet". The review findings with the tests that cover
-them are in "Trillage design review findings".
+Every row and cell of the run is given in "Layout primitives, datasheet",
+which `trillage datasheet` generates. The unit cells are described in "MOS
+unit cells, datasheet", the vertical pnp in "Vertical pnp, datasheet", the
+arrays, mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and
+the deep n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well
+pocket and guard-ring check, datasheet", and the resistor string, the MIM
+array, the choice of the MIM unit and the corrected resistor model in
+"Resistor string and MIM array, datasheet". The review findings with the
+tests that cover them are in "Trillage design review findings".
