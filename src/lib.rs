@@ -12,6 +12,7 @@ pub mod layout;
 pub mod netlist;
 pub mod prims;
 pub mod route;
+pub mod size;
 pub mod sweep;
 pub mod tech;
 pub mod tile;

@@ -9,6 +9,8 @@ use std::rc::Rc;
 use clap::{Parser, Subcommand};
 
 use trillage::catalogue::{catalogue, find, Generator};
+use trillage::devices::mos::MosType;
+use trillage::size::{size, size_everywhere, worst, Corner, Request, Tables};
 use trillage::check::rings;
 use trillage::layout::{gds, lef};
 use trillage::{datasheet, netlist, sweep};
@@ -67,6 +69,31 @@ enum Action {
         out:    PathBuf,
     },
 
+    /// Size one device from the gm/ID tables at every corner, or at one
+    Gmid {
+        /// nfet or pfet
+        #[arg(long = "type", value_parser = mos_type)]
+        mos:        MosType,
+        /// gm/ID in 1/V
+        #[arg(long)]
+        gm_id:      f64,
+        /// Gate length in um
+        #[arg(long)]
+        length:     f64,
+        /// Drain current in uA
+        #[arg(long)]
+        current_ua: f64,
+        /// |VDS| in V, one of the swept 0.9 and 0.2
+        #[arg(long, default_value_t = 0.9)]
+        vds:        f64,
+        /// One corner, PROCESS/TEMP as tt/27 or ff/-40
+        #[arg(long)]
+        at:         Option<Corner>,
+        /// Folder of the tables that make gmid writes
+        #[arg(long, default_value = "build/gmid")]
+        tables:     PathBuf,
+    },
+
     /// Print the hash of the sources that this binary was built from
     SourceHash,
 }
@@ -79,6 +106,14 @@ enum Check {
         #[arg(required = true)]
         files: Vec<PathBuf>,
     },
+}
+
+fn mos_type(name: &str) -> Result<MosType, String> {
+    match name {
+        "nfet" => Ok(MosType::Nfet),
+        "pfet" => Ok(MosType::Pfet),
+        _ => Err(format!("{name} is neither nfet nor pfet")),
+    }
 }
 
 /// Accept only the name of a catalogue cell.
@@ -177,6 +212,61 @@ fn write_datasheet(config: &Path, run: &Path, out: &Path) -> trillage::Result<()
     Ok(())
 }
 
+struct GmidAsk {
+    mos:        MosType,
+    gm_id:      f64,
+    length:     f64,
+    current_ua: f64,
+    vds:        f64,
+    at:         Option<Corner>,
+    tables:     PathBuf,
+}
+
+fn gmid(ask: GmidAsk) -> trillage::Result<()> {
+    let tables = Tables::load(&ask.tables)?;
+    let request = Request {
+        mos:     ask.mos,
+        gm_id:   ask.gm_id,
+        length:  (ask.length * 1000.0).round() as i64,
+        current: ask.current_ua * 1e-6,
+        vds:     (ask.vds * 1000.0).round() as i64,
+    };
+    let devices = match &ask.at {
+        Some(corner) => vec![size(&tables, &request, corner)?],
+        None => size_everywhere(&tables, &request)?,
+    };
+
+    println!(
+        "{}, gm/ID = {} /V, L = {} um, {} uA, |VDS| = {} V, from {}",
+        ask.mos.short_name(),
+        ask.gm_id,
+        ask.length,
+        ask.current_ua,
+        ask.vds,
+        ask.tables.display()
+    );
+    println!("{:<10} {:>8} {:>4} {:>7} {:>9} {:>8} {:>9} {:>8}", "corner", "W um", "m", "VGS V", "gm uS", "gm/gds", "fT MHz", "Vdsat V");
+    for device in &devices {
+        println!(
+            "{:<10} {:>8.3} {:>4} {:>7.3} {:>9.3} {:>8.1} {:>9.1} {:>8.3}{}",
+            device.corner.to_string(),
+            device.width as f64 / 1000.0,
+            device.fingers,
+            device.vgs,
+            device.gm * 1e6,
+            device.gm_gds(),
+            device.ft / 1e6,
+            device.vdsat,
+            if device.below_tables { "  finger under the tables' 1 um" } else { "" }
+        );
+    }
+    if let Some(worst) = worst(&devices, request.vds) {
+        println!("most fingers: {} at {}", worst.fingers.0, worst.fingers.1);
+        println!("least saturation margin at |VDS| = {} V: {:.3} V at {}", ask.vds, worst.margin.0, worst.margin.1);
+    }
+    Ok(())
+}
+
 fn outcome(result: trillage::Result<()>) -> ExitCode {
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -207,6 +297,9 @@ fn main() -> ExitCode {
         Action::Check { check: Check::Rings { files } } => check_all_rings(&files),
         Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
+        Action::Gmid { mos, gm_id, length, current_ua, vds, at, tables } => {
+            outcome(gmid(GmidAsk { mos, gm_id, length, current_ua, vds, at, tables }))
+        }
         Action::SourceHash => {
             println!("{}", env!("TRILLAGE_SOURCE_HASH"));
             ExitCode::SUCCESS

@@ -22,6 +22,7 @@ fn help_exits_with_0_on_every_command() {
         vec!["check", "rings", "--help"],
         vec!["sweep", "--help"],
         vec!["datasheet", "--help"],
+        vec!["gmid", "--help"],
         vec!["source-hash", "--help"],
     ] {
         let (code, text) = run(&args);
@@ -43,6 +44,9 @@ fn usage_errors_exit_with_2() {
         vec!["check"],
         vec!["check", "rings"],
         vec!["sweep"],
+        vec!["gmid", "--type", "nfet"],
+        vec!["gmid", "--type", "nmos", "--gm-id", "15", "--length", "0.5", "--current-ua", "10"],
+        vec!["gmid", "--type", "nfet", "--gm-id", "15", "--length", "0.5", "--current-ua", "10", "--at", "tt"],
         vec!["source-hash", "extra"],
     ] {
         let (code, text) = run(&args);
@@ -78,4 +82,12 @@ fn missing_sweep_file_fails_and_names_it() {
     let (code, text) = run(&["sweep", "tests/cases/no_such_sweep.txt", "--out", "target/cli_probe"]);
     assert_eq!(code, 1, "{text}");
     assert!(text.contains("tests/cases/no_such_sweep.txt"), "{text}");
+}
+
+#[test]
+fn missing_gmid_tables_fail_and_are_named() {
+    let args = ["gmid", "--type", "nfet", "--gm-id", "15", "--length", "0.5", "--current-ua", "10"];
+    let (code, text) = run(&[&args[..], &["--tables", "tests/cases/no_such_tables"]].concat());
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("tests/cases/no_such_tables/nfet_tt.tsv"), "{text}");
 }

@@ -1,0 +1,354 @@
+// ------------------------------------------------------------------------------
+// size/tables.rs           Reader and interpolation of gm/ID tables
+// ------------------------------------------------------------------------------
+//
+// A table holds the curves of one device type at one process corner, each
+// swept over |VGS| at one temperature, finger width, length and |VDS|. Lines
+// from '#' on are comments. A curve is looked up at a gm/ID on its branch
+// above the peak of gm/ID, then between the swept widths and lengths.
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::devices::mos::MosType;
+use crate::error::{Error, Result};
+
+pub const PROCESSES:    [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+pub const COLUMNS:      [&str; 10] =
+    ["temp_c", "width_um", "length_um", "vds_v", "vgs_v", "id_w", "gm_id", "gm_gds", "cgg_w", "vth_v"];
+
+/// One point of a curve, at one |VGS|.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    /// |VGS| in V.
+    pub vgs:    f64,
+    /// |ID| per µm of finger width, in A/µm.
+    pub id_w:   f64,
+    /// gm/ID in 1/V.
+    pub gm_id:  f64,
+    pub gm_gds: f64,
+    /// Cgg per µm of finger width, in F/µm.
+    pub cgg_w:  f64,
+    /// |VTH| in V.
+    pub vth:    f64,
+}
+
+/// A process corner at one temperature.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Corner {
+    pub process: String,
+    pub temp:    i64,
+}
+
+impl std::fmt::Display for Corner {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{}/{}", self.process, self.temp)
+    }
+}
+
+impl std::str::FromStr for Corner {
+    type Err = Error;
+
+    /// A corner written PROCESS/TEMP, as tt/27 or ff/-40.
+    fn from_str(text: &str) -> Result<Corner> {
+        let refused = || Error::Parameter(format!("corner {text:?} is not PROCESS/TEMP, as tt/27 or ff/-40"));
+        let (process, temp) = text.split_once('/').ok_or_else(refused)?;
+        let temp = temp.parse::<i64>().map_err(|_| refused())?;
+        Ok(Corner { process: process.to_string(), temp })
+    }
+}
+
+/// The sweep of one curve, in whole nm, mV and °C.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+struct Key {
+    mos:    &'static str,
+    corner: Corner,
+    width:  i64,
+    length: i64,
+    vds:    i64,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Tables {
+    curves: BTreeMap<Key, Vec<Point>>,
+}
+
+// ==== Reader ==================================================================
+
+fn type_name(mos: MosType) -> &'static str {
+    mos.short_name()
+}
+
+fn rounded(value: f64, scale: f64) -> i64 {
+    (value * scale).round() as i64
+}
+
+impl Tables {
+    /// Every table of both types at every process corner in a folder.
+    pub fn load(folder: &Path) -> Result<Tables> {
+        let mut files = Vec::new();
+        for mos in [MosType::Nfet, MosType::Pfet] {
+            for process in PROCESSES {
+                files.push(folder.join(format!("{}_{process}.tsv", type_name(mos))));
+            }
+        }
+        Tables::load_files(&files)
+    }
+
+    /// Tables named TYPE_PROCESS.tsv.
+    pub fn load_files(files: &[std::path::PathBuf]) -> Result<Tables> {
+        let mut tables = Tables::default();
+        for file in files {
+            let stem = file.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+            let (mos, process) = stem
+                .split_once('_')
+                .ok_or_else(|| Error::Parameter(format!("{} is not named TYPE_PROCESS.tsv", file.display())))?;
+            let mos = match mos {
+                "nfet" => MosType::Nfet,
+                "pfet" => MosType::Pfet,
+                _ => return Err(Error::Parameter(format!("{} names no device type", file.display()))),
+            };
+            let text = std::fs::read_to_string(file)
+                .map_err(|error| Error::Io(format!("cannot read gm/ID table {}: {error}", file.display())))?;
+            tables.read(&text, &file.display().to_string(), mos, process)?;
+        }
+        Ok(tables)
+    }
+
+    /// Add the curves of one table's text.
+    pub fn read(&mut self, text: &str, file: &str, mos: MosType, process: &str) -> Result<()> {
+        let mut current: Option<(Key, Vec<Point>)> = None;
+        let mut finished: Vec<(Key, Vec<Point>)> = Vec::new();
+        for (index, raw) in text.lines().enumerate() {
+            let line = raw.split('#').next().unwrap_or("").trim();
+            if line.is_empty() {
+                continue;
+            }
+            let at = |what: String| Error::Parameter(format!("{file}, line {}: {what}", index + 1));
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() != COLUMNS.len() {
+                return Err(at(format!("{} fields where {} are expected", fields.len(), COLUMNS.len())));
+            }
+            let mut numbers = [0.0; 10];
+            for (column, field) in fields.iter().enumerate() {
+                numbers[column] = field
+                    .parse::<f64>()
+                    .ok()
+                    .filter(|value| value.is_finite())
+                    .ok_or_else(|| at(format!("{} {field:?} is not a number", COLUMNS[column])))?;
+            }
+            let [temp, width, length, vds, vgs, id_w, gm_id, gm_gds, cgg_w, vth] = numbers;
+            let key = Key {
+                mos:    type_name(mos),
+                corner: Corner { process: process.to_string(), temp: rounded(temp, 1.0) },
+                width:  rounded(width, 1000.0),
+                length: rounded(length, 1000.0),
+                vds:    rounded(vds, 1000.0),
+            };
+            let point = Point { vgs, id_w, gm_id, gm_gds, cgg_w, vth };
+
+            match current.as_mut() {
+                Some((open, points)) if *open == key => {
+                    let last = points[points.len() - 1].vgs;
+                    if vgs <= last {
+                        return Err(at(format!("VGS of {vgs} V does not follow {last} V")));
+                    }
+                    points.push(point);
+                }
+                _ => {
+                    if finished.iter().any(|(done, _)| *done == key) || self.curves.contains_key(&key) {
+                        return Err(at("the curve of this line was given before".to_string()));
+                    }
+                    finished.extend(current.take());
+                    current = Some((key, vec![point]));
+                }
+            }
+        }
+        finished.extend(current);
+        if finished.is_empty() {
+            return Err(Error::Parameter(format!("{file} holds no curve")));
+        }
+        for (key, points) in finished {
+            if points.len() < 2 {
+                return Err(Error::Parameter(format!(
+                    "{file}: the curve at {} um, L = {} um holds one point",
+                    key.width as f64 / 1000.0,
+                    key.length as f64 / 1000.0
+                )));
+            }
+            self.curves.insert(key, points);
+        }
+        Ok(())
+    }
+
+    // ==== Ranges ==============================================================
+
+    /// The corners that the tables hold for a type.
+    pub fn corners(&self, mos: MosType) -> Vec<Corner> {
+        let mut corners: Vec<Corner> =
+            self.curves.keys().filter(|key| key.mos == type_name(mos)).map(|key| key.corner.clone()).collect();
+        corners.sort();
+        corners.dedup();
+        corners
+    }
+
+    fn values(&self, mos: MosType, corner: &Corner, pick: impl Fn(&Key) -> i64) -> Vec<i64> {
+        let mut values: Vec<i64> = self
+            .curves
+            .keys()
+            .filter(|key| key.mos == type_name(mos) && key.corner == *corner)
+            .map(pick)
+            .collect();
+        values.sort_unstable();
+        values.dedup();
+        values
+    }
+
+    /// The swept lengths in nm.
+    pub fn lengths(&self, mos: MosType, corner: &Corner) -> Vec<i64> {
+        self.values(mos, corner, |key| key.length)
+    }
+
+    /// The swept finger widths in nm.
+    pub fn widths(&self, mos: MosType, corner: &Corner) -> Vec<i64> {
+        self.values(mos, corner, |key| key.width)
+    }
+
+    fn curve(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vds: i64) -> Result<&[Point]> {
+        let key = Key { mos: type_name(mos), corner: corner.clone(), width, length, vds };
+        self.curves.get(&key).map(Vec::as_slice).ok_or_else(|| {
+            Error::Parameter(format!(
+                "the tables hold no {} curve at {corner}, W = {} um, L = {} um, VDS = {} V",
+                type_name(mos),
+                width as f64 / 1000.0,
+                length as f64 / 1000.0,
+                vds as f64 / 1000.0
+            ))
+        })
+    }
+
+    // ==== Interpolation =======================================================
+
+    /// The point of a curve of the tables at a gm/ID.
+    pub fn at_table_length(
+        &self,
+        mos: MosType,
+        corner: &Corner,
+        width: i64,
+        length: i64,
+        vds: i64,
+        gm_id: f64,
+    ) -> Result<Point> {
+        let curve = self.curve(mos, corner, width, length, vds)?;
+        along(curve, gm_id).ok_or_else(|| {
+            let (low, high) = reach(curve);
+            Error::Parameter(format!(
+                "gm/ID of {gm_id} /V is outside the tables, which reach from {low:.3} to {high:.3} /V for \
+                 the {} at {corner}, L = {} um",
+                type_name(mos),
+                length as f64 / 1000.0
+            ))
+        })
+    }
+
+    /// A point at any length of the swept range, between the two swept
+    /// lengths around it: ID/W and Cgg/W in 1/L and L, the rest in L.
+    pub fn at(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vds: i64, gm_id: f64) -> Result<Point> {
+        let lengths = self.lengths(mos, corner);
+        let (Some(&shortest), Some(&longest)) = (lengths.first(), lengths.last()) else {
+            return Err(Error::Parameter(format!("the tables hold no {} at {corner}", type_name(mos))));
+        };
+        if length < shortest || length > longest {
+            return Err(Error::Parameter(format!(
+                "L of {} um is outside the tables, which hold {} to {} um",
+                length as f64 / 1000.0,
+                shortest as f64 / 1000.0,
+                longest as f64 / 1000.0
+            )));
+        }
+        if lengths.contains(&length) {
+            return self.at_table_length(mos, corner, width, length, vds, gm_id);
+        }
+        let above = lengths.iter().position(|&l| l > length).expect("inside the range");
+        let (short, long) = (lengths[above - 1], lengths[above]);
+        let a = self.at_table_length(mos, corner, width, short, vds, gm_id)?;
+        let b = self.at_table_length(mos, corner, width, long, vds, gm_id)?;
+        let t = (length - short) as f64 / (long - short) as f64;
+        let inverse = (1.0 / length as f64 - 1.0 / short as f64) / (1.0 / long as f64 - 1.0 / short as f64);
+        Ok(Point {
+            vgs:    mix(a.vgs, b.vgs, t),
+            id_w:   mix(a.id_w, b.id_w, inverse),
+            gm_id,
+            gm_gds: mix(a.gm_gds, b.gm_gds, t),
+            cgg_w:  mix(a.cgg_w, b.cgg_w, t),
+            vth:    mix(a.vth, b.vth, t),
+        })
+    }
+
+    /// A point at a finger width between the swept ones, linear in width.
+    /// Outside them the nearest swept width stands.
+    pub fn at_width(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vds: i64, gm_id: f64) -> Result<Point> {
+        let widths = self.widths(mos, corner);
+        let (Some(&narrowest), Some(&widest)) = (widths.first(), widths.last()) else {
+            return Err(Error::Parameter(format!("the tables hold no {} at {corner}", type_name(mos))));
+        };
+        let width = width.clamp(narrowest, widest);
+        if widths.contains(&width) {
+            return self.at(mos, corner, width, length, vds, gm_id);
+        }
+        let above = widths.iter().position(|&w| w > width).expect("inside the range");
+        let (narrow, wide) = (widths[above - 1], widths[above]);
+        let a = self.at(mos, corner, narrow, length, vds, gm_id)?;
+        let b = self.at(mos, corner, wide, length, vds, gm_id)?;
+        let t = (width - narrow) as f64 / (wide - narrow) as f64;
+        Ok(Point {
+            vgs:    mix(a.vgs, b.vgs, t),
+            id_w:   mix(a.id_w, b.id_w, t),
+            gm_id,
+            gm_gds: mix(a.gm_gds, b.gm_gds, t),
+            cgg_w:  mix(a.cgg_w, b.cgg_w, t),
+            vth:    mix(a.vth, b.vth, t),
+        })
+    }
+}
+
+/// Linear blend, exact at both ends.
+fn mix(a: f64, b: f64, t: f64) -> f64 {
+    a * (1.0 - t) + b * t
+}
+
+/// The point of a curve at a gm/ID, on the branch from the highest VGS down
+/// to the first peak of gm/ID.
+pub fn along(curve: &[Point], gm_id: f64) -> Option<Point> {
+    for k in (1..curve.len()).rev() {
+        let (low, high) = (curve[k - 1], curve[k]);
+        if low.gm_id < high.gm_id {
+            return None;
+        }
+        if high.gm_id <= gm_id && gm_id <= low.gm_id {
+            let t = if low.gm_id == high.gm_id { 0.0 } else { (gm_id - high.gm_id) / (low.gm_id - high.gm_id) };
+            return Some(Point {
+                vgs:    mix(high.vgs, low.vgs, t),
+                id_w:   mix(high.id_w, low.id_w, t),
+                gm_id,
+                gm_gds: mix(high.gm_gds, low.gm_gds, t),
+                cgg_w:  mix(high.cgg_w, low.cgg_w, t),
+                vth:    mix(high.vth, low.vth, t),
+            });
+        }
+    }
+    None
+}
+
+/// The least and greatest gm/ID of a curve's branch above its peak.
+pub fn reach(curve: &[Point]) -> (f64, f64) {
+    let least = curve[curve.len() - 1].gm_id;
+    let mut greatest = least;
+    for k in (1..curve.len()).rev() {
+        if curve[k - 1].gm_id < curve[k].gm_id {
+            break;
+        }
+        greatest = curve[k - 1].gm_id;
+    }
+    (least, greatest)
+}

@@ -1,0 +1,191 @@
+// ------------------------------------------------------------------------------
+// gmid.rs                  gm/ID table reader, interpolation and sizer
+// ------------------------------------------------------------------------------
+
+use std::path::PathBuf;
+
+use trillage::devices::mos::MosType;
+use trillage::error::Error;
+use trillage::size::device::{size, worst, Device, Request};
+use trillage::size::tables::{along, Corner, Point, Tables};
+
+const EXCERPT: [&str; 2] = ["tests/cases/gmid/nfet_tt.tsv", "tests/cases/gmid/pfet_tt.tsv"];
+
+fn excerpt() -> Tables {
+    Tables::load_files(&EXCERPT.map(PathBuf::from)).unwrap_or_else(|error| panic!("{error}"))
+}
+
+fn tt() -> Corner {
+    Corner { process: "tt".to_string(), temp: 27 }
+}
+
+fn refusal(text: &str) -> String {
+    let mut tables = Tables::default();
+    tables.read(text, "probe.tsv", MosType::Nfet, "tt").expect_err("the table must be refused").to_string()
+}
+
+// A curve whose gm/ID peaks at VGS = 0.1 V and falls above it.
+const CURVE: &str = "\
+# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v
+27 1 0.5 0.9 0.00 1e-12 20 50 1e-15 0.5
+27 1 0.5 0.9 0.10 1e-11 25 60 1e-15 0.5
+27 1 0.5 0.9 0.20 1e-9  20 70 2e-15 0.5
+27 1 0.5 0.9 0.30 1e-7  10 80 3e-15 0.5
+27 1 1.0 0.9 0.00 5e-13 20 90 2e-15 0.5
+27 1 1.0 0.9 0.10 5e-12 25 100 2e-15 0.5
+27 1 1.0 0.9 0.20 5e-10 20 110 4e-15 0.5
+27 1 1.0 0.9 0.30 5e-8  10 120 6e-15 0.5
+";
+
+fn curve_tables() -> Tables {
+    let mut tables = Tables::default();
+    tables.read(CURVE, "curve.tsv", MosType::Nfet, "tt").expect("a legal table");
+    tables
+}
+
+// ==== Reader ==================================================================
+
+#[test]
+fn excerpt_is_read() {
+    let tables = excerpt();
+    for mos in [MosType::Nfet, MosType::Pfet] {
+        assert_eq!(tables.corners(mos), [tt()]);
+        assert_eq!(tables.lengths(mos, &tt()), [150, 500, 1000]);
+        assert_eq!(tables.widths(mos, &tt()), [1000]);
+    }
+}
+
+#[test]
+fn missing_file_is_refused() {
+    let error = Tables::load_files(&[PathBuf::from("tests/cases/gmid/nfet_nokit.tsv")]).expect_err("no file");
+    assert!(error.to_string().contains("tests/cases/gmid/nfet_nokit.tsv"), "{error}");
+    let error = Tables::load(&PathBuf::from("tests/cases/gmid")).expect_err("the ss tables are not in the excerpt");
+    assert!(error.to_string().contains("nfet_ss.tsv"), "{error}");
+}
+
+#[test]
+fn truncated_row_is_refused() {
+    let error = refusal("# header\n27 1 0.5 0.9 0.0 1e-12 20 50 1e-15\n");
+    assert!(error.contains("probe.tsv, line 2") && error.contains("9 fields where 10"), "{error}");
+}
+
+#[test]
+fn garbled_number_is_refused() {
+    let error = refusal("27 1 0.5 0.9 0.0 1e-12 2O 50 1e-15 0.5\n");
+    assert!(error.contains("line 1") && error.contains("gm_id \"2O\""), "{error}");
+    let error = refusal("27 1 0.5 0.9 0.0 nan 20 50 1e-15 0.5\n");
+    assert!(error.contains("id_w \"nan\""), "{error}");
+}
+
+#[test]
+fn vgs_out_of_order_is_refused() {
+    let text = CURVE.replacen("27 1 0.5 0.9 0.20", "27 1 0.5 0.9 0.05", 1);
+    let error = refusal(&text);
+    assert!(error.contains("line 4") && error.contains("VGS of 0.05 V does not follow 0.1 V"), "{error}");
+}
+
+#[test]
+fn repeated_curve_and_empty_table_are_refused() {
+    let error = refusal(&format!("{CURVE}27 1 0.5 0.9 0.40 1e-6 5 90 4e-15 0.5\n"));
+    assert!(error.contains("line 10") && error.contains("given before"), "{error}");
+    assert!(refusal("# nothing\n").contains("holds no curve"));
+}
+
+// ==== Interpolation ===========================================================
+
+#[test]
+fn table_point_is_returned_at_its_gm_id() {
+    let tables = curve_tables();
+    let point = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 20.0).expect("a point");
+    assert_eq!(point, Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 70.0, cgg_w: 2e-15, vth: 0.5 });
+}
+
+#[test]
+fn values_between_points_lie_between_their_neighbours() {
+    let tables = curve_tables();
+    let point = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 15.0).expect("a point");
+    assert!((point.vgs - 0.25).abs() < 1e-12, "{point:?}");
+    assert!(point.id_w > 1e-9 && point.id_w < 1e-7 && point.gm_gds > 70.0 && point.gm_gds < 80.0);
+
+    // Between the lengths: ID/W in 1/L, the rest in L
+    let middle = tables.at(MosType::Nfet, &tt(), 1000, 750, 900, 20.0).expect("a point");
+    assert!(middle.id_w < 1e-9 && middle.id_w > 5e-10, "{middle:?}");
+    assert!((middle.id_w - (5e-10 + (1e-9 - 5e-10) * (1.0 / 750.0 - 1.0 / 1000.0) / (1.0 / 500.0 - 1.0 / 1000.0))).abs() < 1e-20);
+    assert!((middle.gm_gds - 90.0).abs() < 1e-9 && (middle.cgg_w - 3e-15).abs() < 1e-27);
+}
+
+#[test]
+fn branch_below_the_peak_is_not_taken() {
+    let curve = [
+        Point { vgs: 0.0, id_w: 1e-12, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
+        Point { vgs: 0.1, id_w: 1e-11, gm_id: 25.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
+        Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
+    ];
+    assert_eq!(along(&curve, 20.0).expect("a point").vgs, 0.2);
+    assert!(along(&curve, 26.0).is_none());
+}
+
+#[test]
+fn gm_id_and_length_outside_the_tables_are_refused() {
+    let tables = curve_tables();
+    let high = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 26.0).expect_err("above the peak").to_string();
+    assert!(high.contains("gm/ID of 26 /V is outside the tables") && high.contains("from 10.000 to 25.000 /V"), "{high}");
+    let low = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 9.0).expect_err("below the top VGS").to_string();
+    assert!(low.contains("gm/ID of 9 /V is outside the tables"), "{low}");
+    for length in [495, 1005] {
+        let error = tables.at(MosType::Nfet, &tt(), 1000, length, 900, 20.0).expect_err("outside").to_string();
+        assert!(error.contains("is outside the tables, which hold 0.5 to 1 um"), "{error}");
+    }
+}
+
+// ==== Sizer ===================================================================
+
+#[test]
+fn sizer_turns_current_density_into_fingers() {
+    let tables = excerpt();
+    let request = Request { mos: MosType::Nfet, gm_id: 15.0, length: 500, current: 10e-6, vds: 900 };
+    let device = size(&tables, &request, &tt()).unwrap_or_else(|error| panic!("{error}"));
+    let density = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 15.0).expect("a point").id_w;
+    let width = 10e-6 / density * 1000.0;
+    assert_eq!(device.fingers as f64, (width / 2000.0).ceil().max(1.0));
+    let drawn = device.width as f64 * device.fingers as f64;
+    assert!((drawn - width).abs() <= 5.0 * device.fingers as f64, "{drawn} nm against {width} nm");
+    assert!((device.gm - 150e-6).abs() < 1e-12 && (device.vdsat - 2.0 / 15.0).abs() < 1e-12);
+}
+
+#[test]
+fn finger_under_the_least_width_is_refused() {
+    let tables = excerpt();
+    let request = Request { mos: MosType::Nfet, gm_id: 15.0, length: 150, current: 1e-9, vds: 900 };
+    let error = size(&tables, &request, &tt()).expect_err("a tiny device");
+    assert!(matches!(error, Error::Rule { rule: "difftap.2", .. }), "{error}");
+}
+
+fn device(process: &str, fingers: u32, vdsat: f64) -> Device {
+    Device {
+        corner: Corner { process: process.to_string(), temp: 27 },
+        width: 1000,
+        fingers,
+        vgs: 0.6,
+        vdsat,
+        gm: 1e-4,
+        gds: 1e-6,
+        cgg: 1e-15,
+        ft: 1e9,
+        below_tables: false,
+    }
+}
+
+#[test]
+fn most_fingers_and_least_margin_are_found_first_and_last() {
+    let most = [device("ss", 5, 0.1), device("tt", 2, 0.1), device("ff", 3, 0.1)];
+    let least = [device("ss", 2, 0.3), device("tt", 2, 0.1), device("ff", 2, 0.2)];
+    for order in [[0, 1, 2], [1, 2, 0], [2, 1, 0]] {
+        let found = worst(&order.map(|k| most[k].clone()), 900).expect("devices");
+        assert_eq!((found.fingers.0, found.fingers.1.process.as_str()), (5, "ss"));
+        let found = worst(&order.map(|k| least[k].clone()), 900).expect("devices");
+        assert_eq!(found.margin.1.process, "ss");
+        assert!((found.margin.0 - 0.6).abs() < 1e-12);
+    }
+    assert!(worst(&[], 900).is_none());
+}
