@@ -11,8 +11,12 @@ CONFIGS    := signoff/primitives.toml
 SWEEP      := tests/cases/sweep_cells.txt
 SCHEMATICS := $(wildcard xschem/*.sch)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SPICE_LIB  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+GMID       := build/gmid
+GMID_RUNS  := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
+GMID_ROWS  := 23892
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-excerpt pending clean
 
 all: views xschem rings signoff datasheet netlister-lvs sweep pending
 
@@ -114,3 +118,36 @@ pending:
 
 clean:
 	rm -rf build
+
+# ==== gm/ID tables ============================================================
+
+# One ngspice run for each type and corner, in a folder of its own. The
+# corners are the kit's. Its sf pairs a fast NMOS with a slow PMOS, at most
+# points beyond ff and ss, and fs the reverse.
+gmid: $(GMID_RUNS:%=$(GMID)/%.tsv)
+
+$(GMID)/%.tsv: type   = $(firstword $(subst _, ,$*))
+$(GMID)/%.tsv: corner = $(lastword $(subst _, ,$*))
+$(GMID)/%.tsv: run    = $(GMID)/run_$*
+
+# ngspice exits 0 after most errors in a control block, so its log is read too.
+$(GMID)/%.tsv: study/gmid/nfet.sp study/gmid/pfet.sp study/gmid/table.awk
+	@test -s $(SPICE_LIB) || { echo "no kit models at $(SPICE_LIB)" >&2; exit 1; }
+	rm -rf $(run) $@
+	mkdir -p $(run)
+	{ echo "gm/ID sweep of $(type) at $(corner)"; \
+	  echo ".lib $(SPICE_LIB) $(corner)"; \
+	  cat study/gmid/$(type).sp; } > $(run)/gmid.sp
+	cd $(run) && ngspice -b gmid.sp > gmid.log 2>&1 || { tail -5 gmid.log; exit 1; }
+	if grep -i -m 5 '^error' $(run)/gmid.log; then exit 1; fi
+	awk -v points=181 -v expected=$(GMID_ROWS) -f study/gmid/table.awk $(run)/gmid.txt > $@.part
+	mv $@.part $@
+
+# The excerpt that the tests read, cut from the tables
+gmid-excerpt: gmid
+	mkdir -p tests/cases/gmid
+	for type in nfet pfet; do \
+	    awk 'NR == 1 { print "# ==== Excerpt of make gmid output at 27 C, W 1 um, VDS 0.9 V ===="; print; next } \
+	         $$1 == 27 && $$2 == 1 && $$4 == 0.9 && ($$3 == 0.15 || $$3 == 0.5 || $$3 == 1)' \
+	        $(GMID)/$${type}_tt.tsv > tests/cases/gmid/$${type}_tt.tsv || exit 1; \
+	done
