@@ -16,9 +16,9 @@ GMID       := build/gmid
 GMID_RUNS  := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
 GMID_ROWS  := 23892
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-excerpt pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-excerpt pending clean
 
-all: views xschem rings signoff datasheet netlister-lvs sweep pending
+all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
 
 test:
 	cargo test --release
@@ -142,6 +142,11 @@ $(GMID)/%.tsv: study/gmid/nfet.sp study/gmid/pfet.sp study/gmid/table.awk
 	if grep -i -m 5 '^error' $(run)/gmid.log; then exit 1; fi
 	awk -v points=181 -v expected=$(GMID_ROWS) -f study/gmid/table.awk $(run)/gmid.txt > $@.part
 	mv $@.part $@
+
+# The sizer must answer from the tables just written.
+gmid-answer: gmid binary
+	$(TRILLAGE) gmid --type nfet --gm-id 15 --length 0.5 --current-ua 10
+	$(TRILLAGE) gmid --type pfet --gm-id 12 --length 1 --current-ua 20 --at ss/125
 
 # The excerpt that the tests read, cut from the tables
 gmid-excerpt: gmid

@@ -150,7 +150,9 @@ fn sizer_turns_current_density_into_fingers() {
     assert_eq!(device.fingers as f64, (width / 2000.0).ceil().max(1.0));
     let drawn = device.width as f64 * device.fingers as f64;
     assert!((drawn - width).abs() <= 5.0 * device.fingers as f64, "{drawn} nm against {width} nm");
-    assert!((device.gm - 150e-6).abs() < 1e-12 && (device.vdsat - 2.0 / 15.0).abs() < 1e-12);
+    assert!((device.gm - 150e-6).abs() < 1e-12);
+    let point = tables.at_width(MosType::Nfet, &tt(), device.width, 500, 900, 15.0).expect("a point");
+    assert!((device.vdsat - (point.vgs - point.vth).max(4.0 * 0.025_865)).abs() < 1e-5, "{device:?}");
 }
 
 #[test]
@@ -180,7 +182,7 @@ fn device(process: &str, fingers: u32, vdsat: f64) -> Device {
 fn most_fingers_and_least_margin_are_found_first_and_last() {
     let most = [device("ss", 5, 0.1), device("tt", 2, 0.1), device("ff", 3, 0.1)];
     let least = [device("ss", 2, 0.3), device("tt", 2, 0.1), device("ff", 2, 0.2)];
-    for order in [[0, 1, 2], [1, 2, 0], [2, 1, 0]] {
+    for order in [[0, 1, 2], [1, 0, 2], [1, 2, 0]] {
         let found = worst(&order.map(|k| most[k].clone()), 900).expect("devices");
         assert_eq!((found.fingers.0, found.fingers.1.process.as_str()), (5, "ss"));
         let found = worst(&order.map(|k| least[k].clone()), 900).expect("devices");

@@ -41,7 +41,8 @@ pub struct Device {
     pub fingers: u32,
     /// |VGS| in V.
     pub vgs:     f64,
-    /// Saturation voltage in V, taken as 2/(gm/ID).
+    /// Saturation voltage in V: VGS less the threshold, and no less than
+    /// four thermal voltages, where weak inversion saturates.
     pub vdsat:   f64,
     /// In S.
     pub gm:      f64,
@@ -105,13 +106,19 @@ pub fn size(tables: &Tables, request: &Request, corner: &Corner) -> Result<Devic
         width,
         fingers: fingers as u32,
         vgs: point.vgs,
-        vdsat: 2.0 / request.gm_id,
+        vdsat: (point.vgs - point.vth).max(4.0 * thermal_voltage(corner.temp)),
         gm,
         gds: gm / point.gm_gds,
         cgg,
         ft: gm / (2.0 * std::f64::consts::PI * cgg),
         below_tables: width < NARROWEST_TABLE_FINGER,
     })
+}
+
+/// kT/q in V at a temperature in °C.
+pub fn thermal_voltage(temp: i64) -> f64 {
+    const BOLTZMANN_OVER_CHARGE: f64 = 8.617_333e-5;
+    BOLTZMANN_OVER_CHARGE * (temp as f64 + 273.15)
 }
 
 /// The device sized at every corner that the tables hold.

@@ -183,11 +183,12 @@ impl Tables {
 
     // ==== Ranges ==============================================================
 
-    /// The corners that the tables hold for a type.
+    /// The corners that the tables hold for a type, tt first.
     pub fn corners(&self, mos: MosType) -> Vec<Corner> {
         let mut corners: Vec<Corner> =
             self.curves.keys().filter(|key| key.mos == type_name(mos)).map(|key| key.corner.clone()).collect();
-        corners.sort();
+        let rank = |corner: &Corner| PROCESSES.iter().position(|p| *p == corner.process).unwrap_or(PROCESSES.len());
+        corners.sort_by_key(|corner| (rank(corner), corner.process.clone(), corner.temp));
         corners.dedup();
         corners
     }

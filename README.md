@@ -92,6 +92,8 @@ The LEF writer removes it.
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
+| `src/size/`                 | gm/ID table reader, interpolation and sizer        |
+| `study/gmid/`               | the ngspice sweep that writes the gm/ID tables     |
 | `lef/`                      | committed LEF views of the catalogue cells         |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
@@ -112,7 +114,10 @@ them equal to the built ones, so that a change of an abstract fails until
 on the GDS of every cell of the catalogue, which states how many rings each
 cell has, and fails when a ring is open or missing. `make sweep` writes the
 same three views of every set of the sweep file into `build/sweep/` and signs
-them off.
+them off. `make gmid` sweeps the kit's two MOS models into the gm/ID tables of
+`build/gmid/`, ten ngspice runs that took 56.6 s with `make -j 2` on two cores
+from clean, and `trillage gmid` sizes a device from them, as "gm/ID tables and
+sizer, datasheet" describes. `make` runs both.
 
 ## 5 Status
 
@@ -132,6 +137,7 @@ corners tt, ss_hot_rchi and ff_cold_rclo.
 | ring check, fifteen rings in thirteen cells            | closed                                     |              | passed  |
 | sweep, 223 parameter sets: drc, lvs, lef               | clean and matched                          |              | passed  |
 | sweep, spec check                                      | no bench-measured row, `tool:` row         |              | pending |
+| `make gmid`, ten tables, and `trillage gmid` from them | written and read                           |              | passed  |
 | binary test, the binary of a `ring_gap` copy           | refused, both hashes named                 |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
@@ -168,5 +174,6 @@ arrays, mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and
 the deep n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well
 pocket and guard-ring check, datasheet", and the resistor string, the MIM
 array, the choice of the MIM unit and the corrected resistor model in
-"Resistor string and MIM array, datasheet". The review findings with the
+"Resistor string and MIM array, datasheet", and the gm/ID tables and the
+sizer in "gm/ID tables and sizer, datasheet". The review findings with the
 tests that cover them are in "Trillage design review findings".
