@@ -16,7 +16,7 @@ GMID       := build/gmid
 GMID_RUNS  := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
 GMID_ROWS  := 23892
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-excerpt pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt pending clean
 
 all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
 
@@ -147,6 +147,15 @@ $(GMID)/%.tsv: study/gmid/nfet.sp study/gmid/pfet.sp study/gmid/table.awk
 gmid-answer: gmid binary
 	$(TRILLAGE) gmid --type nfet --gm-id 15 --length 0.5 --current-ua 10
 	$(TRILLAGE) gmid --type pfet --gm-id 12 --length 1 --current-ua 20 --at ss/125
+
+# The second source of one table entry, printed for doc/gmid.rst
+gmid-op:
+	mkdir -p $(GMID)/op_check
+	{ echo "gm/ID table entry against an operating point"; \
+	  echo ".lib $(SPICE_LIB) tt"; \
+	  cat study/gmid/op_check.sp; } > $(GMID)/op_check/op_check.sp
+	cd $(GMID)/op_check && ngspice -b op_check.sp > op_check.log 2>&1 || { tail -5 op_check.log; exit 1; }
+	grep -E '^(nmos|pmos)_' $(GMID)/op_check/op_check.log
 
 # The excerpt that the tests read, cut from the tables
 gmid-excerpt: gmid

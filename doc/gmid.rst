@@ -139,9 +139,10 @@ In a run on this machine from clean, ``taskset -c 0,1 make -j 2 gmid`` took
 
 One table entry at tt, 27 °C, W = 1 µm, L = 0.5 µm, \|VDS\| = 0.9 V and
 \|VGS\| = 0.7 V was compared with the operating point of a separate deck,
-which holds one device of each type at that bias and prints the drain current
-and the model's gm after ``op``. The following table gives both. The deck was
-run once by hand with ngspice on the kit's tt models and is not kept.
+``study/gmid/op_check.sp``, which holds one device of each type at that bias
+and prints ID/W and gm/ID after ``op``. ``make gmid-op`` runs it. The
+following table gives both, from the tables and a run of that target on the
+commit that wrote this section.
 
 .. list-table::
    :header-rows: 1
@@ -174,17 +175,17 @@ run once by hand with ngspice on the kit's tt models and is not kept.
 
 The PMOS entry differs by 0.014 %, as little as a shift of 10 µV in \|VGS\|
 would make, since ID rises by about 20 % per 10 mV there. Its cause was not
-traced. In the same deck \|VGS\| stepped by ±5 mV gave a terminal slope
-of 31.18 µS for the NMOS against the model's 31.26 µS, and 0.1207 µS for the
-PMOS against 0.1206 µS.
+traced. A copy of the deck with \|VGS\| stepped by ±5 mV, run once while
+this section was written, gave a terminal slope of 31.18 µS for the NMOS
+against the model's 31.26 µS, and 0.1207 µS for the PMOS against 0.1206 µS.
 
 6 Figures of the tables
 =======================
 
 The following table gives ID/W at five values of gm/ID for three lengths of
-each type, at tt, 27 °C, W = 1 µm and \|VDS\| = 0.9 V. It was read from the
-tables of ``make gmid`` on the commit that wrote this section with the rule
-of section 3. A dash marks a gm/ID that the upper branch does not reach.
+each type, at tt, 27 °C, W = 1 µm and \|VDS\| = 0.9 V. A short script that
+applies the rule of section 3 read it from the tables of ``make gmid`` on the
+commit that wrote this section. A dash marks a gm/ID that the upper branch does not reach.
 
 .. list-table::
    :header-rows: 1
