@@ -11,6 +11,7 @@ pub mod geom;
 pub mod layout;
 pub mod netlist;
 pub mod prims;
+pub mod records;
 pub mod route;
 pub mod size;
 pub mod sweep;

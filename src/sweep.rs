@@ -14,6 +14,7 @@ use crate::devices::mos::{MosParams, MosType};
 use crate::error::{Error, Result};
 use crate::prims::array::{ArrayDevice, MosArray};
 use crate::prims::ring::RingKind;
+use crate::records::records;
 
 /// How the devices of a set are wired.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -51,21 +52,9 @@ pub fn read(path: &Path) -> Result<Vec<SweepCase>> {
 
 pub fn parse(text: &str, file: &str) -> Result<Vec<SweepCase>> {
     let mut cases: Vec<SweepCase> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        let line = raw.split('#').next().unwrap_or("").trim();
-        if line.is_empty() {
-            continue;
-        }
-        let at = |what: String| Error::Parameter(format!("{file}, line {}: {what}", index + 1));
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() != COLUMNS.len() {
-            return Err(at(format!(
-                "{} fields where {} are expected ({})",
-                fields.len(),
-                COLUMNS.len(),
-                COLUMNS.join(", ")
-            )));
-        }
+    for record in records(text, file, &COLUMNS)? {
+        let at = |what: String| record.error(file, what);
+        let fields = &record.fields;
         let number = |column: usize| {
             fields[column]
                 .parse::<i64>()

@@ -12,6 +12,7 @@ use std::path::Path;
 
 use crate::devices::mos::MosType;
 use crate::error::{Error, Result};
+use crate::records::records;
 
 pub const PROCESSES:    [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 pub const COLUMNS:      [&str; 10] =
@@ -119,18 +120,10 @@ impl Tables {
     pub fn read(&mut self, text: &str, file: &str, mos: MosType, process: &str) -> Result<()> {
         let mut current: Option<(Key, Vec<Point>)> = None;
         let mut finished: Vec<(Key, Vec<Point>)> = Vec::new();
-        for (index, raw) in text.lines().enumerate() {
-            let line = raw.split('#').next().unwrap_or("").trim();
-            if line.is_empty() {
-                continue;
-            }
-            let at = |what: String| Error::Parameter(format!("{file}, line {}: {what}", index + 1));
-            let fields: Vec<&str> = line.split_whitespace().collect();
-            if fields.len() != COLUMNS.len() {
-                return Err(at(format!("{} fields where {} are expected", fields.len(), COLUMNS.len())));
-            }
+        for record in records(text, file, &COLUMNS)? {
+            let at = |what: String| record.error(file, what);
             let mut numbers = [0.0; 10];
-            for (column, field) in fields.iter().enumerate() {
+            for (column, field) in record.fields.iter().enumerate() {
                 numbers[column] = field
                     .parse::<f64>()
                     .ok()

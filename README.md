@@ -91,6 +91,7 @@ The LEF writer removes it.
 | `src/check/`                | the ring closure check                             |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
 | `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
+| `src/records.rs`            | whitespace-separated records of the table readers  |
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
 | `src/size/`                 | gm/ID table reader, interpolation and sizer        |
 | `study/gmid/`               | the ngspice sweep that writes the gm/ID tables     |
