@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::rc::Rc;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use trillage::catalogue::{catalogue, find, Generator};
 use trillage::devices::mos::MosType;
@@ -70,29 +70,7 @@ enum Action {
     },
 
     /// Size one device from the gm/ID tables at every corner, or at one
-    Gmid {
-        /// nfet or pfet
-        #[arg(long = "type", value_parser = mos_type)]
-        mos:        MosType,
-        /// gm/ID in 1/V
-        #[arg(long)]
-        gm_id:      f64,
-        /// Gate length in um
-        #[arg(long)]
-        length:     f64,
-        /// Drain current in uA
-        #[arg(long)]
-        current_ua: f64,
-        /// |VDS| in V, one of the swept 0.9 and 0.2
-        #[arg(long, default_value_t = 0.9)]
-        vds:        f64,
-        /// One corner, PROCESS/TEMP as tt/27 or ff/-40
-        #[arg(long)]
-        at:         Option<Corner>,
-        /// Folder of the tables that make gmid writes
-        #[arg(long, default_value = "build/gmid")]
-        tables:     PathBuf,
-    },
+    Gmid(GmidAsk),
 
     /// Print the hash of the sources that this binary was built from
     SourceHash,
@@ -212,13 +190,28 @@ fn write_datasheet(config: &Path, run: &Path, out: &Path) -> trillage::Result<()
     Ok(())
 }
 
+#[derive(Args)]
 struct GmidAsk {
+    /// nfet or pfet
+    #[arg(long = "type", value_parser = mos_type)]
     mos:        MosType,
+    /// gm/ID in 1/V
+    #[arg(long)]
     gm_id:      f64,
+    /// Gate length in um
+    #[arg(long)]
     length:     f64,
+    /// Drain current in uA
+    #[arg(long)]
     current_ua: f64,
+    /// |VDS| in V, one of the swept 0.9 and 0.2
+    #[arg(long, default_value_t = 0.9)]
     vds:        f64,
+    /// One corner, PROCESS/TEMP as tt/27 or ff/-40
+    #[arg(long)]
     at:         Option<Corner>,
+    /// Folder of the tables that make gmid writes
+    #[arg(long, default_value = "build/gmid")]
     tables:     PathBuf,
 }
 
@@ -297,9 +290,7 @@ fn main() -> ExitCode {
         Action::Check { check: Check::Rings { files } } => check_all_rings(&files),
         Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
-        Action::Gmid { mos, gm_id, length, current_ua, vds, at, tables } => {
-            outcome(gmid(GmidAsk { mos, gm_id, length, current_ua, vds, at, tables }))
-        }
+        Action::Gmid(ask) => outcome(gmid(ask)),
         Action::SourceHash => {
             println!("{}", env!("TRILLAGE_SOURCE_HASH"));
             ExitCode::SUCCESS

@@ -269,14 +269,7 @@ impl Tables {
         let b = self.at_table_length(mos, corner, width, long, vds, gm_id)?;
         let t = (length - short) as f64 / (long - short) as f64;
         let inverse = (1.0 / length as f64 - 1.0 / short as f64) / (1.0 / long as f64 - 1.0 / short as f64);
-        Ok(Point {
-            vgs:    mix(a.vgs, b.vgs, t),
-            id_w:   mix(a.id_w, b.id_w, inverse),
-            gm_id,
-            gm_gds: mix(a.gm_gds, b.gm_gds, t),
-            cgg_w:  mix(a.cgg_w, b.cgg_w, t),
-            vth:    mix(a.vth, b.vth, t),
-        })
+        Ok(a.towards(&b, t, inverse))
     }
 
     /// A point at a finger width between the swept ones, linear in width.
@@ -295,14 +288,22 @@ impl Tables {
         let a = self.at(mos, corner, narrow, length, vds, gm_id)?;
         let b = self.at(mos, corner, wide, length, vds, gm_id)?;
         let t = (width - narrow) as f64 / (wide - narrow) as f64;
-        Ok(Point {
-            vgs:    mix(a.vgs, b.vgs, t),
-            id_w:   mix(a.id_w, b.id_w, t),
-            gm_id,
-            gm_gds: mix(a.gm_gds, b.gm_gds, t),
-            cgg_w:  mix(a.cgg_w, b.cgg_w, t),
-            vth:    mix(a.vth, b.vth, t),
-        })
+        Ok(a.towards(&b, t, t))
+    }
+}
+
+impl Point {
+    /// The point a fraction t of the way to another, with ID/W taken its own
+    /// fraction. gm/ID is that of the two points, which share it.
+    fn towards(&self, other: &Point, t: f64, t_id_w: f64) -> Point {
+        Point {
+            vgs:    mix(self.vgs, other.vgs, t),
+            id_w:   mix(self.id_w, other.id_w, t_id_w),
+            gm_id:  self.gm_id,
+            gm_gds: mix(self.gm_gds, other.gm_gds, t),
+            cgg_w:  mix(self.cgg_w, other.cgg_w, t),
+            vth:    mix(self.vth, other.vth, t),
+        }
     }
 }
 
@@ -321,14 +322,7 @@ pub fn along(curve: &[Point], gm_id: f64) -> Option<Point> {
         }
         if high.gm_id <= gm_id && gm_id <= low.gm_id {
             let t = if low.gm_id == high.gm_id { 0.0 } else { (gm_id - high.gm_id) / (low.gm_id - high.gm_id) };
-            return Some(Point {
-                vgs:    mix(high.vgs, low.vgs, t),
-                id_w:   mix(high.id_w, low.id_w, t),
-                gm_id,
-                gm_gds: mix(high.gm_gds, low.gm_gds, t),
-                cgg_w:  mix(high.cgg_w, low.cgg_w, t),
-                vth:    mix(high.vth, low.vth, t),
-            });
+            return Some(Point { gm_id, ..high.towards(&low, t, t) });
         }
     }
     None
