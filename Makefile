@@ -23,6 +23,7 @@ all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pendin
 test:
 	cargo test --release
 	tests/binary/foreign_binary.sh
+	tests/gmid/table_awk.sh
 	$(MAKE) bench-test
 	$(MAKE) all
 

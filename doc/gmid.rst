@@ -288,3 +288,8 @@ picks the most fingers and the least saturation margin over corners, the
 test places that corner first, in the middle and last. ``make gmid`` fails
 on an ngspice error, a missing model file or a table of the wrong row count,
 and ``make`` runs it and asks ``trillage gmid`` for one device from the tables.
+``tests/gmid/table_awk.sh`` holds the table writer ``study/gmid/table.awk``
+to a good case of two curves and refuses a table one row short of its count
+and one row over it, a garbled number, a \|VGS\| that does not rise, a curve
+that starts above 0 V, a line of nine columns, a second header with other
+names, a table without names, an empty table and a missing file.

@@ -53,7 +53,7 @@ $1 == "v-sweep" {
 
 END {
     if (!failed && rows != expected) {
-        print FILENAME ": " rows " rows, not " expected > "/dev/stderr"
+        print FILENAME ": " rows + 0 " rows, not " expected > "/dev/stderr"
         exit 1
     }
 }

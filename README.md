@@ -41,7 +41,8 @@ into `tests/cases/` and rewrites the datasheet, for committing together. It then
 generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
 `signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
 netlister and LEF. `make test` also runs the bench tests of
-`tests/bench/` and the binary test of `tests/binary/`. `.ci/run` installs
+`tests/bench/`, the binary test of `tests/binary/` and the test of the gm/ID
+table writer in `tests/gmid/`. `.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
 creates `$HOME/.xschem` and calls `make test`.
 
