@@ -171,7 +171,13 @@ reads 742.54 mV and a slope of 70.33 mV, within 1 mV of the hand values of
 742.54 mV and 70.29 mV. Two
 devices in parallel read 19.11 mV lower at 1 µA and a slope 4.0 mV lower,
 each within 0.5 mV of its hand value, and 10 kΩ in series with the emitter
-reads 10 mV higher at 1 µA and a slope 90 mV higher. An open emitter, a
+reads 10 mV higher at 1 µA and a slope 90 mV higher. Each guard of the deck
+is held just inside and just outside its bound at 1 µA, where the guards
+bind: 0.95 % and 1.06 % of the current astray through a resistor from the
+emitter to ground, a collector share of 50.5 % and 49.7 % with a resistor
+from emitter to base, and a base share of 0.53 % and 0.48 % with a resistor
+from emitter to collector. The cases inside read, and those outside void the
+run. An open emitter, a
 floating base, a floating collector, the base and collector swapped, a
 missing cell and a garbled netlist each void the run.
 

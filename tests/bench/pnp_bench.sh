@@ -69,6 +69,30 @@ expect "10 kohm in the emitter reads 1 uA x 10 kohm = 10 mV higher at 1 uA ($ris
 expect "10 kohm in the emitter reads a slope 9 uA x 10 kohm = 90 mV higher ($change mV)" \
     "$([ $status -eq 0 ] && within "$change" 89 91)" "$folder/pnp_cells_emitter_r.log"
 
+# Each guard of the deck, just inside and just outside. At 1 uA, where the
+# guards bind, 78 and 70 Mohm from the emitter to ground leave 0.95 % and
+# 1.06 % of the current astray, 1.58 and 1.55 Mohm from emitter to base leave
+# the collector 50.5 % and 49.7 %, and 730 and 720 kohm from emitter to
+# collector leave the base 0.53 % and 0.48 %.
+
+for inside in "stray_low:0.95 % astray" "collector_high:a collector share of 50.5 %" \
+              "base_high:a base share of 0.53 %"; do
+    case=pnp_cells_${inside%%:*}
+    run "$case"; status=$?
+    vbe=$(figure vbe_1u_mv "$case")
+    expect "${inside#*:} is measured ($vbe mV)" \
+        "$([ $status -eq 0 ] && [ -n "$vbe" ] && echo yes || echo no)" "$folder/$case.log"
+done
+
+for outside in "stray_high:1.06 % astray" "collector_low:a collector share of 49.7 %" \
+               "base_low:a base share of 0.48 %"; do
+    case=pnp_cells_${outside%%:*}
+    run "$case"; status=$?
+    vbe=$(figure vbe_1u_mv "$case")
+    expect "${outside#*:} voids the run" \
+        "$([ $status -ne 0 ] && [ -z "$vbe" ] && echo yes || echo no)" "$folder/$case.log"
+done
+
 # Base and collector both sit at 0 V, so a swapped cell reads the same figures
 # to the uV. It voids the run only by the collector's share of the current.
 

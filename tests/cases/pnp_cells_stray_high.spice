@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* pnp_cells_stray_high.spice Kit device, 70 Mohm from emitter to ground
+* ------------------------------------------------------------------------------
+
+.subckt pnp_unit C B E
+X1 C  B  E  sky130_fd_pr__pnp_05v5_W0p68L0p68
+RS E  0  70meg
+.ends pnp_unit
