@@ -281,9 +281,12 @@ NMOS.
 refuses a missing table, a truncated row, a garbled number, a \|VGS\| out of
 order and a repeated curve, each with its file and line. It returns the table
 value at a table point and a value between the neighbours between points and
-between lengths, skips the branch below the peak, refuses a gm/ID above the
-peak or below the top of a curve and a length outside the tables, and checks
-the sizer's fingers and width against the current density. Where the sizer
+between lengths, skips the branch below the peak, takes a gm/ID at the peak
+and at the top of a curve and refuses one 0.01 /V beyond either, takes the
+shortest and longest swept lengths and refuses one 5 nm beyond either, and
+checks the sizer's fingers and width against the current density. A finger
+of 0.421 µm is drawn at 0.425 µm, and one of 0.414 µm is refused with
+difftap.2. Where the sizer
 picks the most fingers and the least saturation margin over corners, the
 test places that corner first, in the middle and last. ``make gmid`` fails
 on an ngspice error, a missing model file or a table of the wrong row count,

@@ -128,6 +128,15 @@ fn branch_below_the_peak_is_not_taken() {
 #[test]
 fn gm_id_and_length_outside_the_tables_are_refused() {
     let tables = curve_tables();
+    for inside in [25.0, 10.0] {
+        assert!(tables.at(MosType::Nfet, &tt(), 1000, 500, 900, inside).is_ok(), "{inside} /V");
+    }
+    for outside in [25.01, 9.99] {
+        assert!(tables.at(MosType::Nfet, &tt(), 1000, 500, 900, outside).is_err(), "{outside} /V");
+    }
+    for length in [500, 1000] {
+        assert!(tables.at(MosType::Nfet, &tt(), 1000, length, 900, 20.0).is_ok(), "{length} nm");
+    }
     let high = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 26.0).expect_err("above the peak").to_string();
     assert!(high.contains("gm/ID of 26 /V is outside the tables") && high.contains("from 10.000 to 25.000 /V"), "{high}");
     let low = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 9.0).expect_err("below the top VGS").to_string();
@@ -161,6 +170,14 @@ fn finger_under_the_least_width_is_refused() {
     let request = Request { mos: MosType::Nfet, gm_id: 15.0, length: 150, current: 1e-9, vds: 900 };
     let error = size(&tables, &request, &tt()).expect_err("a tiny device");
     assert!(matches!(error, Error::Rule { rule: "difftap.2", .. }), "{error}");
+
+    // Just inside and just outside 0.42 um, with the 1 um curve's density
+    let density = tables.at(MosType::Nfet, &tt(), 1000, 150, 900, 15.0).expect("a point").id_w;
+    let inside = Request { current: density * 0.421, ..request.clone() };
+    assert_eq!(size(&tables, &inside, &tt()).expect("a drawn finger").width, 425);
+    let outside = Request { current: density * 0.414, ..request };
+    let error = size(&tables, &outside, &tt()).expect_err("a finger under 0.42 um");
+    assert!(matches!(error, Error::Rule { rule: "difftap.2", value: 415, .. }), "{error}");
 }
 
 fn device(process: &str, fingers: u32, vdsat: f64) -> Device {
