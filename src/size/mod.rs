@@ -4,6 +4,7 @@
 
 pub mod device;
 pub mod tables;
+pub mod topology;
 
 pub use device::{size, size_everywhere, worst, Device, Request, Worst};
 pub use tables::{Corner, Point, Tables};

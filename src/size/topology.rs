@@ -1,0 +1,118 @@
+// ------------------------------------------------------------------------------
+// size/topology.rs         Devices and nets of the column amplifier
+// ------------------------------------------------------------------------------
+//
+// The amplifier of "Trillage architecture", section 7.1, and its bias. The
+// sizing gives each device its width, length and m, and the netlister joins
+// them by the nets below. The first-stage output x sits on the M2 side, so
+// INP is the non-inverting input.
+
+use crate::devices::mos::MosType;
+
+/// The subcircuit that holds a device.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Block {
+    Opamp,
+    Bias,
+}
+
+impl Block {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Block::Opamp => "opamp",
+            Block::Bias  => "bias",
+        }
+    }
+}
+
+/// One MOS device and its nets.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Role {
+    pub name:   &'static str,
+    pub block:  Block,
+    pub mos:    MosType,
+    pub drain:  &'static str,
+    pub gate:   &'static str,
+    pub source: &'static str,
+    pub body:   &'static str,
+    pub about:  &'static str,
+}
+
+const fn wired(
+    name: &'static str,
+    block: Block,
+    mos: MosType,
+    nets: [&'static str; 4],
+    about: &'static str,
+) -> Role {
+    Role { name, block, mos, drain: nets[0], gate: nets[1], source: nets[2], body: nets[3], about }
+}
+
+use Block::{Bias, Opamp};
+use MosType::{Nfet, Pfet};
+
+// ==== Ports ===================================================================
+
+pub const OPAMP_PORTS: [&str; 5] = ["INP", "INN", "OUT", "VDD", "VSS"];
+pub const BIAS_PORTS:  [&str; 6] = ["VDD", "VSS", "VBN", "VBP", "VBPC", "VBNC"];
+
+// ==== Devices =================================================================
+// Nets of the amplifier: tail, folding nodes fa and fb, mirror node ma, mirror
+// drains sa and sb, first-stage output x, and mid between Rz and Cc. Nets of
+// the bias: pa and VBN of the beta multiplier, rs on its resistor, su of the
+// start-up, s1 to s3 inside the start-up pull-up.
+
+pub const ROLES: [Role; 28] = [
+    wired("M0",   Opamp, Nfet, ["tail", "VBN",  "VSS",  "VSS"], "tail source"),
+    wired("M1",   Opamp, Nfet, ["fa",   "INN",  "tail", "VSS"], "input pair, inverting side"),
+    wired("M2",   Opamp, Nfet, ["fb",   "INP",  "tail", "VSS"], "input pair, non-inverting side"),
+    wired("M3",   Opamp, Pfet, ["fa",   "VBP",  "VDD",  "VDD"], "top current source"),
+    wired("M4",   Opamp, Pfet, ["fb",   "VBP",  "VDD",  "VDD"], "top current source"),
+    wired("M5",   Opamp, Pfet, ["ma",   "VBPC", "fa",   "VDD"], "PMOS cascode, input side"),
+    wired("M6",   Opamp, Pfet, ["x",    "VBPC", "fb",   "VDD"], "PMOS cascode, output side"),
+    wired("M7",   Opamp, Nfet, ["ma",   "VBNC", "sa",   "VSS"], "NMOS cascode, input side"),
+    wired("M8",   Opamp, Nfet, ["x",    "VBNC", "sb",   "VSS"], "NMOS cascode, output side"),
+    wired("M9",   Opamp, Nfet, ["sa",   "ma",   "VSS",  "VSS"], "mirror, input side"),
+    wired("M10",  Opamp, Nfet, ["sb",   "ma",   "VSS",  "VSS"], "mirror, output side"),
+    wired("M11",  Opamp, Nfet, ["OUT",  "x",    "VSS",  "VSS"], "second stage"),
+    wired("M12",  Opamp, Pfet, ["OUT",  "VBP",  "VDD",  "VDD"], "second-stage load"),
+    wired("MB1",  Bias,  Pfet, ["pa",   "pa",   "VDD",  "VDD"], "beta multiplier, diode"),
+    wired("MB2",  Bias,  Pfet, ["VBN",  "pa",   "rs",   "rs"],  "beta multiplier, K times, well on its source"),
+    wired("MB3",  Bias,  Nfet, ["pa",   "VBN",  "VSS",  "VSS"], "beta multiplier, mirror"),
+    wired("MB4",  Bias,  Nfet, ["VBN",  "VBN",  "VSS",  "VSS"], "beta multiplier, mirror diode"),
+    wired("MB5",  Bias,  Nfet, ["VBP",  "VBN",  "VSS",  "VSS"], "PMOS bias branch, sink"),
+    wired("MB6",  Bias,  Pfet, ["VBP",  "VBP",  "VDD",  "VDD"], "PMOS bias diode"),
+    wired("MB7",  Bias,  Nfet, ["VBPC", "VBN",  "VSS",  "VSS"], "PMOS cascode bias branch, sink"),
+    wired("MB8",  Bias,  Pfet, ["VBPC", "VBPC", "VDD",  "VDD"], "PMOS cascode bias diode"),
+    wired("MB9",  Bias,  Pfet, ["VBNC", "VBP",  "VDD",  "VDD"], "NMOS cascode bias branch, source"),
+    wired("MB10", Bias,  Nfet, ["VBNC", "VBNC", "VSS",  "VSS"], "NMOS cascode bias diode"),
+    wired("MS1",  Bias,  Nfet, ["pa",   "su",   "VBN",  "VSS"], "start-up injector"),
+    wired("MS2",  Bias,  Nfet, ["su",   "VBN",  "VSS",  "VSS"], "start-up release"),
+    wired("MS3",  Bias,  Pfet, ["s1",   "VSS",  "VDD",  "VDD"], "start-up pull-up"),
+    wired("MS4",  Bias,  Pfet, ["s2",   "VSS",  "s1",   "VDD"], "start-up pull-up"),
+    wired("MS5",  Bias,  Pfet, ["su",   "VSS",  "s2",   "VDD"], "start-up pull-up"),
+];
+
+/// A passive device and its nets: plus, minus and body for a resistor, top
+/// and bottom plate for the capacitor.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PassiveRole {
+    pub name:  &'static str,
+    pub block: Block,
+    pub nets:  [&'static str; 3],
+    pub about: &'static str,
+}
+
+/// The MIM's bottom plate is on the output, the low-impedance side.
+pub const PASSIVES: [PassiveRole; 3] = [
+    PassiveRole { name: "RB", block: Bias,  nets: ["VDD", "rs",  "VSS"], about: "beta-multiplier resistor" },
+    PassiveRole { name: "RZ", block: Opamp, nets: ["x",   "mid", "VSS"], about: "nulling resistor" },
+    PassiveRole { name: "CC", block: Opamp, nets: ["mid", "OUT", ""],    about: "Miller capacitor" },
+];
+
+/// The bias instance inside the amplifier, on the nets of BIAS_PORTS.
+pub const BIAS_INSTANCE: [&str; 6] = ["VDD", "VSS", "VBN", "VBP", "VBPC", "VBNC"];
+
+pub fn role(name: &str) -> Option<&'static Role> {
+    ROLES.iter().find(|role| role.name == name)
+}
