@@ -72,6 +72,9 @@ enum Action {
     /// Size one device from the gm/ID tables at every corner, or at one
     Gmid(GmidAsk),
 
+    /// Size the column amplifier from the gm/ID tables at every corner
+    Size(SizeAsk),
+
     /// Print the hash of the sources that this binary was built from
     SourceHash,
 }
@@ -260,6 +263,63 @@ fn gmid(ask: GmidAsk) -> trillage::Result<()> {
     Ok(())
 }
 
+#[derive(Args)]
+struct SizeAsk {
+    /// Folder of the tables that make gmid writes
+    #[arg(long, default_value = "build/gmid")]
+    tables:        PathBuf,
+    /// The specification whose corners the sizing holds
+    #[arg(long, default_value = "signoff/opamp.limits.toml")]
+    limits:        PathBuf,
+    /// The sizes file to write
+    #[arg(long, default_value = "sizes/opamp.toml")]
+    sizes:         PathBuf,
+    /// The report to write
+    #[arg(long, default_value = "doc/opamp_sizing.rst")]
+    report:        PathBuf,
+    /// Simulated figures that make opamp-check recorded, to compare
+    #[arg(long)]
+    second_source: Option<PathBuf>,
+}
+
+fn size_amplifier(ask: SizeAsk) -> trillage::Result<()> {
+    use trillage::size::{corners, report, search};
+
+    let tables = Tables::load(&ask.tables)?;
+    let corners = corners::read_corners(&ask.limits)?;
+    let second = ask.second_source.as_deref().map(report::read_second_source).transpose()?;
+    let best = search::search(&tables, &corners)?;
+
+    let write = |path: &Path, text: String| -> trillage::Result<()> {
+        if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+            std::fs::create_dir_all(folder)?;
+        }
+        std::fs::write(path, text).map_err(|error| trillage::Error::Io(format!("cannot write {}: {error}", path.display())))
+    };
+    write(&ask.sizes, report::sizes_toml(&best))?;
+    write(&ask.report, report::report(&best, &corners, second.as_ref()))?;
+
+    for least in &best.least {
+        println!(
+            "{:<16} {:<28} {:>10.3} {:<4} {:>+7.1} %  {}, {} V",
+            least.target.row,
+            least.target.about,
+            least.value,
+            least.target.unit,
+            least.margin * 100.0,
+            least.corner,
+            least.input
+        );
+    }
+    let missed = best.missed();
+    match missed.is_empty() {
+        true => println!("every sizing target met"),
+        false => println!("{} sizing targets missed", missed.len()),
+    }
+    println!("wrote {} and {}", ask.sizes.display(), ask.report.display());
+    Ok(())
+}
+
 fn outcome(result: trillage::Result<()>) -> ExitCode {
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -291,6 +351,7 @@ fn main() -> ExitCode {
         Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
         Action::Gmid(ask) => outcome(gmid(ask)),
+        Action::Size(ask) => outcome(size_amplifier(ask)),
         Action::SourceHash => {
             println!("{}", env!("TRILLAGE_SOURCE_HASH"));
             ExitCode::SUCCESS

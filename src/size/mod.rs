@@ -1,8 +1,12 @@
 // ------------------------------------------------------------------------------
-// size/mod.rs              gm/ID tables and the device sizer
+// size/mod.rs              gm/ID tables, the device sizer and the amplifier
 // ------------------------------------------------------------------------------
 
+pub mod corners;
 pub mod device;
+pub mod opamp;
+pub mod report;
+pub mod search;
 pub mod tables;
 pub mod topology;
 

@@ -290,6 +290,90 @@ impl Tables {
         let t = (width - narrow) as f64 / (wide - narrow) as f64;
         Ok(a.towards(&b, t, t))
     }
+    // ==== Lookup by current density =============================================
+
+    /// The point of a device carrying ID/W at a finger width, swept length
+    /// and any |VDS|. Widths blend linearly as in at_width. |VDS| blends
+    /// linearly between the two swept values and holds outside them.
+    pub fn at_density(
+        &self,
+        mos: MosType,
+        corner: &Corner,
+        width: i64,
+        length: i64,
+        vds: f64,
+        id_w: f64,
+    ) -> Result<Point> {
+        let at_vds = |vds_mv: i64| -> Result<Point> {
+            let at_width = |width: i64| -> Result<Point> {
+                let curve = self.curve(mos, corner, width, length, vds_mv)?;
+                by_density(curve, id_w).ok_or_else(|| {
+                    Error::Parameter(format!(
+                        "{id_w:e} A/um is outside the {} curve at {corner}, W = {} um, L = {} um",
+                        type_name(mos),
+                        width as f64 / 1000.0,
+                        length as f64 / 1000.0
+                    ))
+                })
+            };
+            let (narrow, wide) = (NARROW_CURVE, WIDE_CURVE);
+            let width = width.clamp(narrow, wide);
+            if width == narrow || width == wide {
+                return at_width(width);
+            }
+            let t = (width - narrow) as f64 / (wide - narrow) as f64;
+            Ok(at_width(narrow)?.towards(&at_width(wide)?, t, t))
+        };
+        let (low, high) = (LOW_VDS, HIGH_VDS);
+        let vds_mv = (vds * 1000.0).round() as i64;
+        if vds_mv <= low {
+            return at_vds(low);
+        }
+        if vds_mv >= high {
+            return at_vds(high);
+        }
+        let t = (vds_mv - low) as f64 / (high - low) as f64;
+        let (a, b) = (at_vds(low)?, at_vds(high)?);
+        Ok(Point { gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+    }
+
+    /// The current density at a |VGS| on a swept curve, for a diode sized to
+    /// a gate voltage.
+    pub fn density_at_vgs(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vgs: f64) -> Result<f64> {
+        let curve = self.curve(mos, corner, width, length, HIGH_VDS)?;
+        let above = curve.iter().position(|point| point.vgs >= vgs).filter(|&k| k > 0).ok_or_else(|| {
+            Error::Parameter(format!("|VGS| of {vgs:.3} V is outside the {} curve at {corner}", type_name(mos)))
+        })?;
+        let (a, b) = (curve[above - 1], curve[above]);
+        let t = (vgs - a.vgs) / (b.vgs - a.vgs);
+        Ok((a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp())
+    }
+}
+
+/// The swept finger widths and drain voltages that the density lookup
+/// blends, in nm and mV.
+pub const NARROW_CURVE: i64 = 1000;
+pub const WIDE_CURVE:   i64 = 2000;
+pub const LOW_VDS:      i64 = 200;
+pub const HIGH_VDS:     i64 = 900;
+
+/// The point of a curve at a current density, from the highest |VGS| down
+/// while ID/W falls. Unlike a lookup by gm/ID this passes the PMOS's local
+/// gm/ID peak near threshold, under which weak inversion goes on. ID/W
+/// blends in its logarithm, which is near linear in |VGS| below threshold.
+pub fn by_density(curve: &[Point], id_w: f64) -> Option<Point> {
+    for k in (1..curve.len()).rev() {
+        let (low, high) = (curve[k - 1], curve[k]);
+        if low.id_w >= high.id_w {
+            return None;
+        }
+        if low.id_w <= id_w && id_w <= high.id_w && low.id_w > 0.0 {
+            let t = (high.id_w.ln() - id_w.ln()) / (high.id_w.ln() - low.id_w.ln());
+            let t = if t.is_finite() { t } else { 0.0 };
+            return Some(Point { id_w, gm_id: mix(high.gm_id, low.gm_id, t), ..high.towards(&low, t, t) });
+        }
+    }
+    None
 }
 
 impl Point {

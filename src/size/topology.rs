@@ -59,8 +59,8 @@ pub const BIAS_PORTS:  [&str; 6] = ["VDD", "VSS", "VBN", "VBP", "VBPC", "VBNC"];
 // ==== Devices =================================================================
 // Nets of the amplifier: tail, folding nodes fa and fb, mirror node ma, mirror
 // drains sa and sb, first-stage output x, and mid between Rz and Cc. Nets of
-// the bias: pa and VBN of the beta multiplier, rs on its resistor, su of the
-// start-up, s1 to s3 inside the start-up pull-up.
+// the bias: na and VBP of the beta multiplier, rs on its resistor, su of the
+// start-up, s1 and s2 inside the start-up pull-up.
 
 pub const ROLES: [Role; 28] = [
     wired("M0",   Opamp, Nfet, ["tail", "VBN",  "VSS",  "VSS"], "tail source"),
@@ -76,17 +76,17 @@ pub const ROLES: [Role; 28] = [
     wired("M10",  Opamp, Nfet, ["sb",   "ma",   "VSS",  "VSS"], "mirror, output side"),
     wired("M11",  Opamp, Nfet, ["OUT",  "x",    "VSS",  "VSS"], "second stage"),
     wired("M12",  Opamp, Pfet, ["OUT",  "VBP",  "VDD",  "VDD"], "second-stage load"),
-    wired("MB1",  Bias,  Pfet, ["pa",   "pa",   "VDD",  "VDD"], "beta multiplier, diode"),
-    wired("MB2",  Bias,  Pfet, ["VBN",  "pa",   "rs",   "rs"],  "beta multiplier, K times, well on its source"),
-    wired("MB3",  Bias,  Nfet, ["pa",   "VBN",  "VSS",  "VSS"], "beta multiplier, mirror"),
-    wired("MB4",  Bias,  Nfet, ["VBN",  "VBN",  "VSS",  "VSS"], "beta multiplier, mirror diode"),
-    wired("MB5",  Bias,  Nfet, ["VBP",  "VBN",  "VSS",  "VSS"], "PMOS bias branch, sink"),
-    wired("MB6",  Bias,  Pfet, ["VBP",  "VBP",  "VDD",  "VDD"], "PMOS bias diode"),
+    wired("MB1",  Bias,  Nfet, ["na",   "na",   "VSS",  "VSS"], "beta multiplier, diode"),
+    wired("MB2",  Bias,  Nfet, ["VBP",  "na",   "rs",   "VSS"], "beta multiplier, K times"),
+    wired("MB3",  Bias,  Pfet, ["na",   "VBP",  "VDD",  "VDD"], "beta multiplier, mirror"),
+    wired("MB4",  Bias,  Pfet, ["VBP",  "VBP",  "VDD",  "VDD"], "beta multiplier, mirror diode"),
+    wired("MB5",  Bias,  Pfet, ["VBN",  "VBP",  "VDD",  "VDD"], "NMOS bias branch, source"),
+    wired("MB6",  Bias,  Nfet, ["VBN",  "VBN",  "VSS",  "VSS"], "NMOS bias diode"),
     wired("MB7",  Bias,  Nfet, ["VBPC", "VBN",  "VSS",  "VSS"], "PMOS cascode bias branch, sink"),
     wired("MB8",  Bias,  Pfet, ["VBPC", "VBPC", "VDD",  "VDD"], "PMOS cascode bias diode"),
     wired("MB9",  Bias,  Pfet, ["VBNC", "VBP",  "VDD",  "VDD"], "NMOS cascode bias branch, source"),
     wired("MB10", Bias,  Nfet, ["VBNC", "VBNC", "VSS",  "VSS"], "NMOS cascode bias diode"),
-    wired("MS1",  Bias,  Nfet, ["pa",   "su",   "VBN",  "VSS"], "start-up injector"),
+    wired("MS1",  Bias,  Nfet, ["VBP",  "su",   "na",   "VSS"], "start-up injector"),
     wired("MS2",  Bias,  Nfet, ["su",   "VBN",  "VSS",  "VSS"], "start-up release"),
     wired("MS3",  Bias,  Pfet, ["s1",   "VSS",  "VDD",  "VDD"], "start-up pull-up"),
     wired("MS4",  Bias,  Pfet, ["s2",   "VSS",  "s1",   "VDD"], "start-up pull-up"),
@@ -105,7 +105,7 @@ pub struct PassiveRole {
 
 /// The MIM's bottom plate is on the output, the low-impedance side.
 pub const PASSIVES: [PassiveRole; 3] = [
-    PassiveRole { name: "RB", block: Bias,  nets: ["VDD", "rs",  "VSS"], about: "beta-multiplier resistor" },
+    PassiveRole { name: "RB", block: Bias,  nets: ["rs",  "VSS", "VSS"], about: "beta-multiplier resistor" },
     PassiveRole { name: "RZ", block: Opamp, nets: ["x",   "mid", "VSS"], about: "nulling resistor" },
     PassiveRole { name: "CC", block: Opamp, nets: ["mid", "OUT", ""],    about: "Miller capacitor" },
 ];

@@ -1,0 +1,716 @@
+// ------------------------------------------------------------------------------
+// size/opamp.rs            Column amplifier sized and predicted per corner
+// ------------------------------------------------------------------------------
+//
+// A design is the inversion level and length of each device group, the
+// currents in units of the beta multiplier's current, the Miller capacitor
+// and the place of the nulling zero. It is sized once at tt, 27 C, and the
+// sized devices are then looked up at every corner by their current density.
+
+use crate::devices::mos::MosType;
+use crate::error::{Error, Result};
+use crate::size::corners::{bias_scale, mim, mim_side, resistance, resistor_length, Level, OpampCorner};
+use crate::size::device::{size, thermal_voltage, Request};
+use crate::size::tables::{Corner, Point, Tables, HIGH_VDS, NARROW_CURVE};
+use crate::size::topology::{Role, ROLES};
+
+// ==== Fixed choices ===========================================================
+
+/// Input levels of the loop and supply benches, in V (case C2).
+pub const INPUT_LEVELS: [f64; 3] = [0.8, 0.9, 1.2];
+/// The bench load, in F.
+pub const LOAD: f64 = 2e-12;
+/// Every device capacitance on a node is taken 20 % larger.
+pub const EXTRA_CAPACITANCE: f64 = 1.2;
+/// The corner at which Rz places the zero.
+pub const ZERO_CORNER: &str = "ss_hot_rclo";
+
+/// Beta multiplier: K, and the NMOS diode's inversion level and length.
+pub const BETA_RATIO:  u32 = 8;
+pub const BETA_GM_ID:  f64 = 22.0;
+pub const BETA_LENGTH: i64 = 1000;
+
+/// Start-up: injector and release devices, and the three pull-up devices.
+pub const STARTUP_NFET:   (i64, i64) = (1000, 500);
+pub const STARTUP_PFET:   (i64, i64) = (420, 4000);
+pub const STARTUP_STACK:  f64 = 3.0;
+
+/// The kit's threshold mismatch per device, in V um (models_global).
+pub const MISMATCH_NFET: f64 = 3.356e-3;
+pub const MISMATCH_PFET: f64 = 5.856e-3;
+
+/// Body effect, a hand estimate with the kit's k1 as gamma.
+const GAMMA_NFET:   f64 = 0.54;
+const GAMMA_PFET:   f64 = 0.43;
+const SURFACE_PHI:  f64 = 0.8;
+
+// ==== Design ==================================================================
+
+/// The device groups whose inversion level and length the search sets.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Group {
+    /// M1, M2.
+    Pair,
+    /// M3, M4, M12, the beta multiplier's mirror and the PMOS bias units,
+    /// all on VBP.
+    Source,
+    /// M0 and the NMOS bias units, all on VBN.
+    Sink,
+    /// M5, M6.
+    CascodeP,
+    /// M7, M8.
+    CascodeN,
+    /// M9, M10.
+    Mirror,
+    /// M11.
+    Second,
+}
+
+pub const GROUPS: [Group; 7] =
+    [Group::Pair, Group::Source, Group::Sink, Group::CascodeP, Group::CascodeN, Group::Mirror, Group::Second];
+
+impl Group {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Group::Pair => "pair",
+            Group::Source => "source",
+            Group::Sink => "sink",
+            Group::CascodeP => "pmos_cascode",
+            Group::CascodeN => "nmos_cascode",
+            Group::Mirror => "mirror",
+            Group::Second => "second_stage",
+        }
+    }
+
+    pub fn index(&self) -> usize {
+        GROUPS.iter().position(|group| group == self).expect("listed")
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Design {
+    /// The beta multiplier's current at tt, 27 C, in A.
+    pub unit_current:  f64,
+    /// M0 in units, even.
+    pub tail_units:    u32,
+    /// Units in each cascode branch, so that M3 carries half the tail and these.
+    pub cascode_units: u32,
+    /// M12 in units.
+    pub load_units:    u32,
+    pub gm_id:         [f64; 7],
+    /// In nm, swept lengths of the tables.
+    pub length:        [i64; 7],
+    /// Cc at tt, in F.
+    pub miller:        f64,
+    /// The zero over the second pole at the zero corner.
+    pub zero_ratio:    f64,
+    /// |VDS| of M3 and M9 above their saturation voltage at tt, in V.
+    pub headroom:      f64,
+}
+
+// ==== Sized devices ===========================================================
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sized {
+    pub role:   &'static Role,
+    /// Finger width and length in nm.
+    pub width:  i64,
+    pub length: i64,
+    pub m:      u32,
+    /// Drain current in units of the bias current, zero for the start-up.
+    pub units:  f64,
+    /// The inversion level asked, where the device was sized by one.
+    pub gm_id:  Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Amplifier {
+    pub design:   Design,
+    pub devices:  Vec<Sized>,
+    /// Drawn lengths of RB and RZ, side of CC, in nm.
+    pub rb:       i64,
+    pub rz:       i64,
+    pub cc_side:  i64,
+}
+
+impl Amplifier {
+    pub fn device(&self, name: &str) -> &Sized {
+        self.devices.iter().find(|device| device.role.name == name).expect("every role is sized")
+    }
+
+    pub fn rb_ohms(&self) -> f64 {
+        resistance(self.rb, Level::Typical, 27)
+    }
+
+    pub fn rz_ohms(&self) -> f64 {
+        resistance(self.rz, Level::Typical, 27)
+    }
+
+    pub fn miller(&self) -> f64 {
+        mim(self.cc_side, Level::Typical)
+    }
+
+    /// Drawn gate area of every device, in um2.
+    pub fn gate_area(&self) -> f64 {
+        self.devices.iter().map(|device| (device.width * device.length) as f64 * 1e-6 * device.m as f64).sum()
+    }
+}
+
+fn typical_devices() -> Corner {
+    Corner { process: "tt".to_string(), temp: 27 }
+}
+
+/// Width and fingers of a device sized by gm/ID at tt.
+fn by_gm_id(tables: &Tables, mos: MosType, gm_id: f64, length: i64, current: f64) -> Result<(i64, u32)> {
+    let device = size(tables, &Request { mos, gm_id, length, current, vds: HIGH_VDS }, &typical_devices())?;
+    Ok((device.width, device.fingers))
+}
+
+/// Width and fingers of a diode that carries a current at a gate voltage.
+fn by_vgs(tables: &Tables, mos: MosType, vgs: f64, current: f64) -> Result<(i64, i64, u32)> {
+    for length in [500, 1000, 2000, 4000] {
+        let density = tables.density_at_vgs(mos, &typical_devices(), NARROW_CURVE, length, vgs)?;
+        let total = current / density * 1000.0;
+        let fingers = (total / 2000.0).ceil().max(1.0);
+        let width = crate::tech::grid_up((total / fingers).round() as i64);
+        if width >= crate::tech::DIFFTAP_2_TRANSISTOR_WIDTH {
+            return Ok((width, length, fingers as u32));
+        }
+    }
+    Err(Error::Parameter(format!("no {} diode of L up to 4 um holds {vgs:.3} V at {current:e} A", mos.short_name())))
+}
+
+// ==== Sizing ==================================================================
+
+pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner]) -> Result<Amplifier> {
+    if design.tail_units % 2 != 0 || design.tail_units == 0 || design.cascode_units == 0 || design.load_units == 0 {
+        return Err(Error::Parameter("the tail needs an even, and every branch a whole, number of units".into()));
+    }
+    let unit = design.unit_current;
+    let group = |group: Group| (design.gm_id[group.index()], design.length[group.index()]);
+    let tail = design.tail_units as f64;
+    let cascode = design.cascode_units as f64;
+    let load = design.load_units as f64;
+    let source_units = tail / 2.0 + cascode;
+
+    let (source_gm_id, source_length) = group(Group::Source);
+    let (source_width, source_fingers) = by_gm_id(tables, MosType::Pfet, source_gm_id, source_length, unit)?;
+    let (sink_gm_id, sink_length) = group(Group::Sink);
+    let (sink_width, sink_fingers) = by_gm_id(tables, MosType::Nfet, sink_gm_id, sink_length, unit)?;
+    let (beta_width, beta_fingers) = by_gm_id(tables, MosType::Nfet, BETA_GM_ID, BETA_LENGTH, unit)?;
+
+    let mut devices = Vec::new();
+    let mut push = |name: &str, width: i64, length: i64, m: u32, units: f64, gm_id: Option<f64>| {
+        let role = ROLES.iter().find(|role| role.name == name).expect("a role of the topology");
+        devices.push(Sized { role, width, length, m, units, gm_id });
+    };
+    let own = |name: &str, group_of: Group, current_units: f64| -> Result<(i64, i64, u32)> {
+        let (gm_id, length) = group(group_of);
+        let mos = ROLES.iter().find(|role| role.name == name).expect("a role").mos;
+        let (width, fingers) = by_gm_id(tables, mos, gm_id, length, current_units * unit)?;
+        Ok((width, length, fingers))
+    };
+
+    let pair = own("M1", Group::Pair, tail / 2.0)?;
+    let cascode_p = own("M5", Group::CascodeP, cascode)?;
+    let cascode_n = own("M7", Group::CascodeN, cascode)?;
+    let mirror = own("M9", Group::Mirror, cascode)?;
+    let second = own("M11", Group::Second, load)?;
+
+    let source_m = |units: f64| (units * source_fingers as f64).round() as u32;
+    let sink_m = |units: f64| (units * sink_fingers as f64).round() as u32;
+    let gm = |g: Group| Some(design.gm_id[g.index()]);
+
+    push("M0", sink_width, sink_length, sink_m(tail), tail, gm(Group::Sink));
+    push("M1", pair.0, pair.1, pair.2, tail / 2.0, gm(Group::Pair));
+    push("M2", pair.0, pair.1, pair.2, tail / 2.0, gm(Group::Pair));
+    push("M3", source_width, source_length, source_m(source_units), source_units, gm(Group::Source));
+    push("M4", source_width, source_length, source_m(source_units), source_units, gm(Group::Source));
+    push("M5", cascode_p.0, cascode_p.1, cascode_p.2, cascode, gm(Group::CascodeP));
+    push("M6", cascode_p.0, cascode_p.1, cascode_p.2, cascode, gm(Group::CascodeP));
+    push("M7", cascode_n.0, cascode_n.1, cascode_n.2, cascode, gm(Group::CascodeN));
+    push("M8", cascode_n.0, cascode_n.1, cascode_n.2, cascode, gm(Group::CascodeN));
+    push("M9", mirror.0, mirror.1, mirror.2, cascode, gm(Group::Mirror));
+    push("M10", mirror.0, mirror.1, mirror.2, cascode, gm(Group::Mirror));
+    push("M11", second.0, second.1, second.2, load, gm(Group::Second));
+    push("M12", source_width, source_length, source_m(load), load, gm(Group::Source));
+    push("MB1", beta_width, BETA_LENGTH, beta_fingers, 1.0, Some(BETA_GM_ID));
+    push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, 1.0, None);
+    for name in ["MB6", "MB7"] {
+        push(name, sink_width, sink_length, sink_m(1.0), 1.0, gm(Group::Sink));
+    }
+    for name in ["MB3", "MB4", "MB5", "MB9"] {
+        push(name, source_width, source_length, source_m(1.0), 1.0, gm(Group::Source));
+    }
+
+    // Cascode gate diodes: M3 and M9 keep the headroom above saturation at tt.
+    let tt = typical_devices();
+    let point = |mos: MosType, width: i64, length: i64, fingers: u32, current: f64, vds: f64| {
+        tables.at_density(mos, &tt, width, length, vds, current / (width as f64 / 1000.0 * fingers as f64))
+    };
+    let saturation = |point: &Point| (point.vgs - point.vth).max(4.0 * thermal_voltage(27));
+    let p3 = point(MosType::Pfet, source_width, source_length, source_fingers, unit, 0.9)?;
+    let p5 = point(MosType::Pfet, cascode_p.0, cascode_p.1, cascode_p.2, cascode * unit, 0.9)?;
+    let drop3 = saturation(&p3) + design.headroom;
+    let vsg_mb8 = p5.vgs + body_shift(MosType::Pfet, drop3) + drop3;
+    let n9 = point(MosType::Nfet, mirror.0, mirror.1, mirror.2, cascode * unit, 0.9)?;
+    let n7 = point(MosType::Nfet, cascode_n.0, cascode_n.1, cascode_n.2, cascode * unit, 0.9)?;
+    let drop9 = saturation(&n9) + design.headroom;
+    let vgs_mb10 = n7.vgs + body_shift(MosType::Nfet, drop9) + drop9;
+    let mb8 = by_vgs(tables, MosType::Pfet, vsg_mb8, unit)?;
+    let mb10 = by_vgs(tables, MosType::Nfet, vgs_mb10, unit)?;
+    push("MB8", mb8.0, mb8.1, mb8.2, 1.0, None);
+    push("MB10", mb10.0, mb10.1, mb10.2, 1.0, None);
+
+    push("MS1", STARTUP_NFET.0, STARTUP_NFET.1, 1, 0.0, None);
+    push("MS2", STARTUP_NFET.0, STARTUP_NFET.1, 1, 0.0, None);
+    for name in ["MS3", "MS4", "MS5"] {
+        push(name, STARTUP_PFET.0, STARTUP_PFET.1, 1, 0.0, None);
+    }
+
+    // Beta multiplier resistor from the two gate voltages at tt, MB2's
+    // source raised by the drop across it
+    let mb1 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers, unit, 0.9)?;
+    let mb2 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, unit, 0.9)?;
+    let mut drop = mb1.vgs - mb2.vgs;
+    for _ in 0..6 {
+        drop = mb1.vgs - mb2.vgs - body_shift(MosType::Nfet, drop);
+    }
+    if drop <= 0.0 {
+        return Err(Error::Parameter("the beta multiplier's devices leave no drop across RB".to_string()));
+    }
+    let rb = resistor_length(drop / unit);
+
+    devices.sort_by_key(|device| ROLES.iter().position(|role| role.name == device.role.name));
+    let cc_side = mim_side(design.miller);
+    let mut amplifier = Amplifier { design: design.clone(), devices, rb, rz: 1000, cc_side };
+
+    // Nulling resistor from the zero corner
+    let corner = corners
+        .iter()
+        .find(|corner| corner.name == ZERO_CORNER)
+        .ok_or_else(|| Error::Parameter(format!("the corners hold no {ZERO_CORNER}")))?;
+    for _ in 0..3 {
+        let state = operate(tables, &amplifier, corner, 0.9)?;
+        let loop_model = small_signal(&amplifier, corner, &state);
+        let needed = 1.0 / state.op("M11").gm + 1.0 / (design.zero_ratio * loop_model.p2 * loop_model.miller);
+        let scale = resistance(amplifier.rz, corner.res, corner.temp) / amplifier.rz_ohms();
+        amplifier.rz = resistor_length(needed / scale).max(1000);
+    }
+    Ok(amplifier)
+}
+
+/// Rise of |VTH| with a source above the body.
+pub fn body_shift(mos: MosType, source_body: f64) -> f64 {
+    let gamma = match mos {
+        MosType::Nfet => GAMMA_NFET,
+        MosType::Pfet => GAMMA_PFET,
+    };
+    gamma * ((SURFACE_PHI + source_body.max(0.0)).sqrt() - SURFACE_PHI.sqrt())
+}
+
+// ==== Operating point =========================================================
+
+/// One device at one corner and input level.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Operating {
+    pub name:    &'static str,
+    pub current: f64,
+    /// |VGS| with the body effect, and the table's threshold without it.
+    pub vgs:     f64,
+    pub vds:     f64,
+    pub vdsat:   f64,
+    pub gm:      f64,
+    pub gds:     f64,
+    pub gm_id:   f64,
+    pub cgg:     f64,
+    pub junction: f64,
+    pub overlap: f64,
+}
+
+impl Operating {
+    pub fn margin(&self) -> f64 {
+        self.vds - self.vdsat
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct State {
+    pub bias:    f64,
+    pub startup: f64,
+    pub devices: Vec<Operating>,
+}
+
+impl State {
+    pub fn op(&self, name: &str) -> &Operating {
+        self.devices.iter().find(|op| op.name == name).expect("every amplifier device is operated")
+    }
+}
+
+/// Junction capacitance at zero bias of one finger, drain side, with the
+/// kit's 0.29 um diffusion: area, outer sidewall and gate edge. Then the
+/// gate overlap. Both in F for a finger width in um.
+fn diffusion(mos: MosType, width: f64) -> (f64, f64) {
+    let (area, side, edge, overlap) = match mos {
+        MosType::Nfet => (1.35e-3, 3.674e-11, 2.382e-10, 2.449e-10),
+        MosType::Pfet => (7.408e-4, 9.889e-11, 2.392e-10, 5.249e-11),
+    };
+    let junction = area * width * 0.29e-12 + side * (width + 0.58) * 1e-6 + edge * width * 1e-6;
+    (junction, overlap * width * 1e-6)
+}
+
+/// The devices of the signal path and the bias at one corner and input level.
+pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<State> {
+    let vdd = corner.vdd;
+    let devices_corner = corner.devices();
+    let bias = amplifier.design.unit_current * bias_scale(amplifier.rb, corner);
+    let startup = tables.density_at_vgs(MosType::Pfet, &devices_corner, NARROW_CURVE, STARTUP_PFET.1, vdd)?
+        * STARTUP_PFET.0 as f64
+        / 1000.0
+        / STARTUP_STACK;
+
+    let look = |name: &'static str, vds: f64, source_body: f64| -> Result<Operating> {
+        let device = amplifier.device(name);
+        let mos = device.role.mos;
+        let current = if device.units > 0.0 { device.units * bias } else { startup };
+        let fingers = device.m as f64;
+        let width = device.width as f64 / 1000.0;
+        let point = tables
+            .at_density(mos, &devices_corner, device.width, device.length, vds, current / (width * fingers))
+            .map_err(|error| Error::Parameter(format!("{name} at {}: {error}", corner.name)))?;
+        let (junction, overlap) = diffusion(mos, width);
+        let gm = point.gm_id * current;
+        Ok(Operating {
+            name,
+            current,
+            vgs: point.vgs + body_shift(mos, source_body),
+            vds,
+            vdsat: (point.vgs - point.vth).max(4.0 * thermal_voltage(corner.temp)),
+            gm,
+            gds: gm / point.gm_gds,
+            gm_id: point.gm_id,
+            cgg: point.cgg_w * width * fingers,
+            junction: junction * fingers,
+            overlap: overlap * fingers,
+        })
+    };
+
+    // Node voltages, settled by repeated lookups at the last drain voltages
+    let mut fold = vdd - 0.3;
+    let mut mirror = 0.5;
+    let mut cascode_source = 0.2;
+    let mut tail = input - 0.6;
+    let mut ops = Vec::new();
+    for _ in 0..4 {
+        ops.clear();
+        let diode = |name: &'static str| -> Result<Operating> {
+            let first = look(name, 0.9, 0.0)?;
+            look(name, first.vgs, 0.0)
+        };
+        let mb1 = diode("MB1")?;
+        let mb4 = diode("MB4")?;
+        let mb6 = diode("MB6")?;
+        let mb8 = diode("MB8")?;
+        let mb10 = diode("MB10")?;
+        let vbp = vdd - mb4.vgs;
+        let vbn = mb6.vgs;
+        let vbpc = vdd - mb8.vgs;
+        let vbnc = mb10.vgs;
+        let rs = bias * resistance(amplifier.rb, corner.res, corner.temp);
+
+        let m5 = look("M5", fold - mirror, vdd - fold)?;
+        let m9 = look("M9", cascode_source, 0.0)?;
+        let m7 = look("M7", m9.vgs - cascode_source, cascode_source)?;
+        let m11 = look("M11", input, 0.0)?;
+        let m1 = look("M1", fold - tail, tail)?;
+        let x = m11.vgs;
+
+        fold = vbpc + m5.vgs;
+        mirror = m9.vgs;
+        cascode_source = (vbnc - m7.vgs).max(0.0);
+        tail = input - m1.vgs;
+
+        ops.push(look("M0", tail, 0.0)?);
+        ops.push(m1.clone());
+        ops.push(Operating { name: "M2", ..m1 });
+        ops.push(look("M3", vdd - fold, 0.0)?);
+        ops.push(look("M4", vdd - fold, 0.0)?);
+        ops.push(m5);
+        ops.push(look("M6", fold - x, vdd - fold)?);
+        ops.push(m7);
+        ops.push(look("M8", x - cascode_source, cascode_source)?);
+        ops.push(m9);
+        ops.push(look("M10", cascode_source, 0.0)?);
+        ops.push(m11);
+        ops.push(look("M12", vdd - input, 0.0)?);
+        ops.push(mb1.clone());
+        ops.push(look("MB2", vbp - rs, rs)?);
+        ops.push(look("MB3", vdd - mb1.vgs, 0.0)?);
+        ops.push(mb4);
+        ops.push(look("MB5", vdd - vbn, 0.0)?);
+        ops.push(mb6);
+        ops.push(look("MB7", vbpc, 0.0)?);
+        ops.push(mb8);
+        ops.push(look("MB9", vdd - vbnc, 0.0)?);
+        ops.push(mb10);
+    }
+    Ok(State { bias, startup, devices: ops })
+}
+
+// ==== Small signal ============================================================
+
+/// Poles and zero in rad/s, and the loop's gains.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoopModel {
+    pub first_gain:  f64,
+    pub second_gain: f64,
+    pub miller:      f64,
+    pub nulling:     f64,
+    pub first_node:  f64,
+    pub output_node: f64,
+    pub p1:          f64,
+    pub p2:          f64,
+    pub p3:          f64,
+    pub zero:        f64,
+    pub fold:        f64,
+    pub fold_mirror: f64,
+    pub mirror:      f64,
+    pub mirror_drain: f64,
+}
+
+pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) -> LoopModel {
+    let op = |name: &str| state.op(name);
+    let ro = |name: &str| 1.0 / op(name).gds;
+    let drain = |name: &str| op(name).junction + op(name).overlap;
+    let source_side = |name: &str| op(name).junction + 2.0 / 3.0 * op(name).cgg;
+
+    let below_up = 1.0 / (op("M4").gds + op("M2").gds);
+    let up = ro("M6") + below_up * (1.0 + op("M6").gm * ro("M6"));
+    let down = ro("M8") + ro("M10") * (1.0 + op("M8").gm * ro("M8"));
+    let first_resistance = up * down / (up + down);
+    let first_gain = op("M1").gm * first_resistance;
+    let second_resistance = 1.0 / (op("M11").gds + op("M12").gds);
+    let second_gain = op("M11").gm * second_resistance;
+
+    let miller = mim(amplifier.cc_side, corner.cap);
+    let nulling = resistance(amplifier.rz, corner.res, corner.temp);
+    let c1 = EXTRA_CAPACITANCE * (op("M11").cgg + drain("M6") + drain("M8"));
+    let cl = LOAD + EXTRA_CAPACITANCE * (drain("M11") + drain("M12"));
+    let gm11 = op("M11").gm;
+
+    let p1 = 1.0 / (first_resistance * (c1 + miller * (1.0 + second_gain)) + second_resistance * (cl + miller));
+    let p2 = gm11 * miller / (c1 * cl + miller * (c1 + cl));
+    let p3 = 1.0 / (nulling * c1);
+    let zero = 1.0 / (miller * (nulling - 1.0 / gm11));
+
+    let fold = op("M6").gm / (EXTRA_CAPACITANCE * (drain("M4") + drain("M2") + source_side("M6")));
+    let fold_mirror = op("M5").gm / (EXTRA_CAPACITANCE * (drain("M3") + drain("M1") + source_side("M5")));
+    let mirror = op("M9").gm / (EXTRA_CAPACITANCE * (op("M9").cgg + op("M10").cgg + drain("M5") + drain("M7")));
+    let mirror_drain = op("M8").gm / (EXTRA_CAPACITANCE * (drain("M10") + source_side("M8")));
+
+    LoopModel {
+        first_gain,
+        second_gain,
+        miller,
+        nulling,
+        first_node: c1,
+        output_node: cl,
+        p1,
+        p2,
+        p3,
+        zero,
+        fold,
+        fold_mirror,
+        mirror,
+        mirror_drain,
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Complex {
+    re: f64,
+    im: f64,
+}
+
+impl Complex {
+    fn times(self, other: Complex) -> Complex {
+        Complex { re: self.re * other.re - self.im * other.im, im: self.re * other.im + self.im * other.re }
+    }
+
+    fn over(self, other: Complex) -> Complex {
+        let norm = other.re * other.re + other.im * other.im;
+        Complex {
+            re: (self.re * other.re + self.im * other.im) / norm,
+            im: (self.im * other.re - self.re * other.im) / norm,
+        }
+    }
+
+    fn plus(self, other: Complex) -> Complex {
+        Complex { re: self.re + other.re, im: self.im + other.im }
+    }
+
+    fn scaled(self, factor: f64) -> Complex {
+        Complex { re: self.re * factor, im: self.im * factor }
+    }
+}
+
+/// 1 + s/w at s = j omega; a negative w is a right-half-plane root.
+fn root(omega: f64, w: f64) -> Complex {
+    Complex { re: 1.0, im: omega / w }
+}
+
+impl LoopModel {
+    pub fn dc_gain(&self) -> f64 {
+        self.first_gain * self.second_gain
+    }
+
+    /// Loop gain of the unity-gain follower at an angular frequency.
+    fn gain(&self, omega: f64) -> Complex {
+        let one = Complex { re: 1.0, im: 0.0 };
+        let direct = one.over(root(omega, self.fold));
+        let mirrored = one.over(root(omega, self.fold_mirror).times(root(omega, self.mirror)).times(root(omega, self.mirror_drain)));
+        let first = direct.plus(mirrored).scaled(0.5);
+        let poles = root(omega, self.p1).times(root(omega, self.p2)).times(root(omega, self.p3));
+        root(omega, self.zero).over(poles).times(first).scaled(self.dc_gain())
+    }
+
+    /// Crossover in Hz and phase margin in degrees. With several crossings
+    /// the last one is the crossover and the least margin of all stands.
+    pub fn crossover(&self) -> (f64, f64) {
+        let points_per_decade = 100;
+        let (start, decades) = (1.0_f64, 11);
+        let mut phase = 0.0;
+        let mut last = self.gain(2.0 * std::f64::consts::PI * start);
+        let mut previous_frequency = start;
+        let mut crossings: Vec<(f64, f64)> = Vec::new();
+        for k in 1..=(points_per_decade * decades) {
+            let frequency = start * 10f64.powf(k as f64 / points_per_decade as f64);
+            let value = self.gain(2.0 * std::f64::consts::PI * frequency);
+            let step = (value.im * last.re - value.re * last.im).atan2(value.re * last.re + value.im * last.im);
+            phase += step;
+            let (above, below) = (magnitude(last), magnitude(value));
+            if (above >= 1.0) != (below >= 1.0) {
+                let t = above.log10() / (above.log10() - below.log10());
+                let crossing = previous_frequency * (frequency / previous_frequency).powf(t);
+                let crossing_phase = phase - step * (1.0 - t);
+                crossings.push((crossing, 180.0 + crossing_phase.to_degrees()));
+            }
+            last = value;
+            previous_frequency = frequency;
+        }
+        match crossings.last() {
+            None => (0.0, 0.0),
+            Some(&(frequency, _)) => {
+                let margin = crossings.iter().map(|&(_, margin)| margin).fold(f64::INFINITY, f64::min);
+                (frequency, margin)
+            }
+        }
+    }
+}
+
+fn magnitude(value: Complex) -> f64 {
+    (value.re * value.re + value.im * value.im).sqrt()
+}
+
+// ==== Offset ==================================================================
+
+/// Threshold sigma of one device in V, with the kit's size scaling of the
+/// NMOS shift (the PMOS scales only its corner shift).
+pub fn threshold_sigma(device: &Sized) -> f64 {
+    let width = device.width as f64 / 1000.0;
+    let length = device.length as f64 / 1000.0;
+    let area = (width * length * device.m as f64).sqrt();
+    match device.role.mos {
+        MosType::Nfet => {
+            let scale = (0.008 * 8.0 / length + 0.992)
+                * (0.035 * 7.0 / width + 0.965)
+                * (0.001 * 56.0 / (width * length) + 0.999);
+            MISMATCH_NFET * scale / area
+        }
+        MosType::Pfet => MISMATCH_PFET / area,
+    }
+}
+
+/// Input-referred offset sigma in V, and each signal device's share of the
+/// variance. Each gate shift is referred to the input by its gm, or by the
+/// gds below it for a cascode, over the pair's gm.
+pub fn offset(amplifier: &Amplifier, state: &State, model: &LoopModel) -> (f64, Vec<(&'static str, f64)>) {
+    let gm1 = state.op("M1").gm;
+    let weight = |name: &str| -> f64 {
+        let op = state.op(name);
+        match name {
+            "M1" | "M2" => 1.0,
+            "M3" | "M4" | "M9" | "M10" => op.gm / gm1,
+            "M5" | "M6" => state.op("M3").gds / gm1,
+            "M7" | "M8" => state.op("M9").gds / gm1,
+            "M11" => 1.0 / model.first_gain,
+            "M12" => op.gm / state.op("M11").gm / model.first_gain,
+            _ => 0.0,
+        }
+    };
+    let shares: Vec<(&'static str, f64)> = ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12"]
+        .iter()
+        .map(|&name| {
+            let sigma = threshold_sigma(amplifier.device(name)) * weight(name);
+            (name, sigma * sigma)
+        })
+        .collect();
+    let total: f64 = shares.iter().map(|(_, variance)| variance).sum();
+    (total.sqrt(), shares)
+}
+
+// ==== Prediction ==============================================================
+
+/// Every predicted figure at one corner and input level.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Prediction {
+    pub corner:     String,
+    pub input:      f64,
+    /// In A.
+    pub supply:     f64,
+    pub bias:       f64,
+    pub gain_db:    f64,
+    /// In Hz.
+    pub crossover:  f64,
+    pub margin_deg: f64,
+    pub zero_ratio: f64,
+    /// The least saturation margin in V and its device.
+    pub saturation: (f64, &'static str),
+    pub model:      LoopModel,
+}
+
+/// Devices held to saturation: all but the start-up, whose switches sit in
+/// triode by design.
+fn saturated(name: &str) -> bool {
+    !name.starts_with("MS")
+}
+
+pub fn supply_current(state: &State) -> f64 {
+    let op = |name: &str| state.op(name).current;
+    op("M3") + op("M4") + op("M12") + op("MB3") + op("MB4") + op("MB5") + op("MB7") + op("MB9") + state.startup
+}
+
+pub fn predict(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<(Prediction, State)> {
+    let state = operate(tables, amplifier, corner, input)?;
+    let model = small_signal(amplifier, corner, &state);
+    let (crossover, margin_deg) = model.crossover();
+    let mut saturation = (f64::INFINITY, "");
+    for op in state.devices.iter().filter(|op| saturated(op.name)) {
+        if op.margin() < saturation.0 {
+            saturation = (op.margin(), op.name);
+        }
+    }
+    let prediction = Prediction {
+        corner: corner.name.clone(),
+        input,
+        supply: supply_current(&state),
+        bias: state.bias,
+        gain_db: 20.0 * model.dc_gain().log10(),
+        crossover,
+        margin_deg,
+        zero_ratio: model.zero / model.p2,
+        saturation,
+        model,
+    };
+    Ok((prediction, state))
+}
