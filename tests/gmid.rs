@@ -208,3 +208,80 @@ fn most_fingers_and_least_margin_are_found_first_and_last() {
     }
     assert!(worst(&[], 900).is_none());
 }
+
+// ==== Lookup by current density ===============================================
+
+// Two curves of one length at both swept widths and drain voltages, with
+// ID/W falling again at the lowest VGS, as a leakage floor would.
+const DENSITY: &str = "\
+# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v
+27 1 0.5 0.2 0.00 2e-12 20 40 1e-15 0.5
+27 1 0.5 0.2 0.10 1e-12 25 40 1e-15 0.5
+27 1 0.5 0.2 0.20 1e-10 22 40 2e-15 0.5
+27 1 0.5 0.2 0.30 1e-8  12 40 3e-15 0.5
+27 1 0.5 0.9 0.00 2e-12 20 80 1e-15 0.5
+27 1 0.5 0.9 0.10 1e-12 25 80 1e-15 0.5
+27 1 0.5 0.9 0.20 1e-10 22 80 2e-15 0.5
+27 1 0.5 0.9 0.30 1e-8  12 80 3e-15 0.5
+27 2 0.5 0.2 0.00 2e-12 20 60 1e-15 0.6
+27 2 0.5 0.2 0.10 1e-12 25 60 1e-15 0.6
+27 2 0.5 0.2 0.20 1e-10 22 60 2e-15 0.6
+27 2 0.5 0.2 0.30 1e-8  12 60 3e-15 0.6
+27 2 0.5 0.9 0.00 2e-12 20 100 1e-15 0.6
+27 2 0.5 0.9 0.10 1e-12 25 100 1e-15 0.6
+27 2 0.5 0.9 0.20 1e-10 22 100 2e-15 0.6
+27 2 0.5 0.9 0.30 1e-8  12 100 3e-15 0.6
+";
+
+fn density_tables() -> Tables {
+    let mut tables = Tables::default();
+    tables.read(DENSITY, "density.tsv", MosType::Nfet, "tt").expect("a legal table");
+    tables
+}
+
+#[test]
+fn density_is_found_in_its_logarithm_between_points() {
+    let tables = density_tables();
+    let at = |width, vds, id_w| tables.at_density(MosType::Nfet, &tt(), width, 500, vds, id_w);
+
+    let point = at(1000, 0.9, 1e-9).expect("between 0.2 and 0.3 V");
+    assert!((point.vgs - 0.25).abs() < 1e-9, "halfway in the logarithm is halfway in VGS: {}", point.vgs);
+    assert!((point.gm_id - 17.0).abs() < 1e-9 && (point.gm_gds - 80.0).abs() < 1e-9);
+
+    let exact = at(1000, 0.9, 1e-10).expect("a table point");
+    assert!((exact.vgs - 0.2).abs() < 1e-12 && (exact.gm_id - 22.0).abs() < 1e-12);
+}
+
+#[test]
+fn density_blends_width_and_drain_voltage_and_holds_outside_them() {
+    let tables = density_tables();
+    let at = |width, vds| tables.at_density(MosType::Nfet, &tt(), width, 500, vds, 1e-9).expect("inside");
+    assert!((at(1500, 0.9).gm_gds - 90.0).abs() < 1e-9);
+    assert!((at(1500, 0.9).vth - 0.55).abs() < 1e-12);
+    assert!((at(1000, 0.55).gm_gds - 60.0).abs() < 1e-9);
+    assert!((at(2000, 0.55).gm_gds - 80.0).abs() < 1e-9);
+    assert_eq!(at(500, 0.9), at(1000, 0.9), "under the narrowest curve the narrowest stands");
+    assert_eq!(at(3000, 1.5), at(2000, 0.9), "beyond the widest and highest the edge stands");
+    assert_eq!(at(1000, 0.1), at(1000, 0.2));
+}
+
+#[test]
+fn density_outside_the_rising_curve_is_refused() {
+    let tables = density_tables();
+    let at = |id_w| tables.at_density(MosType::Nfet, &tt(), 1000, 500, 0.9, id_w);
+    assert!(at(1.0001e-8).is_err(), "just above the top of the curve");
+    assert!(at(0.9999e-8).is_ok(), "just under the top of the curve");
+    assert!(at(1.0001e-12).is_ok(), "just above the point where ID/W turns");
+    assert!(at(0.9999e-12).is_err(), "under the point where ID/W turns");
+    assert!(tables.at_density(MosType::Nfet, &tt(), 1000, 750, 0.9, 1e-9).is_err(), "no curve at that length");
+    assert!(tables.at_density(MosType::Pfet, &tt(), 1000, 500, 0.9, 1e-9).is_err(), "no PMOS curves");
+}
+
+#[test]
+fn density_at_a_gate_voltage_is_read_from_the_high_drain_curve() {
+    let tables = density_tables();
+    let density = tables.density_at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.25).expect("inside");
+    assert!((density / 1e-9 - 1.0).abs() < 1e-9, "{density}");
+    assert!(tables.density_at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.31).is_err());
+    assert!(tables.density_at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.0).is_err());
+}

@@ -460,7 +460,7 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
 // ==== Small signal ============================================================
 
 /// Poles and zero in rad/s, and the loop's gains.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Default)]
 pub struct LoopModel {
     pub first_gain:  f64,
     pub second_gain: f64,

@@ -1,0 +1,250 @@
+// ------------------------------------------------------------------------------
+// opamp_sizing.rs          Amplifier sizing: targets, scaling and outputs
+// ------------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use trillage::size::corners::{bias_scale, mim, mim_side, read_corners, resistance, resistor_length, Level, OpampCorner};
+use trillage::size::opamp::{LoopModel, Prediction};
+use trillage::size::search::{least, Bound, Scope, TARGETS};
+use trillage::size::Tables;
+
+const LIMITS: &str = "signoff/opamp.limits.toml";
+
+fn corner(name: &str) -> OpampCorner {
+    read_corners(Path::new(LIMITS))
+        .unwrap_or_else(|error| panic!("{error}"))
+        .into_iter()
+        .find(|corner| corner.name == name)
+        .unwrap_or_else(|| panic!("{LIMITS} holds no {name}"))
+}
+
+fn prediction(corner: &str, input: f64) -> Prediction {
+    Prediction {
+        corner: corner.to_string(),
+        input,
+        supply: 60e-6,
+        bias: 2e-6,
+        gain_db: 90.0,
+        crossover: 40e6,
+        margin_deg: 70.0,
+        zero_ratio: 1.0,
+        saturation: (0.1, "M0"),
+        model: LoopModel { mirror: 2.0 * std::f64::consts::PI * 200e6, ..LoopModel::default() },
+    }
+}
+
+fn target(row: &str, scope: Scope) -> trillage::size::search::Target {
+    *TARGETS.iter().find(|target| target.row == row && target.scope == scope).expect("a listed target")
+}
+
+// ==== Worst-corner pick =======================================================
+
+#[test]
+fn least_picks_the_worst_corner_first_or_last() {
+    let crossover = target("ugb", Scope::Every);
+    let supply = target("supply_current", Scope::Every);
+    let worst = |mut bad: Prediction, at_end: bool| {
+        let mut predictions = vec![prediction("tt", 0.9), prediction("ss_hot", 0.8), prediction("ff_cold", 1.2)];
+        bad.corner = "ss_cold_rchi".to_string();
+        match at_end {
+            true => predictions.push(bad),
+            false => predictions.insert(0, bad),
+        }
+        predictions
+    };
+
+    for at_end in [false, true] {
+        let slow = Prediction { crossover: 23e6, ..prediction("", 0.8) };
+        let found = least(&crossover, &worst(slow, at_end), 1e-3).expect("predictions");
+        assert_eq!((found.corner.as_str(), found.value), ("ss_cold_rchi", 23.0), "crossover, worst at end {at_end}");
+
+        let hungry = Prediction { supply: 139e-6, ..prediction("", 0.8) };
+        let found = least(&supply, &worst(hungry, at_end), 1e-3).expect("predictions");
+        assert_eq!(found.corner, "ss_cold_rchi", "supply, worst at end {at_end}");
+        assert!((found.value - 139.0).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn least_keeps_the_first_of_equal_corners_and_reads_tt_alone_for_nominal() {
+    let crossover = target("ugb", Scope::Every);
+    let predictions = vec![prediction("ss_cold", 0.8), prediction("tt", 0.9), prediction("ff_hot", 1.2)];
+    assert_eq!(least(&crossover, &predictions, 1e-3).expect("predictions").corner, "ss_cold");
+
+    let nominal = target("ugb", Scope::Nominal);
+    let predictions = vec![
+        Prediction { crossover: 10e6, ..prediction("ss_cold", 0.9) },
+        Prediction { crossover: 12e6, ..prediction("tt", 0.8) },
+        prediction("tt", 0.9),
+    ];
+    let found = least(&nominal, &predictions, 1e-3).expect("tt at 0.9 V");
+    assert_eq!((found.corner.as_str(), found.input, found.value), ("tt", 0.9, 40.0));
+    assert!(least(&nominal, &predictions[..2], 1e-3).is_none(), "no tt at 0.9 V, no nominal figure");
+}
+
+// ==== Targets =================================================================
+
+#[test]
+fn every_target_is_missed_just_past_and_met_just_inside() {
+    for target in TARGETS {
+        let limit = target.limit();
+        let step = target.scale * 1e-3;
+        let (inside, past) = match target.bound {
+            Bound::Least(_) => (limit + step, limit - step),
+            Bound::Most(_) => (limit - step, limit + step),
+        };
+        assert!(target.margin(inside) > 0.0, "{} ({}) at {inside} is met", target.row, target.about);
+        assert!(target.margin(past) < 0.0, "{} ({}) at {past} is missed", target.row, target.about);
+        assert_eq!(target.margin(f64::NAN), f64::NEG_INFINITY, "{} without a figure is missed", target.row);
+    }
+}
+
+#[test]
+fn targets_are_those_of_the_budget_table() {
+    let bound = |row: &str, scope: Scope| target(row, scope).bound;
+    assert_eq!(bound("supply_current", Scope::Nominal), Bound::Most(71.0));
+    assert_eq!(bound("supply_current", Scope::Every), Bound::Most(140.0));
+    assert_eq!(bound("ugb", Scope::Nominal), Bound::Least(34.0));
+    assert_eq!(bound("ugb", Scope::Every), Bound::Least(22.0));
+    assert_eq!(bound("phase_margin", Scope::Nominal), Bound::Least(65.0));
+    assert_eq!(bound("phase_margin", Scope::Every), Bound::Least(58.0));
+    assert_eq!(bound("dc_gain", Scope::Every), Bound::Least(83.0));
+    assert_eq!(bound("offset_sigma", Scope::Nominal), Bound::Most(1.5));
+    assert_eq!(bound("startup_bias", Scope::Every), Bound::Least(0.5));
+}
+
+#[test]
+fn figures_are_read_in_the_targets_units() {
+    let p = prediction("tt", 0.9);
+    assert_eq!(target("supply_current", Scope::Every).figure(&p, 0.0), 60.0);
+    assert_eq!(target("ugb", Scope::Every).figure(&p, 0.0), 40.0);
+    assert_eq!(target("offset_sigma", Scope::Nominal).figure(&p, 1.2e-3), 1.2);
+    assert_eq!(target("startup_bias", Scope::Every).figure(&p, 0.0), 2.0);
+    assert!((target("mirror_pole", Scope::Every).figure(&p, 0.0) - 5.0).abs() < 1e-12);
+}
+
+// ==== Beta-multiplier scaling =================================================
+// Hand calculation for RB of 9.675 um at 0.69 um, with the kit's equation:
+// weff = 0.634 um, leff = 9.6158 um, head 188.2 / (weff + 1.41) ohm with
+// tc1 -4.3e-4 and tc2 -1.3e-5, body rs * leff / weff with tc1 -1.47e-3 -
+// 5e-7 rs and tc2 2.7e-6, both from 25 C; heads and sheet 12.5 % and 15 %
+// low at rclo, high at rchi. R is 30368.2 ohm at tt, 27 C, 20631.3 ohm at
+// ss_hot_rclo and 41424.0 ohm at ss_cold_rchi. T/R over its tt value is
+// 398.15 / 300.15 * 30368.2 / 20631.3 = 1.9525 and
+// 233.15 / 300.15 * 30368.2 / 41424.0 = 0.5695.
+
+#[test]
+fn bias_scales_by_temperature_over_resistance_as_by_hand() {
+    let length = 9675;
+    let typical = resistance(length, Level::Typical, 27);
+    assert!((typical - 30368.2).abs() < 0.5, "RB reads {typical} ohm at tt");
+    assert!((resistance(length, Level::Low, 125) - 20631.3).abs() < 0.5);
+    assert!((resistance(length, Level::High, -40) - 41424.0).abs() < 0.5);
+
+    let hot = bias_scale(length, &corner("ss_hot_rclo"));
+    let cold = bias_scale(length, &corner("ss_cold_rchi"));
+    assert!((hot - 1.9525).abs() < 2e-4, "ss_hot_rclo scales by {hot}");
+    assert!((cold - 0.5695).abs() < 2e-4, "ss_cold_rchi scales by {cold}");
+    assert!((bias_scale(length, &corner("tt")) - 1.0).abs() < 1e-12);
+}
+
+#[test]
+fn resistor_and_capacitor_sizes_invert_their_values() {
+    // A 4.6 um segment read 14,508 ohm in the kit's own flat simulation
+    // (finding R12), and its coefficient from 25 C takes 0.49 % off at 27 C.
+    let length = resistor_length(14_437.0);
+    assert!((4595..=4605).contains(&length), "14.437 kohm needs {length} nm");
+    assert!(resistance(length, Level::Typical, 27) >= 14_437.0);
+    assert!(resistance(length - 5, Level::Typical, 27) < 14_437.0);
+
+    // 22.21 um square at 2 fF/um2 with 0.15 um added to each side
+    let side = mim_side(1.0e-12);
+    assert_eq!(side, 22210);
+    assert!((mim(side, Level::Typical) - 1.0e-12).abs() < 1e-15);
+    assert!((mim(side, Level::High) / mim(side, Level::Typical) - 1.12).abs() < 0.01);
+    assert!((mim(side, Level::Low) / mim(side, Level::Typical) - 0.885).abs() < 0.01);
+}
+
+// ==== Inputs ==================================================================
+
+#[test]
+fn corners_are_read_from_the_specification() {
+    let corners = read_corners(Path::new(LIMITS)).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(corners.len(), 15);
+    let passive: Vec<&str> =
+        corners.iter().filter(|corner| corner.res != Level::Typical).map(|corner| corner.name.as_str()).collect();
+    assert_eq!(passive, ["ss_cold_rchi", "ss_hot_rclo", "ff_cold_rchi", "ff_hot_rclo"]);
+    let hot = corner("ss_hot_rclo");
+    assert_eq!((hot.temp, hot.res, hot.cap), (125, Level::Low, Level::Low));
+}
+
+#[test]
+fn a_missing_or_garbled_limits_file_is_refused() {
+    let folder = std::env::temp_dir().join(format!("trillage_limits_{}", std::process::id()));
+    std::fs::create_dir_all(&folder).expect("temporary folder");
+    let write = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).expect("temporary file");
+        path
+    };
+    assert!(read_corners(&folder.join("absent.toml")).is_err());
+    assert!(read_corners(&write("garbled.toml", "[[corner]\nname = ")).is_err());
+    assert!(read_corners(&write("none.toml", "kind = \"analog\"\n")).is_err());
+    let no_tt = "[[corner]]\nname = \"ss_hot\"\nprocess = \"ss\"\nvdd = 1.8\ntemp = 125\n";
+    assert!(read_corners(&write("no_tt.toml", no_tt)).is_err());
+    let odd = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\nres = \"middle\"\n";
+    assert!(read_corners(&write("odd.toml", odd)).is_err());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_missing_table_fails_the_run() {
+    let folder = std::env::temp_dir().join(format!("trillage_tables_{}", std::process::id()));
+    std::fs::create_dir_all(&folder).expect("temporary folder");
+    for file in ["nfet_tt.tsv", "pfet_tt.tsv"] {
+        std::fs::copy(Path::new("tests/cases/gmid").join(file), folder.join(file)).expect("excerpt");
+    }
+    let error = Tables::load(&folder).expect_err("eight of ten tables are missing").to_string();
+    assert!(error.contains("nfet_ss.tsv"), "{error}");
+
+    let output = Command::new(env!("CARGO_BIN_EXE_trillage"))
+        .args(["size", "--tables"])
+        .arg(&folder)
+        .args(["--sizes", "/dev/null", "--report", "/dev/null"])
+        .output()
+        .expect("the binary runs");
+    assert!(!output.status.success(), "a run without its tables must fail");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read gm/ID table"));
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+// ==== Committed outputs =======================================================
+// The tables are those of make gmid, which make test builds before cargo
+// test. Without them this test fails rather than passes unread.
+
+#[test]
+fn committed_sizes_and_report_equal_a_fresh_run() {
+    let tables = Path::new("build/gmid");
+    assert!(tables.join("nfet_tt.tsv").is_file(), "build/gmid holds no tables: run make gmid first");
+
+    let folder = std::env::temp_dir().join(format!("trillage_sizing_{}", std::process::id()));
+    std::fs::create_dir_all(&folder).expect("temporary folder");
+    let (sizes, report) = (folder.join("opamp.toml"), folder.join("opamp_sizing.rst"));
+    let output = Command::new(env!("CARGO_BIN_EXE_trillage"))
+        .args(["size", "--second-source", "sizes/opamp_check.toml", "--sizes"])
+        .arg(&sizes)
+        .arg("--report")
+        .arg(&report)
+        .output()
+        .expect("the binary runs");
+    assert!(output.status.success(), "trillage size failed: {}", String::from_utf8_lossy(&output.stderr));
+
+    for (fresh, committed) in [(&sizes, PathBuf::from("sizes/opamp.toml")), (&report, PathBuf::from("doc/opamp_sizing.rst"))] {
+        let fresh_text = std::fs::read_to_string(fresh).expect("written");
+        let committed_text = std::fs::read_to_string(&committed).expect("committed");
+        assert!(fresh_text == committed_text, "{} differs from a fresh run", committed.display());
+    }
+    std::fs::remove_dir_all(&folder).ok();
+}
