@@ -20,7 +20,9 @@ GMID_ROWS  := 23892
 
 all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
 
+# The sizing test reruns trillage size on the tables of make gmid.
 test:
+	$(MAKE) -j 2 gmid
 	cargo test --release
 	tests/binary/foreign_binary.sh
 	tests/gmid/table_awk.sh

@@ -9,15 +9,15 @@ Trillage design review findings
 1 Introduction
 ==============
 
-This is the project's own table of the findings R1 to R10 and R12 of "Design
-review of the architecture", section 1, and R16 to R18 of its section 4, with
-the test or run that covers each. Section 3 adds two cases that were filed
-later against the plan.
+This is the project's own table of the findings R1 to R11 of "Design review of
+the architecture", section 1, R12 to R15 of its section 3 and R16 to R18 of
+its section 4, with the test or run that covers each. Section 3 adds two cases
+that were filed later against the plan.
 
 2 Findings
 ==========
 
-The project stands at Release 1 step 5. The library core, the unit cells
+The project stands at Release 2 step 2. The library core, the unit cells
 ``nmos_unit`` and ``pmos_unit``, the arrays ``nmos_interdigitated`` and
 ``pmos_common_centroid``, the mirrors ``nmirror`` and ``pmirror``, the pair
 ``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
@@ -26,7 +26,9 @@ cascode pairs ``ncascode_pair`` and ``pcascode_pair``, the resistor string
 are judged by ``signoff run
 signoff/primitives.toml``, the rings of every cell by the ring check, and the
 array generator's fixed parameter sets by ``signoff run
-signoff/sweep.toml``. The findings and their cover are as follows.
+signoff/sweep.toml``. The amplifier is sized by ``trillage size``, whose
+predictions "Column amplifier sizing, report" gives, but it has no schematic
+or layout yet. The findings and their cover are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -51,16 +53,22 @@ signoff/sweep.toml``. The findings and their cover are as follows.
        ss_hot_rclo and a UGB within 1 MHz of 20 MHz at ss_cold_rchi.
      - blocker
      - Cc returns to the source of M8, sized for 22 MHz and 58° at the passive
-       extremes within 72 µA nominal.
+       extremes within 72 µA nominal. Finding R11 replaced this fix.
      - Bench ``loop`` at every corner, schematic and extracted.
-     - Not yet run. The amplifier is not built.
+     - The sizing predicts the crossover and phase margin at every corner
+       with 20 % added node capacitance ("Column amplifier sizing, report",
+       sections 2 and 5). The bench is not yet run, as the amplifier is not
+       drawn.
    * - R3
      - The budget counted the pair alone at 1.69 mV, but a 40-sample Monte
        Carlo gave 2.36 mV.
      - major
      - The sizing sums σ over every signal device and targets 1.5 mV.
      - Bench ``offset`` over 40 samples, and a sizing test against Monte Carlo.
-     - Not yet run. The amplifier is not built.
+     - The sizing sums every signal device with the kit's size factor
+       ("Column amplifier sizing, report", section 7), and a 40-sample Monte
+       Carlo of the netlister's ``opamp`` is its second source (section 8).
+       The bench is not yet run.
    * - R4
      - A dead bias passes every row. A 10 µs VDD ramp left 5 pA at −40 °C.
      - major
@@ -116,6 +124,23 @@ signoff/sweep.toml``. The findings and their cover are as follows.
      - A second run steps all bottom plates with the top plate floating.
      - ``full_scale`` against the summed extracted capacitance.
      - Not yet run. The DAC array is not built.
+   * - R11
+     - Indirect compensation at about 7 µA per cascode branch and Cc of 1 pF
+       crossed 0 dB three times with an 8.6 dB peak near 100 MHz, and gave
+       −31° of phase margin at tt and 12° at ss and 125 °C.
+     - blocker
+     - Cc in series with a ``res_xhigh_po`` nulling resistor Rz from the
+       output to the first-stage output, the zero placed on the second pole,
+       so that Rz·gm of M11 tracks over corners. The supply budget decides the
+       sizing.
+     - ``trillage size``, whose loop model holds the poles, the zero and the
+       folding and mirror poles, and takes the last 0 dB crossing and the
+       least margin of all crossings. Then bench ``loop`` at every corner and
+       fault ``miller_quarter``.
+     - The sizing meets 65° nominal and 58° at every corner and input level
+       ("Column amplifier sizing, report", section 2), and the loop probe at
+       tt is its second source (section 8). The bench and fault are not yet
+       run, as the amplifier is not drawn.
    * - R12
      - ngspice drops the temperature coefficient of ``res_xhigh_po``, so a
        0.69 × 4.6 µm resistor read 14,508 Ω at 27 °C and 14,476 Ω at
@@ -128,7 +153,43 @@ signoff/sweep.toml``. The findings and their cover are as follows.
        amplifier's ``supply``, ``loop``, ``psrr`` and ``startup``.
      - Run at Release 1 step 4 on ``rstring``, within 0.3 % of the
        coefficients at every corner ("Resistor string and MIM array,
-       datasheet", section 6). The amplifier is not built.
+       datasheet", section 6). The sizing applies the same coefficients,
+       and its scaling of the bias current is tested against a hand
+       calculation at ss_hot_rclo (1.9525) and ss_cold_rchi (0.5695) in
+       ``tests/opamp_sizing.rs``. The amplifier's benches are not yet run.
+   * - R13
+     - A short of the output-side NMOS cascode M8 does not fail ``dc_gain``,
+       because the lower side of the first-stage output carries only the
+       cascode current. In a sized example the gain fell from 113.8 dB to
+       87.6 dB with M8 shorted and to 75.4 dB with M6 shorted.
+     - major
+     - The fault shorts the output-side PMOS cascode M6. This replaces the
+       fix of R9.
+     - Faults ``cascode_short_gain`` and ``cascode_short_lvs``.
+     - Not yet run. The amplifier is not drawn.
+   * - R14
+     - The nulling zero leaves the second pole over corners. With M11 at gm/ID
+       15 it sat at 1.38 to 1.43 times the pole at the hot low-passive corners
+       and 0.80 to 0.82 at the cold high ones, and the phase margin fell from
+       76.4° at tt to 66.7° at ss_hot_rclo.
+     - minor
+     - The sizing computes the zero-to-pole ratio at all four passive-extreme
+       corners and sizes Rz at the hot low-passive one.
+     - ``trillage size`` and its report, then bench ``loop`` at every corner.
+     - The sizing places the zero at ss_hot_rclo and prints the ratio at the
+       four corners ("Column amplifier sizing, report", section 6). The bench
+       is not yet run.
+   * - R15
+     - The nominal targets did not imply the worst-corner ones. 72 µA times
+       the hot-corner factor of 1.94 to 1.96 exceeds 140 µA, and a 95 dB
+       design lost 8.5 to 9.1 dB more at 125 °C with the currents doubled.
+     - minor
+     - The nominal supply is at most 71 µA, and the nominal gain target is
+       taken from the sizing's own hot-corner evaluation.
+     - The sizing's report per corner and input level.
+     - The sizing holds the supply at 71 µA nominal and 140 µA at every
+       corner, and the gain at 83 dB at every corner ("Column amplifier
+       sizing, report", sections 2 and 5).
    * - R16
      - The one Cargo folder outside the repository let a checkout run
        another's binary. ``make views`` in a working tree ran the binary of a
@@ -212,9 +273,12 @@ filer simulated nothing, and both rest on hand estimates.
      - The ``loop`` and ``psrr`` analyses are repeated at inputs of 0.8, 0.9
        and 1.2 V within each ngspice run, and the worst value of each figure
        is printed. The sizing checks include the same levels.
-     - Not built yet. Listed in ``signoff/pending`` under ``opamp:spec:ugb``,
-       ``opamp:spec:phase_margin``, ``opamp:spec:dc_gain``,
-       ``opamp:spec:psrr_100k`` and ``unbuilt:study:gmid_sizing``.
+     - The sizing predicts every figure at 0.8, 0.9 and 1.2 V and holds each
+       device's saturation margin there ("Column amplifier sizing, report",
+       sections 4 and 5). The benches are not built yet. Listed in
+       ``signoff/pending`` under ``opamp:spec:ugb``,
+       ``opamp:spec:phase_margin``, ``opamp:spec:dc_gain`` and
+       ``opamp:spec:psrr_100k``.
 
 "Design review of the architecture", section 2, reports that the reviewers
 found the input range to hold at ss and −40 °C, with the tail at 0.17 V
@@ -248,8 +312,9 @@ They are entered below in the same form.
      - A reference device in a bench, a gm/ID table and a sizing run use
        single fingers (nf = 1, with m for the count), as the extraction
        writes them.
-     - Kept in the bench ``unit``, which prints both forms. Listed in
-       ``signoff/pending`` under ``unbuilt:study:gmid_tables``.
+     - Kept in the bench ``unit``, which prints both forms, in the gm/ID
+       tables of ``make gmid``, swept with nf = 1, and in the amplifier
+       sizing, whose every device is one finger with m for the count.
    * - F2
      - The kit multiplies the threshold mismatch of each instance by a size
        factor, (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999) in µm,
@@ -259,8 +324,10 @@ They are entered below in the same form.
      - "Trillage architecture", sections 7.2 and 7.3
      - The sizing applies the kit's size factor to every device's threshold
        mismatch.
-     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5.
-       Listed in ``signoff/pending`` under ``unbuilt:study:gmid_sizing``.
+     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5. The
+       amplifier sizing applies the factor to every NMOS ("Column amplifier
+       sizing, report", section 7). The kit applies none to the PMOS
+       mismatch, and nor does the sizing.
    * - F3
      - The kit draws one threshold shift per instance, divided by
        √(W·L·mult), and a netlist's m does not set mult. A schematic that
@@ -271,5 +338,6 @@ They are entered below in the same form.
      - The schematic Monte Carlo that checks the sizing's offset writes each
        finger as its own instance, or passes mult equal to m. Sign-off
        simulates extracted netlists, which hold every finger apart.
-     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5.
-       Listed in ``signoff/pending`` under ``unbuilt:study:gmid_sizing``.
+     - Measured in "MOS arrays, mirrors and pair, datasheet", section 5. The
+       netlister's simulation form writes mult equal to m, and the sizing's
+       Monte Carlo second source runs on it.

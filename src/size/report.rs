@@ -224,6 +224,12 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
          pole target is the project's own, so that the mirror's pole and zero pair\n\
          stays above the crossover. {verdict}\n"
     );
+    let _ = writeln!(
+        out,
+        "The rows of PSRR at 100 kHz and of the bias after a VDD ramp are not\n\
+         predicted. The benches ``psrr`` and ``startup`` judge them on the schematic\n\
+         and the layout. The bias target below is the steady bias current.\n"
+    );
     let rows: Vec<Vec<String>> = evaluation
         .least
         .iter()
