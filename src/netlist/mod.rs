@@ -7,6 +7,24 @@ use std::path::Path;
 
 use crate::error::{Error, Result};
 
+/// The written form of a card. The LVS form is that of the kit's LVS
+/// netlists, and the simulation form that of its xschem symbols' format,
+/// which adds the diffusion areas and perimeters and the mismatch's mult.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Form {
+    Lvs,
+    Simulation,
+}
+
+impl Form {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Form::Lvs        => "lvs",
+            Form::Simulation => "simulation",
+        }
+    }
+}
+
 /// A kit MOS device instance: drain, gate, source, body.
 #[derive(Debug, Clone, PartialEq)]
 pub struct MosCard {
@@ -89,6 +107,28 @@ pub fn microns(nanometres: i64) -> String {
     }
 }
 
+/// Square nanometres as a square-micron figure with no trailing zeros.
+fn square_microns(square_nanometres: i64) -> String {
+    let whole = square_nanometres / 1_000_000;
+    let fraction = square_nanometres % 1_000_000;
+    if fraction == 0 {
+        format!("{whole}")
+    } else {
+        let digits = format!("{fraction:06}");
+        format!("{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
+/// A positive figure to six significant digits with no trailing zeros.
+fn significant(value: f64) -> String {
+    let places = (5 - value.log10().floor() as i32).max(0) as usize;
+    let text = format!("{value:.places$}");
+    match text.contains('.') {
+        true => text.trim_end_matches('0').trim_end_matches('.').to_string(),
+        false => text,
+    }
+}
+
 impl MosCard {
     /// The card in the form that the kit's LVS netlists use; W is the total width.
     pub fn line(&self) -> String {
@@ -103,6 +143,43 @@ impl MosCard {
             microns(self.length),
             microns(self.width),
             self.fingers,
+            self.multiplier
+        )
+    }
+
+    /// The card in the given form. The simulation form's diffusion areas,
+    /// perimeters and squares are those of the kit's xschem symbol, with
+    /// 0.29 um of diffusion beside each finger. It gives mult as well as m,
+    /// because the kit divides the mismatch by sqrt(l*w*mult), and with m
+    /// alone the m devices would share the mismatch of one.
+    pub fn line_in(&self, form: Form) -> String {
+        if form == Form::Lvs {
+            return self.line();
+        }
+        let fingers = self.fingers as i64;
+        let finger = self.width / fingers;
+        let drains = (fingers + 1) / 2;
+        let sources = (fingers + 2) / 2;
+        let diffusion = 290;
+        let squares = diffusion as f64 / self.width as f64;
+        format!(
+            "X{} {} {} {} {} {} L={} W={} nf={} ad={} as={} pd={} ps={} nrd={} nrs={} sa=0 sb=0 sd=0 mult={} m={}",
+            self.name,
+            self.drain,
+            self.gate,
+            self.source,
+            self.body,
+            self.model,
+            microns(self.length),
+            microns(self.width),
+            self.fingers,
+            square_microns(drains * finger * diffusion),
+            square_microns(sources * finger * diffusion),
+            microns(2 * drains * (finger + diffusion)),
+            microns(2 * sources * (finger + diffusion)),
+            significant(squares),
+            significant(squares),
+            self.multiplier,
             self.multiplier
         )
     }
@@ -122,6 +199,11 @@ impl ResistorCard {
             microns(self.length)
         )
     }
+
+    /// The kit's symbol has one form for LVS and simulation.
+    pub fn line_in(&self, _form: Form) -> String {
+        self.line()
+    }
 }
 
 impl CapacitorCard {
@@ -137,6 +219,25 @@ impl CapacitorCard {
             self.multiplier
         )
     }
+
+    /// The card in the given form. The kit's simulation form repeats the
+    /// multiplier as MF.
+    pub fn line_in(&self, form: Form) -> String {
+        match form {
+            Form::Lvs => self.line(),
+            Form::Simulation => format!(
+                "X{} {} {} {} W={} L={} MF={} m={}",
+                self.name,
+                self.top,
+                self.bottom,
+                self.model,
+                microns(self.width),
+                microns(self.length),
+                self.multiplier,
+                self.multiplier
+            ),
+        }
+    }
 }
 
 impl BipolarCard {
@@ -151,16 +252,20 @@ impl Subckt {
     }
 
     pub fn text(&self) -> String {
+        self.text_in(Form::Lvs)
+    }
+
+    pub fn text_in(&self, form: Form) -> String {
         let mut out = String::new();
         let _ = writeln!(out, ".subckt {} {}", self.name, self.ports.join(" "));
         for device in &self.devices {
-            let _ = writeln!(out, "{}", device.line());
+            let _ = writeln!(out, "{}", device.line_in(form));
         }
         for resistor in &self.resistors {
-            let _ = writeln!(out, "{}", resistor.line());
+            let _ = writeln!(out, "{}", resistor.line_in(form));
         }
         for capacitor in &self.capacitors {
-            let _ = writeln!(out, "{}", capacitor.line());
+            let _ = writeln!(out, "{}", capacitor.line_in(form));
         }
         for bipolar in &self.bipolars {
             let _ = writeln!(out, "{}", bipolar.line());
@@ -175,25 +280,34 @@ impl Subckt {
 
 /// A SPICE file of subcircuits, lowest first, with the top one last.
 pub fn spice(subckts: &[Subckt]) -> String {
+    spice_in(subckts, Form::Lvs, "the catalogue")
+}
+
+/// The same in a given form, with the source of the sizes in its heading.
+pub fn spice_in(subckts: &[Subckt], form: Form, source: &str) -> String {
     let top = subckts.last().map(|s| s.name.as_str()).unwrap_or("");
-    let mut out = format!("* {top}\n* Written by the trillage netlister from the catalogue.\n\n");
+    let mut out = format!("* {top}\n* Written by the trillage netlister from {source}.\n\n");
     for subckt in subckts {
-        out.push_str(&subckt.text());
+        out.push_str(&subckt.text_in(form));
         out.push('\n');
     }
     out
 }
 
 pub fn write(subckts: &[Subckt], path: &Path) -> Result<()> {
+    write_text(&spice(subckts), path)
+}
+
+pub fn write_text(text: &str, path: &Path) -> Result<()> {
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder)?;
     }
-    std::fs::write(path, spice(subckts)).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
+    std::fs::write(path, text).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
 }
 
 #[cfg(test)]
 mod tests {
-    use super::microns;
+    use super::{microns, significant, square_microns};
 
     #[test]
     fn microns_trim_zeros() {
@@ -202,5 +316,23 @@ mod tests {
         assert_eq!(microns(1250), "1.25");
         assert_eq!(microns(5), "0.005");
         assert_eq!(microns(-150), "-0.15");
+    }
+
+    #[test]
+    fn square_microns_trim_zeros() {
+        assert_eq!(square_microns(580_000), "0.58");
+        assert_eq!(square_microns(2_000_000), "2");
+        assert_eq!(square_microns(121_800), "0.1218");
+        assert_eq!(square_microns(35_801_950), "35.80195");
+    }
+
+    #[test]
+    fn significant_keeps_six_digits() {
+        assert_eq!(significant(0.145), "0.145");
+        assert_eq!(significant(0.29 / 1.5), "0.193333");
+        assert_eq!(significant(0.29 / 0.42), "0.690476");
+        assert_eq!(significant(0.29 / 100.0), "0.0029");
+        assert_eq!(significant(2.9), "2.9");
+        assert_eq!(significant(123456.7), "123457");
     }
 }
