@@ -10,6 +10,7 @@ use clap::{Args, Parser, Subcommand};
 
 use trillage::catalogue::{catalogue, find, Generator};
 use trillage::devices::mos::MosType;
+use trillage::netlist::{opamp, Form};
 use trillage::size::{size, size_everywhere, worst, Corner, Request, Tables};
 use trillage::check::rings;
 use trillage::layout::{gds, lef};
@@ -72,6 +73,19 @@ enum Action {
     /// Size one device from the gm/ID tables at every corner, or at one
     Gmid(GmidAsk),
 
+    /// Write the amplifier and its bias from a sizes file, bias first
+    Netlist {
+        /// The sizes file that trillage size writes
+        #[arg(long, default_value = "sizes/opamp.toml")]
+        sizes: PathBuf,
+        /// lvs, the kit's LVS form, or simulation, the form of its symbols
+        #[arg(long, value_parser = form)]
+        form:  Form,
+        /// The SPICE file to write
+        #[arg(long)]
+        out:   PathBuf,
+    },
+
     /// Print the hash of the sources that this binary was built from
     SourceHash,
 }
@@ -91,6 +105,14 @@ fn mos_type(name: &str) -> Result<MosType, String> {
         "nfet" => Ok(MosType::Nfet),
         "pfet" => Ok(MosType::Pfet),
         _ => Err(format!("{name} is neither nfet nor pfet")),
+    }
+}
+
+fn form(name: &str) -> Result<Form, String> {
+    match name {
+        "lvs" => Ok(Form::Lvs),
+        "simulation" => Ok(Form::Simulation),
+        _ => Err(format!("{name} is neither lvs nor simulation")),
     }
 }
 
@@ -186,6 +208,13 @@ fn sweep_cells(file: &Path) -> trillage::Result<Vec<Rc<dyn Generator>>> {
 fn write_datasheet(config: &Path, run: &Path, out: &Path) -> trillage::Result<()> {
     let text = datasheet::write(config, &run.join("spec").join("values.csv"), &run.join("report.json"))?;
     std::fs::write(out, text).map_err(|error| trillage::Error::Io(format!("cannot write {}: {error}", out.display())))?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn write_opamp(sizes: &Path, form: Form, out: &Path) -> trillage::Result<()> {
+    let text = opamp::spice(&opamp::read(sizes)?, form)?;
+    netlist::write_text(&text, out)?;
     println!("wrote {}", out.display());
     Ok(())
 }
@@ -291,6 +320,7 @@ fn main() -> ExitCode {
         Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
         Action::Gmid(ask) => outcome(gmid(ask)),
+        Action::Netlist { sizes, form, out } => outcome(write_opamp(&sizes, form, &out)),
         Action::SourceHash => {
             println!("{}", env!("TRILLAGE_SOURCE_HASH"));
             ExitCode::SUCCESS

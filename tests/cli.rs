@@ -23,6 +23,7 @@ fn help_exits_with_0_on_every_command() {
         vec!["sweep", "--help"],
         vec!["datasheet", "--help"],
         vec!["gmid", "--help"],
+        vec!["netlist", "--help"],
         vec!["source-hash", "--help"],
     ] {
         let (code, text) = run(&args);
@@ -47,6 +48,9 @@ fn usage_errors_exit_with_2() {
         vec!["gmid", "--type", "nfet"],
         vec!["gmid", "--type", "nmos", "--gm-id", "15", "--length", "0.5", "--current-ua", "10"],
         vec!["gmid", "--type", "nfet", "--gm-id", "15", "--length", "0.5", "--current-ua", "10", "--at", "tt"],
+        vec!["netlist"],
+        vec!["netlist", "--form", "lvs"],
+        vec!["netlist", "--form", "spice", "--out", "target/cli_probe/opamp.spice"],
         vec!["source-hash", "extra"],
     ] {
         let (code, text) = run(&args);

@@ -2,6 +2,8 @@
 // netlist/mod.rs           Subcircuits, device cards and the SPICE writer
 // ------------------------------------------------------------------------------
 
+pub mod opamp;
+
 use std::fmt::Write as _;
 use std::path::Path;
 
