@@ -15,8 +15,12 @@ SPICE_LIB  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 GMID       := build/gmid
 GMID_RUNS  := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
 GMID_ROWS  := 23892
+SIZES      := sizes/opamp.toml
+OPAMP      := build/opamp
+LEVELS     := 0.9 0.8 1.2
+SEEDS      := $(shell seq -w 1 40)
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset pending clean
 
 all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
 
@@ -24,6 +28,7 @@ test:
 	cargo test --release
 	tests/binary/foreign_binary.sh
 	tests/gmid/table_awk.sh
+	tests/opamp/loop_probe.sh
 	$(MAKE) bench-test
 	$(MAKE) all
 
@@ -166,3 +171,43 @@ gmid-excerpt: gmid
 	         $$1 == 27 && $$2 == 1 && $$4 == 0.9 && ($$3 == 0.15 || $$3 == 0.5 || $$3 == 1)' \
 	        $(GMID)/$${type}_tt.tsv > tests/cases/gmid/$${type}_tt.tsv || exit 1; \
 	done
+
+# ==== Amplifier second source =================================================
+
+# The loop at each input level, the first printed bare and the others with
+# the level after the name. Every level runs before a failed one fails.
+opamp-loop: binary
+	rm -rf $(OPAMP)/loop
+	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/loop/opamp.spice
+	failed=""; \
+	for level in $(LEVELS); do \
+	    suffix=$$([ $$level = $(firstword $(LEVELS)) ] || echo _$${level/./v}); \
+	    if study/opamp/run.sh loop $(OPAMP)/loop/opamp.spice $(OPAMP)/loop/input_$$level tt \
+	            ".param input_level=$$level" > $(OPAMP)/loop/figures_$$level.txt; then \
+	        sed "s/ = /$$suffix = /" $(OPAMP)/loop/figures_$$level.txt; \
+	    else \
+	        failed="$$failed $$level V"; \
+	    fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "the loop failed at input levels$$failed" >&2; exit 1; fi
+
+# The seed reaches the kit's AGAUSS only as .option seed in the deck. On one
+# nfet_01v8 at tt_mm, three runs with seed=5 gave the same drain current and
+# seed=6 another, while set rndseed=5 in a .spiceinit of the run's folder,
+# which ngspice read, gave another current on every run. Seed 1 runs twice
+# so that every study proves its seed honoured.
+opamp-offset: binary
+	rm -rf $(OPAMP)/offset
+	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/offset/opamp.spice
+	$(MAKE) --no-print-directory $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt) $(OPAMP)/offset/seed_01_again/figures.txt
+	@first=$$(cat $(OPAMP)/offset/seed_01/figures.txt); \
+	again=$$(cat $(OPAMP)/offset/seed_01_again/figures.txt); \
+	second=$$(cat $(OPAMP)/offset/seed_02/figures.txt); \
+	if [ "$$first" != "$$again" ]; then echo "the seed is not honoured, seed 1 gave $$first and then $$again" >&2; exit 1; fi; \
+	if [ "$$first" = "$$second" ]; then echo "the seed is not honoured, seeds 1 and 2 both gave $$first" >&2; exit 1; fi; \
+	echo "seed 1 twice: $$first, seed 2: $$second"
+	awk -v samples=$(words $(SEEDS)) -f study/opamp/offset.awk $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt)
+
+$(OPAMP)/offset/seed_%/figures.txt: seed = $(patsubst 0%,%,$(firstword $(subst _, ,$*)))
+$(OPAMP)/offset/seed_%/figures.txt:
+	study/opamp/run.sh offset $(OPAMP)/offset/opamp.spice $(@D) tt_mm ".option seed=$(seed)" ".param input_level=0.9" > /dev/null

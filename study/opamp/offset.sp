@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* offset.sp                Offset of the amplifier as a unity-gain follower
+* ------------------------------------------------------------------------------
+* The run script puts the kit's mismatch section and a seed in front of the
+* deck. The offset is taken at the output, V(OUT) - V(INP).
+
+.temp 27
+
+.param supply = 1.8
+.param load   = 2p
+
+vsupply           vdd              0  {supply}
+vinput            inp              0  {input_level}
+xamp              inp out out vdd 0  opamp
+cload             out              0  {load}
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(inp)) * 1e3
+print vos_mv
+.endc
+
+.end
