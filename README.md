@@ -41,8 +41,9 @@ into `tests/cases/` and rewrites the datasheet, for committing together. It then
 generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
 `signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
 netlister and LEF. `make test` also runs the bench tests of
-`tests/bench/`, the binary test of `tests/binary/` and the test of the gm/ID
-table writer in `tests/gmid/`. `.ci/run` installs
+`tests/bench/`, the binary test of `tests/binary/`, the test of the gm/ID
+table writer in `tests/gmid/` and the test of the amplifier's loop probe in
+`tests/opamp/`. `.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
 creates `$HOME/.xschem` and calls `make test`.
 
@@ -96,6 +97,7 @@ The LEF writer removes it.
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
 | `src/size/`                 | gm/ID table reader, interpolation and sizer        |
 | `study/gmid/`               | the ngspice sweep that writes the gm/ID tables     |
+| `study/opamp/`              | loop and offset decks of the column amplifier      |
 | `lef/`                      | committed LEF views of the catalogue cells         |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
@@ -120,6 +122,23 @@ them off. `make gmid` sweeps the kit's two MOS models into the gm/ID tables of
 `build/gmid/`, ten ngspice runs that took 56.6 s with `make -j 2` on two cores
 from clean, and `trillage gmid` sizes a device from them, as "gm/ID tables and
 sizer, datasheet" describes. `make` runs both.
+
+`trillage netlist --form lvs|simulation --out FILE` writes the subcircuits
+`bias` and `opamp` of the column amplifier, bias first, from the sizes file
+of `--sizes`, by default `sizes/opamp.toml`, on the nets of
+`src/size/topology.rs`. Its LVS form is that of the kit's LVS netlists. Its
+simulation form is that of the kit's xschem symbols, with the diffusion areas
+and perimeters, and with `mult` beside `m` so that a device repeated m times
+draws the mismatch of its whole area. `make opamp-loop` runs the amplifier of
+the simulation form as a unity-gain follower with a Tian loop probe at tt,
+27 °C, 1.8 V and a 2 pF load, at inputs of 0.9, 0.8 and 1.2 V, and prints
+the loop gain at 1 mHz, the crossover, the phase margin, the supply current
+and the current of the bias resistor. `make opamp-offset` runs the follower
+at 0.9 V with the kit's mismatch and seeds 1 to 40, proves the seed honoured
+by running seed 1 twice, and prints each offset, their mean and their
+standard deviation. Its 41 ngspice runs took 2 min 14 s and 2 min 27 s in two
+runs of `make -j 2`. Both take another sizes file as `SIZES=FILE`, and
+neither is part of `make`.
 
 ## 5 Status
 
