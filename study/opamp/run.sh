@@ -2,9 +2,6 @@
 # ------------------------------------------------------------------------------
 # run.sh                   One ngspice run of an amplifier deck
 # ------------------------------------------------------------------------------
-# The arguments after the kit's section are lines put in front of the deck,
-# as a seed or an input level. ngspice exits 0 after most errors, so its log
-# is read for them, and every figure of the deck must be printed.
 
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -29,7 +26,8 @@ mkdir -p "$folder" || exit 1
 
 # ==== Deck ====================================================================
 # The kit's resistor reads the same at every temperature under ngspice, so
-# the netlist's copy takes the project's corrected one.
+# the netlist's copy takes the project's corrected one. The lines given after
+# the section, as a seed or an input level, go in front of the deck.
 
 sed 's/sky130_fd_pr__res_xhigh_po_0p69/trillage_res_xhigh_po_0p69/g' "$netlist" > "$folder/opamp.spice" || exit 1
 {
@@ -42,6 +40,7 @@ sed 's/sky130_fd_pr__res_xhigh_po_0p69/trillage_res_xhigh_po_0p69/g' "$netlist" 
 } > "$folder/$deck.sp" || exit 1
 
 # ==== Run =====================================================================
+# ngspice exits 0 after most errors, so its log is read for them too.
 
 log="$folder/$deck.log"
 (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1)
