@@ -101,42 +101,42 @@ m         = 8
 
 [[device]]
 name      = "MB1"
-type      = "pfet"
+type      = "nfet"
 width_um  = 2.0
 length_um = 1.0
 m         = 1
 
 [[device]]
 name      = "MB2"
-type      = "pfet"
+type      = "nfet"
 width_um  = 2.0
 length_um = 1.0
 m         = 8
 
 [[device]]
 name      = "MB3"
-type      = "nfet"
+type      = "pfet"
 width_um  = 1.0
 length_um = 1.0
 m         = 1
 
 [[device]]
 name      = "MB4"
-type      = "nfet"
+type      = "pfet"
 width_um  = 1.0
 length_um = 1.0
 m         = 1
 
 [[device]]
 name      = "MB5"
-type      = "nfet"
+type      = "pfet"
 width_um  = 1.0
 length_um = 1.0
 m         = 1
 
 [[device]]
 name      = "MB6"
-type      = "pfet"
+type      = "nfet"
 width_um  = 1.5
 length_um = 2.0
 m         = 1
