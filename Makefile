@@ -20,7 +20,7 @@ OPAMP      := build/opamp
 LEVELS     := 0.9 0.8 1.2
 SEEDS      := $(shell seq -w 1 40)
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset opamp-check opamp-sizing-update pending clean
 
 all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
 
@@ -31,6 +31,7 @@ test:
 	tests/binary/foreign_binary.sh
 	tests/gmid/table_awk.sh
 	tests/opamp/loop_probe.sh
+	tests/opamp/record.sh
 	$(MAKE) bench-test
 	$(MAKE) all
 
@@ -209,6 +210,20 @@ opamp-offset: binary
 	if [ "$$first" = "$$second" ]; then echo "the seed is not honoured, seeds 1 and 2 both gave $$first" >&2; exit 1; fi; \
 	echo "seed 1 twice: $$first, seed 2: $$second"
 	awk -v samples=$(words $(SEEDS)) -f study/opamp/offset.awk $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt)
+
+# The record of both runs, which trillage size compares with its prediction
+opamp-check:
+	mkdir -p $(OPAMP)
+	$(MAKE) -s --no-print-directory opamp-loop > $(OPAMP)/loop.txt || { cat $(OPAMP)/loop.txt; exit 1; }
+	$(MAKE) -s --no-print-directory -j 2 opamp-offset > $(OPAMP)/offset.txt || { cat $(OPAMP)/offset.txt; exit 1; }
+	study/opamp/record.sh $(SIZES) $(OPAMP)/loop.txt $(OPAMP)/offset.txt $(words $(SEEDS)) > $(OPAMP)/opamp_check.toml
+	mv $(OPAMP)/opamp_check.toml sizes/opamp_check.toml
+
+# A new sizing: the sizes, their second sources, then the report with them
+opamp-sizing-update: binary gmid
+	$(TRILLAGE) size
+	$(MAKE) --no-print-directory opamp-check
+	$(TRILLAGE) size --second-source sizes/opamp_check.toml
 
 $(OPAMP)/offset/seed_%/figures.txt: seed = $(patsubst 0%,%,$(firstword $(subst _, ,$*)))
 $(OPAMP)/offset/seed_%/figures.txt:

@@ -8,6 +8,7 @@ use std::process::Command;
 use trillage::size::corners::{bias_scale, mim, mim_side, read_corners, resistance, resistor_length, Level, OpampCorner};
 use trillage::size::opamp::{LoopModel, Prediction};
 use trillage::size::search::{least, Bound, Scope, TARGETS};
+use trillage::size::report::{difference, read_second_source, AGREEMENT};
 use trillage::size::Tables;
 
 const LIMITS: &str = "signoff/opamp.limits.toml";
@@ -247,4 +248,51 @@ fn committed_sizes_and_report_equal_a_fresh_run() {
         assert!(fresh_text == committed_text, "{} differs from a fresh run", committed.display());
     }
     std::fs::remove_dir_all(&folder).ok();
+}
+
+// ==== Second sources ==========================================================
+
+#[test]
+fn second_source_record_is_of_the_committed_sizes() {
+    let record = read_second_source(Path::new("sizes/opamp_check.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let output = Command::new("sha256sum").arg("sizes/opamp.toml").output().expect("sha256sum runs");
+    assert!(output.status.success());
+    let hash = String::from_utf8_lossy(&output.stdout).split_whitespace().next().unwrap_or_default().to_string();
+    assert_eq!(record.sizes_sha256, hash, "sizes/opamp.toml changed after its second sources: run make opamp-sizing-update");
+    assert_eq!(record.samples, 40);
+}
+
+#[test]
+fn second_source_record_is_read_and_refused_when_short_or_garbled() {
+    let folder = std::env::temp_dir().join(format!("trillage_record_{}", std::process::id()));
+    std::fs::create_dir_all(&folder).expect("temporary folder");
+    let good = "sizes_sha256 = \"0f3a84c330fab8d1de856458e2ae661e43669fcc1c03adc15499759db00e74da\"\n\
+                [loop]\ndc_gain_db = 101.7\nugb_mhz = 38.6\npm_deg = 65.3\nidd_ua = 67.7\nibias_ua = 1.05\n\
+                [offset]\nsamples = 40\nsigma_mv = 1.37\nmean_mv = 0.46\n";
+    let write = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).expect("temporary file");
+        path
+    };
+    let record = read_second_source(&write("good.toml", good)).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!((record.ugb_mhz, record.pm_deg, record.samples, record.sigma_mv), (38.6, 65.3, 40, 1.37));
+
+    let refused = |name: &str, text: String, word: &str| {
+        let error = read_second_source(&write(name, &text)).expect_err(name).to_string();
+        assert!(error.contains(word), "{name}: {error}");
+    };
+    refused("no_margin.toml", good.replace("pm_deg = 65.3\n", ""), "loop.pm_deg");
+    refused("text_margin.toml", good.replace("pm_deg = 65.3", "pm_deg = \"65.3\""), "loop.pm_deg");
+    refused("short_hash.toml", good.replace("0f3a84c3", ""), "sizes_sha256");
+    refused("garbled.toml", good.replace("[offset]", "[offset"), "garbled.toml");
+    assert!(read_second_source(&folder.join("absent.toml")).is_err());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn agreement_is_judged_on_the_simulated_figure_within_fifteen_percent() {
+    assert!((difference(115.0, 100.0) - 0.15).abs() < 1e-12);
+    assert!((difference(85.0, 100.0) + 0.15).abs() < 1e-12);
+    assert!(difference(115.1, 100.0).abs() > AGREEMENT && difference(114.9, 100.0).abs() <= AGREEMENT);
+    assert!(difference(84.9, 100.0).abs() > AGREEMENT && difference(85.1, 100.0).abs() <= AGREEMENT);
 }

@@ -3,9 +3,11 @@
 // ------------------------------------------------------------------------------
 //
 // A design is the inversion level and length of each device group, the
-// currents in units of the beta multiplier's current, the Miller capacitor
-// and the place of the nulling zero. It is sized once at tt, 27 C, and the
-// sized devices are then looked up at every corner by their current density.
+// currents in whole units, the Miller capacitor and the place of the nulling
+// zero. It is sized once at tt, 27 C. At every corner the beta multiplier's
+// current follows T/R, each mirror draws what its diode's gate voltage gives
+// at its own drain voltage, and every other device is looked up at the
+// current that it carries.
 
 use crate::devices::mos::MosType;
 use crate::error::{Error, Result};
@@ -29,6 +31,9 @@ pub const ZERO_CORNER: &str = "ss_hot_rclo";
 pub const BETA_RATIO:  u32 = 8;
 pub const BETA_GM_ID:  f64 = 22.0;
 pub const BETA_LENGTH: i64 = 1000;
+
+/// Width of the kit's res_xhigh_po body less its edge loss, in um.
+const RESISTOR_WIDTH_EFFECTIVE: f64 = 0.634;
 
 /// Start-up: injector and release devices, and the three pull-up devices.
 pub const STARTUP_NFET:   (i64, i64) = (1000, 500);
@@ -106,6 +111,10 @@ pub struct Design {
     pub zero_ratio:    f64,
     /// |VDS| of M3 and M9 above their saturation voltage at tt, in V.
     pub headroom:      f64,
+    /// The beta multiplier's current over the unit, 1 or 0.5. At 0.5 its
+    /// PMOS mirror on VBP is half the fingers of a unit, which needs a unit
+    /// of even fingers. The bias branches carry a whole unit each.
+    pub bias_fraction: f64,
 }
 
 // ==== Sized devices ===========================================================
@@ -160,9 +169,18 @@ fn typical_devices() -> Corner {
     Corner { process: "tt".to_string(), temp: 27 }
 }
 
-/// Width and fingers of a device sized by gm/ID at tt.
+/// Width and fingers of a device sized by gm/ID at tt. A finger narrower
+/// than the tables' narrowest is refused, since the tables cannot predict
+/// it and a mirror of narrow and wide fingers does not keep its ratio.
 fn by_gm_id(tables: &Tables, mos: MosType, gm_id: f64, length: i64, current: f64) -> Result<(i64, u32)> {
     let device = size(tables, &Request { mos, gm_id, length, current, vds: HIGH_VDS }, &typical_devices())?;
+    if device.width < NARROW_CURVE {
+        return Err(Error::Parameter(format!(
+            "a {} finger of {} nm at gm/ID {gm_id} is narrower than the tables' {NARROW_CURVE} nm",
+            mos.short_name(),
+            device.width
+        )));
+    }
     Ok((device.width, device.fingers))
 }
 
@@ -186,7 +204,24 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     if design.tail_units % 2 != 0 || design.tail_units == 0 || design.cascode_units == 0 || design.load_units == 0 {
         return Err(Error::Parameter("the tail needs an even, and every branch a whole, number of units".into()));
     }
+
+    // With the whole tail on one side, as under a large step or before the
+    // loop closes, a source that carries less than the tail empties its
+    // cascode branch. The follower then holds a second operating point with
+    // both folding nodes low and the output at VDD, which a 40-sample Monte
+    // Carlo of the first sizing found at one sample.
+    if design.cascode_units <= design.tail_units / 2 {
+        return Err(Error::Parameter(format!(
+            "M3 and M4 carry {} units, not more than the tail's {}",
+            design.tail_units / 2 + design.cascode_units,
+            design.tail_units
+        )));
+    }
     let unit = design.unit_current;
+    let fraction = design.bias_fraction;
+    if !(fraction == 1.0 || fraction == 0.5) {
+        return Err(Error::Parameter(format!("a bias fraction of {fraction} is neither 1 nor 0.5")));
+    }
     let group = |group: Group| (design.gm_id[group.index()], design.length[group.index()]);
     let tail = design.tail_units as f64;
     let cascode = design.cascode_units as f64;
@@ -197,7 +232,12 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     let (source_width, source_fingers) = by_gm_id(tables, MosType::Pfet, source_gm_id, source_length, unit)?;
     let (sink_gm_id, sink_length) = group(Group::Sink);
     let (sink_width, sink_fingers) = by_gm_id(tables, MosType::Nfet, sink_gm_id, sink_length, unit)?;
-    let (beta_width, beta_fingers) = by_gm_id(tables, MosType::Nfet, BETA_GM_ID, BETA_LENGTH, unit)?;
+    let (beta_width, beta_fingers) = by_gm_id(tables, MosType::Nfet, BETA_GM_ID, BETA_LENGTH, unit * fraction)?;
+    if fraction == 0.5 && source_fingers % 2 != 0 {
+        return Err(Error::Parameter(format!(
+            "a beta multiplier at half a unit needs a PMOS unit of even fingers, not {source_fingers}"
+        )));
+    }
 
     let mut devices = Vec::new();
     let mut push = |name: &str, width: i64, length: i64, m: u32, units: f64, gm_id: Option<f64>| {
@@ -234,13 +274,16 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     push("M10", mirror.0, mirror.1, mirror.2, cascode, gm(Group::Mirror));
     push("M11", second.0, second.1, second.2, load, gm(Group::Second));
     push("M12", source_width, source_length, source_m(load), load, gm(Group::Source));
-    push("MB1", beta_width, BETA_LENGTH, beta_fingers, 1.0, Some(BETA_GM_ID));
-    push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, 1.0, None);
+    push("MB1", beta_width, BETA_LENGTH, beta_fingers, fraction, Some(BETA_GM_ID));
+    push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, fraction, None);
     for name in ["MB6", "MB7"] {
         push(name, sink_width, sink_length, sink_m(1.0), 1.0, gm(Group::Sink));
     }
-    for name in ["MB3", "MB4", "MB5", "MB9"] {
+    for name in ["MB5", "MB9"] {
         push(name, source_width, source_length, source_m(1.0), 1.0, gm(Group::Source));
+    }
+    for name in ["MB3", "MB4"] {
+        push(name, source_width, source_length, source_m(fraction), fraction, gm(Group::Source));
     }
 
     // Cascode gate diodes: M3 and M9 keep the headroom above saturation at tt.
@@ -248,7 +291,7 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     let point = |mos: MosType, width: i64, length: i64, fingers: u32, current: f64, vds: f64| {
         tables.at_density(mos, &tt, width, length, vds, current / (width as f64 / 1000.0 * fingers as f64))
     };
-    let saturation = |point: &Point| (point.vgs - point.vth).max(4.0 * thermal_voltage(27));
+    let saturation = |point: &Point| saturation_voltage(point.gm_id, 27);
     let p3 = point(MosType::Pfet, source_width, source_length, source_fingers, unit, 0.9)?;
     let p5 = point(MosType::Pfet, cascode_p.0, cascode_p.1, cascode_p.2, cascode * unit, 0.9)?;
     let drop3 = saturation(&p3) + design.headroom;
@@ -270,8 +313,8 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
 
     // Beta multiplier resistor from the two gate voltages at tt, MB2's
     // source raised by the drop across it
-    let mb1 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers, unit, 0.9)?;
-    let mb2 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, unit, 0.9)?;
+    let mb1 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers, unit * fraction, 0.9)?;
+    let mb2 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, unit * fraction, 0.9)?;
     let mut drop = mb1.vgs - mb2.vgs;
     for _ in 0..6 {
         drop = mb1.vgs - mb2.vgs - body_shift(MosType::Nfet, drop);
@@ -279,7 +322,7 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     if drop <= 0.0 {
         return Err(Error::Parameter("the beta multiplier's devices leave no drop across RB".to_string()));
     }
-    let rb = resistor_length(drop / unit);
+    let rb = resistor_length(drop / (unit * fraction));
 
     devices.sort_by_key(|device| ROLES.iter().position(|role| role.name == device.role.name));
     let cc_side = mim_side(design.miller);
@@ -316,9 +359,10 @@ pub fn body_shift(mos: MosType, source_body: f64) -> f64 {
 pub struct Operating {
     pub name:    &'static str,
     pub current: f64,
-    /// |VGS| with the body effect, and the table's threshold without it.
+    /// |VGS| with the body effect.
     pub vgs:     f64,
     pub vds:     f64,
+    /// 2 ID/gm, and no less than four thermal voltages.
     pub vdsat:   f64,
     pub gm:      f64,
     pub gds:     f64,
@@ -359,70 +403,109 @@ fn diffusion(mos: MosType, width: f64) -> (f64, f64) {
     (junction, overlap * width * 1e-6)
 }
 
-/// The devices of the signal path and the bias at one corner and input level.
+/// The saturation voltage of the gm/ID method, 2 ID/gm, and no less than
+/// four thermal voltages. It reads above the model's VDSAT in moderate
+/// inversion, so a margin over it keeps a source clear of its knee.
+pub fn saturation_voltage(gm_id: f64, temp: i64) -> f64 {
+    (2.0 / gm_id).max(4.0 * thermal_voltage(temp))
+}
+
+/// The devices of the signal path and the bias at one corner and input
+/// level. The beta multiplier's current follows T/R. Every mirror takes the
+/// gate voltage of its diode and draws what the tables give at its own
+/// drain voltage, and the cascode branches carry what the sources leave.
 pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<State> {
     let vdd = corner.vdd;
     let devices_corner = corner.devices();
-    let bias = amplifier.design.unit_current * bias_scale(amplifier.rb, corner);
+    let bias = amplifier.design.unit_current * amplifier.design.bias_fraction * bias_scale(amplifier.rb, corner);
     let startup = tables.density_at_vgs(MosType::Pfet, &devices_corner, NARROW_CURVE, STARTUP_PFET.1, vdd)?
         * STARTUP_PFET.0 as f64
         / 1000.0
         / STARTUP_STACK;
 
-    let look = |name: &'static str, vds: f64, source_body: f64| -> Result<Operating> {
+    let finish = |name: &'static str, point: Point, current: f64, vds: f64, source_body: f64| -> Operating {
         let device = amplifier.device(name);
         let mos = device.role.mos;
-        let current = if device.units > 0.0 { device.units * bias } else { startup };
-        let fingers = device.m as f64;
         let width = device.width as f64 / 1000.0;
-        let point = tables
-            .at_density(mos, &devices_corner, device.width, device.length, vds, current / (width * fingers))
-            .map_err(|error| Error::Parameter(format!("{name} at {}: {error}", corner.name)))?;
+        let fingers = device.m as f64;
         let (junction, overlap) = diffusion(mos, width);
         let gm = point.gm_id * current;
-        Ok(Operating {
+        Operating {
             name,
             current,
             vgs: point.vgs + body_shift(mos, source_body),
             vds,
-            vdsat: (point.vgs - point.vth).max(4.0 * thermal_voltage(corner.temp)),
+            vdsat: saturation_voltage(point.gm_id, corner.temp),
             gm,
             gds: gm / point.gm_gds,
             gm_id: point.gm_id,
             cgg: point.cgg_w * width * fingers,
             junction: junction * fingers,
             overlap: overlap * fingers,
-        })
+        }
+    };
+    let at = |name: &str| {
+        let device = amplifier.device(name);
+        (device.role.mos, device.width, device.length, device.width as f64 / 1000.0 * device.m as f64)
+    };
+    let by_current = |name: &'static str, current: f64, vds: f64, source_body: f64| -> Result<Operating> {
+        let (mos, width, length, total) = at(name);
+        if !(current > 0.0) {
+            return Err(Error::Parameter(format!("{name} at {} carries no current", corner.name)));
+        }
+        let point = tables
+            .at_density(mos, &devices_corner, width, length, vds, current / total)
+            .map_err(|error| Error::Parameter(format!("{name} at {}: {error}", corner.name)))?;
+        Ok(finish(name, point, current, vds, source_body))
+    };
+    let by_gate = |name: &'static str, vgs: f64, vds: f64| -> Result<Operating> {
+        let (mos, width, length, total) = at(name);
+        let point = tables
+            .at_vgs(mos, &devices_corner, width, length, vds, vgs)
+            .map_err(|error| Error::Parameter(format!("{name} at {}: {error}", corner.name)))?;
+        Ok(finish(name, point, point.id_w * total, vds, 0.0))
+    };
+    let diode = |name: &'static str, current: f64| -> Result<Operating> {
+        let first = by_current(name, current, 0.9, 0.0)?;
+        by_current(name, current, first.vgs, 0.0)
     };
 
-    // Node voltages, settled by repeated lookups at the last drain voltages
+    // Node voltages, settled by repeated lookups at the last ones
     let mut fold = vdd - 0.3;
     let mut mirror = 0.5;
     let mut cascode_source = 0.2;
     let mut tail = input - 0.6;
+    let mut vbn = 0.7;
+    let mut vbpc = vdd - 1.2;
+    let mut vbnc = 1.0;
     let mut ops = Vec::new();
-    for _ in 0..4 {
+    for _ in 0..5 {
         ops.clear();
-        let diode = |name: &'static str| -> Result<Operating> {
-            let first = look(name, 0.9, 0.0)?;
-            look(name, first.vgs, 0.0)
-        };
-        let mb1 = diode("MB1")?;
-        let mb4 = diode("MB4")?;
-        let mb6 = diode("MB6")?;
-        let mb8 = diode("MB8")?;
-        let mb10 = diode("MB10")?;
-        let vbp = vdd - mb4.vgs;
-        let vbn = mb6.vgs;
-        let vbpc = vdd - mb8.vgs;
-        let vbnc = mb10.vgs;
+        let mb1 = diode("MB1", bias)?;
+        let mb4 = diode("MB4", bias)?;
+        let source_gate = mb4.vgs;
+        let vbp = vdd - source_gate;
+        let mb5 = by_gate("MB5", source_gate, vdd - vbn)?;
+        let mb6 = diode("MB6", mb5.current)?;
+        vbn = mb6.vgs;
+        let mb7 = by_gate("MB7", vbn, vbpc)?;
+        let mb8 = diode("MB8", mb7.current)?;
+        vbpc = vdd - mb8.vgs;
+        let mb9 = by_gate("MB9", source_gate, vdd - vbnc)?;
+        let mb10 = diode("MB10", mb9.current)?;
+        vbnc = mb10.vgs;
         let rs = bias * resistance(amplifier.rb, corner.res, corner.temp);
 
-        let m5 = look("M5", fold - mirror, vdd - fold)?;
-        let m9 = look("M9", cascode_source, 0.0)?;
-        let m7 = look("M7", m9.vgs - cascode_source, cascode_source)?;
-        let m11 = look("M11", input, 0.0)?;
-        let m1 = look("M1", fold - tail, tail)?;
+        let m0 = by_gate("M0", vbn, tail)?;
+        let m3 = by_gate("M3", source_gate, vdd - fold)?;
+        let m12 = by_gate("M12", source_gate, vdd - input)?;
+        let pair = m0.current / 2.0;
+        let cascode = m3.current - pair;
+        let m1 = by_current("M1", pair, fold - tail, tail)?;
+        let m5 = by_current("M5", cascode, fold - mirror, vdd - fold)?;
+        let m9 = by_current("M9", cascode, cascode_source, 0.0)?;
+        let m7 = by_current("M7", cascode, m9.vgs - cascode_source, cascode_source)?;
+        let m11 = by_current("M11", m12.current, input, 0.0)?;
         let x = m11.vgs;
 
         fold = vbpc + m5.vgs;
@@ -430,28 +513,28 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
         cascode_source = (vbnc - m7.vgs).max(0.0);
         tail = input - m1.vgs;
 
-        ops.push(look("M0", tail, 0.0)?);
+        ops.push(m0);
         ops.push(m1.clone());
         ops.push(Operating { name: "M2", ..m1 });
-        ops.push(look("M3", vdd - fold, 0.0)?);
-        ops.push(look("M4", vdd - fold, 0.0)?);
+        ops.push(m3.clone());
+        ops.push(Operating { name: "M4", ..m3 });
         ops.push(m5);
-        ops.push(look("M6", fold - x, vdd - fold)?);
+        ops.push(by_current("M6", cascode, fold - x, vdd - fold)?);
         ops.push(m7);
-        ops.push(look("M8", x - cascode_source, cascode_source)?);
+        ops.push(by_current("M8", cascode, x - cascode_source, cascode_source)?);
         ops.push(m9);
-        ops.push(look("M10", cascode_source, 0.0)?);
+        ops.push(by_current("M10", cascode, cascode_source, 0.0)?);
         ops.push(m11);
-        ops.push(look("M12", vdd - input, 0.0)?);
+        ops.push(m12);
         ops.push(mb1.clone());
-        ops.push(look("MB2", vbp - rs, rs)?);
-        ops.push(look("MB3", vdd - mb1.vgs, 0.0)?);
+        ops.push(by_current("MB2", bias, vbp - rs, rs)?);
+        ops.push(by_current("MB3", bias, vdd - mb1.vgs, 0.0)?);
         ops.push(mb4);
-        ops.push(look("MB5", vdd - vbn, 0.0)?);
+        ops.push(mb5);
         ops.push(mb6);
-        ops.push(look("MB7", vbpc, 0.0)?);
+        ops.push(mb7);
         ops.push(mb8);
-        ops.push(look("MB9", vdd - vbnc, 0.0)?);
+        ops.push(mb9);
         ops.push(mb10);
     }
     Ok(State { bias, startup, devices: ops })
@@ -476,6 +559,15 @@ pub struct LoopModel {
     pub fold_mirror: f64,
     pub mirror:      f64,
     pub mirror_drain: f64,
+    /// Conductances at the first-stage output and the output, M11's gm and
+    /// its gate-drain capacitance, and the capacitance at the node between
+    /// Rz and Cc, for the solve of the output network.
+    pub first_conductance:  f64,
+    pub output_conductance: f64,
+    pub second_gm:          f64,
+    pub bridge:             f64,
+    pub middle_node:        f64,
+    pub first_gm:           f64,
 }
 
 pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) -> LoopModel {
@@ -495,7 +587,11 @@ pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) 
     let miller = mim(amplifier.cc_side, corner.cap);
     let nulling = resistance(amplifier.rz, corner.res, corner.temp);
     let c1 = EXTRA_CAPACITANCE * (op("M11").cgg + drain("M6") + drain("M8"));
-    let cl = LOAD + EXTRA_CAPACITANCE * (drain("M11") + drain("M12"));
+    let c1 = c1 + EXTRA_CAPACITANCE * RESISTOR_WIDTH_EFFECTIVE * (amplifier.rz as f64 / 1000.0 + 2.08) * 0.106e-15 / 2.0;
+    // The follower's output also drives INN, whose gate sees the pair's two
+    // gate-source capacitances in series through the tail, and M1's overlap.
+    let input = op("M1").cgg / 2.0 + op("M1").overlap;
+    let cl = LOAD + EXTRA_CAPACITANCE * (drain("M11") + drain("M12") + input);
     let gm11 = op("M11").gm;
 
     let p1 = 1.0 / (first_resistance * (c1 + miller * (1.0 + second_gain)) + second_resistance * (cl + miller));
@@ -508,7 +604,16 @@ pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) 
     let mirror = op("M9").gm / (EXTRA_CAPACITANCE * (op("M9").cgg + op("M10").cgg + drain("M5") + drain("M7")));
     let mirror_drain = op("M8").gm / (EXTRA_CAPACITANCE * (drain("M10") + source_side("M8")));
 
+    // Rz's poly over the substrate, half of it on each end
+    let poly = RESISTOR_WIDTH_EFFECTIVE * (amplifier.rz as f64 / 1000.0 + 2.08) * 0.106e-15 / 2.0;
+
     LoopModel {
+        first_conductance: 1.0 / first_resistance,
+        output_conductance: 1.0 / second_resistance,
+        second_gm: gm11,
+        bridge: EXTRA_CAPACITANCE * op("M11").overlap,
+        middle_node: EXTRA_CAPACITANCE * poly,
+        first_gm: op("M1").gm,
         first_gain,
         second_gain,
         miller,
@@ -564,14 +669,37 @@ impl LoopModel {
         self.first_gain * self.second_gain
     }
 
-    /// Loop gain of the unity-gain follower at an angular frequency.
+    /// The first stage's current into x, the output network solved by
+    /// nodes at x, the node between Rz and Cc, and the output.
     fn gain(&self, omega: f64) -> Complex {
         let one = Complex { re: 1.0, im: 0.0 };
         let direct = one.over(root(omega, self.fold));
         let mirrored = one.over(root(omega, self.fold_mirror).times(root(omega, self.mirror)).times(root(omega, self.mirror_drain)));
-        let first = direct.plus(mirrored).scaled(0.5);
-        let poles = root(omega, self.p1).times(root(omega, self.p2)).times(root(omega, self.p3));
-        root(omega, self.zero).over(poles).times(first).scaled(self.dc_gain())
+        let first = direct.plus(mirrored).scaled(0.5 * self.first_gm);
+
+        let real = |re: f64| Complex { re, im: 0.0 };
+        let susceptance = |c: f64| Complex { re: 0.0, im: omega * c };
+        let g = 1.0 / self.nulling;
+        let y = [
+            [
+                real(self.first_conductance + g).plus(susceptance(self.first_node + self.bridge)),
+                real(-g),
+                susceptance(-self.bridge),
+            ],
+            [real(-g), real(g).plus(susceptance(self.miller + self.middle_node)), susceptance(-self.miller)],
+            [
+                real(self.second_gm).plus(susceptance(-self.bridge)),
+                susceptance(-self.miller),
+                real(self.output_conductance).plus(susceptance(self.output_node + self.miller + self.bridge)),
+            ],
+        ];
+        // Output by Cramer's rule, with the current drawn out of x
+        let whole = determinant(&y);
+        let mut output = y;
+        for (row, injected) in output.iter_mut().zip([first.scaled(-1.0), real(0.0), real(0.0)]) {
+            row[2] = injected;
+        }
+        determinant(&output).over(whole)
     }
 
     /// Crossover in Hz and phase margin in degrees. With several crossings
@@ -606,6 +734,14 @@ impl LoopModel {
             }
         }
     }
+}
+
+fn determinant(m: &[[Complex; 3]; 3]) -> Complex {
+    let minor = |a: usize, b: usize, c: usize, d: usize| m[1][a].times(m[2][b]).plus(m[1][c].times(m[2][d]).scaled(-1.0));
+    m[0][0]
+        .times(minor(1, 2, 2, 1))
+        .plus(m[0][1].times(minor(0, 2, 2, 0)).scaled(-1.0))
+        .plus(m[0][2].times(minor(0, 1, 1, 0)))
 }
 
 fn magnitude(value: Complex) -> f64 {
@@ -687,7 +823,7 @@ fn saturated(name: &str) -> bool {
 
 pub fn supply_current(state: &State) -> f64 {
     let op = |name: &str| state.op(name).current;
-    op("M3") + op("M4") + op("M12") + op("MB3") + op("MB4") + op("MB5") + op("MB7") + op("MB9") + state.startup
+    op("M3") + op("M4") + op("M12") + op("MB3") + op("MB4") + op("MB5") + op("MB8") + op("MB9") + state.startup
 }
 
 pub fn predict(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<(Prediction, State)> {

@@ -177,35 +177,55 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
     );
     let _ = writeln!(
         out,
-        "Every current is a whole number of units of the beta multiplier's current,\n\
-         which scales with the absolute temperature over the bias resistor. The\n\
-         resistors follow the kit's equation for ``res_xhigh_po_0p69`` with its body\n\
-         temperature coefficient, which ngspice drops, and the Miller capacitor the\n\
-         kit's ``cap_mim_m3_1`` at its corner. Each sized device is looked up at each\n\
-         corner by its current density and drain voltage, between the tables' swept\n\
-         widths of 1 and 2 µm and drain voltages of 0.2 and 0.9 V. The body effect of\n\
-         the pair and the cascodes is a hand estimate with the kit's k1. Device\n\
-         capacitances on every node are taken {:.0} % larger, with the drain junctions of\n\
-         the kit's 0.29 µm diffusion at zero bias, and the load is {:.0} pF.\n",
+        "Every current is a whole number of units mirrored from the beta multiplier,\n\
+         whose current follows the absolute temperature over its resistor. At every\n\
+         corner each mirror draws what its diode's gate voltage gives at its own drain\n\
+         voltage, and every other device is looked up at the current that it carries,\n\
+         between the tables' swept widths of 1 and 2 µm and drain voltages of 0.2 and\n\
+         0.9 V. The resistors follow the kit's equation for ``res_xhigh_po_0p69`` with\n\
+         its body temperature coefficient, which ngspice drops, and the Miller\n\
+         capacitor the kit's ``cap_mim_m3_1`` at its corner. The body effect of the\n\
+         pair, the cascodes and MB2 is a hand estimate with the kit's k1. Device\n\
+         capacitances on every node are taken {:.0} % larger, with the drain junctions\n\
+         of the kit's 0.29 µm diffusion at zero bias. The load is {:.0} pF, and the\n\
+         follower's output also drives the pair's input capacitance.\n",
         (EXTRA_CAPACITANCE - 1.0) * 100.0,
         LOAD * 1e12
     );
     let _ = writeln!(
         out,
-        "The loop gain of the unity-gain follower holds the dominant pole, the second\n\
-         pole, the third pole of Rz and the first-stage output, the nulling zero, the\n\
-         folding-node pole of the output side and, for the half of the signal that\n\
-         crosses the mirror, the poles of the input-side folding node, the mirror node\n\
-         and the output-side mirror drain. The crossover is its last 0 dB crossing\n\
-         and the phase margin the least over all crossings. Rz places the zero at\n\
-         the asked ratio to the second pole at {ZERO_CORNER}.\n"
+        "The loop gain of the unity-gain follower is the first stage's current into\n\
+         the network of the first-stage output, Rz, Cc, M11 and the output, solved by\n\
+         nodes. The direct half of that current passes the output-side folding node,\n\
+         and the mirrored half the input-side folding node, the mirror node and the\n\
+         output-side mirror drain, each a pole. The crossover is the last 0 dB\n\
+         crossing and the phase margin the least over all crossings. Rz places the\n\
+         zero at the asked ratio to the second pole at {ZERO_CORNER}.\n"
     );
     let _ = writeln!(
         out,
-        "The search moves one variable at a time over a fixed grid from each of two\n\
+        "The sizing keeps to the following rules, each of which a simulation of an\n\
+         earlier sizing showed to be needed. M3 and M4 each carry more than the tail,\n\
+         since a follower whose sources carry less holds a second operating point\n\
+         with both folding nodes low and the output at VDD, which one of 40 Monte\n\
+         Carlo samples found. No finger is narrower than the tables' 1 µm, since the\n\
+         tables cannot predict it and a mirror of narrow and wide fingers lost 28 %\n\
+         of its current. No length is under 0.35 µm. A sizing with M11 at 0.15 µm\n\
+         simulated 56.7° of phase margin at tt against 67.2° predicted, and the\n\
+         tables' gm, the model's internal one, overstates the terminal gm most at\n\
+         short lengths. The saturation voltage is\n\
+         2 ID/gm, and no less than four thermal voltages, as M3 at 50 mV over the\n\
+         model's VGS less VTH was simulated in the triode region. The zero is placed\n\
+         no lower than the second pole at {ZERO_CORNER}. Those simulations were of\n\
+         sizings that these rules now refuse and are not repeated by any target.\n"
+    );
+    let _ = writeln!(
+        out,
+        "The search moves one variable at a time over a fixed grid from each of four\n\
          starting designs and keeps the design of the greatest least margin, blended\n\
-         over the targets within {SOFTNESS} of margin. It then reduces the gate area while\n\
-         the least margin keeps {:.0} % of its value.\n",
+         over the targets within {SOFTNESS} of margin. It then moves on the plain least\n\
+         margin, and finally reduces the gate area while the least margin keeps {:.0} %\n\
+         of its value.\n",
         (1.0 - AREA_SLACK) * 100.0
     );
 
@@ -265,6 +285,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         vec!["Cascode branch, M5 to M10".to_string(), format!("{} units", design.cascode_units)],
         vec!["Second stage, M11 and M12".to_string(), format!("{} units", design.load_units)],
         vec!["Headroom of M3 and M9 at tt".to_string(), format!("{:.3} V", design.headroom)],
+        vec!["Beta multiplier current".to_string(), format!("{} of a unit", design.bias_fraction)],
         vec!["Cc".to_string(), format!("{:.3} pF, {} µm square", amplifier.miller() * 1e12, microns(amplifier.cc_side))],
         vec!["Zero over second pole asked".to_string(), format!("{:.2} at {ZERO_CORNER}", design.zero_ratio)],
         vec!["Rz".to_string(), format!("{:.0} Ω, L = {} µm", amplifier.rz_ohms(), microns(amplifier.rz))],
@@ -277,7 +298,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         let index = group.index();
         rows.push(vec![
             format!("Group {}", group_label(group)),
-            format!("gm/ID {:.0} /V, L = {} µm", design.gm_id[index], microns(design.length[index])),
+            format!("gm/ID {:.1} /V, L = {} µm", design.gm_id[index], microns(design.length[index])),
         ]);
     }
     table(&mut out, &["Variable", "Value"], &rows);
@@ -294,7 +315,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         "The following table gives every device of ``sizes/opamp.toml`` with its\n\
          current and gm/ID at tt and 0.9 V, and its least saturation margin over every\n\
          corner and input level. The margin is \\|VDS\\| less the saturation voltage,\n\
-         which is \\|VGS\\| less the threshold and no less than four thermal voltages.\n\
+         which is 2 ID/gm and no less than four thermal voltages.\n\
          The start-up devices are switches and are not held to saturation.\n"
     );
     let mut rows = Vec::new();

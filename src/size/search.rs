@@ -188,29 +188,38 @@ pub fn evaluate(tables: &Tables, design: &Design, corners: &[OpampCorner]) -> Re
 // ==== Search ==================================================================
 
 /// The designs that the search starts from: one near strong inversion in
-/// the sources and mirror, one with a weaker mirror and a longer pair.
-pub fn starts() -> [Design; 2] {
+/// the sources and mirror, one with a weaker mirror and a longer pair, and
+/// both again at a smaller unit current in more units.
+pub fn starts() -> [Design; 4] {
     let first = Design {
         unit_current:  2.0e-6,
-        tail_units:    12,
-        cascode_units: 3,
+        tail_units:    8,
+        cascode_units: 5,
         load_units:    10,
         gm_id:         [18.0, 8.0, 12.0, 16.0, 18.0, 12.0, 12.0],
-        length:        [500, 2000, 1000, 500, 500, 2000, 350],
+        length:        [500, 2000, 2000, 500, 500, 2000, 350],
         miller:        1.0e-12,
         zero_ratio:    1.0,
         headroom:      0.05,
+        bias_fraction: 1.0,
     };
     let second = Design {
         gm_id:  [22.0, 8.0, 14.0, 14.0, 20.0, 12.0, 12.0],
-        length: [350, 2000, 1000, 350, 350, 1000, 180],
+        length: [350, 2000, 2000, 350, 350, 2000, 350],
         ..first.clone()
     };
-    [first, second]
+    let finer = |design: &Design| Design {
+        unit_current:  1.25e-6,
+        tail_units:    14,
+        cascode_units: 8,
+        load_units:    16,
+        ..design.clone()
+    };
+    [first.clone(), second.clone(), finer(&first), finer(&second)]
 }
 
-/// Swept lengths of the gm/ID tables, in nm.
-pub const LENGTHS: [i64; 11] = [150, 180, 250, 350, 500, 750, 1000, 1500, 2000, 3000, 4000];
+/// Swept lengths of the gm/ID tables from 0.35 um, in nm.
+pub const LENGTHS: [i64; 8] = [350, 500, 750, 1000, 1500, 2000, 3000, 4000];
 
 /// One variable of the search and its grid.
 struct Axis {
@@ -225,17 +234,18 @@ fn grid(first: f64, last: f64, step: f64) -> Vec<f64> {
 
 fn axes() -> Vec<Axis> {
     let mut axes = vec![
-        Axis { values: grid(1.0, 6.0, 0.25), set: Box::new(|d, v| d.unit_current = v * 1e-6) },
+        Axis { values: grid(1.0, 6.0, 0.05), set: Box::new(|d, v| d.unit_current = v * 1e-6) },
         Axis { values: grid(2.0, 40.0, 2.0), set: Box::new(|d, v| d.tail_units = v as u32) },
         Axis { values: grid(1.0, 12.0, 1.0), set: Box::new(|d, v| d.cascode_units = v as u32) },
         Axis { values: grid(1.0, 40.0, 1.0), set: Box::new(|d, v| d.load_units = v as u32) },
-        Axis { values: grid(0.3, 3.0, 0.05), set: Box::new(|d, v| d.miller = v * 1e-12) },
-        Axis { values: grid(0.6, 2.0, 0.05), set: Box::new(|d, v| d.zero_ratio = v) },
+        Axis { values: grid(0.3, 3.0, 0.025), set: Box::new(|d, v| d.miller = v * 1e-12) },
+        Axis { values: grid(1.0, 2.0, 0.05), set: Box::new(|d, v| d.zero_ratio = v) },
         Axis { values: grid(0.05, 0.3, 0.025), set: Box::new(|d, v| d.headroom = v) },
+        Axis { values: vec![0.5, 1.0], set: Box::new(|d, v| d.bias_fraction = v) },
     ];
     for group in GROUPS {
         let index = group.index();
-        axes.push(Axis { values: grid(5.0, 25.0, 1.0), set: Box::new(move |d, v| d.gm_id[index] = v) });
+        axes.push(Axis { values: grid(5.0, 25.0, 0.5), set: Box::new(move |d, v| d.gm_id[index] = v) });
         axes.push(Axis {
             values: LENGTHS.iter().map(|&length| length as f64).collect(),
             set:    Box::new(move |d, v| d.length[index] = v as i64),
@@ -285,7 +295,8 @@ fn descend(
 }
 
 /// The design of the greatest least margin that the search reaches from
-/// each start, the first start's on a tie, then made smaller while its
+/// each start that can be evaluated, the first start's on a tie, and a
+/// failure when none can. It is then made smaller while its
 /// least margin keeps three quarters of that. The starts run on threads of
 /// their own and meet only at the end, so the outcome is that of one thread.
 pub fn search(tables: &Tables, corners: &[OpampCorner]) -> Result<Evaluation> {
@@ -306,13 +317,21 @@ pub fn search(tables: &Tables, corners: &[OpampCorner]) -> Result<Evaluation> {
         runs.into_iter().map(|run| run.join().expect("a search thread panicked")).collect()
     });
     let mut best: Option<(Design, Evaluation)> = None;
+    let mut refusals = Vec::new();
     for outcome in outcomes {
-        let (design, evaluation) = outcome?;
+        let (design, evaluation) = match outcome {
+            Ok(found) => found,
+            Err(error) => {
+                refusals.push(error.to_string());
+                continue;
+            }
+        };
         if best.as_ref().map_or(true, |(_, held)| evaluation.objective() > held.objective()) {
             best = Some((design, evaluation));
         }
     }
-    let (design, best) = best.expect("there is a start");
+    let (design, best) = best.ok_or_else(|| Error::Parameter(format!("no design was found: {}", refusals.join("; "))))?;
+    let (design, best) = descend(tables, corners, design, best, |trial, held| trial.score() > held.score() + 1e-9);
 
     let floor = if best.score() > 0.0 { best.score() * (1.0 - AREA_SLACK) } else { best.score() };
     let (_, smallest) = descend(tables, corners, design, best, |trial, held| {

@@ -337,6 +337,41 @@ impl Tables {
         Ok(Point { gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
     }
 
+    /// The point of a device at a |VGS|, for a mirror whose gate a diode
+    /// sets. Widths and drain voltages blend as in at_density.
+    pub fn at_vgs(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vds: f64, vgs: f64) -> Result<Point> {
+        let at_vds = |vds_mv: i64| -> Result<Point> {
+            let at_width = |width: i64| -> Result<Point> {
+                let curve = self.curve(mos, corner, width, length, vds_mv)?;
+                by_vgs(curve, vgs).ok_or_else(|| {
+                    Error::Parameter(format!(
+                        "|VGS| of {vgs:.3} V is outside the {} curve at {corner}, W = {} um, L = {} um",
+                        type_name(mos),
+                        width as f64 / 1000.0,
+                        length as f64 / 1000.0
+                    ))
+                })
+            };
+            let width = width.clamp(NARROW_CURVE, WIDE_CURVE);
+            if width == NARROW_CURVE || width == WIDE_CURVE {
+                return at_width(width);
+            }
+            let t = (width - NARROW_CURVE) as f64 / (WIDE_CURVE - NARROW_CURVE) as f64;
+            let (a, b) = (at_width(NARROW_CURVE)?, at_width(WIDE_CURVE)?);
+            Ok(Point { id_w: (a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp(), gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+        };
+        let vds_mv = (vds * 1000.0).round() as i64;
+        if vds_mv <= LOW_VDS {
+            return at_vds(LOW_VDS);
+        }
+        if vds_mv >= HIGH_VDS {
+            return at_vds(HIGH_VDS);
+        }
+        let t = (vds_mv - LOW_VDS) as f64 / (HIGH_VDS - LOW_VDS) as f64;
+        let (a, b) = (at_vds(LOW_VDS)?, at_vds(HIGH_VDS)?);
+        Ok(Point { id_w: (a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp(), gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+    }
+
     /// The current density at a |VGS| on a swept curve, for a diode sized to
     /// a gate voltage.
     pub fn density_at_vgs(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vgs: f64) -> Result<f64> {
@@ -374,6 +409,22 @@ pub fn by_density(curve: &[Point], id_w: f64) -> Option<Point> {
         }
     }
     None
+}
+
+/// The point of a curve at a |VGS|, linear between the swept points and
+/// with ID/W in its logarithm.
+pub fn by_vgs(curve: &[Point], vgs: f64) -> Option<Point> {
+    let above = curve.iter().position(|point| point.vgs >= vgs).filter(|&k| k > 0)?;
+    let (low, high) = (curve[above - 1], curve[above]);
+    if low.id_w <= 0.0 || high.id_w <= 0.0 {
+        return None;
+    }
+    let t = (vgs - low.vgs) / (high.vgs - low.vgs);
+    Some(Point {
+        id_w: (low.id_w.ln() * (1.0 - t) + high.id_w.ln() * t).exp(),
+        gm_id: mix(low.gm_id, high.gm_id, t),
+        ..low.towards(&high, t, t)
+    })
 }
 
 impl Point {

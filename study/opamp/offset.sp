@@ -6,6 +6,12 @@
 
 .temp 27
 
+* Under some samples the first Newton steps overflow the power term of the
+* kit's resistor equation and ngspice prints an error before gmin stepping
+* recovers (seed 18 of the first sizing). Source stepping alone reaches the
+* same operating point, within 1 nV, with no error to read past.
+.options gminsteps=0
+
 .param supply = 1.8
 .param load   = 2p
 

@@ -42,8 +42,10 @@ generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
 `signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
 netlister and LEF. `make test` also runs the bench tests of
 `tests/bench/`, the binary test of `tests/binary/`, the test of the gm/ID
-table writer in `tests/gmid/` and the test of the amplifier's loop probe in
-`tests/opamp/`. `.ci/run` installs
+table writer in `tests/gmid/` and the tests of the amplifier's loop probe
+and second-source record in `tests/opamp/`. It writes the gm/ID tables
+before `cargo test`, whose sizing test reruns `trillage size` on them.
+`.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
 creates `$HOME/.xschem` and calls `make test`.
 
@@ -95,7 +97,8 @@ The LEF writer removes it.
 | `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
 | `src/records.rs`            | whitespace-separated records of the table readers  |
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
-| `src/size/`                 | gm/ID table reader, interpolation and sizer        |
+| `src/size/`                 | gm/ID tables, device sizer and amplifier sizing    |
+| `sizes/`                    | amplifier sizes and their second-source record     |
 | `study/gmid/`               | the ngspice sweep that writes the gm/ID tables     |
 | `study/opamp/`              | loop and offset decks of the column amplifier      |
 | `lef/`                      | committed LEF views of the catalogue cells         |
@@ -139,6 +142,18 @@ by running seed 1 twice, and prints each offset, their mean and their
 standard deviation. Its 41 ngspice runs took 2 min 14 s and 2 min 27 s in two
 runs of `make -j 2`. Both take another sizes file as `SIZES=FILE`, and
 neither is part of `make`.
+
+`trillage size` sizes the column amplifier and its bias from the gm/ID
+tables, predicts every sizing target at the 15 corners of
+`signoff/opamp.limits.toml` and at inputs of 0.8, 0.9 and 1.2 V, and writes
+`sizes/opamp.toml` and the report "Column amplifier sizing, report". Given
+`--second-source sizes/opamp_check.toml`, the report compares its prediction
+with the simulated figures that `make opamp-check` records from `make
+opamp-loop` and `make opamp-offset`. `make opamp-sizing-update` runs all
+three in turn, for committing together. `cargo test` reruns the search and
+fails unless both files equal the committed ones and the record names the
+committed sizes by their hash. `cargo test --release --test opamp_sizing`
+took 1 min 58 s on this machine with all eight cores.
 
 ## 5 Status
 
@@ -195,6 +210,7 @@ arrays, mirrors and pair in "MOS arrays, mirrors and pair, datasheet", and
 the deep n-well pocket, `ndiffpair_dnw` and the ring check in "Deep n-well
 pocket and guard-ring check, datasheet", and the resistor string, the MIM
 array, the choice of the MIM unit and the corrected resistor model in
-"Resistor string and MIM array, datasheet", and the gm/ID tables and the
-sizer in "gm/ID tables and sizer, datasheet". The review findings with the
+"Resistor string and MIM array, datasheet", the gm/ID tables and the
+sizer in "gm/ID tables and sizer, datasheet", and the amplifier's sizing
+with its second sources in "Column amplifier sizing, report". The review findings with the
 tests that cover them are in "Trillage design review findings".
