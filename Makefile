@@ -216,7 +216,8 @@ opamp-check:
 	mkdir -p $(OPAMP)
 	$(MAKE) -s --no-print-directory opamp-loop > $(OPAMP)/loop.txt || { cat $(OPAMP)/loop.txt; exit 1; }
 	$(MAKE) -s --no-print-directory -j 2 opamp-offset > $(OPAMP)/offset.txt || { cat $(OPAMP)/offset.txt; exit 1; }
-	study/opamp/record.sh $(SIZES) $(OPAMP)/loop.txt $(OPAMP)/offset.txt $(words $(SEEDS)) > $(OPAMP)/opamp_check.toml
+	study/opamp/record.sh $(SIZES) $(OPAMP)/loop.txt $(OPAMP)/offset.txt $(words $(SEEDS)) \
+	    $(OPAMP)/loop/input_0.9/op.txt > $(OPAMP)/opamp_check.toml
 	mv $(OPAMP)/opamp_check.toml sizes/opamp_check.toml
 
 # A new sizing: the sizes, their second sources, then the report with them

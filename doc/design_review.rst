@@ -65,10 +65,10 @@ or layout yet. The findings and their cover are as follows.
      - major
      - The sizing sums σ over every signal device and targets 1.5 mV.
      - Bench ``offset`` over 40 samples, and a sizing test against Monte Carlo.
-     - The sizing sums every signal device with the kit's size factor
-       ("Column amplifier sizing, report", section 7), and a 40-sample Monte
-       Carlo of the netlister's ``opamp`` is its second source (section 8).
-       The bench is not yet run.
+     - The sizing sums every signal device with the kit's size factor and
+       predicts 1.378 mV, and a 40-sample Monte Carlo of the netlister's
+       ``opamp`` gave 1.354 mV ("Column amplifier sizing, report", sections 7
+       and 8). The bench is not yet run.
    * - R4
      - A dead bias passes every row. A 10 µs VDD ramp left 5 pA at −40 °C.
      - major
@@ -138,9 +138,10 @@ or layout yet. The findings and their cover are as follows.
        least margin of all crossings. Then bench ``loop`` at every corner and
        fault ``miller_quarter``.
      - The sizing meets 65° nominal and 58° at every corner and input level
-       ("Column amplifier sizing, report", section 2), and the loop probe at
-       tt is its second source (section 8). The bench and fault are not yet
-       run, as the amplifier is not drawn.
+       ("Column amplifier sizing, report", section 2). At tt it predicts 68.4°
+       and 35.8 MHz, and a loop-probe run of the netlister's ``opamp`` gave
+       66.0° and 37.6 MHz (section 8). The bench and fault are not yet run, as
+       the amplifier is not drawn.
    * - R12
      - ngspice drops the temperature coefficient of ``res_xhigh_po``, so a
        0.69 × 4.6 µm resistor read 14,508 Ω at 27 °C and 14,476 Ω at

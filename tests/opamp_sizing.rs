@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use trillage::size::corners::{bias_scale, mim, mim_side, read_corners, resistance, resistor_length, Level, OpampCorner};
-use trillage::size::opamp::{LoopModel, Prediction};
+use trillage::size::opamp::{size_amplifier, LoopModel, Prediction};
+use trillage::size::search::starts;
 use trillage::size::search::{least, Bound, Scope, TARGETS};
 use trillage::size::report::{difference, read_second_source, AGREEMENT};
 use trillage::size::Tables;
@@ -268,7 +269,9 @@ fn second_source_record_is_read_and_refused_when_short_or_garbled() {
     std::fs::create_dir_all(&folder).expect("temporary folder");
     let good = "sizes_sha256 = \"0f3a84c330fab8d1de856458e2ae661e43669fcc1c03adc15499759db00e74da\"\n\
                 [loop]\ndc_gain_db = 101.7\nugb_mhz = 38.6\npm_deg = 65.3\nidd_ua = 67.7\nibias_ua = 1.05\n\
-                [offset]\nsamples = 40\nsigma_mv = 1.37\nmean_mv = 0.46\n";
+                [offset]\nsamples = 40\nsigma_mv = 1.37\nmean_mv = 0.46\n\
+                [nodes]\nfa = 1.50\nx = 0.89\ntail = 0.31\nma = 0.75\nsa = 0.26\n\
+                vbp = 0.55\nvbn = 0.52\nvbpc = 0.45\nvbnc = 0.99\n";
     let write = |name: &str, text: &str| {
         let path = folder.join(name);
         std::fs::write(&path, text).expect("temporary file");
@@ -281,7 +284,9 @@ fn second_source_record_is_read_and_refused_when_short_or_garbled() {
         let error = read_second_source(&write(name, &text)).expect_err(name).to_string();
         assert!(error.contains(word), "{name}: {error}");
     };
+    assert_eq!(record.nodes[1], ("x".to_string(), 0.89));
     refused("no_margin.toml", good.replace("pm_deg = 65.3\n", ""), "loop.pm_deg");
+    refused("no_tail.toml", good.replace("tail = 0.31\n", ""), "nodes.tail");
     refused("text_margin.toml", good.replace("pm_deg = 65.3", "pm_deg = \"65.3\""), "loop.pm_deg");
     refused("short_hash.toml", good.replace("0f3a84c3", ""), "sizes_sha256");
     refused("garbled.toml", good.replace("[offset]", "[offset"), "garbled.toml");
@@ -295,4 +300,63 @@ fn agreement_is_judged_on_the_simulated_figure_within_fifteen_percent() {
     assert!((difference(85.0, 100.0) + 0.15).abs() < 1e-12);
     assert!(difference(115.1, 100.0).abs() > AGREEMENT && difference(114.9, 100.0).abs() <= AGREEMENT);
     assert!(difference(84.9, 100.0).abs() > AGREEMENT && difference(85.1, 100.0).abs() <= AGREEMENT);
+}
+
+// ==== Loop model ==============================================================
+// Two poles by hand: with Rz = 1/gm11 the zero is gone, and the loop of a
+// Miller amplifier crosses at gm1/(2 pi Cc) = 15.915 MHz when its second pole
+// lies far above. With the second pole on that frequency the crossover falls
+// to x = 0.78615 of it, where x^2 (1 + x^2) = 1, and the margin to
+// 90 - atan(0.78615) = 51.83 degrees.
+
+fn two_pole(second_gm: f64) -> LoopModel {
+    let far = 1e30;
+    LoopModel {
+        first_gm: 100e-6,
+        first_conductance: 1e-9,
+        output_conductance: 1e-9,
+        second_gm,
+        miller: 1e-12,
+        nulling: 1.0 / second_gm,
+        first_node: 1e-15,
+        output_node: 1e-12,
+        fold: far,
+        fold_mirror: far,
+        mirror: far,
+        mirror_drain: far,
+        ..LoopModel::default()
+    }
+}
+
+#[test]
+fn crossover_and_margin_of_two_poles_are_those_by_hand() {
+    let (crossover, margin) = two_pole(1.0).crossover();
+    assert!((crossover / 15.915e6 - 1.0).abs() < 0.01, "far second pole: {crossover} Hz");
+    assert!((margin - 90.0).abs() < 0.5, "far second pole: {margin} degrees");
+
+    let (crossover, margin) = two_pole(1.002e-4).crossover();
+    assert!((crossover / (0.78615 * 15.915e6) - 1.0).abs() < 0.01, "second pole at crossover: {crossover} Hz");
+    assert!((margin - 51.83).abs() < 0.5, "second pole at crossover: {margin} degrees");
+}
+
+// ==== Design rules ============================================================
+
+#[test]
+fn sources_that_carry_no_more_than_the_tail_are_refused() {
+    let corners = read_corners(Path::new(LIMITS)).unwrap_or_else(|error| panic!("{error}"));
+    let tables = Tables::default();
+    let mut design = starts()[0].clone();
+    design.tail_units = 8;
+
+    design.cascode_units = 4;
+    let error = size_amplifier(&tables, &design, &corners).expect_err("M3 carries the tail alone").to_string();
+    assert!(error.contains("not more than the tail's 8"), "{error}");
+
+    design.cascode_units = 5;
+    let error = size_amplifier(&tables, &design, &corners).expect_err("empty tables").to_string();
+    assert!(!error.contains("tail"), "one unit over the tail passes the rule: {error}");
+
+    design.bias_fraction = 0.75;
+    let error = size_amplifier(&tables, &design, &corners).expect_err("a third bias fraction").to_string();
+    assert!(error.contains("neither 1 nor 0.5"), "{error}");
 }

@@ -2,7 +2,7 @@
 // pnp.rs                   Vertical pnp geometry, ports and netlist
 // ------------------------------------------------------------------------------
 
-use trillage::catalogue::{find, Generator};
+use trillage::catalogue::find;
 use trillage::devices::pnp::{pnp, EMITTER_SIDE};
 use trillage::geom::Rect;
 use trillage::netlist::spice;

@@ -75,18 +75,6 @@ pub const GROUPS: [Group; 7] =
     [Group::Pair, Group::Source, Group::Sink, Group::CascodeP, Group::CascodeN, Group::Mirror, Group::Second];
 
 impl Group {
-    pub fn name(&self) -> &'static str {
-        match self {
-            Group::Pair => "pair",
-            Group::Source => "source",
-            Group::Sink => "sink",
-            Group::CascodeP => "pmos_cascode",
-            Group::CascodeN => "nmos_cascode",
-            Group::Mirror => "mirror",
-            Group::Second => "second_stage",
-        }
-    }
-
     pub fn index(&self) -> usize {
         GROUPS.iter().position(|group| group == self).expect("listed")
     }
@@ -94,7 +82,8 @@ impl Group {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Design {
-    /// The beta multiplier's current at tt, 27 C, in A.
+    /// The unit current at tt, 27 C, in A, which the beta multiplier
+    /// carries times the bias fraction.
     pub unit_current:  f64,
     /// M0 in units, even.
     pub tail_units:    u32,
@@ -126,8 +115,6 @@ pub struct Sized {
     pub width:  i64,
     pub length: i64,
     pub m:      u32,
-    /// Drain current in units of the bias current, zero for the start-up.
-    pub units:  f64,
     /// The inversion level asked, where the device was sized by one.
     pub gm_id:  Option<f64>,
 }
@@ -240,9 +227,9 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     }
 
     let mut devices = Vec::new();
-    let mut push = |name: &str, width: i64, length: i64, m: u32, units: f64, gm_id: Option<f64>| {
+    let mut push = |name: &str, width: i64, length: i64, m: u32, gm_id: Option<f64>| {
         let role = ROLES.iter().find(|role| role.name == name).expect("a role of the topology");
-        devices.push(Sized { role, width, length, m, units, gm_id });
+        devices.push(Sized { role, width, length, m, gm_id });
     };
     let own = |name: &str, group_of: Group, current_units: f64| -> Result<(i64, i64, u32)> {
         let (gm_id, length) = group(group_of);
@@ -261,29 +248,29 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     let sink_m = |units: f64| (units * sink_fingers as f64).round() as u32;
     let gm = |g: Group| Some(design.gm_id[g.index()]);
 
-    push("M0", sink_width, sink_length, sink_m(tail), tail, gm(Group::Sink));
-    push("M1", pair.0, pair.1, pair.2, tail / 2.0, gm(Group::Pair));
-    push("M2", pair.0, pair.1, pair.2, tail / 2.0, gm(Group::Pair));
-    push("M3", source_width, source_length, source_m(source_units), source_units, gm(Group::Source));
-    push("M4", source_width, source_length, source_m(source_units), source_units, gm(Group::Source));
-    push("M5", cascode_p.0, cascode_p.1, cascode_p.2, cascode, gm(Group::CascodeP));
-    push("M6", cascode_p.0, cascode_p.1, cascode_p.2, cascode, gm(Group::CascodeP));
-    push("M7", cascode_n.0, cascode_n.1, cascode_n.2, cascode, gm(Group::CascodeN));
-    push("M8", cascode_n.0, cascode_n.1, cascode_n.2, cascode, gm(Group::CascodeN));
-    push("M9", mirror.0, mirror.1, mirror.2, cascode, gm(Group::Mirror));
-    push("M10", mirror.0, mirror.1, mirror.2, cascode, gm(Group::Mirror));
-    push("M11", second.0, second.1, second.2, load, gm(Group::Second));
-    push("M12", source_width, source_length, source_m(load), load, gm(Group::Source));
-    push("MB1", beta_width, BETA_LENGTH, beta_fingers, fraction, Some(BETA_GM_ID));
-    push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, fraction, None);
+    push("M0", sink_width, sink_length, sink_m(tail), gm(Group::Sink));
+    push("M1", pair.0, pair.1, pair.2, gm(Group::Pair));
+    push("M2", pair.0, pair.1, pair.2, gm(Group::Pair));
+    push("M3", source_width, source_length, source_m(source_units), gm(Group::Source));
+    push("M4", source_width, source_length, source_m(source_units), gm(Group::Source));
+    push("M5", cascode_p.0, cascode_p.1, cascode_p.2, gm(Group::CascodeP));
+    push("M6", cascode_p.0, cascode_p.1, cascode_p.2, gm(Group::CascodeP));
+    push("M7", cascode_n.0, cascode_n.1, cascode_n.2, gm(Group::CascodeN));
+    push("M8", cascode_n.0, cascode_n.1, cascode_n.2, gm(Group::CascodeN));
+    push("M9", mirror.0, mirror.1, mirror.2, gm(Group::Mirror));
+    push("M10", mirror.0, mirror.1, mirror.2, gm(Group::Mirror));
+    push("M11", second.0, second.1, second.2, gm(Group::Second));
+    push("M12", source_width, source_length, source_m(load), gm(Group::Source));
+    push("MB1", beta_width, BETA_LENGTH, beta_fingers, Some(BETA_GM_ID));
+    push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, None);
     for name in ["MB6", "MB7"] {
-        push(name, sink_width, sink_length, sink_m(1.0), 1.0, gm(Group::Sink));
+        push(name, sink_width, sink_length, sink_m(1.0), gm(Group::Sink));
     }
     for name in ["MB5", "MB9"] {
-        push(name, source_width, source_length, source_m(1.0), 1.0, gm(Group::Source));
+        push(name, source_width, source_length, source_m(1.0), gm(Group::Source));
     }
     for name in ["MB3", "MB4"] {
-        push(name, source_width, source_length, source_m(fraction), fraction, gm(Group::Source));
+        push(name, source_width, source_length, source_m(fraction), gm(Group::Source));
     }
 
     // Cascode gate diodes: M3 and M9 keep the headroom above saturation at tt.
@@ -302,13 +289,13 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     let vgs_mb10 = n7.vgs + body_shift(MosType::Nfet, drop9) + drop9;
     let mb8 = by_vgs(tables, MosType::Pfet, vsg_mb8, unit)?;
     let mb10 = by_vgs(tables, MosType::Nfet, vgs_mb10, unit)?;
-    push("MB8", mb8.0, mb8.1, mb8.2, 1.0, None);
-    push("MB10", mb10.0, mb10.1, mb10.2, 1.0, None);
+    push("MB8", mb8.0, mb8.1, mb8.2, None);
+    push("MB10", mb10.0, mb10.1, mb10.2, None);
 
-    push("MS1", STARTUP_NFET.0, STARTUP_NFET.1, 1, 0.0, None);
-    push("MS2", STARTUP_NFET.0, STARTUP_NFET.1, 1, 0.0, None);
+    push("MS1", STARTUP_NFET.0, STARTUP_NFET.1, 1, None);
+    push("MS2", STARTUP_NFET.0, STARTUP_NFET.1, 1, None);
     for name in ["MS3", "MS4", "MS5"] {
-        push(name, STARTUP_PFET.0, STARTUP_PFET.1, 1, 0.0, None);
+        push(name, STARTUP_PFET.0, STARTUP_PFET.1, 1, None);
     }
 
     // Beta multiplier resistor from the two gate voltages at tt, MB2's
@@ -383,6 +370,8 @@ pub struct State {
     pub bias:    f64,
     pub startup: f64,
     pub devices: Vec<Operating>,
+    /// Node voltages in V, under the nets' names of the topology.
+    pub nodes:   Vec<(&'static str, f64)>,
 }
 
 impl State {
@@ -478,13 +467,15 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
     let mut vbn = 0.7;
     let mut vbpc = vdd - 1.2;
     let mut vbnc = 1.0;
+    let mut vbp = vdd - 1.2;
+    let mut x = 0.7;
     let mut ops = Vec::new();
     for _ in 0..5 {
         ops.clear();
         let mb1 = diode("MB1", bias)?;
         let mb4 = diode("MB4", bias)?;
         let source_gate = mb4.vgs;
-        let vbp = vdd - source_gate;
+        vbp = vdd - source_gate;
         let mb5 = by_gate("MB5", source_gate, vdd - vbn)?;
         let mb6 = diode("MB6", mb5.current)?;
         vbn = mb6.vgs;
@@ -506,7 +497,7 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
         let m9 = by_current("M9", cascode, cascode_source, 0.0)?;
         let m7 = by_current("M7", cascode, m9.vgs - cascode_source, cascode_source)?;
         let m11 = by_current("M11", m12.current, input, 0.0)?;
-        let x = m11.vgs;
+        x = m11.vgs;
 
         fold = vbpc + m5.vgs;
         mirror = m9.vgs;
@@ -537,7 +528,18 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
         ops.push(mb9);
         ops.push(mb10);
     }
-    Ok(State { bias, startup, devices: ops })
+    let nodes = vec![
+        ("fa", fold),
+        ("x", x),
+        ("tail", tail),
+        ("ma", mirror),
+        ("sa", cascode_source),
+        ("VBP", vbp),
+        ("VBN", vbn),
+        ("VBPC", vbpc),
+        ("VBNC", vbnc),
+    ];
+    Ok(State { bias, startup, devices: ops, nodes })
 }
 
 // ==== Small signal ============================================================
@@ -707,8 +709,8 @@ impl LoopModel {
     pub fn crossover(&self) -> (f64, f64) {
         let points_per_decade = 100;
         let (start, decades) = (1.0_f64, 11);
-        let mut phase = 0.0;
         let mut last = self.gain(2.0 * std::f64::consts::PI * start);
+        let mut phase = last.im.atan2(last.re);
         let mut previous_frequency = start;
         let mut crossings: Vec<(f64, f64)> = Vec::new();
         for k in 1..=(points_per_decade * decades) {

@@ -73,6 +73,8 @@ pub struct SecondSource {
     pub samples:      i64,
     pub sigma_mv:     f64,
     pub mean_mv:      f64,
+    /// Node voltages of the loop run's operating point, in V.
+    pub nodes:        Vec<(String, f64)>,
 }
 
 pub fn read_second_source(path: &Path) -> Result<SecondSource> {
@@ -93,7 +95,12 @@ pub fn read_second_source(path: &Path) -> Result<SecondSource> {
         .filter(|hash| hash.len() == 64 && hash.chars().all(|c| c.is_ascii_hexdigit()))
         .ok_or_else(|| Error::Parameter(format!("{file} has no sizes_sha256 of 64 hex digits")))?
         .to_string();
+    let mut nodes = Vec::new();
+    for net in NODES {
+        nodes.push((net.to_string(), number("nodes", &net.to_lowercase())?));
+    }
     Ok(SecondSource {
+        nodes,
         sizes_sha256,
         ugb_mhz: number("loop", "ugb_mhz")?,
         pm_deg: number("loop", "pm_deg")?,
@@ -105,6 +112,9 @@ pub fn read_second_source(path: &Path) -> Result<SecondSource> {
         mean_mv: number("offset", "mean_mv")?,
     })
 }
+
+/// The nets whose voltages the record holds, as the topology names them.
+pub const NODES: [&str; 9] = ["fa", "x", "tail", "ma", "sa", "VBP", "VBN", "VBPC", "VBNC"];
 
 /// The bound within which a prediction and its second source agree.
 pub const AGREEMENT: f64 = 0.15;
@@ -204,20 +214,20 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
     );
     let _ = writeln!(
         out,
-        "The sizing keeps to the following rules, each of which a simulation of an\n\
-         earlier sizing showed to be needed. M3 and M4 each carry more than the tail,\n\
+        "The sizing keeps to five rules. M3 and M4 each carry more than the tail,\n\
          since a follower whose sources carry less holds a second operating point\n\
          with both folding nodes low and the output at VDD, which one of 40 Monte\n\
          Carlo samples found. No finger is narrower than the tables' 1 µm, since the\n\
          tables cannot predict it and a mirror of narrow and wide fingers lost 28 %\n\
-         of its current. No length is under 0.35 µm. A sizing with M11 at 0.15 µm\n\
-         simulated 56.7° of phase margin at tt against 67.2° predicted, and the\n\
-         tables' gm, the model's internal one, overstates the terminal gm most at\n\
-         short lengths. The saturation voltage is\n\
-         2 ID/gm, and no less than four thermal voltages, as M3 at 50 mV over the\n\
-         model's VGS less VTH was simulated in the triode region. The zero is placed\n\
-         no lower than the second pole at {ZERO_CORNER}. Those simulations were of\n\
-         sizings that these rules now refuse and are not repeated by any target.\n"
+         of its current. No length is under 0.35 µm, since a sizing with M11 at\n\
+         0.15 µm simulated 56.7° of phase margin at tt against 67.2° predicted, and\n\
+         the tables' gm, the model's internal one, overstates the terminal gm most\n\
+         at short lengths. The saturation voltage is 2 ID/gm, and no less than four\n\
+         thermal voltages, since M3 at 50 mV over the model's VGS less VTH was\n\
+         simulated in the triode region. These four simulations were of earlier\n\
+         sizings that the rules now refuse, and no target repeats them. The zero is\n\
+         placed no lower than the second pole at {ZERO_CORNER}, as \"Trillage\n\
+         architecture\", section 7.1, places it on that pole.\n"
     );
     let _ = writeln!(
         out,
@@ -242,7 +252,8 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
          7.2, the least margin over the corners and input levels where it holds, and\n\
          where that margin occurs. A nominal target holds at tt and 0.9 V. The mirror\n\
          pole target is the project's own, so that the mirror's pole and zero pair\n\
-         stays above the crossover. {verdict}\n"
+         stays above the crossover.\n\n\
+         {verdict}\n"
     );
     let _ = writeln!(
         out,
@@ -490,6 +501,31 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
                 compare("Bias current, µA", p.bias * 1e6, second.ibias_ua, 3),
             ];
             table(&mut out, &["Figure", "Predicted", "Simulated", "Difference", "State"], &rows);
+
+            let _ = writeln!(
+                out,
+                "The following table compares the node voltages at tt and 0.9 V, from\n\
+                 which the saturation margins of section 4 follow, with the loop run's\n\
+                 operating point.\n"
+            );
+            let state = &evaluation.states[nominal];
+            let rows: Vec<Vec<String>> = second
+                .nodes
+                .iter()
+                .filter_map(|(net, simulated)| {
+                    let predicted = state.nodes.iter().find(|(name, _)| name == net)?.1;
+                    Some(vec![
+                        format!("``{net}``"),
+                        format!("{predicted:.3}"),
+                        format!("{simulated:.3}"),
+                        match ((predicted - simulated) * 1e3).round() {
+                            zero if zero == 0.0 => "0".to_string(),
+                            millivolts => format!("{millivolts:+.0}"),
+                        },
+                    ])
+                })
+                .collect();
+            table(&mut out, &["Net", "Predicted V", "Simulated V", "Difference mV"], &rows);
         }
     }
     out

@@ -11,7 +11,7 @@
 use crate::error::{Error, Result};
 use crate::size::corners::OpampCorner;
 use crate::size::opamp::{
-    offset, predict, size_amplifier, small_signal, Amplifier, Design, Group, Prediction, State, GROUPS,
+    offset, predict, size_amplifier, small_signal, Amplifier, Design, Prediction, State, GROUPS,
     INPUT_LEVELS,
 };
 use crate::size::tables::Tables;
@@ -338,8 +338,4 @@ pub fn search(tables: &Tables, corners: &[OpampCorner]) -> Result<Evaluation> {
         trial.score() >= floor && trial.amplifier.gate_area() < held.amplifier.gate_area()
     });
     Ok(smallest)
-}
-
-pub fn group_names() -> Vec<&'static str> {
-    GROUPS.iter().map(Group::name).collect()
 }

@@ -8,11 +8,13 @@ sizes=$1
 loop=$2
 offset=$3
 samples=$4
+nodes=$5
 
 fail() { echo "record.sh: $*" >&2; exit 1; }
 test -s "$sizes" || fail "no sizes file $sizes"
 test -s "$loop" || fail "no loop figures $loop"
 test -s "$offset" || fail "no offset figures $offset"
+test -s "$nodes" || fail "no operating point $nodes"
 
 # ==== Figures =================================================================
 # Each name must appear once with a number. The loop's figures at 0.9 V are
@@ -35,6 +37,13 @@ bias=$(figure ibias_ua "$loop") || exit 1
 sigma=$(figure vos_sigma_mv "$offset") || exit 1
 mean=$(figure vos_mean_mv "$offset") || exit 1
 
+# The loop run's operating point at 0.9 V names the amplifier's nets xamp.NET.
+voltages=""
+for net in fa x tail ma sa vbp vbn vbpc vbnc; do
+    value=$(figure "xamp.$net" "$nodes") || exit 1
+    voltages+=$(printf '%-10s = %s' "$net" "$value")$'\n'
+done
+
 # ==== Record ==================================================================
 
 cat <<RECORD
@@ -42,7 +51,8 @@ cat <<RECORD
 # opamp_check.toml         Simulated second sources of the amplifier sizing
 # ------------------------------------------------------------------------------
 # Written by make opamp-check from the runs of make opamp-loop at 0.9 V and
-# make opamp-offset, on the sizes file whose hash is given.
+# make opamp-offset, on the sizes file whose hash is given. Node voltages
+# are in V.
 
 sizes_sha256 = "$hash"
 
@@ -57,4 +67,7 @@ ibias_ua   = $bias
 samples    = $samples
 sigma_mv   = $sigma
 mean_mv    = $mean
+
+[nodes]
+${voltages%$'\n'}
 RECORD

@@ -12,7 +12,7 @@ sizes="$root/tests/cases/opamp_sizes_draft.toml"
 failures=0
 
 record() {
-    "$root/study/opamp/record.sh" "$sizes" "$1" "$2" 40 > "$scratch/record.toml" 2> "$scratch/error.txt"
+    "$root/study/opamp/record.sh" "$sizes" "$1" "$2" 40 "${3:-$cases/op.txt}" > "$scratch/record.toml" 2> "$scratch/error.txt"
 }
 
 expect() {
@@ -41,6 +41,8 @@ expect "the loop figures are those at 0.9 V" \
     "$(grep -q '^ugb_mhz    = 38.5904$' "$scratch/record.toml" && grep -q '^pm_deg     = 65.3416$' "$scratch/record.toml" && echo yes || echo no)"
 expect "the offset figures and count are recorded" \
     "$(grep -q '^sigma_mv   = 1.3435$' "$scratch/record.toml" && grep -q '^samples    = 40$' "$scratch/record.toml" && echo yes || echo no)"
+expect "the node voltages are those of the operating point" \
+    "$(grep -q '^fa         = 1.501534e+00$' "$scratch/record.toml" && grep -q '^vbnc       = 9.870962e-01$' "$scratch/record.toml" && echo yes || echo no)"
 expect "the sizes are named by their hash" "$(grep -q "^sizes_sha256 = \"$hash\"$" "$scratch/record.toml" && echo yes || echo no)"
 
 # ==== Refusals ================================================================
@@ -61,7 +63,13 @@ refused "an offset run without its sigma" "$cases/loop.txt" "$scratch/no_sigma.t
 refused "an empty loop run" "$scratch/empty.txt" "$cases/offset.txt" "no loop figures"
 refused "a missing offset run" "$cases/loop.txt" "$scratch/absent.txt" "no offset figures"
 
-"$root/study/opamp/record.sh" "$scratch/absent.toml" "$cases/loop.txt" "$cases/offset.txt" 40 > /dev/null 2> "$scratch/error.txt"
+grep -v '^xamp.tail' "$cases/op.txt" > "$scratch/no_tail.txt"
+record "$cases/loop.txt" "$cases/offset.txt" "$scratch/no_tail.txt"
+expect "an operating point without the tail is refused" \
+    "$([ $? -ne 0 ] && grep -q 'no single xamp.tail' "$scratch/error.txt" && echo yes || echo no)"
+
+"$root/study/opamp/record.sh" "$scratch/absent.toml" "$cases/loop.txt" "$cases/offset.txt" 40 "$cases/op.txt" \
+    > /dev/null 2> "$scratch/error.txt"
 expect "a missing sizes file is refused" "$([ $? -ne 0 ] && grep -q 'no sizes file' "$scratch/error.txt" && echo yes || echo no)"
 
 echo "record.sh: $failures failed"
