@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use trillage::size::corners::{bias_scale, mim, mim_side, read_corners, resistance, resistor_length, Level, OpampCorner};
-use trillage::size::opamp::{size_amplifier, LoopModel, Prediction};
+use trillage::size::opamp::{least_saturation, size_amplifier, LoopModel, Operating, Prediction};
 use trillage::size::search::starts;
 use trillage::size::search::{least, Bound, Scope, TARGETS};
 use trillage::size::report::{difference, read_second_source, AGREEMENT};
@@ -359,4 +359,38 @@ fn sources_that_carry_no_more_than_the_tail_are_refused() {
     design.bias_fraction = 0.75;
     let error = size_amplifier(&tables, &design, &corners).expect_err("a third bias fraction").to_string();
     assert!(error.contains("neither 1 nor 0.5"), "{error}");
+}
+
+fn operating(name: &'static str, vds: f64, vdsat: f64) -> Operating {
+    Operating {
+        name,
+        current: 1e-6,
+        vgs: 0.6,
+        vds,
+        vdsat,
+        gm: 20e-6,
+        gds: 0.2e-6,
+        gm_id: 20.0,
+        cgg: 1e-15,
+        junction: 1e-15,
+        overlap: 1e-16,
+    }
+}
+
+#[test]
+fn least_saturation_picks_the_worst_device_first_or_last_and_skips_the_start_up() {
+    let worst = operating("M0", 0.15, 0.12);
+    let others = [operating("M3", 0.30, 0.20), operating("M9", 0.25, 0.10), operating("MS2", 0.01, 0.10)];
+    let mut first = vec![worst.clone()];
+    first.extend(others.iter().cloned());
+    let mut last: Vec<Operating> = others.to_vec();
+    last.push(worst);
+    for devices in [first, last] {
+        let (margin, name) = least_saturation(&devices);
+        assert_eq!(name, "M0");
+        assert!((margin - 0.03).abs() < 1e-12);
+    }
+    let (margin, name) = least_saturation(&[operating("M1", 0.10, 0.12), operating("M2", 0.10, 0.12)]);
+    assert_eq!(name, "M1", "the first of equal margins stands");
+    assert!(margin < 0.0, "a device below saturation reads a negative margin");
 }

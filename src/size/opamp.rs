@@ -823,6 +823,18 @@ fn saturated(name: &str) -> bool {
     !name.starts_with("MS")
 }
 
+/// The least saturation margin of the devices held to saturation and the
+/// first device that has it.
+pub fn least_saturation(devices: &[Operating]) -> (f64, &'static str) {
+    let mut least = (f64::INFINITY, "");
+    for op in devices.iter().filter(|op| saturated(op.name)) {
+        if op.margin() < least.0 {
+            least = (op.margin(), op.name);
+        }
+    }
+    least
+}
+
 pub fn supply_current(state: &State) -> f64 {
     let op = |name: &str| state.op(name).current;
     op("M3") + op("M4") + op("M12") + op("MB3") + op("MB4") + op("MB5") + op("MB8") + op("MB9") + state.startup
@@ -832,12 +844,7 @@ pub fn predict(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
     let state = operate(tables, amplifier, corner, input)?;
     let model = small_signal(amplifier, corner, &state);
     let (crossover, margin_deg) = model.crossover();
-    let mut saturation = (f64::INFINITY, "");
-    for op in state.devices.iter().filter(|op| saturated(op.name)) {
-        if op.margin() < saturation.0 {
-            saturation = (op.margin(), op.name);
-        }
-    }
+    let saturation = least_saturation(&state.devices);
     let prediction = Prediction {
         corner: corner.name.clone(),
         input,

@@ -5,8 +5,9 @@
 // The targets are those of "Trillage architecture", section 7.2. A design
 // scores its least relative margin over every target, corner and input
 // level, so the best design is the one of least shortfall when none meets
-// them all. The search moves one variable at a time over a fixed grid and
-// keeps a move only if the score rises, so a run is repeatable.
+// them all. The search moves one variable at a time over a fixed grid from
+// fixed starts and keeps a move only if its measure rises, so a run is
+// repeatable.
 
 use crate::error::{Error, Result};
 use crate::size::corners::OpampCorner;
