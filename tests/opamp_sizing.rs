@@ -303,9 +303,9 @@ fn agreement_is_judged_on_the_simulated_figure_within_fifteen_percent() {
 }
 
 // ==== Loop model ==============================================================
-// Two poles by hand: with Rz = 1/gm11 the zero is gone, and the loop of a
-// Miller amplifier crosses at gm1/(2 pi Cc) = 15.915 MHz when its second pole
-// lies far above. With the second pole on that frequency the crossover falls
+// Two poles in closed form: with Rz = 1/gm11 the zero is gone, and the loop
+// of a Miller amplifier crosses at gm1/(2 pi Cc) = 15.915 MHz when its second
+// pole lies far above. With the second pole on that frequency the crossover falls
 // to x = 0.78615 of it, where x^2 (1 + x^2) = 1, and the margin to
 // 90 - atan(0.78615) = 51.83 degrees.
 

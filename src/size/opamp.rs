@@ -44,7 +44,7 @@ pub const STARTUP_STACK:  f64 = 3.0;
 pub const MISMATCH_NFET: f64 = 3.356e-3;
 pub const MISMATCH_PFET: f64 = 5.856e-3;
 
-/// Body effect, a hand estimate with the kit's k1 as gamma.
+/// Body effect, a closed-form estimate with the kit's k1 as gamma.
 const GAMMA_NFET:   f64 = 0.54;
 const GAMMA_PFET:   f64 = 0.43;
 const SURFACE_PHI:  f64 = 0.8;

@@ -195,10 +195,10 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
          0.9 V. The resistors follow the kit's equation for ``res_xhigh_po_0p69`` with\n\
          its body temperature coefficient, which ngspice drops, and the Miller\n\
          capacitor the kit's ``cap_mim_m3_1`` at its corner. The body effect of the\n\
-         pair, the cascodes and MB2 is a hand estimate with the kit's k1. Device\n\
-         capacitances on every node are taken {:.0} % larger, with the drain junctions\n\
-         of the kit's 0.29 µm diffusion at zero bias. The load is {:.0} pF, and the\n\
-         follower's output also drives the pair's input capacitance.\n",
+         pair, the cascodes and MB2 is a closed-form estimate with the kit's k1.\n\
+         Device capacitances on every node are taken {:.0} % larger, with the drain\n\
+         junctions of the kit's 0.29 µm diffusion at zero bias. The load is {:.0} pF,\n\
+         and the follower's output also drives the pair's input capacitance.\n",
         (EXTRA_CAPACITANCE - 1.0) * 100.0,
         LOAD * 1e12
     );

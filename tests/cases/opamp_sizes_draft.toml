@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# opamp_sizes_draft.toml   Hand-made amplifier sizes for netlister tests
+# opamp_sizes_draft.toml   Draft amplifier sizes for the netlister tests
 # ------------------------------------------------------------------------------
-# Written by hand to the form that trillage size writes to sizes/opamp.toml.
-# The figures are a rough design, not the sizing's result.
+# A draft in the form that trillage size writes to sizes/opamp.toml, for the
+# netlister's tests. Its figures are a rough design, not the sizing's result.
 
 [bias]
 current_ua = 4.0
