@@ -97,27 +97,25 @@ pub struct Subckt {
 
 /// Nanometres as a micron figure with no trailing zeros.
 pub fn microns(nanometres: i64) -> String {
-    let sign = if nanometres < 0 { "-" } else { "" };
-    let magnitude = nanometres.unsigned_abs();
-    let whole = magnitude / 1000;
-    let fraction = magnitude % 1000;
-    if fraction == 0 {
-        format!("{sign}{whole}")
-    } else {
-        let digits = format!("{fraction:03}");
-        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
-    }
+    decimal(nanometres, 3)
 }
 
 /// Square nanometres as a square-micron figure with no trailing zeros.
 fn square_microns(square_nanometres: i64) -> String {
-    let whole = square_nanometres / 1_000_000;
-    let fraction = square_nanometres % 1_000_000;
+    decimal(square_nanometres, 6)
+}
+
+/// A whole count of 10^-places units as a decimal with no trailing zeros.
+fn decimal(value: i64, places: u32) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    let scale = 10u64.pow(places);
+    let magnitude = value.unsigned_abs();
+    let (whole, fraction) = (magnitude / scale, magnitude % scale);
     if fraction == 0 {
-        format!("{whole}")
+        format!("{sign}{whole}")
     } else {
-        let digits = format!("{fraction:06}");
-        format!("{whole}.{}", digits.trim_end_matches('0'))
+        let digits = format!("{fraction:0width$}", width = places as usize);
+        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
     }
 }
 

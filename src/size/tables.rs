@@ -290,7 +290,7 @@ impl Tables {
         let t = (width - narrow) as f64 / (wide - narrow) as f64;
         Ok(a.towards(&b, t, t))
     }
-    // ==== Lookup by current density =============================================
+    // ==== Lookup by current density or gate voltage ===========================
 
     /// The point of a device carrying ID/W at a finger width, swept length
     /// and any |VDS|. Widths blend linearly as in at_width. |VDS| blends
@@ -304,48 +304,49 @@ impl Tables {
         vds: f64,
         id_w: f64,
     ) -> Result<Point> {
-        let at_vds = |vds_mv: i64| -> Result<Point> {
-            let at_width = |width: i64| -> Result<Point> {
-                let curve = self.curve(mos, corner, width, length, vds_mv)?;
-                by_density(curve, id_w).ok_or_else(|| {
-                    Error::Parameter(format!(
-                        "{id_w:e} A/um is outside the {} curve at {corner}, W = {} um, L = {} um",
-                        type_name(mos),
-                        width as f64 / 1000.0,
-                        length as f64 / 1000.0
-                    ))
-                })
-            };
-            let (narrow, wide) = (NARROW_CURVE, WIDE_CURVE);
-            let width = width.clamp(narrow, wide);
-            if width == narrow || width == wide {
-                return at_width(width);
-            }
-            let t = (width - narrow) as f64 / (wide - narrow) as f64;
-            Ok(at_width(narrow)?.towards(&at_width(wide)?, t, t))
-        };
-        let (low, high) = (LOW_VDS, HIGH_VDS);
-        let vds_mv = (vds * 1000.0).round() as i64;
-        if vds_mv <= low {
-            return at_vds(low);
-        }
-        if vds_mv >= high {
-            return at_vds(high);
-        }
-        let t = (vds_mv - low) as f64 / (high - low) as f64;
-        let (a, b) = (at_vds(low)?, at_vds(high)?);
-        Ok(Point { gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+        let pick = |curve: &[Point]| by_density(curve, id_w);
+        let refused = || format!("{id_w:e} A/um is outside the");
+        let across_width = |a: Point, b: Point, t: f64| a.towards(&b, t, t);
+        let across_vds = |a: Point, b: Point, t: f64| Point { gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) };
+        self.blended(mos, corner, width, length, vds, pick, refused, across_width, across_vds)
     }
 
     /// The point of a device at a |VGS|, for a mirror whose gate a diode
-    /// sets. Widths and drain voltages blend as in at_density.
+    /// sets. Widths and drain voltages blend as in at_density, with ID/W in
+    /// its logarithm.
     pub fn at_vgs(&self, mos: MosType, corner: &Corner, width: i64, length: i64, vds: f64, vgs: f64) -> Result<Point> {
+        let pick = |curve: &[Point]| by_vgs(curve, vgs);
+        let refused = || format!("|VGS| of {vgs:.3} V is outside the");
+        let across = |a: Point, b: Point, t: f64| Point {
+            id_w: (a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp(),
+            gm_id: mix(a.gm_id, b.gm_id, t),
+            ..a.towards(&b, t, t)
+        };
+        self.blended(mos, corner, width, length, vds, pick, refused, across, across)
+    }
+
+    /// A point picked on the curves of the two swept widths and drain
+    /// voltages around a device, and blended between them.
+    #[allow(clippy::too_many_arguments)]
+    fn blended(
+        &self,
+        mos: MosType,
+        corner: &Corner,
+        width: i64,
+        length: i64,
+        vds: f64,
+        pick: impl Fn(&[Point]) -> Option<Point>,
+        refused: impl Fn() -> String,
+        across_width: impl Fn(Point, Point, f64) -> Point,
+        across_vds: impl Fn(Point, Point, f64) -> Point,
+    ) -> Result<Point> {
         let at_vds = |vds_mv: i64| -> Result<Point> {
             let at_width = |width: i64| -> Result<Point> {
                 let curve = self.curve(mos, corner, width, length, vds_mv)?;
-                by_vgs(curve, vgs).ok_or_else(|| {
+                pick(curve).ok_or_else(|| {
                     Error::Parameter(format!(
-                        "|VGS| of {vgs:.3} V is outside the {} curve at {corner}, W = {} um, L = {} um",
+                        "{} {} curve at {corner}, W = {} um, L = {} um",
+                        refused(),
                         type_name(mos),
                         width as f64 / 1000.0,
                         length as f64 / 1000.0
@@ -357,8 +358,7 @@ impl Tables {
                 return at_width(width);
             }
             let t = (width - NARROW_CURVE) as f64 / (WIDE_CURVE - NARROW_CURVE) as f64;
-            let (a, b) = (at_width(NARROW_CURVE)?, at_width(WIDE_CURVE)?);
-            Ok(Point { id_w: (a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp(), gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+            Ok(across_width(at_width(NARROW_CURVE)?, at_width(WIDE_CURVE)?, t))
         };
         let vds_mv = (vds * 1000.0).round() as i64;
         if vds_mv <= LOW_VDS {
@@ -368,8 +368,7 @@ impl Tables {
             return at_vds(HIGH_VDS);
         }
         let t = (vds_mv - LOW_VDS) as f64 / (HIGH_VDS - LOW_VDS) as f64;
-        let (a, b) = (at_vds(LOW_VDS)?, at_vds(HIGH_VDS)?);
-        Ok(Point { id_w: (a.id_w.ln() * (1.0 - t) + b.id_w.ln() * t).exp(), gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) })
+        Ok(across_vds(at_vds(LOW_VDS)?, at_vds(HIGH_VDS)?, t))
     }
 
     /// The current density at a |VGS| on a swept curve, for a diode sized to
