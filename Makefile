@@ -32,6 +32,7 @@ test:
 	tests/gmid/table_awk.sh
 	tests/opamp/loop_probe.sh
 	tests/opamp/record.sh
+	tests/opamp/offset_awk.sh
 	$(MAKE) bench-test
 	$(MAKE) all
 

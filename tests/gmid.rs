@@ -285,3 +285,34 @@ fn density_at_a_gate_voltage_is_read_from_the_high_drain_curve() {
     assert!(tables.density_at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.31).is_err());
     assert!(tables.density_at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.0).is_err());
 }
+
+// ==== Lookup by gate voltage ==================================================
+
+#[test]
+fn gate_voltage_is_found_between_points_with_the_density_in_its_logarithm() {
+    let tables = density_tables();
+    let at = |width, vds, vgs| tables.at_vgs(MosType::Nfet, &tt(), width, 500, vds, vgs);
+
+    let point = at(1000, 0.9, 0.25).expect("between 0.2 and 0.3 V");
+    assert!((point.id_w / 1e-9 - 1.0).abs() < 1e-9, "halfway in VGS is halfway in the logarithm: {}", point.id_w);
+    assert!((point.gm_id - 17.0).abs() < 1e-9);
+    let exact = at(1000, 0.9, 0.2).expect("a table point");
+    assert!((exact.id_w / 1e-10 - 1.0).abs() < 1e-9 && (exact.gm_id - 22.0).abs() < 1e-12);
+
+    assert!((at(1500, 0.9, 0.25).expect("inside").gm_gds - 90.0).abs() < 1e-9, "widths blend");
+    assert!((at(1000, 0.55, 0.25).expect("inside").gm_gds - 60.0).abs() < 1e-9, "drain voltages blend");
+    assert_eq!(at(500, 0.1, 0.25).expect("edge"), at(1000, 0.2, 0.25).expect("edge"), "outside them the edge stands");
+}
+
+#[test]
+fn gate_voltage_outside_the_curve_is_refused() {
+    let tables = density_tables();
+    let at = |vgs| tables.at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.9, vgs);
+    assert!(at(0.3001).is_err(), "just above the top of the curve");
+    assert!(at(0.2999).is_ok(), "just under the top of the curve");
+    assert!(at(0.0).is_err(), "at the foot of the curve, with no point below");
+    assert!(at(0.0001).is_ok(), "just above the foot");
+    let error = at(0.31).expect_err("outside").to_string();
+    assert!(error.contains("0.310 V is outside the nfet curve"), "{error}");
+    assert!(tables.at_vgs(MosType::Pfet, &tt(), 1000, 500, 0.9, 0.25).is_err(), "no PMOS curves");
+}

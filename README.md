@@ -42,8 +42,8 @@ generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
 `signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
 netlister and LEF. `make test` also runs the bench tests of
 `tests/bench/`, the binary test of `tests/binary/`, the test of the gm/ID
-table writer in `tests/gmid/` and the tests of the amplifier's loop probe
-and second-source record in `tests/opamp/`. It writes the gm/ID tables
+table writer in `tests/gmid/` and the tests of the amplifier's loop probe,
+offset summary and second-source record in `tests/opamp/`. It writes the gm/ID tables
 before `cargo test`, whose sizing test reruns `trillage size` on them.
 `.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
