@@ -62,7 +62,7 @@ signoff/primitives.toml --only faults` on the same commit and all eight
 cores, signoff copied the built target folder with the project, so that each
 fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
 caught both faults in 67 s. In the two-core run of section 5 the fault check
-of the primitives took 33 s, and that of the sweep 172 s.
+of the primitives took 37 s, and that of the sweep 160 s.
 
 ## 3 Crates
 
@@ -203,7 +203,7 @@ corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
 | sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
-| `.ci/run` on two cores                                 | 21 min 28 s                                | 60 min       | met     |
+| `.ci/run` on two cores                                 | 20 min 55 s                                | 60 min       | met     |
 
 Every row and cell of the run is given in "Layout primitives, datasheet",
 which `trillage datasheet` generates. The unit cells are described in "MOS
