@@ -298,7 +298,7 @@ struct SizeAsk {
     #[arg(long, default_value = "build/gmid")]
     tables:        PathBuf,
     /// The specification whose corners the sizing holds
-    #[arg(long, default_value = "signoff/opamp.limits.toml")]
+    #[arg(long, default_value = "signoff/opamp_full.limits.toml")]
     limits:        PathBuf,
     /// The sizes file to write
     #[arg(long, default_value = "sizes/opamp.toml")]

@@ -12,7 +12,7 @@ use trillage::size::search::{least, Bound, Scope, TARGETS};
 use trillage::size::report::{difference, read_second_source, AGREEMENT};
 use trillage::size::Tables;
 
-const LIMITS: &str = "signoff/opamp.limits.toml";
+const LIMITS: &str = "signoff/opamp_full.limits.toml";
 
 fn corner(name: &str) -> OpampCorner {
     read_corners(Path::new(LIMITS))

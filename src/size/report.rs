@@ -181,7 +181,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         "``trillage size`` sizes the amplifier of \"Trillage architecture\", section 7.1,\n\
          from the gm/ID tables of ``make gmid`` and writes ``sizes/opamp.toml`` and this\n\
          report. It predicts every figure below at each of the {} corners of\n\
-         ``signoff/opamp.limits.toml`` and at input levels of 0.8, 0.9 and 1.2 V, before\n\
+         ``signoff/opamp_full.limits.toml`` and at input levels of 0.8, 0.9 and 1.2 V, before\n\
          any schematic exists. No figure here is simulated except those of section 8.\n",
         corners.len()
     );

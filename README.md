@@ -145,7 +145,7 @@ neither is part of `make`.
 
 `trillage size` sizes the column amplifier and its bias from the gm/ID
 tables, predicts every sizing target at the 15 corners of
-`signoff/opamp.limits.toml` and at inputs of 0.8, 0.9 and 1.2 V, and writes
+`signoff/opamp_full.limits.toml` and at inputs of 0.8, 0.9 and 1.2 V, and writes
 `sizes/opamp.toml` and the report "Column amplifier sizing, report". Given
 `--second-source sizes/opamp_check.toml`, the report compares its prediction
 with the simulated figures that `make opamp-check` records from `make
