@@ -88,10 +88,11 @@ xschem: $(SCHEMATICS)
 
 # ==== Own checks ==============================================================
 
-# The catalogue states the rings of every cell, and each is proven closed.
-rings: views
-	cells=$$($(TRILLAGE) list --rings) && \
-	    $(TRILLAGE) check rings $$(printf 'build/gds/%s.gds ' $$cells)
+# The catalogue and the sweep state the rings of every cell and the devices
+# that each guards, and each device is proven inside its own closed rings.
+rings: views sweep-views
+	cells=$$($(TRILLAGE) list --rings --sweep $(SWEEP)) && \
+	    $(TRILLAGE) check rings --sweep $(SWEEP) $$(printf 'build/gds/%s.gds ' $$cells)
 
 # ==== Sign-off ================================================================
 

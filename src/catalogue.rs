@@ -4,15 +4,16 @@
 
 use std::rc::Rc;
 
+use crate::check::rings::Stated;
 use crate::devices::contacts::VIA_PAD;
 use crate::devices::mim::MimParams;
 use crate::devices::mos::{mos, MosParams, MosType};
 use crate::devices::pnp::pnp;
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
-use crate::layout::Cell;
+use crate::layout::{Cell, Part};
 use crate::netlist::Subckt;
-use crate::prims::array::{ArrayDevice, MosArray};
+use crate::prims::array::{within_array_range, ArrayDevice, MosArray};
 use crate::prims::mim_array::{mim_array, MimArrayParams};
 use crate::prims::pocket::deep_nwell_pocket;
 use crate::prims::ring::{guard_ring, inner_box, RingKind};
@@ -27,9 +28,26 @@ pub trait Generator {
     fn layout(&self) -> Result<Cell>;
     fn netlist(&self) -> Result<Vec<Subckt>>;
 
-    /// How many tap rings the ring check proves around the devices, resistor
-    /// bodies and MIM plates, nested or side by side.
-    fn rings(&self) -> usize;
+    /// The tap rings that the ring check proves, nested or side by side,
+    /// each with the netlist instances that it guards.
+    fn rings(&self) -> Result<Vec<Stated>>;
+}
+
+/// The instance names of a cell's netlist, in card order.
+fn instances(subckts: &[Subckt]) -> Vec<String> {
+    let mut names = Vec::new();
+    for subckt in subckts {
+        names.extend(subckt.devices.iter().map(|card| card.name.clone()));
+        names.extend(subckt.resistors.iter().map(|card| card.name.clone()));
+        names.extend(subckt.capacitors.iter().map(|card| card.name.clone()));
+        names.extend(subckt.bipolars.iter().map(|card| card.name.clone()));
+    }
+    names
+}
+
+/// One guard ring round every instance of a cell.
+fn guard_ring_round(generator: &dyn Generator, kind: RingKind) -> Result<Vec<Stated>> {
+    Ok(vec![Stated::new("guard", kind, &instances(&generator.netlist()?))])
 }
 
 // ==== MOS unit in its ring ====================================================
@@ -44,13 +62,24 @@ pub struct MosUnit {
 
 pub const MOS_UNIT_PORTS: [&str; 4] = ["D", "G", "S", "B"];
 
+/// The instance name of the unit's one device.
+pub const MOS_UNIT_DEVICE: &str = "M1";
+
+impl MosUnit {
+    /// The unit takes the sizes of the array generator's range only.
+    fn device(&self) -> Result<crate::devices::mos::MosDevice> {
+        within_array_range(self.device).map_err(|error| Error::Parameter(format!("{}: {error}", self.name)))?;
+        mos(self.device)
+    }
+}
+
 impl Generator for MosUnit {
     fn name(&self) -> &str {
         &self.name
     }
 
     fn layout(&self) -> Result<Cell> {
-        let device = mos(self.device)?;
+        let device = self.device()?;
         let extent = device
             .cell
             .bbox()
@@ -64,18 +93,21 @@ impl Generator for MosUnit {
         top.add_pin("G", MET1, device.gate);
         top.add_pin("S", MET1, device.source);
         top.add_pin("B", MET1, ring.segments[0]);
+        for channel in &device.channels {
+            top.mark(MOS_UNIT_DEVICE, Part::Channel, *channel);
+        }
         Ok(at_origin(top))
     }
 
     fn netlist(&self) -> Result<Vec<Subckt>> {
-        let device = mos(self.device)?;
+        let device = self.device()?;
         let mut subckt = Subckt::new(self.name.clone(), &MOS_UNIT_PORTS);
-        subckt.devices.push(device.card("M1", "D", "G", "S", "B"));
+        subckt.devices.push(device.card(MOS_UNIT_DEVICE, "D", "G", "S", "B"));
         Ok(vec![subckt])
     }
 
-    fn rings(&self) -> usize {
-        1
+    fn rings(&self) -> Result<Vec<Stated>> {
+        guard_ring_round(self, self.ring)
     }
 }
 
@@ -223,10 +255,16 @@ impl Generator for ArrayCell {
         Ok(vec![subckt])
     }
 
-    fn rings(&self) -> usize {
+    fn rings(&self) -> Result<Vec<Stated>> {
         match self.enclosure {
-            Enclosure::Ring(_) => 1,
-            Enclosure::Pocket { .. } => 2,
+            Enclosure::Ring(kind) => guard_ring_round(self, kind),
+            Enclosure::Pocket { .. } => {
+                let devices = instances(&self.netlist()?);
+                Ok(vec![
+                    Stated::new("pocket body", RingKind::PTap, &devices),
+                    Stated::new("pocket well", RingKind::NWell, &devices),
+                ])
+            }
         }
     }
 }
@@ -314,8 +352,8 @@ impl Generator for StringCell {
         Ok(vec![subckt])
     }
 
-    fn rings(&self) -> usize {
-        1
+    fn rings(&self) -> Result<Vec<Stated>> {
+        guard_ring_round(self, RingKind::PTap)
     }
 }
 
@@ -393,8 +431,8 @@ impl Generator for MimArrayCell {
         Ok(vec![subckt])
     }
 
-    fn rings(&self) -> usize {
-        1
+    fn rings(&self) -> Result<Vec<Stated>> {
+        guard_ring_round(self, RingKind::PTap)
     }
 }
 
@@ -409,6 +447,9 @@ pub struct PnpCell {
 
 pub const PNP_PORTS: [&str; 3] = ["C", "B", "E"];
 
+/// The instance name of the cell's one pnp.
+pub const PNP_DEVICE: &str = "Q1";
+
 impl Generator for PnpCell {
     fn name(&self) -> &str {
         &self.name
@@ -421,19 +462,21 @@ impl Generator for PnpCell {
         top.add_pin("C", MET1, device.collector.segments[0]);
         top.add_pin("B", MET1, device.base.segments[0]);
         top.add_pin("E", MET1, device.pad);
+        top.mark(PNP_DEVICE, Part::Diffusion, device.emitter);
         Ok(at_origin(top))
     }
 
     fn netlist(&self) -> Result<Vec<Subckt>> {
         let device = pnp()?;
         let mut subckt = Subckt::new(self.name.clone(), &PNP_PORTS);
-        subckt.bipolars.push(device.card("Q1", "C", "B", "E"));
+        subckt.bipolars.push(device.card(PNP_DEVICE, "C", "B", "E"));
         Ok(vec![subckt])
     }
 
     /// The base ring and the collector ring, nested around the emitter.
-    fn rings(&self) -> usize {
-        2
+    fn rings(&self) -> Result<Vec<Stated>> {
+        let device = [PNP_DEVICE.to_string()];
+        Ok(vec![Stated::new("base", RingKind::NWell, &device), Stated::new("collector", RingKind::PTap, &device)])
     }
 }
 
@@ -457,6 +500,9 @@ fn at_origin(cell: Cell) -> Cell {
     for label in &cell.labels {
         let at = crate::geom::Point::new(label.at.x + dx, label.at.y + dy);
         moved.labels.push(crate::layout::Label { at, ..label.clone() });
+    }
+    for mark in &cell.marks {
+        moved.marks.push(crate::layout::Mark { rect: mark.rect.translate(dx, dy), ..mark.clone() });
     }
     moved
 }

@@ -40,6 +40,9 @@ enum Action {
         /// Only the cells whose rings the ring check proves
         #[arg(long)]
         rings: bool,
+        /// A sweep file whose cells follow the catalogue's
+        #[arg(long)]
+        sweep: Option<PathBuf>,
     },
 
     /// Run one of the project's own checks on written views
@@ -95,11 +98,14 @@ enum Action {
 
 #[derive(Subcommand)]
 enum Check {
-    /// Prove the tap rings of catalogue cells closed around what they guard
+    /// Prove each device of catalogue or sweep cells inside its stated rings
     Rings {
-        /// Written GDS files, each named after its catalogue cell
+        /// Written GDS files, each named after its cell
         #[arg(required = true)]
         files: Vec<PathBuf>,
+        /// A sweep file whose parameter sets name further cells
+        #[arg(long)]
+        sweep: Option<PathBuf>,
     },
 }
 
@@ -146,44 +152,59 @@ fn build(cells: &[Rc<dyn Generator>], out: &Path) -> trillage::Result<()> {
     Ok(())
 }
 
-/// The ring check of one GDS file, whose name gives the catalogue cell.
-fn check_rings(path: &Path) -> trillage::Result<bool> {
+/// The ring check of one GDS file, whose name gives the cell.
+fn check_rings(path: &Path, cells: &[Rc<dyn Generator>]) -> trillage::Result<bool> {
     let cell = path
         .file_stem()
         .and_then(|s| s.to_str())
         .ok_or_else(|| trillage::Error::Io(format!("{} names no cell", path.display())))?;
-    let generator =
-        find(cell).ok_or_else(|| trillage::Error::Parameter(format!("no cell {cell} in the catalogue")))?;
-    if generator.rings() == 0 {
+    let generator = cells
+        .iter()
+        .find(|generator| generator.name() == cell)
+        .ok_or_else(|| trillage::Error::Parameter(format!("no cell {cell} in the catalogue or the sweep")))?;
+    let stated = generator.rings()?;
+    if stated.is_empty() {
         return Err(trillage::Error::Parameter(format!("the catalogue checks no ring of {cell}")));
     }
     let shapes = rings::read(path, cell)?;
-    let findings = rings::prove(&shapes, generator.rings(), cell)?;
-    for finding in &findings {
-        for line in finding.to_string().lines() {
-            println!("{cell}: {line}");
-        }
+    let closure = rings::prove(&shapes, stated.len(), cell)?;
+    let placement = rings::prove_stated(&shapes, &generator.layout()?.flat_marks(), &stated, cell)?;
+    let lines: Vec<String> = closure
+        .iter()
+        .map(ToString::to_string)
+        .chain(placement.iter().map(ToString::to_string))
+        .collect();
+    for line in lines.iter().flat_map(|text| text.lines()) {
+        println!("{cell}: {line}");
     }
-    if findings.is_empty() {
-        let closed = match generator.rings() {
-            1 => "one ring".to_string(),
-            count => format!("{count} rings"),
-        };
-        let guarded: Vec<String> = rings::Guarded::ALL
+    if lines.is_empty() {
+        let described: Vec<String> = stated
             .iter()
-            .map(|kind| (kind, shapes.of(*kind).len()))
-            .filter(|(_, count)| *count > 0)
-            .map(|(kind, count)| format!("{count} {} shape{}", kind.noun(), if count == 1 { "" } else { "s" }))
+            .map(|ring| {
+                let count = ring.devices.len();
+                let plural = if count == 1 { "" } else { "s" };
+                format!("{} ring ({}) round {count} device{plural}", ring.name, rings::kind_noun(ring.kind))
+            })
             .collect();
-        println!("{cell}: {closed} closed around {}", guarded.join(" and "));
+        println!("{cell}: closed, {}", described.join(", "));
     }
-    Ok(findings.is_empty())
+    Ok(lines.is_empty())
 }
 
-fn check_all_rings(files: &[PathBuf]) -> ExitCode {
+fn check_all_rings(files: &[PathBuf], sweep_file: Option<&Path>) -> ExitCode {
+    let mut cells = catalogue();
+    if let Some(file) = sweep_file {
+        match sweep_cells(file) {
+            Ok(more) => cells.extend(more),
+            Err(error) => {
+                eprintln!("trillage: ring check: {error}");
+                return ExitCode::FAILURE;
+            }
+        }
+    }
     let mut open = 0;
     for file in files {
-        match check_rings(file) {
+        match check_rings(file, &cells) {
             Ok(true) => {}
             Ok(false) => open += 1,
             Err(error) => {
@@ -368,15 +389,30 @@ fn main() -> ExitCode {
             };
             outcome(build(&cells, &out))
         }
-        Action::List { rings } => {
-            for cell in catalogue() {
-                if !rings || cell.rings() > 0 {
-                    println!("{}", cell.name());
+        Action::List { rings, sweep } => {
+            let mut cells = catalogue();
+            if let Some(file) = sweep {
+                match sweep_cells(&file) {
+                    Ok(more) => cells.extend(more),
+                    Err(error) => {
+                        eprintln!("trillage: {error}");
+                        return ExitCode::FAILURE;
+                    }
+                }
+            }
+            for cell in cells {
+                match cell.rings() {
+                    Ok(stated) if rings && stated.is_empty() => {}
+                    Ok(_) => println!("{}", cell.name()),
+                    Err(error) => {
+                        eprintln!("trillage: {}: {error}", cell.name());
+                        return ExitCode::FAILURE;
+                    }
                 }
             }
             ExitCode::SUCCESS
         }
-        Action::Check { check: Check::Rings { files } } => check_all_rings(&files),
+        Action::Check { check: Check::Rings { files, sweep } } => check_all_rings(&files, sweep.as_deref()),
         Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
         Action::Gmid(ask) => outcome(gmid(ask)),

@@ -2,7 +2,7 @@
 // arrays.rs                Finger patterns, centroids and array netlists
 // ------------------------------------------------------------------------------
 
-use trillage::catalogue::{find, ArrayCell, Enclosure, Generator};
+use trillage::catalogue::{find, ArrayCell, Enclosure, Generator, MosUnit};
 use trillage::devices::mos::{MosParams, MosType};
 use trillage::error::Error;
 use trillage::layout::Cell;
@@ -419,4 +419,38 @@ fn split_array_is_not_symmetric() {
         enclosure: Enclosure::Ring(RingKind::PTap),
     };
     assert!(!symmetric_left_to_right(&cell.layout().expect("a layout")));
+}
+
+// ==== MOS unit range ==========================================================
+
+fn unit(kind: MosType, width: i64, length: i64) -> MosUnit {
+    let ring = if kind == MosType::Nfet { RingKind::PTap } else { RingKind::NWell };
+    MosUnit { name: "unit_probe".to_string(), device: MosParams { kind, width, length, fingers: 2 }, ring }
+}
+
+#[test]
+fn mos_unit_draws_the_ends_of_the_array_range() {
+    for kind in [MosType::Nfet, MosType::Pfet] {
+        for (width, length) in [(420, 150), (420, LONGEST_GATE), (WIDEST_FINGER, 150), (WIDEST_FINGER, LONGEST_GATE)] {
+            let cell = unit(kind, width, length);
+            assert!(cell.layout().is_ok() && cell.netlist().is_ok(), "{kind:?}, W = {width} nm, L = {length} nm");
+        }
+    }
+}
+
+#[test]
+fn mos_unit_refuses_a_size_just_past_each_end_of_the_array_range() {
+    let range = "range is 150 nm to 4000 nm of gate length and 420 nm to 5000 nm of width per finger";
+    for (width, length, said) in [
+        (1000, 145, "gate length of 145 nm breaks rule poly.1a"),
+        (1000, 4005, "gate length of 4005 nm is beyond the array generator's range"),
+        (415, 1000, "width per finger of 415 nm breaks rule difftap.2"),
+        (5005, 1000, "width per finger of 5005 nm is beyond the array generator's range"),
+    ] {
+        let cell = unit(MosType::Nfet, width, length);
+        for error in [cell.layout().map(|_| ()), cell.netlist().map(|_| ())] {
+            let text = error.expect_err("a size past the range").to_string();
+            assert!(text.starts_with("unit_probe: ") && text.contains(said) && text.contains(range), "{text}");
+        }
+    }
 }

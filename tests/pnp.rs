@@ -6,6 +6,7 @@ use trillage::catalogue::find;
 use trillage::devices::pnp::{pnp, EMITTER_SIDE};
 use trillage::geom::Rect;
 use trillage::netlist::spice;
+use trillage::prims::ring::RingKind;
 use trillage::tech::*;
 
 fn shapes(layer: Layer) -> Vec<Rect> {
@@ -59,7 +60,11 @@ fn pins_follow_the_model_terminals() {
     let layout = cell.layout().expect("a layout");
     let pins: Vec<&str> = layout.pins.iter().map(|pin| pin.name.as_str()).collect();
     assert_eq!(pins, ["C", "B", "E"]);
-    assert_eq!(cell.rings(), 2);
+    let rings = cell.rings().expect("stated rings");
+    let stated: Vec<(&str, RingKind, Vec<String>)> =
+        rings.iter().map(|r| (r.name.as_str(), r.kind, r.devices.clone())).collect();
+    let q1 = vec!["Q1".to_string()];
+    assert_eq!(stated, [("base", RingKind::NWell, q1.clone()), ("collector", RingKind::PTap, q1)]);
 }
 
 #[test]

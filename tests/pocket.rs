@@ -76,7 +76,10 @@ fn pair_in_pocket_has_body_and_well_ports_after_the_pair() {
     let cell = find("ndiffpair_dnw").expect("a catalogue cell");
     let netlist = cell.netlist().expect("a netlist");
     assert_eq!(netlist[0].ports, ["DA", "DB", "GA", "GB", "S", "B", "NW"]);
-    assert_eq!(cell.rings(), 2);
+    let rings = cell.rings().expect("stated rings");
+    let kinds: Vec<(&str, RingKind)> = rings.iter().map(|r| (r.name.as_str(), r.kind)).collect();
+    assert_eq!(kinds, [("pocket body", RingKind::PTap), ("pocket well", RingKind::NWell)]);
+    assert!(rings.iter().all(|r| r.devices == ["MA", "MB", "MD1", "MD2"]), "{rings:?}");
 
     let layout = cell.layout().expect("a layout");
     let names: Vec<&str> = layout.pins.iter().map(|p| p.name.as_str()).collect();
@@ -106,6 +109,6 @@ fn every_device_of_the_pocketed_pair_has_the_pocket_body() {
 #[test]
 fn pair_outside_a_pocket_has_one_ring_and_no_deep_n_well() {
     let plain = find("ndiffpair").expect("a catalogue cell");
-    assert_eq!(plain.rings(), 1);
+    assert_eq!(plain.rings().expect("stated rings").len(), 1);
     assert!(plain.layout().expect("a layout").flat_on(DNWELL).is_empty());
 }

@@ -8,10 +8,11 @@ use std::rc::Rc;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
 use trillage::catalogue::{catalogue, find};
-use trillage::check::rings::{check, prove, Finding, Guarded, Shapes};
+use trillage::check::rings::{check, prove, prove_stated, read, Finding, Guarded, Misplaced, Shapes, Stated};
 use trillage::geom::{Orientation, Rect, Transform};
-use trillage::layout::{gds, Cell};
-use trillage::tech::{Layer, CAPM, DIFF, MET1, POLYRES, TAP};
+use trillage::layout::{gds, Cell, Mark, Part};
+use trillage::prims::ring::RingKind;
+use trillage::tech::{Layer, CAPM, DIFF, DNWELL, MET1, NSDM, POLY, POLYRES, PSDM, TAP};
 
 const WIDTH: i64 = 410;
 
@@ -505,6 +506,7 @@ fn n_well_ring_beside_a_p_tap_ring_as_the_amplifier_places_them_passes() {
     let shapes = Shapes {
         tap:     layout.into_iter().filter(|r| *r != highest).collect(),
         guarded: block.flat_on(DIFF).into_iter().map(|r| (Guarded::Diffusion, r)).collect(),
+        context: Vec::new(),
     };
     let found = prove(&shapes, 2, "side_by_side_block").expect("a proof");
     assert_eq!(count(&found), Some((1, 2)));
@@ -562,7 +564,7 @@ fn catalogue_shapes_without(name: &str, pick: impl Fn(&[Rect]) -> Rect) -> (Shap
     for kind in Guarded::ALL {
         guarded.extend(layout.flat_on(kind.layer()).into_iter().map(|r| (kind, r)));
     }
-    (Shapes { tap: tap.into_iter().filter(|r| *r != removed).collect(), guarded }, removed)
+    (Shapes { tap: tap.into_iter().filter(|r| *r != removed).collect(), guarded, ..Default::default() }, removed)
 }
 
 /// The top side of ring k from the outside, the k-th highest of the wide taps.
@@ -599,6 +601,300 @@ fn string_and_mim_rings_without_their_top_side_fail() {
         let open = only_open(&found);
         assert_eq!((open.ring.x0, open.ring.x1), (removed.x0, removed.x1), "{name}");
         assert_eq!(open.outside.len(), shapes.of(kind).len(), "{name}");
+    }
+}
+
+// ==== Stated rings ============================================================
+// Review finding R24: with several rings in one cell, a closed ring elsewhere
+// must not stand in for a device's own open ring.
+
+/// One NMOS finger in a p-tap ring: the shapes, with each tap side under
+/// its own p+ implant, and the mark of the channel.
+fn finger() -> (Shapes, Vec<Mark>) {
+    let mut context = vec![(POLY, Rect::new(1900, 800, 2100, 2200)), (NSDM, device().expand(125))];
+    context.extend(segments(inner()).into_iter().map(|side| (PSDM, side)));
+    let shapes = Shapes { tap: segments(inner()), guarded: vec![(Guarded::Diffusion, device())], context };
+    (shapes, vec![mark("M1", Part::Channel, Rect::new(1900, 1000, 2100, 2000))])
+}
+
+fn mark(device: &str, part: Part, rect: Rect) -> Mark {
+    Mark { device: device.to_string(), part, rect }
+}
+
+fn ring_of(name: &str, kind: RingKind, devices: &[&str]) -> Stated {
+    Stated::new(name, kind, &devices.iter().map(|d| d.to_string()).collect::<Vec<_>>())
+}
+
+fn misplaced(shapes: &Shapes, marks: &[Mark], stated: &[Stated]) -> Vec<Misplaced> {
+    prove_stated(shapes, marks, stated, "small").expect("a proof")
+}
+
+#[test]
+fn finger_in_its_stated_ring_passes() {
+    let (shapes, marks) = finger();
+    assert_eq!(misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1"])]), vec![]);
+}
+
+#[test]
+fn mark_off_the_channel_fails_both_ways() {
+    let (shapes, _) = finger();
+    let astray = vec![mark("M1", Part::Channel, Rect::new(2100, 1000, 2300, 2000))];
+    let found = misplaced(&shapes, &astray, &[ring_of("guard", RingKind::PTap, &["M1"])]);
+    assert!(found.contains(&Misplaced::Undrawn {
+        device: "M1".to_string(),
+        part:   Part::Channel,
+        shape:  Rect::new(2100, 1000, 2300, 2000),
+    }));
+    assert!(found.contains(&Misplaced::Unmarked { part: Part::Channel, shape: Rect::new(1900, 1000, 2100, 2000) }));
+}
+
+#[test]
+fn one_channel_marked_for_two_devices_fails_in_either_order() {
+    let (shapes, marks) = finger();
+    let channel = marks[0].rect;
+    for (first, second) in [("MA", "MB"), ("MB", "MA")] {
+        let marks = [mark(first, Part::Channel, channel), mark(second, Part::Channel, channel)];
+        let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["MA", "MB"])]);
+        let shared: Vec<&Misplaced> = found.iter().filter(|f| matches!(f, Misplaced::Shared { .. })).collect();
+        assert_eq!(shared.len(), 1, "{found:?}");
+        assert!(shared[0].to_string().contains(&format!("devices {first} and {second} are both marked")));
+    }
+}
+
+#[test]
+fn device_in_no_statement_and_statement_of_no_device_fail() {
+    let (shapes, marks) = finger();
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M2"])]);
+    assert!(found.contains(&Misplaced::Unstated { device: "M1".to_string() }), "{found:?}");
+    assert!(found.contains(&Misplaced::Unknown { device: "M2".to_string(), ring: "guard".to_string() }), "{found:?}");
+    assert!(text_of(&found).contains("device M2, stated in the ring guard, is not drawn"));
+}
+
+#[test]
+fn unmarked_diffusion_island_fails() {
+    let (mut shapes, marks) = finger();
+    let island = Rect::new(3200, 1000, 3600, 2000);
+    shapes.guarded.push((Guarded::Diffusion, island));
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1"])]);
+    assert_eq!(found, vec![Misplaced::Unmarked { part: Part::Diffusion, shape: island }]);
+
+    let marks = [marks[0].clone(), mark("D1", Part::Diffusion, island)];
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1", "D1"])]);
+    assert_eq!(found, vec![]);
+}
+
+#[test]
+fn channel_under_both_implants_has_no_type() {
+    let (mut shapes, marks) = finger();
+    shapes.context.push((PSDM, device()));
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1"])]);
+    assert_eq!(found, vec![Misplaced::Untyped { device: "M1".to_string() }]);
+}
+
+#[test]
+fn nmos_stated_in_an_n_well_ring_fails_with_the_kind_it_needs() {
+    let (shapes, marks) = finger();
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::NWell, &["M1"])]);
+    assert!(found.contains(&Misplaced::Needs { device: "M1".to_string(), what: "NMOS", kind: RingKind::PTap }));
+    assert!(found.iter().any(|f| matches!(f, Misplaced::Outside { ring, kind: RingKind::NWell, .. } if ring == "guard")));
+}
+
+#[test]
+fn nmos_over_deep_n_well_needs_both_rings() {
+    let (mut shapes, marks) = finger();
+    shapes.context.push((DNWELL, inner()));
+    let found = misplaced(&shapes, &marks, &[ring_of("body", RingKind::PTap, &["M1"])]);
+    let needs = Misplaced::Needs { device: "M1".to_string(), what: "NMOS over deep n-well", kind: RingKind::NWell };
+    assert_eq!(found, vec![needs]);
+}
+
+#[test]
+fn p_tap_ring_under_n_implant_is_no_p_tap_ring() {
+    let (mut shapes, marks) = finger();
+    shapes.context.retain(|(layer, _)| *layer != PSDM);
+    shapes.context.extend(segments(inner()).into_iter().map(|side| (NSDM, side)));
+    let found = misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1"])]);
+    assert!(matches!(found.as_slice(), [Misplaced::Outside { device, .. }] if device == "M1"), "{found:?}");
+}
+
+#[test]
+fn two_statements_of_one_ring_are_merged() {
+    let (mut shapes, marks) = finger();
+    let second = Rect::new(3000, 1000, 3400, 2000);
+    shapes.guarded.push((Guarded::Diffusion, second));
+    shapes.context.push((POLY, Rect::new(3100, 800, 3300, 2200)));
+    shapes.context.push((NSDM, second.expand(125)));
+    let marks = [marks[0].clone(), mark("M2", Part::Channel, Rect::new(3100, 1000, 3300, 2000))];
+    let stated = [ring_of("left", RingKind::PTap, &["M1"]), ring_of("right", RingKind::PTap, &["M2"])];
+    let found = misplaced(&shapes, &marks, &stated);
+    assert_eq!(found, vec![Misplaced::Merged { first: "left".to_string(), second: "right".to_string() }]);
+}
+
+#[test]
+fn stated_proof_refuses_what_it_cannot_judge() {
+    let (shapes, marks) = finger();
+    let guard = [ring_of("guard", RingKind::PTap, &["M1"])];
+    assert!(prove_stated(&shapes, &marks, &[], "small").is_err());
+    assert!(prove_stated(&shapes, &[], &guard, "small").is_err());
+    let bare = Shapes { tap: Vec::new(), ..shapes.clone() };
+    assert!(prove_stated(&bare, &marks, &guard, "small").is_err());
+}
+
+fn text_of(found: &[Misplaced]) -> String {
+    found.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("\n")
+}
+
+/// Two catalogue cells placed side by side in one top cell, in the order
+/// given, with their marks and stated rings under the prefix of each.
+struct Composite {
+    path:    PathBuf,
+    name:    String,
+    marks:   Vec<Mark>,
+    stated:  Vec<Stated>,
+    extents: Vec<(String, Rect)>,
+}
+
+fn composite(name: &str, cells: &[(&str, &str)], order: &[usize]) -> Composite {
+    let mut placed = Vec::new();
+    let mut x = 0;
+    for (cell, prefix) in cells {
+        let generator = find(cell).expect("a catalogue cell");
+        let layout = generator.layout().expect("a layout");
+        let extent = layout.bbox().expect("a drawn cell");
+        let transform = Transform::translate(x - extent.x0, -extent.y0);
+        x += extent.width() + 2_000;
+        placed.push((generator, layout, transform, prefix.to_string()));
+    }
+    let mut top = Cell::new(name);
+    let (mut marks, mut stated, mut extents) = (Vec::new(), Vec::new(), Vec::new());
+    for &k in order {
+        let (generator, layout, transform, prefix) = &placed[k];
+        for m in layout.flat_marks() {
+            marks.push(mark(&format!("{prefix}.{}", m.device), m.part, transform.rect(&m.rect)));
+        }
+        for ring in generator.rings().expect("stated rings") {
+            let devices: Vec<String> = ring.devices.iter().map(|d| format!("{prefix}.{d}")).collect();
+            stated.push(Stated::new(&format!("{prefix} {}", ring.name), ring.kind, &devices));
+        }
+        extents.push((prefix.clone(), transform.rect(&layout.bbox().expect("a drawn cell"))));
+        top.place(Rc::new(layout.clone()), *transform);
+    }
+    let path = scratch(&format!("{name}.gds"));
+    gds::write(&top, &path).expect("a written GDS");
+    Composite { path, name: name.to_string(), marks, stated, extents }
+}
+
+impl Composite {
+    fn shapes(&self) -> Shapes {
+        read(&self.path, &self.name).expect("a readable cell")
+    }
+
+    /// The shapes less the top side of the k-th ring from the outside of
+    /// the part under a prefix.
+    fn opened(&self, prefix: &str, ring: usize) -> Shapes {
+        let mut shapes = self.shapes();
+        let extent = self.extents.iter().find(|(p, _)| p == prefix).expect("a placed part").1;
+        let own: Vec<Rect> = shapes.tap.iter().copied().filter(|r| extent.contains(r)).collect();
+        let removed = top_side(ring)(&own);
+        shapes.tap.retain(|r| *r != removed);
+        shapes
+    }
+
+    fn proof(&self, shapes: &Shapes) -> Vec<Misplaced> {
+        prove_stated(shapes, &self.marks, &self.stated, &self.name).expect("a proof")
+    }
+
+    fn stated_in(&self, ring: &str) -> Vec<String> {
+        self.stated.iter().find(|r| r.name == ring).expect("a stated ring").devices.clone()
+    }
+}
+
+/// The devices that the proof finds outside a stated ring.
+fn outside(found: &[Misplaced], ring: &str) -> Vec<String> {
+    found
+        .iter()
+        .filter_map(|f| match f {
+            Misplaced::Outside { device, ring: r, .. } if r == ring => Some(device.clone()),
+            _ => None,
+        })
+        .collect()
+}
+
+const POCKET_AND_MIRROR: [(&str, &str); 2] = [("ndiffpair_dnw", "pair"), ("pmirror", "mirror")];
+
+#[test]
+fn pocket_pair_beside_a_pmos_mirror_passes_closed_in_either_order() {
+    for order in [[0, 1], [1, 0]] {
+        let cell = composite(&format!("pocket_mirror_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        assert_eq!(cell.stated.len(), 3);
+        assert!(check(&cell.path, &cell.name, 3).expect("a readable cell").is_empty(), "{order:?}");
+        assert_eq!(cell.proof(&cell.shapes()), vec![], "{order:?}");
+    }
+}
+
+#[test]
+fn open_pocket_p_tap_ring_fails_though_the_mirror_ring_is_closed_in_either_order() {
+    for order in [[0, 1], [1, 0]] {
+        let cell = composite(&format!("pocket_body_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        let opened = cell.opened("pair", 2);
+
+        // A count of two closed rings, all that the check asked before, is met.
+        assert!(prove(&opened, 2, &cell.name).expect("a proof").is_empty(), "{order:?}");
+
+        let found = cell.proof(&opened);
+        assert_eq!(outside(&found, "pair pocket body"), cell.stated_in("pair pocket body"), "{found:?}");
+        assert_eq!(outside(&found, "pair pocket well"), Vec::<String>::new(), "{found:?}");
+        assert_eq!(outside(&found, "mirror guard"), Vec::<String>::new(), "{found:?}");
+        assert!(text_of(&found).contains("device pair.MA at"), "{found:?}");
+        assert!(text_of(&found).contains("lies in no closed p-tap ring, where the ring pair pocket body should guard it"));
+    }
+}
+
+#[test]
+fn open_pocket_n_well_ring_fails_in_either_order() {
+    for order in [[0, 1], [1, 0]] {
+        let cell = composite(&format!("pocket_well_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        let found = cell.proof(&cell.opened("pair", 1));
+        assert_eq!(outside(&found, "pair pocket well"), cell.stated_in("pair pocket well"), "{found:?}");
+        assert_eq!(outside(&found, "pair pocket body"), Vec::<String>::new(), "{found:?}");
+        assert_eq!(outside(&found, "mirror guard"), Vec::<String>::new(), "{found:?}");
+    }
+}
+
+#[test]
+fn open_mirror_ring_fails_though_the_pocket_rings_are_closed_in_either_order() {
+    for order in [[0, 1], [1, 0]] {
+        let cell = composite(&format!("mirror_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        let found = cell.proof(&cell.opened("mirror", 1));
+        assert_eq!(outside(&found, "mirror guard"), cell.stated_in("mirror guard"), "{found:?}");
+        assert_eq!(outside(&found, "pair pocket body"), Vec::<String>::new(), "{found:?}");
+        assert_eq!(outside(&found, "pair pocket well"), Vec::<String>::new(), "{found:?}");
+    }
+}
+
+#[test]
+fn device_stated_in_a_ring_that_does_not_enclose_it_fails_in_either_order() {
+    for order in [[0, 1], [1, 0]] {
+        let mut cell = composite(&format!("misstated_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        let body = cell.stated.iter_mut().find(|r| r.name == "pair pocket body").expect("the body ring");
+        body.devices.push("mirror.MA".to_string());
+        let found = cell.proof(&cell.shapes());
+        assert_eq!(outside(&found, "pair pocket body"), ["mirror.MA"], "{found:?}");
+        assert_eq!(found.len(), 1, "{found:?}");
+    }
+}
+
+#[test]
+fn device_stated_in_another_closed_ring_of_its_kind_fails_in_either_order() {
+    let cells = [("ndiffpair", "pair"), ("nmirror", "mirror")];
+    for order in [[0, 1], [1, 0]] {
+        let mut cell = composite(&format!("other_ring_{}{}", order[0], order[1]), &cells, &order);
+        let guard = cell.stated.iter_mut().find(|r| r.name == "pair guard").expect("the pair's ring");
+        guard.devices.push("mirror.MB".to_string());
+        let found = cell.proof(&cell.shapes());
+        let split = found.iter().find(|f| matches!(f, Misplaced::Split { ring, .. } if ring == "pair guard"));
+        assert!(split.is_some(), "{found:?}");
+        assert_eq!(found.len(), 1, "{found:?}");
     }
 }
 
@@ -792,15 +1088,20 @@ fn tap_outline_crossing_itself_is_an_error() {
 // ==== Catalogue and command ===================================================
 
 #[test]
-fn every_catalogue_cell_is_closed() {
+fn every_catalogue_cell_is_closed_round_its_stated_devices() {
     let mut checked = Vec::new();
     for cell in catalogue() {
-        assert!(cell.rings() > 0, "{} has no ring to check", cell.name());
+        let stated = cell.rings().expect("stated rings");
+        assert!(!stated.is_empty(), "{} has no ring to check", cell.name());
+        let layout = cell.layout().expect("a layout");
         let path = scratch(&format!("catalogue_{}.gds", cell.name()));
-        gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
-        let found = check(&path, cell.name(), cell.rings()).expect("a readable cell");
+        gds::write(&layout, &path).expect("a written GDS");
+        let found = check(&path, cell.name(), stated.len()).expect("a readable cell");
         assert!(found.is_empty(), "{}: {found:?}", cell.name());
-        checked.push((cell.name().to_string(), cell.rings()));
+        let shapes = read(&path, cell.name()).expect("a readable cell");
+        let misplaced = prove_stated(&shapes, &layout.flat_marks(), &stated, cell.name()).expect("a proof");
+        assert!(misplaced.is_empty(), "{}: {misplaced:?}", cell.name());
+        checked.push((cell.name().to_string(), stated.len()));
     }
     assert_eq!(checked.len(), 13);
     assert_eq!(checked.iter().map(|(_, r)| r).sum::<usize>(), 15);
@@ -837,7 +1138,7 @@ fn command_refuses_a_cell_outside_the_catalogue_and_a_missing_file_list() {
     let path = write("stranger_cell", &segments(inner()), &[device()]);
     let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
     assert_eq!(code, 1, "{text}");
-    assert!(text.contains("no cell stranger_cell in the catalogue"), "{text}");
+    assert!(text.contains("no cell stranger_cell in the catalogue or the sweep"), "{text}");
     assert_eq!(run(&["check", "rings"]).0, 2);
     assert_eq!(run(&["check", "wells", path.to_str().expect("a path")]).0, 2);
 }
@@ -850,12 +1151,39 @@ fn passive_cells_are_ring_checked_around_what_they_guard() {
 
     let folder = scratch("passive");
     std::fs::create_dir_all(&folder).expect("a folder");
-    for (name, said) in [("rstring", "10 resistor body shapes"), ("mim_array", "36 MIM plate shapes")] {
+    for (name, said) in [("rstring", "10 devices"), ("mim_array", "36 devices")] {
         let cell = find(name).expect("a catalogue cell");
         let path = folder.join(format!("{name}.gds"));
         gds::write(&cell.layout().expect("a layout"), &path).expect("a written GDS");
         let (code, text) = run(&["check", "rings", path.to_str().expect("a path")]);
         assert_eq!(code, 0, "{text}");
-        assert!(text.contains(&format!("{name}: one ring closed around {said}")), "{text}");
+        assert!(text.contains(&format!("{name}: closed, guard ring (p-tap) round {said}")), "{text}");
     }
+}
+
+#[test]
+fn command_checks_sweep_cells_against_their_parameter_sets() {
+    const SWEEP: &str = "tests/cases/sweep_cells.txt";
+    let (code, listed) = run(&["list", "--rings", "--sweep", SWEEP]);
+    assert_eq!(code, 0, "{listed}");
+    assert!(listed.lines().any(|l| l == "nmirror") && listed.lines().any(|l| l == "edge_03"), "{listed}");
+
+    let folder = scratch("sweep");
+    std::fs::create_dir_all(&folder).expect("a folder");
+    let (code, text) = run(&["sweep", SWEEP, "--out", folder.to_str().expect("a path")]);
+    assert_eq!(code, 0, "{text}");
+    let pocket = folder.join("gds").join("edge_03.gds");
+    let pocket = pocket.to_str().expect("a path");
+    let (code, text) = run(&["check", "rings", "--sweep", SWEEP, pocket]);
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("edge_03: closed, pocket body ring (p-tap) round"), "{text}");
+    assert!(text.contains("pocket well ring (n-well) round"), "{text}");
+
+    let (code, text) = run(&["check", "rings", pocket]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("no cell edge_03 in the catalogue or the sweep"), "{text}");
+    let (code, text) = run(&["check", "rings", "--sweep", "tests/cases/no_such_sweep.txt", pocket]);
+    assert_eq!(code, 1, "{text}");
+    let (code, text) = run(&["list", "--sweep", "tests/cases/no_such_sweep.txt"]);
+    assert_eq!(code, 1, "{text}");
 }

@@ -2,7 +2,7 @@
 // check/rings.rs           Guard-ring closure proof by flood fill
 // ------------------------------------------------------------------------------
 
-use std::collections::VecDeque;
+use std::collections::{BTreeMap, VecDeque};
 use std::fmt;
 use std::ops::Range;
 use std::path::Path;
@@ -11,7 +11,9 @@ use gds21::{GdsElement, GdsLibrary, GdsStrans};
 
 use crate::error::{Error, Result};
 use crate::geom::{Orientation, Point, Rect, Transform};
-use crate::tech::{Layer, CAPM, DIFF, POLYRES, TAP};
+use crate::layout::{Mark, Part};
+use crate::prims::ring::RingKind;
+use crate::tech::{Layer, CAPM, DIFF, DNWELL, NSDM, NWELL, POLY, POLYRES, PSDM, TAP};
 
 /// References nested deeper than this are taken for a loop.
 const DEEPEST_NESTING: usize = 32;
@@ -49,11 +51,16 @@ impl Guarded {
     }
 }
 
-/// The tap of one cell and what its rings guard, flattened, in nanometres.
+/// Layers that tell a device's type and a ring's kind.
+pub const CONTEXT: [Layer; 5] = [POLY, NSDM, PSDM, NWELL, DNWELL];
+
+/// The tap of one cell, what its rings guard and the layers that tell
+/// devices and rings apart, flattened, in nanometres.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Shapes {
     pub tap:     Vec<Rect>,
     pub guarded: Vec<(Guarded, Rect)>,
+    pub context: Vec<(Layer, Rect)>,
 }
 
 impl Shapes {
@@ -118,10 +125,11 @@ fn orientation(strans: &Option<GdsStrans>, path: &Path, cell: &str) -> Result<Or
     })
 }
 
-/// Tap and the guarded layers, the layers that the check reads.
+/// Tap, the guarded layers and the context, the layers that the check reads.
 fn checked_layer(layer: i16, datatype: i16) -> Option<Layer> {
     let mut layers = vec![TAP];
     layers.extend(Guarded::ALL.iter().map(Guarded::layer));
+    layers.extend(CONTEXT);
     layers.into_iter().find(|l| l.number == layer && l.datatype == datatype)
 }
 
@@ -177,7 +185,8 @@ fn flatten(
                 let rect = placements.iter().rev().fold(rect, |r, t| t.rect(&r));
                 match Guarded::ALL.into_iter().find(|kind| kind.layer() == layer) {
                     Some(kind) => shapes.guarded.push((kind, rect)),
-                    None => shapes.tap.push(rect),
+                    None if layer == TAP => shapes.tap.push(rect),
+                    None => shapes.context.push((layer, rect)),
                 }
             }
             GdsElement::GdsPath(p) if checked_layer(p.layer, p.datatype).is_some() => {
@@ -274,8 +283,11 @@ impl Grid {
     }
 }
 
-fn grid(shapes: &Shapes) -> Grid {
-    let all: Vec<&Rect> = shapes.tap.iter().chain(shapes.guarded.iter().map(|(_, r)| r)).collect();
+/// The grid of the tap and guarded shapes, with the edges of further
+/// rectangles among its lines.
+fn grid(shapes: &Shapes, further: &[Rect]) -> Grid {
+    let all: Vec<&Rect> =
+        shapes.tap.iter().chain(shapes.guarded.iter().map(|(_, r)| r)).chain(further.iter()).collect();
     let extent = Rect::bounding(all.iter().copied()).expect("shapes to grid").expand(FRAME);
     let mut xs: Vec<i64> = all.iter().flat_map(|r| [r.x0, r.x1]).chain([extent.x0, extent.x1]).collect();
     let mut ys: Vec<i64> = all.iter().flat_map(|r| [r.y0, r.y1]).chain([extent.y0, extent.y1]).collect();
@@ -366,6 +378,7 @@ impl fmt::Display for Finding {
 
 /// One tap group proven with its own shapes as the only walls.
 struct Proof {
+    group:   usize,
     extent:  Rect,
     wall:    Vec<bool>,
     reached: Vec<bool>,
@@ -414,30 +427,8 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
     if shapes.tap.is_empty() {
         return Err(Error::Parameter(format!("{cell} has no tap, so no ring can be found")));
     }
-    let grid = grid(shapes);
-
-    // Extent of each tap group
-    let mut extents: Vec<Option<Rect>> = vec![None; grid.groups];
-    for (index, group) in grid.group.iter().enumerate() {
-        if let Some(group) = *group {
-            let cell_extent = grid.extent(index);
-            extents[group] = Some(extents[group].map_or(cell_extent, |e| e.union(&cell_extent)));
-        }
-    }
-
-    // Groups, the widest first
-    let mut proofs: Vec<Proof> = extents
-        .into_iter()
-        .enumerate()
-        .map(|(group, extent)| {
-            let wall: Vec<bool> = grid.group.iter().map(|g| *g == Some(group)).collect();
-            let reached = fill(&grid, &wall);
-            let (hole, holes) = holes(&grid, &wall, &reached);
-            Proof { extent: extent.expect("a group has cells"), wall, reached, hole, holes }
-        })
-        .collect();
-    let area = |r: &Rect| r.width() as i128 * r.height() as i128;
-    proofs.sort_by_key(|p| (std::cmp::Reverse(area(&p.extent)), by_place(&p.extent)));
+    let grid = grid(shapes, &[]);
+    let proofs = proofs(&grid);
 
     let mut guarded = shapes.guarded.clone();
     guarded.sort_by_key(|(kind, r)| (by_place(r), *kind));
@@ -478,6 +469,31 @@ pub fn prove(shapes: &Shapes, rings: usize, cell: &str) -> Result<Vec<Finding>> 
         }
     }
     Ok(findings)
+}
+
+/// Every tap group proven with its own shapes as the only walls, the widest
+/// first.
+fn proofs(grid: &Grid) -> Vec<Proof> {
+    let mut extents: Vec<Option<Rect>> = vec![None; grid.groups];
+    for (index, group) in grid.group.iter().enumerate() {
+        if let Some(group) = *group {
+            let cell_extent = grid.extent(index);
+            extents[group] = Some(extents[group].map_or(cell_extent, |e| e.union(&cell_extent)));
+        }
+    }
+    let mut proofs: Vec<Proof> = extents
+        .into_iter()
+        .enumerate()
+        .map(|(group, extent)| {
+            let wall: Vec<bool> = grid.group.iter().map(|g| *g == Some(group)).collect();
+            let reached = fill(grid, &wall);
+            let (hole, holes) = holes(grid, &wall, &reached);
+            Proof { group, extent: extent.expect("a group has cells"), wall, reached, hole, holes }
+        })
+        .collect();
+    let area = |r: &Rect| r.width() as i128 * r.height() as i128;
+    proofs.sort_by_key(|p| (std::cmp::Reverse(area(&p.extent)), by_place(&p.extent)));
+    proofs
 }
 
 /// Cells that the fill from the frame reaches.
@@ -565,4 +581,348 @@ fn gaps(grid: &Grid, reached: &[bool], wall: &[bool], extent: &Rect) -> Vec<Rect
 /// Reads a cell and proves its rings.
 pub fn check(path: &Path, cell: &str, rings: usize) -> Result<Vec<Finding>> {
     prove(&read(path, cell)?, rings, cell)
+}
+
+// ==== Stated rings ============================================================
+
+/// A ring as the catalogue states it: a name, the kind of tap, and the
+/// netlist instances that it guards.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Stated {
+    pub name:    String,
+    pub kind:    RingKind,
+    pub devices: Vec<String>,
+}
+
+impl Stated {
+    pub fn new(name: &str, kind: RingKind, devices: &[String]) -> Stated {
+        Stated { name: name.to_string(), kind, devices: devices.to_vec() }
+    }
+}
+
+pub fn kind_noun(kind: RingKind) -> &'static str {
+    match kind {
+        RingKind::PTap => "p-tap",
+        RingKind::NWell => "n-well",
+    }
+}
+
+fn part_noun(part: Part) -> &'static str {
+    match part {
+        Part::Channel => "channel",
+        Part::Diffusion => "diffusion",
+        Part::Resistor => "resistor body",
+        Part::Plate => "MIM plate",
+    }
+}
+
+/// One way in which a device is not where the statement of its rings puts it.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Misplaced {
+    /// A drawn channel, resistor body, MIM plate or diffusion island that
+    /// marks no device.
+    Unmarked { part: Part, shape: Rect },
+    /// A mark that the drawn layers do not bear out.
+    Undrawn { device: String, part: Part, shape: Rect },
+    /// Two devices marked on one place.
+    Shared { first: String, second: String, shape: Rect },
+    /// A device that no stated ring names.
+    Unstated { device: String },
+    /// A stated device with no mark.
+    Unknown { device: String, ring: String },
+    /// A device whose channels are neither all n+ nor all p+ implant.
+    Untyped { device: String },
+    /// A device stated in no ring of the kind that its type needs.
+    Needs { device: String, what: &'static str, kind: RingKind },
+    /// A stated device in no closed ring of the stated kind.
+    Outside { device: String, ring: String, kind: RingKind, extent: Rect },
+    /// Devices stated in one ring that lie in no one closed ring.
+    Split { ring: String, devices: Vec<String> },
+    /// Two stated rings that are one ring of the layout.
+    Merged { first: String, second: String },
+}
+
+impl fmt::Display for Misplaced {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Misplaced::Unmarked { part, shape } => {
+                write!(f, "{} at {} belongs to no device of the netlist", part_noun(*part), place(shape))
+            }
+            Misplaced::Undrawn { device, part, shape } => {
+                write!(f, "device {device} is marked as a {} at {}, which is not drawn there", part_noun(*part), place(shape))
+            }
+            Misplaced::Shared { first, second, shape } => {
+                write!(f, "devices {first} and {second} are both marked at {}", place(shape))
+            }
+            Misplaced::Unstated { device } => write!(f, "device {device} is stated in no ring"),
+            Misplaced::Unknown { device, ring } => {
+                write!(f, "device {device}, stated in the ring {ring}, is not drawn")
+            }
+            Misplaced::Untyped { device } => {
+                write!(f, "device {device} has channels under neither n+ nor p+ implant alone")
+            }
+            Misplaced::Needs { device, what, kind } => {
+                write!(f, "{what} {device} is stated in no {} ring", kind_noun(*kind))
+            }
+            Misplaced::Outside { device, ring, kind, extent } => write!(
+                f,
+                "device {device} at {} lies in no closed {} ring, where the ring {ring} should guard it",
+                place(extent),
+                kind_noun(*kind)
+            ),
+            Misplaced::Split { ring, devices } => write!(
+                f,
+                "the devices {} stated in the ring {ring} lie in no one closed ring",
+                devices.join(", ")
+            ),
+            Misplaced::Merged { first, second } => {
+                write!(f, "the rings {first} and {second} are stated apart and are one ring of the layout")
+            }
+        }
+    }
+}
+
+/// Which grid cells each layer covers.
+struct Cover {
+    on: BTreeMap<(i16, i16), Vec<bool>>,
+}
+
+impl Cover {
+    fn new(grid: &Grid, shapes: &Shapes) -> Cover {
+        let mut on: BTreeMap<(i16, i16), Vec<bool>> = BTreeMap::new();
+        let mut layers: Vec<(Layer, Rect)> = shapes.tap.iter().map(|r| (TAP, *r)).collect();
+        layers.extend(shapes.guarded.iter().map(|(kind, r)| (kind.layer(), *r)));
+        layers.extend(shapes.context.iter().copied());
+        for layer in [TAP, DIFF, POLYRES, CAPM].into_iter().chain(CONTEXT) {
+            on.insert((layer.number, layer.datatype), vec![false; grid.group.len()]);
+        }
+        for (layer, rect) in layers {
+            let cells = on.get_mut(&(layer.number, layer.datatype)).expect("a read layer");
+            for index in grid.covered(&rect) {
+                cells[index] = true;
+            }
+        }
+        Cover { on }
+    }
+
+    fn at(&self, layer: Layer, index: usize) -> bool {
+        self.on[&(layer.number, layer.datatype)][index]
+    }
+
+    /// Whether the drawn layers make a cell a part of a device.
+    fn is(&self, part: Part, index: usize) -> bool {
+        let diffusion = self.at(DIFF, index);
+        let poly = self.at(POLY, index);
+        match part {
+            Part::Channel => diffusion && poly,
+            Part::Diffusion => diffusion && !poly,
+            Part::Resistor => self.at(POLYRES, index),
+            Part::Plate => self.at(CAPM, index),
+        }
+    }
+}
+
+/// Extents of the runs of cells that a test picks, joined through their
+/// four neighbours, in place order.
+fn runs(grid: &Grid, pick: impl Fn(usize) -> bool) -> Vec<Rect> {
+    let mut seen = vec![false; grid.group.len()];
+    let mut found = Vec::new();
+    for start in 0..seen.len() {
+        if seen[start] || !pick(start) {
+            continue;
+        }
+        seen[start] = true;
+        let mut rect = grid.extent(start);
+        let mut queue = VecDeque::from([start]);
+        while let Some(index) = queue.pop_front() {
+            for neighbour in grid.neighbours(index, false) {
+                if !seen[neighbour] && pick(neighbour) {
+                    seen[neighbour] = true;
+                    rect = rect.union(&grid.extent(neighbour));
+                    queue.push_back(neighbour);
+                }
+            }
+        }
+        found.push(rect);
+    }
+    found.sort_by_key(by_place);
+    found
+}
+
+/// The kind of a tap group: p-tap where p+ implant alone covers every tap
+/// cell, n-well where n+ implant alone and n-well cover every one.
+fn group_kind(grid: &Grid, cover: &Cover, group: usize) -> Option<RingKind> {
+    let cells: Vec<usize> = (0..grid.group.len()).filter(|&i| grid.group[i] == Some(group)).collect();
+    let all = |test: &dyn Fn(usize) -> bool| cells.iter().all(|&i| test(i));
+    if all(&|i| cover.at(PSDM, i) && !cover.at(NSDM, i)) {
+        Some(RingKind::PTap)
+    } else if all(&|i| cover.at(NSDM, i) && !cover.at(PSDM, i) && cover.at(NWELL, i)) {
+        Some(RingKind::NWell)
+    } else {
+        None
+    }
+}
+
+/// Every way in which the devices of a cell are not inside the closed rings
+/// that the catalogue states for them; none when each is.
+///
+/// The marks name the netlist instance of each channel, diffusion, resistor
+/// body and MIM plate. They are first held against the drawn layers: each
+/// mark must lie on its part as drawn, no place may carry two devices, and
+/// every drawn channel, resistor body, MIM plate and diffusion island must
+/// carry a device. A stated ring is then the closed hole of a tap group of
+/// its kind that holds every device stated in it, and each device must be
+/// stated in the ring kinds that its type needs: an NMOS in a p-tap ring, a
+/// PMOS in an n-well ring and an NMOS over deep n-well in both.
+pub fn prove_stated(shapes: &Shapes, marks: &[Mark], stated: &[Stated], cell: &str) -> Result<Vec<Misplaced>> {
+    if stated.is_empty() {
+        return Err(Error::Parameter(format!("no ring of {cell} is stated")));
+    }
+    if marks.is_empty() {
+        return Err(Error::Parameter(format!("{cell} marks no device")));
+    }
+    if shapes.tap.is_empty() {
+        return Err(Error::Parameter(format!("{cell} has no tap, so no ring can be found")));
+    }
+    let further: Vec<Rect> =
+        marks.iter().map(|m| m.rect).chain(shapes.context.iter().map(|(_, r)| *r)).collect();
+    let grid = grid(shapes, &further);
+    let cover = Cover::new(&grid, shapes);
+    let mut found = Vec::new();
+
+    // Marks against the drawn layers
+    let mut owner: Vec<Option<usize>> = vec![None; grid.group.len()];
+    let mut devices: Vec<String> = Vec::new();
+    let mut own: Vec<Vec<usize>> = Vec::new();
+    let mut shared: Vec<(String, String)> = Vec::new();
+    for mark in marks {
+        let cells = grid.covered(&mark.rect);
+        if cells.is_empty() || !cells.iter().all(|&i| cover.is(mark.part, i)) {
+            found.push(Misplaced::Undrawn { device: mark.device.clone(), part: mark.part, shape: mark.rect });
+        }
+        let number = match devices.iter().position(|d| *d == mark.device) {
+            Some(number) => number,
+            None => {
+                devices.push(mark.device.clone());
+                own.push(Vec::new());
+                devices.len() - 1
+            }
+        };
+        for &index in &cells {
+            match owner[index] {
+                Some(other) if other != number => {
+                    let pair = (devices[other].clone(), mark.device.clone());
+                    if !shared.contains(&pair) {
+                        shared.push(pair.clone());
+                        found.push(Misplaced::Shared { first: pair.0, second: pair.1, shape: grid.extent(index) });
+                    }
+                }
+                _ => owner[index] = Some(number),
+            }
+        }
+        own[number].extend(cells);
+    }
+
+    // Drawn parts that carry no device
+    let marked = |index: usize| owner[index].is_some();
+    for part in [Part::Channel, Part::Resistor, Part::Plate] {
+        for shape in runs(&grid, |i| cover.is(part, i) && !marked(i)) {
+            found.push(Misplaced::Unmarked { part, shape });
+        }
+    }
+    let islands = runs(&grid, |i| cover.at(DIFF, i));
+    for island in islands {
+        if !grid.covered(&island).iter().any(|&i| cover.at(DIFF, i) && marked(i)) {
+            found.push(Misplaced::Unmarked { part: Part::Diffusion, shape: island });
+        }
+    }
+
+    // Stated devices
+    for device in &devices {
+        if !stated.iter().any(|ring| ring.devices.contains(device)) {
+            found.push(Misplaced::Unstated { device: device.clone() });
+        }
+    }
+    for ring in stated {
+        for device in &ring.devices {
+            if !devices.contains(device) {
+                found.push(Misplaced::Unknown { device: device.clone(), ring: ring.name.clone() });
+            }
+        }
+    }
+
+    // Ring kinds that each MOS type needs
+    for (number, device) in devices.iter().enumerate() {
+        let channels: Vec<usize> = own[number].iter().copied().filter(|&i| cover.is(Part::Channel, i)).collect();
+        if channels.is_empty() {
+            continue;
+        }
+        let all = |layer: Layer| channels.iter().all(|&i| cover.at(layer, i));
+        let none = |layer: Layer| channels.iter().all(|&i| !cover.at(layer, i));
+        let mut needs: Vec<(&'static str, RingKind)> = Vec::new();
+        if all(NSDM) && none(PSDM) {
+            needs.push(("NMOS", RingKind::PTap));
+            if channels.iter().any(|&i| cover.at(DNWELL, i)) {
+                needs.push(("NMOS over deep n-well", RingKind::NWell));
+            }
+        } else if all(PSDM) && none(NSDM) {
+            needs.push(("PMOS", RingKind::NWell));
+        } else {
+            found.push(Misplaced::Untyped { device: device.clone() });
+        }
+        for (what, kind) in needs {
+            if !stated.iter().any(|ring| ring.kind == kind && ring.devices.contains(device)) {
+                found.push(Misplaced::Needs { device: device.clone(), what, kind });
+            }
+        }
+    }
+
+    // Each stated ring, a closed hole of its kind round all its devices
+    let proofs = proofs(&grid);
+    let kinds: Vec<Option<RingKind>> = proofs.iter().map(|p| group_kind(&grid, &cover, p.group)).collect();
+    let mut resolved: Vec<(String, Vec<(usize, usize)>)> = Vec::new();
+    for ring in stated {
+        let mut common: Option<Vec<(usize, usize)>> = None;
+        let mut placed = true;
+        for device in &ring.devices {
+            let Some(number) = devices.iter().position(|d| d == device) else { continue };
+            let holding: Vec<(usize, usize)> = proofs
+                .iter()
+                .enumerate()
+                .filter(|(p, _)| kinds[*p] == Some(ring.kind))
+                .filter_map(|(p, proof)| proof.holding(&own[number]).map(|hole| (p, hole)))
+                .collect();
+            if holding.is_empty() {
+                let extent = Rect::bounding(own[number].iter().map(|&i| grid.extent(i)).collect::<Vec<_>>().iter())
+                    .expect("a marked device covers cells");
+                found.push(Misplaced::Outside {
+                    device: device.clone(),
+                    ring: ring.name.clone(),
+                    kind: ring.kind,
+                    extent,
+                });
+                placed = false;
+                continue;
+            }
+            common = Some(match common {
+                None => holding,
+                Some(before) => before.into_iter().filter(|h| holding.contains(h)).collect(),
+            });
+        }
+        match common {
+            Some(holes) if holes.is_empty() && placed => {
+                found.push(Misplaced::Split { ring: ring.name.clone(), devices: ring.devices.clone() })
+            }
+            Some(holes) if placed => resolved.push((ring.name.clone(), holes)),
+            _ => {}
+        }
+    }
+    for (k, (first, holes)) in resolved.iter().enumerate() {
+        for (second, others) in &resolved[k + 1..] {
+            if holes.len() == 1 && holes == others {
+                found.push(Misplaced::Merged { first: first.clone(), second: second.clone() });
+            }
+        }
+    }
+    Ok(found)
 }

@@ -100,6 +100,8 @@ pub struct MosDevice {
     pub source:    Rect,
     pub drain:     Rect,
     pub gate:      Rect,
+    /// The diffusion under each gate, left to right.
+    pub channels:  Vec<Rect>,
 }
 
 impl MosDevice {
@@ -226,5 +228,6 @@ pub fn mos(params: MosParams) -> Result<MosDevice> {
     cell.add_all(MCON, gate_mcons);
     cell.add(MET1, gate);
 
-    Ok(MosDevice { params, cell: Rc::new(cell), diffusion, source, drain, gate })
+    let channels = gates.iter().map(|&x| Rect::new(x, 0, x + length, width)).collect();
+    Ok(MosDevice { params, cell: Rc::new(cell), diffusion, source, drain, gate, channels })
 }

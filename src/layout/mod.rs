@@ -27,6 +27,28 @@ pub struct Pin {
     pub rect:  Rect,
 }
 
+/// The part of a device that a mark covers.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Part {
+    /// Diffusion under a gate.
+    Channel,
+    /// Diffusion with no gate over it, as a pnp's emitter.
+    Diffusion,
+    /// A poly resistor's body under its marker.
+    Resistor,
+    /// A MIM capacitor's plate.
+    Plate,
+}
+
+/// Where a netlist instance lies. Marks are not written to GDS. The ring
+/// check holds them against the shapes that a GDS file holds.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Mark {
+    pub device: String,
+    pub part:   Part,
+    pub rect:   Rect,
+}
+
 /// A placed cell.
 #[derive(Debug, Clone)]
 pub struct Instance {
@@ -34,13 +56,14 @@ pub struct Instance {
     pub transform: Transform,
 }
 
-/// Shapes, labels, pins and instances of other cells.
+/// Shapes, labels, pins, device marks and instances of other cells.
 #[derive(Debug, Clone, Default)]
 pub struct Cell {
     pub name:      String,
     pub shapes:    Vec<(Layer, Rect)>,
     pub labels:    Vec<Label>,
     pub pins:      Vec<Pin>,
+    pub marks:     Vec<Mark>,
     pub instances: Vec<Instance>,
 }
 
@@ -66,6 +89,10 @@ impl Cell {
         self.pins.push(Pin { name: name.to_string(), metal, rect });
     }
 
+    pub fn mark(&mut self, device: &str, part: Part, rect: Rect) {
+        self.marks.push(Mark { device: device.to_string(), part, rect });
+    }
+
     pub fn place(&mut self, cell: Rc<Cell>, transform: Transform) {
         self.instances.push(Instance { cell, transform });
     }
@@ -76,6 +103,17 @@ impl Cell {
         for instance in &self.instances {
             for (layer, rect) in instance.cell.flat_shapes() {
                 out.push((layer, instance.transform.rect(&rect)));
+            }
+        }
+        out
+    }
+
+    /// Every device mark of this cell and the cells below it, in this cell's frame.
+    pub fn flat_marks(&self) -> Vec<Mark> {
+        let mut out = self.marks.clone();
+        for instance in &self.instances {
+            for mark in instance.cell.flat_marks() {
+                out.push(Mark { rect: instance.transform.rect(&mark.rect), ..mark });
             }
         }
         out

@@ -14,7 +14,7 @@ use crate::devices::contacts::{self, VIA_PAD};
 use crate::devices::mos::{MosParams, MosType};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
-use crate::layout::Cell;
+use crate::layout::{Cell, Part};
 use crate::netlist::MosCard;
 use crate::prims::pattern::Pattern;
 use crate::tech::*;
@@ -444,6 +444,15 @@ impl MosArray {
         let mcon_span = line_width - 2 * M1_4_MCON_ENCLOSURE;
         let mut gate_pads = Vec::new();
         let mut head_licons = Vec::new();
+        let letters = &self.pattern.rows()[row];
+        for (index, gate) in plan.gates.iter().enumerate() {
+            let device = match gate.dummy {
+                Some(outer) if outer == 0 => self.dummy_name(&plan.dummy_drains[0]),
+                Some(_) => self.dummy_name(&plan.dummy_drains[1]),
+                None => format!("M{}", self.device(letters[index - 1]).name),
+            };
+            cell.mark(&device, Part::Channel, Rect::new(gate.x, 0, gate.x + length, width));
+        }
         for gate in &plan.gates {
             cell.add(POLY, Rect::new(gate.x, -POLY_8_ENDCAP, gate.x + length, poly_top));
             let head = Rect::new(
@@ -513,6 +522,15 @@ impl MosArray {
             .map(|d| card(format!("M{}", d.name), &d.drain, &d.gate, &d.source, d.params.fingers))
             .collect();
 
+        for (i, (net, count)) in self.dummy_drains().iter().enumerate() {
+            cards.push(card(format!("MD{}", i + 1), net, &self.body, &self.body, *count));
+        }
+        cards
+    }
+
+    /// The inner nets of the dummies, each with its count of dummies, in
+    /// the order of the rows and from left to right.
+    fn dummy_drains(&self) -> Vec<(String, u32)> {
         let mut dummies: Vec<(String, u32)> = Vec::new();
         for row in 0..self.pattern.rows().len() {
             for net in self.plan(row).dummy_drains {
@@ -522,10 +540,13 @@ impl MosArray {
                 }
             }
         }
-        for (i, (net, count)) in dummies.iter().enumerate() {
-            cards.push(card(format!("MD{}", i + 1), net, &self.body, &self.body, *count));
-        }
-        cards
+        dummies
+    }
+
+    /// The card of the dummies whose inner diffusion is on a net.
+    fn dummy_name(&self, net: &str) -> String {
+        let index = self.dummy_drains().iter().position(|(drain, _)| drain == net).expect("a dummy drain");
+        format!("MD{}", index + 1)
     }
 }
 
@@ -541,13 +562,29 @@ fn ceil_half(value: i64) -> i64 {
     (value + 1).div_euclid(2)
 }
 
-/// Refuse a size beyond the range that the sweep configuration proves.
+/// Refuse a size beyond the range that the primitives' sign-off proves
+/// clean over its sweep.
 fn within_range(what: &str, value: i64, most: i64) -> Result<()> {
     if value > most {
         return Err(Error::Parameter(format!(
             "{what} of {value} nm is beyond the array generator's range, which ends at {most} nm \
-             and is proven clean by the sweep configuration"
+             and is proven clean by the primitives' sign-off over its sweep"
         )));
     }
     Ok(())
+}
+
+/// Refuse a device beyond the range of the array generator, whose lower
+/// ends are rules and whose upper ends are the sweep's.
+pub fn within_array_range(params: MosParams) -> Result<()> {
+    let range = |error: Error| {
+        Error::Parameter(format!(
+            "{error}, and the array generator's range is {} nm to {LONGEST_GATE} nm of gate length \
+             and {} nm to {WIDEST_FINGER} nm of width per finger",
+            POLY_1A_WIDTH, DIFFTAP_2_TRANSISTOR_WIDTH
+        ))
+    };
+    params.check().map_err(range)?;
+    within_range("gate length", params.length, LONGEST_GATE).map_err(range)?;
+    within_range("width per finger", params.width, WIDEST_FINGER).map_err(range)
 }

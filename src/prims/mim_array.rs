@@ -16,7 +16,7 @@ use std::rc::Rc;
 use crate::devices::mim::{mim, MimParams, MimUnit};
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
-use crate::layout::Cell;
+use crate::layout::{Cell, Part};
 use crate::netlist::CapacitorCard;
 use crate::tech::*;
 
@@ -156,13 +156,26 @@ pub fn mim_array(params: MimArrayParams, name: &str) -> Result<MimArray> {
         column_nets.push(nets);
     }
 
-    // Units, their via2 and the dummies' top-plate ties
+    // Units, their via2 and the dummies' top-plate ties, marked in the
+    // order of the cards
     let mut highest: Vec<Vec<i64>> = column_nets.iter().map(|nets| vec![i64::MIN; nets.len()]).collect();
+    let (mut actives, mut dummies) = (0, 0);
     for (i, row) in places.iter().enumerate() {
         for (j, place) in row.iter().enumerate() {
             let (x, y) = origin(i, j);
             let transform = Transform::translate(x, y);
             cell.place(unit.cell.clone(), transform);
+            let name = match place {
+                Some(_) => {
+                    actives += 1;
+                    format!("C{actives}")
+                }
+                None => {
+                    dummies += 1;
+                    format!("CD{dummies}")
+                }
+            };
+            cell.mark(&name, Part::Plate, transform.rect(&unit.capm));
             let k = column_nets[j].iter().position(|net| net == place).expect("every net of a column has a track");
             let tab = transform.rect(&unit.tab);
             let via = Rect::sized(track_x(j, k) + (TRACK_WIDTH - VIA2_1A_SIZE) / 2, tab.y0, VIA2_1A_SIZE, VIA2_1A_SIZE);

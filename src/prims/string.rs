@@ -13,7 +13,7 @@ use std::rc::Rc;
 use crate::devices::resistor::{res_xhigh_po, Resistor};
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Transform};
-use crate::layout::Cell;
+use crate::layout::{Cell, Part};
 use crate::netlist::ResistorCard;
 use crate::tech::*;
 
@@ -66,6 +66,19 @@ impl ResistorString {
     }
 }
 
+/// The card of the j-th segment from the left: R1 and on for the active
+/// segments, and RD1 and on for the dummies, the left ones first.
+fn segment_name(params: StringParams, j: usize) -> String {
+    let active = params.dummies..params.dummies + params.segments;
+    if active.contains(&j) {
+        format!("R{}", j - params.dummies + 1)
+    } else if j < params.dummies {
+        format!("RD{}", j + 1)
+    } else {
+        format!("RD{}", j - params.segments + 1)
+    }
+}
+
 // ==== Generator ===============================================================
 
 pub fn resistor_string(params: StringParams, name: &str) -> Result<ResistorString> {
@@ -82,6 +95,7 @@ pub fn resistor_string(params: StringParams, name: &str) -> Result<ResistorStrin
     for j in 0..count {
         let transform = Transform::translate(j as i64 * pitch, 0);
         cell.place(segment.cell.clone(), transform);
+        cell.mark(&segment_name(params, j), Part::Resistor, transform.rect(&segment.body));
         heads.push([transform.rect(&segment.heads[0]), transform.rect(&segment.heads[1])]);
     }
     let poly = Rect::new(
