@@ -12,7 +12,7 @@ use trillage::check::rings::{check, prove, prove_stated, read, Finding, Guarded,
 use trillage::geom::{Orientation, Rect, Transform};
 use trillage::layout::{gds, Cell, Mark, Part};
 use trillage::prims::ring::RingKind;
-use trillage::tech::{Layer, CAPM, DIFF, DNWELL, MET1, NSDM, POLY, POLYRES, PSDM, TAP};
+use trillage::tech::{Layer, CAPM, DIFF, DNWELL, MET1, NSDM, NWELL, POLY, POLYRES, PSDM, TAP};
 
 const WIDTH: i64 = 410;
 
@@ -738,6 +738,65 @@ fn stated_proof_refuses_what_it_cannot_judge() {
     assert!(prove_stated(&shapes, &[], &guard, "small").is_err());
     let bare = Shapes { tap: Vec::new(), ..shapes.clone() };
     assert!(prove_stated(&bare, &marks, &guard, "small").is_err());
+}
+
+/// Shapes of the small cases with an NMOS finger at device(), in tap
+/// rings of the kinds given.
+fn finger_in(rings: &[(Vec<Rect>, RingKind)], deep: bool) -> (Shapes, Vec<Mark>) {
+    let (mut shapes, marks) = finger();
+    shapes.tap.clear();
+    shapes.context.retain(|(layer, _)| *layer != PSDM);
+    for (taps, kind) in rings {
+        shapes.tap.extend(taps.iter().copied());
+        for side in taps {
+            match kind {
+                RingKind::PTap => shapes.context.push((PSDM, *side)),
+                RingKind::NWell => {
+                    shapes.context.push((NSDM, *side));
+                    shapes.context.push((NWELL, side.expand(180)));
+                }
+            }
+        }
+    }
+    if deep {
+        shapes.context.push((DNWELL, inner().expand(3000)));
+    }
+    (shapes, marks)
+}
+
+#[test]
+fn device_between_the_pocket_rings_is_caught_by_its_stated_rings() {
+    // The listed miss of the count alone: the finger lies in the band
+    // between an n-well ring and a p-tap body ring that no longer holds it.
+    let body = Rect::new(3600, 500, 4600, 2500);
+    let rings = [(segments(inner().expand(WIDTH + 1000)), RingKind::NWell), (segments(body), RingKind::PTap)];
+    let (shapes, marks) = finger_in(&rings, true);
+    assert!(prove(&shapes, 2, "between_stated").expect("a proof").is_empty());
+    let stated = [ring_of("body", RingKind::PTap, &["M1"]), ring_of("well", RingKind::NWell, &["M1"])];
+    let found = misplaced(&shapes, &marks, &stated);
+    assert_eq!(outside(&found, "body"), ["M1"], "{found:?}");
+    assert_eq!(found.len(), 1, "{found:?}");
+}
+
+#[test]
+fn ring_stated_round_no_device_is_refused() {
+    let (shapes, marks) = finger();
+    let stated = [ring_of("guard", RingKind::PTap, &["M1"]), ring_of("spare", RingKind::PTap, &[])];
+    let error = prove_stated(&shapes, &marks, &stated, "small").expect_err("an empty ring").to_string();
+    assert!(error.contains("the ring spare of small is stated round no device"), "{error}");
+}
+
+#[test]
+fn closed_loop_inside_an_open_ring_of_its_kind_still_passes_as_a_listed_miss() {
+    // The statement names the ring's kind and devices, not its tap, so a
+    // closed p-tap loop round the finger inside an open p-tap ring stands
+    // for the ring.
+    let mut open = segments(inner());
+    open.remove(1);
+    let rings = [(open, RingKind::PTap), (segments(Rect::new(800, 600, 3200, 2400)), RingKind::PTap)];
+    let (shapes, marks) = finger_in(&rings, false);
+    assert!(prove(&shapes, 1, "loop_stated").expect("a proof").is_empty());
+    assert_eq!(misplaced(&shapes, &marks, &[ring_of("guard", RingKind::PTap, &["M1"])]), vec![]);
 }
 
 fn text_of(found: &[Misplaced]) -> String {

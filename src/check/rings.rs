@@ -778,6 +778,9 @@ pub fn prove_stated(shapes: &Shapes, marks: &[Mark], stated: &[Stated], cell: &s
     if stated.is_empty() {
         return Err(Error::Parameter(format!("no ring of {cell} is stated")));
     }
+    if let Some(empty) = stated.iter().find(|ring| ring.devices.is_empty()) {
+        return Err(Error::Parameter(format!("the ring {} of {cell} is stated round no device", empty.name)));
+    }
     if marks.is_empty() {
         return Err(Error::Parameter(format!("{cell} marks no device")));
     }
