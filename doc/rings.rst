@@ -18,10 +18,12 @@ datasheet", section 1, with its p-tap guard ring replaced by such a pocket.
 Its devices, pattern, wiring and dummies are those of ``ndiffpair``.
 
 The ring check proves, on the written GDS, that every ring of every cell of
-the catalogue is closed around what it guards. A ring may guard device
-diffusion, resistor bodies or MIM plates, and rings may be nested or lie side
-by side. The check runs in ``make test`` and fails CI when a ring is open or
-missing, or when a guarded shape lies in no ring.
+the catalogue and of the generator sweep is closed, and that every device
+lies inside the closed rings that the catalogue states for it. A ring may
+guard transistors, resistor bodies, MIM plates or a pnp's emitter, and rings
+may be nested or lie side by side. The check runs in ``make test`` and fails
+CI when a ring is open or missing, when a guarded shape lies in no ring, or
+when a device lies outside a ring stated for it.
 
 2 Ports
 =======
@@ -167,8 +169,10 @@ substrate outside the pocket.
 ----------
 
 ``trillage check rings build/gds/CELL.gds ...`` reads each file, finds the
-cell that the file is named after in the catalogue and takes from it the
-number of rings to prove. It flattens the cell's tap (65/44) shapes and the
+cell that the file is named after in the catalogue, or with ``--sweep FILE``
+among the parameter sets of a sweep file, and takes from it the rings to
+prove. The check has two parts, the closure of this section and the stated
+rings of section 5.2, and a cell passes only when both find nothing. It flattens the cell's tap (65/44) shapes and the
 shapes that rings guard, which the following table lists, and builds a grid
 on their distinct x and y edges, with one frame cell all round. Tap shapes
 that share an edge form one tap group.
@@ -217,49 +221,117 @@ inside the missing side. Each ring of nested rings takes its own place in the
 count, so an open outer ring is found even where a closed inner one holds the
 same devices.
 
+The number of rings asked for is the number that the catalogue states.
+
+5.2 Stated rings
+----------------
+
+A count of closed rings does not say which devices each ring guards. In a
+cell of several rings a closed ring elsewhere can make up the count for an
+open one, and an outer ring still encloses devices whose own inner ring is
+open (review finding R24). The catalogue therefore states, for each ring of
+a cell, its name, its kind and the netlist instances that it guards. A
+generator also marks, as it draws them, where each instance lies. These
+marks are not written to GDS. A transistor is marked on the channel under
+each of its gates, a resistor on its body, a MIM capacitor on its plate and
+the pnp on its emitter, each under the instance name of the netlister's
+card. The dummies of an array are marked under their own cards.
+
+The check reads the poly, n+ and p+ implant, n-well and deep n-well layers
+beside the tap and the guarded layers, and builds the grid on their edges
+and on the marks' edges. The following table gives the conditions, each of
+which is reported on its own line and fails the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Report when it fails
+   * - Each mark lies wholly on its part as drawn, a channel on diffusion
+       under poly, an emitter on diffusion with no poly, a resistor body on
+       poly.res and a plate on capm.
+     - the device, the part and the mark's place
+   * - No place is marked for two devices.
+     - both devices and the place
+   * - Every drawn channel, resistor body and MIM plate, and every island of
+       diffusion, carries a mark.
+     - the part and its place
+   * - Every marked device is stated in a ring, and every stated device is
+       marked.
+     - the device, and the ring that states it
+   * - Each transistor's channels lie all under n+ implant or all under p+
+       implant.
+     - the device
+   * - An NMOS is stated in a p-tap ring, a PMOS in an n-well ring, and an
+       NMOS over deep n-well in both.
+     - the device and the kind of ring that it lacks
+   * - Each stated device lies wholly in one closed ring of the stated kind.
+     - the device, its place, the kind and the stated ring
+   * - The devices stated in one ring lie together in one closed ring.
+     - the ring and its devices
+   * - Two stated rings are not one ring of the layout.
+     - both rings
+
+A ring is a hole of one tap group, as in section 5.1. A group is p-tap
+where p+ implant alone covers every piece of its tap, and n-well where n+
+implant alone and n-well cover every piece. A group of any other cover is of
+no kind, and no stated ring can be found in it. A ring stated round no
+device, a cell that marks no device and a cell with no tap are errors.
+
 The following table gives the rings that the catalogue states for each cell,
-fifteen in the thirteen cells.
+fifteen in the thirteen cells. Every cell of the sweep states one guard ring
+of the kind of its devices, or for a pocket the two rings of
+``ndiffpair_dnw``, round every card of its netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Cells
      - Rings
-     - Guarded shapes
-   * - ``nmos_unit``, ``pmos_unit``, ``nmos_interdigitated``,
-       ``pmos_common_centroid``, ``nmirror``, ``pmirror``, ``ndiffpair``,
-       ``ncascode_pair``, ``pcascode_pair``
-     - 1, the guard ring
-     - device diffusion
+     - Devices guarded
+   * - ``nmos_unit``, ``nmos_interdigitated``, ``nmirror``, ``ndiffpair``,
+       ``ncascode_pair``
+     - the p-tap ring ``guard``
+     - every transistor and dummy card
+   * - ``pmos_unit``, ``pmos_common_centroid``, ``pmirror``,
+       ``pcascode_pair``
+     - the n-well ring ``guard``
+     - every transistor and dummy card
    * - ``ndiffpair_dnw``
-     - 2, the n-tap ring and the p-tap body ring
-     - device diffusion
+     - the p-tap ring ``pocket body`` and the n-well ring ``pocket well``
+     - MA, MB, MD1 and MD2 in both
    * - ``pnp_unit``
-     - 2, the n-tap base ring and the p-tap collector ring
-     - the emitter diffusion
+     - the n-well ring ``base`` and the p-tap ring ``collector``
+     - Q1 in both
    * - ``rstring``
-     - 1, the p-tap ring
-     - the ten resistor bodies, dummies included
+     - the p-tap ring ``guard``
+     - R1 to R8 and the dummies RD1 and RD2
    * - ``mim_array``
-     - 1, the p-tap ring
-     - the 36 MIM plates, dummies included
+     - the p-tap ring ``guard``
+     - C1 to C16 and the dummies CD1 to CD20
 
-5.2 Results and errors
+5.3 Results and errors
 ----------------------
 
-A closed cell prints one line, which names its rings and counts the shapes
-they guard. In the run of ``make rings`` on the commit that wrote this
-section, every cell of the catalogue passed. A cell whose rings fail prints
-one line for each failed condition, each open place and each shape left
-outside, and the command exits with status 1, as in this output of the fault
-of section 6 on ``nmirror``. The top side of the ring is missing, so the
-ring has no inside and the open place is the strip below y = 5.52 µm.
+A closed cell prints one line, which names each stated ring with its kind
+and counts the devices that it guards. In the run of ``make rings`` on the
+commit that wrote this section, the thirteen cells of the catalogue and the
+cells of the sweep passed. A cell whose rings fail prints one line for each
+failed condition, each open place, each shape left outside and each device
+outside its stated ring, and the command exits with status 1, as in this
+output of the fault of section 6 on ``nmirror``, from a build of that commit
+with the fault's patch applied. The top side of the ring is missing, so the
+ring has no inside and the open place is the strip below y = 5.52 µm. Each
+device's place is the extent of its channels.
 
 .. code-block:: text
 
    nmirror: no closed ring found where the catalogue states 1
    nmirror: the ring at x 0.125 to 17.185, y 0.125 to 5.520 um is open at x 0.535 to 16.775, y 3.370 to 5.520 um
    nmirror: the ring at x 0.125 to 17.185, y 0.125 to 5.520 um does not enclose device diffusion at x 0.830 to 16.480, y 1.370 to 3.370 um
+   nmirror: device MA at x 7.515 to 9.795, y 1.370 to 3.370 um lies in no closed p-tap ring, and is stated in the ring guard
+   nmirror: device MB at x 2.395 to 14.915, y 1.370 to 3.370 um lies in no closed p-tap ring, and is stated in the ring guard
+   nmirror: device MD1 at x 1.115 to 16.195, y 1.370 to 3.370 um lies in no closed p-tap ring, and is stated in the ring guard
 
 The following conditions are errors, each of which fails the command with a
 message that names the file or cell. None of them is read as a closed ring.
@@ -275,9 +347,15 @@ message that names the file or cell. None of them is read as a closed ring.
      - the unit
    * - no cell of the file's name, or a reference to a cell that is not held
      - the cell
-   * - a cell of the file's name that the catalogue does not hold or check
+   * - a cell of the file's name that neither the catalogue nor the sweep
+       file holds, or that states no ring
      - the cell
-   * - a tap or guarded outline that is not a rectangle, a path, box or
+   * - a sweep file that is missing or cannot be read
+     - the file
+   * - a ring stated round no device, or a cell that marks no device
+     - the cell and the ring
+   * - a tap, guarded, poly, implant or well outline that is not a
+       rectangle, a path, box or
        node on those layers, an array reference, a placement that is
        magnified or turned by other than a right angle, or references nested
        more than 32 deep
@@ -357,15 +435,44 @@ that each one tries.
        asks for no ring, a database unit of 0.5 nm, an L-shaped tap outline
        and a tap outline that crosses itself are errors. A ring 32 cells down is read, and one 33 cells
        down is an error.
+   * - stated rings, small cells
+     - One NMOS finger in its stated p-tap ring passes. A mark beside the
+       channel fails as a mark off its part and a channel of no device. One
+       channel marked for two devices fails once, naming both in the order
+       of marking, whichever is marked first. A device in no statement, a
+       statement of a device not drawn and an island of diffusion with no
+       mark fail. A channel under both implants has no type. An NMOS stated
+       only in an n-well ring fails for the p-tap ring it needs and for the
+       ring it is not in. An NMOS over deep n-well stated only in a p-tap
+       ring fails for the n-well ring. A p-tap ring drawn under n+ implant is
+       no p-tap ring. Two rings stated round one closed ring fail as one. A
+       finger in the band between an n-well ring and a p-tap ring beside it,
+       over deep n-well, passes the count of two and fails its stated body
+       ring. An empty statement, a cell with no marks, a cell with no tap
+       and a ring stated round no device are errors.
+   * - stated rings, composite cells
+     - ``ndiffpair_dnw`` placed beside ``pmirror`` in one cell, its three
+       rings stated under their own names, in both orders of drawing. All
+       closed, it passes. With the top side of the pocket's p-tap ring
+       removed it passes a count of two, as the count alone did, and fails
+       with every device of the pair outside ``pocket body`` and nothing
+       else outside. With the pocket's n-well ring opened every device of
+       the pair fails ``pocket well``, and with the mirror's ring opened
+       every device of the mirror fails its ring. ``mirror.MA`` added to the
+       pocket's body ring fails alone. ``ndiffpair`` beside ``nmirror``, with
+       the mirror's MB added to the pair's ring, fails as devices of one ring
+       in two.
    * - listed misses
-     - The three cases of section 8 that pass though a designer would want
-       them to fail are kept as tests that state what the check returns.
+     - The cases of section 8 that pass though a designer would want them
+       to fail are kept as tests that state what the check returns.
    * - catalogue and command
      - Every catalogue cell states at least one ring, fifteen in all, and
-       passes. The command passes ``rstring`` and ``mim_array`` and counts
-       their shapes, exits with 1 on an open ring and names the cell, the
-       ring and the place, names an unknown cell, and exits with 2 on a usage
-       error.
+       passes both parts of the check. The command passes ``rstring`` and
+       ``mim_array`` and counts their devices, exits with 1 on an open ring
+       and names the cell, the ring and the place, names an unknown cell,
+       and exits with 2 on a usage error. With ``--sweep`` it lists and
+       passes a pocket cell of the sweep, which it refuses without the
+       option, and a missing sweep file fails both ``list`` and the check.
 
 The bench test of ``pair_dnw`` is the one of ``pair`` on stand-in cells of
 bare kit fingers. A series source of 0.5 mV on either gate reads ±0.5 mV, and
@@ -388,28 +495,41 @@ devices and the left-to-right symmetry of its layout.
 8 Limits
 ========
 
-The check proves the tap shapes only. The continuity of the pocket's n-well
-ring over the deep n-well's edge is held by the kit's rule nwell.5a in
-Magic's full DRC, which the sign-off runs. The check reads no implant, so a
-loop of p-tap and n-tap pieces that abut is read as one closed ring. Array
-references are refused, whatever their layers. The check fills the grid once
-for each tap group, so its time grows with the product of the two.
+The closure of section 5.1 proves the tap shapes only. The continuity of the
+pocket's n-well ring over the deep n-well's edge is held by the kit's rule
+nwell.5a in Magic's full DRC, which the sign-off runs. The closure reads no
+implant, so a loop of p-tap and n-tap pieces that abut is one closed ring to
+it. The stated rings of section 5.2 find such a loop of no kind and fail
+every device stated in it. Array references are refused, whatever their
+layers. The check fills the grid once for each tap group, so its time grows
+with the product of the two.
 
-The stated count says how many rings a cell has, but not which shapes each
-must hold. The following cases therefore pass, and each is a listed miss of
-the check with its own test in ``tests/rings.rs``.
+The marks are the generator's word for which instance lies where. The check
+holds each mark against the drawn layers and asks that every drawn channel,
+body, plate and island carry one, but it does not prove that a channel
+marked MA is wired as MA. LVS compares the wiring with the golden.
+
+The count of section 5.1 alone passed the first two cases of the following
+table. The stated rings now catch both, and each keeps its test of the count
+beside a test of the whole check. The third case passes the whole check, and
+is a listed miss with its own test in ``tests/rings.rs``.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Why it passes
+     - What the check returns
    * - a device in the band between two nested rings, as between the
-       pocket's n-tap and body rings
-     - it lies in the outer ring, and both rings are closed
+       pocket's n-well and body rings
+     - The count passes, as the device lies in the outer ring and both
+       rings are closed. The stated body ring fails the device.
    * - a closed ring that holds nothing, beside the devices inside an outer
        ring
-     - it is a closed loop and counts as a ring
-   * - an open ring around a closed tap loop that holds the devices, where
-       one ring is stated
-     - the loop is the one ring, and the open tap around it is none
+     - The count passes where two rings are asked for. A ring stated round
+       no device is an error, so a statement of the cell's one ring asks for
+       one and the count fails.
+   * - an open p-tap ring around a closed p-tap loop that holds the
+       devices, where one p-tap ring is stated
+     - Both parts pass. The loop is the one ring, the open tap around it is
+       none, and a statement names a ring by its kind and devices, not by
+       its tap.

@@ -365,7 +365,7 @@ fn device_on_the_inner_of_two_rings_fails_though_the_outer_one_holds_it() {
 }
 
 #[test]
-fn closed_ring_that_holds_nothing_still_counts_as_a_listed_miss() {
+fn closed_ring_that_holds_nothing_passes_the_count_alone() {
     // A ring beside the devices inside the outer ring guards nothing, but
     // the count takes every closed loop of tap.
     let mut taps = segments(inner().expand(WIDTH + 3000));
@@ -397,9 +397,10 @@ fn nested_rings_joined_by_tap_or_lying_against_each_other_count_every_loop() {
 }
 
 #[test]
-fn device_between_two_nested_rings_passes_as_a_listed_miss() {
-    // The stated count cannot say which ring a shape belongs in, so a
-    // device in the band between the pocket's rings is read as guarded.
+fn device_between_two_nested_rings_passes_the_count_alone() {
+    // The count cannot say which ring a shape belongs in, so a device in
+    // the band between the pocket's rings is read as guarded. The stated
+    // rings catch it (device_between_the_pocket_rings_is_caught_by_its_stated_rings).
     let between = Rect::new(-1300, 1000, -500, 2000);
     assert!(findings("between", &two_rings(false, false), &[device(), between], 2).is_empty());
 }
@@ -905,7 +906,7 @@ fn open_pocket_p_tap_ring_fails_though_the_mirror_ring_is_closed_in_either_order
         assert_eq!(outside(&found, "pair pocket well"), Vec::<String>::new(), "{found:?}");
         assert_eq!(outside(&found, "mirror guard"), Vec::<String>::new(), "{found:?}");
         assert!(text_of(&found).contains("device pair.MA at"), "{found:?}");
-        assert!(text_of(&found).contains("lies in no closed p-tap ring, where the ring pair pocket body should guard it"));
+        assert!(text_of(&found).contains("lies in no closed p-tap ring, and is stated in the ring pair pocket body"));
     }
 }
 

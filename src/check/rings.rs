@@ -666,7 +666,7 @@ impl fmt::Display for Misplaced {
             }
             Misplaced::Outside { device, ring, kind, extent } => write!(
                 f,
-                "device {device} at {} lies in no closed {} ring, where the ring {ring} should guard it",
+                "device {device} at {} lies in no closed {} ring, and is stated in the ring {ring}",
                 place(extent),
                 kind_noun(*kind)
             ),
