@@ -224,7 +224,7 @@ fn check_all_rings(files: &[PathBuf], sweep_file: Option<&Path>) -> ExitCode {
 fn sweep_cells(file: &Path) -> trillage::Result<Vec<Rc<dyn Generator>>> {
     let mut cells: Vec<Rc<dyn Generator>> = Vec::new();
     for case in sweep::read(file)? {
-        cells.push(Rc::new(case.cell()?));
+        cells.push(case.generator()?);
     }
     Ok(cells)
 }

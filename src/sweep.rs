@@ -3,13 +3,14 @@
 // ------------------------------------------------------------------------------
 //
 // Each line of a sweep file names a cell and gives one parameter set: the
-// kind of array, the device type, finger width and gate length in nm, the
+// kind of cell, the device type, finger width and gate length in nm, the
 // finger pattern, the enclosure and whether the devices share one source.
 // Blank lines and lines from '#' on are ignored.
 
 use std::path::Path;
+use std::rc::Rc;
 
-use crate::catalogue::{ArrayCell, Enclosure};
+use crate::catalogue::{ArrayCell, Enclosure, Generator, MosUnit};
 use crate::devices::mos::{MosParams, MosType};
 use crate::error::{Error, Result};
 use crate::prims::array::{ArrayDevice, MosArray};
@@ -25,6 +26,9 @@ pub enum Kind {
     Mirror,
     /// Every device has its own drain, and all share one gate.
     Cascode,
+    /// One device of the MOS finger generator in its guard ring, with as
+    /// many fingers as the pattern has letters.
+    Unit,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -64,7 +68,8 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<SweepCase>> {
             "array" => Kind::Array,
             "mirror" => Kind::Mirror,
             "cascode" => Kind::Cascode,
-            other => return Err(at(format!("kind {other:?} is none of array, mirror and cascode"))),
+            "unit" => Kind::Unit,
+            other => return Err(at(format!("kind {other:?} is none of array, mirror, cascode and unit"))),
         };
         let mos = match fields[2] {
             "nfet" => MosType::Nfet,
@@ -82,6 +87,11 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<SweepCase>> {
             other => return Err(at(format!("sources {other:?} is neither one nor each"))),
         };
         let name = fields[0].to_string();
+        if kind == Kind::Unit && (pocket || own_sources || fields[5].chars().any(|c| c != 'A')) {
+            return Err(at(format!(
+                "unit {name} takes a pattern of A alone, a ring and one source"
+            )));
+        }
         if cases.iter().any(|case| case.name == name) {
             return Err(at(format!("cell {name} is named twice")));
         }
@@ -113,9 +123,26 @@ impl SweepCase {
         letters
     }
 
+    /// The set drawn as a unit or as an array cell.
+    pub fn generator(&self) -> Result<Rc<dyn Generator>> {
+        if self.kind != Kind::Unit {
+            return Ok(Rc::new(self.cell()?));
+        }
+        let ring = match self.mos {
+            MosType::Nfet => RingKind::PTap,
+            MosType::Pfet => RingKind::NWell,
+        };
+        let fingers = self.pattern.len() as u32;
+        let device = MosParams { kind: self.mos, width: self.width, length: self.length, fingers };
+        Ok(Rc::new(MosUnit { name: self.name.clone(), device, ring }))
+    }
+
     /// The set drawn as an array cell in its ring or pocket, with the body B
     /// and a pocket's n-well NW.
     pub fn cell(&self) -> Result<ArrayCell> {
+        if self.kind == Kind::Unit {
+            return Err(Error::Parameter(format!("{} is a unit, not an array", self.name)));
+        }
         if self.pocket && self.mos == MosType::Pfet {
             return Err(Error::Parameter(format!(
                 "{}: a deep n-well pocket holds nfet arrays only",
@@ -132,6 +159,7 @@ impl SweepCase {
                 Kind::Mirror if index == 0 => ("IN".to_string(), "IN".to_string()),
                 Kind::Mirror if outputs == 1 => ("OUT".to_string(), "IN".to_string()),
                 Kind::Mirror => (format!("OUT{letter}"), "IN".to_string()),
+                Kind::Unit => unreachable!("a unit is no array"),
             };
             let source = match (self.own_sources, self.kind) {
                 (true, _) => format!("S{letter}"),
