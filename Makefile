@@ -6,23 +6,24 @@ SHELL := /bin/bash
 
 export CARGO_TARGET_DIR := $(CURDIR)/target
 
-TRILLAGE   := $(CARGO_TARGET_DIR)/release/trillage
-CONFIGS    := signoff/primitives.toml
-SWEEP      := tests/cases/sweep_cells.txt
-SCHEMATICS := $(wildcard xschem/*.sch)
-XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SPICE_LIB  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-GMID       := build/gmid
-GMID_RUNS  := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
-GMID_ROWS  := 23892
-SIZES      := sizes/opamp.toml
-OPAMP      := build/opamp
-LEVELS     := 0.9 0.8 1.2
-SEEDS      := $(shell seq -w 1 40)
+TRILLAGE     := $(CARGO_TARGET_DIR)/release/trillage
+CONFIGS      := signoff/primitives.toml
+SWEEP        := tests/cases/sweep_cells.txt
+SWEEP_CONFIG := signoff/sweep_cells.toml
+SCHEMATICS   := $(wildcard xschem/*.sch)
+XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SPICE_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+GMID         := build/gmid
+GMID_RUNS    := $(foreach type,nfet pfet,$(foreach corner,tt ss ff sf fs,$(type)_$(corner)))
+GMID_ROWS    := 23892
+SIZES        := sizes/opamp.toml
+OPAMP        := build/opamp
+LEVELS       := 0.9 0.8 1.2
+SEEDS        := $(shell seq -w 1 40)
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset opamp-check opamp-sizing-update pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep-config gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset opamp-check opamp-sizing-update pending clean
 
-all: views xschem rings signoff datasheet netlister-lvs sweep gmid-answer pending
+all: views xschem sweep-views rings signoff datasheet netlister-lvs gmid-answer pending
 
 # The sizing test reruns trillage size on the tables of make gmid.
 test:
@@ -70,10 +71,11 @@ binary:
 views: binary
 	$(TRILLAGE) build --out build
 
-# The committed LEF views, which sign-off holds equal to the built ones
+# The committed LEF views, which sign-off holds equal to the built ones.
+# The sweep's LEF views share build/lef and are not committed.
 lef-views: views
 	mkdir -p lef
-	cp build/lef/*.lef lef/
+	cells=$$($(TRILLAGE) list) && cp $$(printf 'build/lef/%s.lef ' $$cells) lef/
 
 # Runs that start in one second can cut a netlist short; the undo setting
 # keeps them apart.
@@ -95,7 +97,7 @@ rings: views
 
 # ==== Sign-off ================================================================
 
-signoff: views xschem
+signoff: views xschem sweep-views
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The committed datasheet must be what the generator writes from this run.
@@ -110,17 +112,19 @@ datasheet-update: signoff
 	cp build/signoff/primitives-xschem/report.json tests/cases/datasheet_report.json
 	$(TRILLAGE) datasheet --out doc/primitives_datasheet.rst
 
-netlister-lvs: views
+netlister-lvs: views sweep-views
 	for config in $(CONFIGS); do signoff run $$config -D source=netlister --only lvs || exit 1; done
 
 # ==== Generator sweep =========================================================
 
+# The sets are cells of the primitives' sign-off, with views beside the
+# catalogue's. The copies of the sweep faults remake only these.
 sweep-views: binary
-	rm -rf build/sweep
-	$(TRILLAGE) sweep $(SWEEP) --out build/sweep
+	$(TRILLAGE) sweep $(SWEEP) --out build
 
-sweep: sweep-views
-	signoff run signoff/sweep.toml
+# The sign-off's [[cell]] entries of the sets, to commit with the sweep file
+sweep-config: binary
+	$(TRILLAGE) sweep $(SWEEP) --config $(SWEEP_CONFIG)
 
 pending:
 	@echo "==== signoff/pending ===="

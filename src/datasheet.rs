@@ -70,20 +70,33 @@ fn read_configuration(path: &Path) -> Result<Configuration> {
     let file = path.display().to_string();
     let config = read_toml(path)?;
 
-    // Limits file, named from the project's root as signoff does
-    let limits = match config.get("include") {
-        Some(toml::Value::String(limits)) => limits.clone(),
-        _ => return Err(Error::Parameter(format!("{file} includes no limits file"))),
+    // Included files, named from the project's root as signoff does. The
+    // limits file comes first, and the others may add rows too.
+    let included: Vec<String> = match config.get("include") {
+        Some(toml::Value::String(limits)) => vec![limits.clone()],
+        Some(toml::Value::Array(files)) => files
+            .iter()
+            .map(|name| name.as_str().map(String::from))
+            .collect::<Option<_>>()
+            .ok_or_else(|| Error::Parameter(format!("{file}: include holds a value that is not a file name")))?,
+        _ => Vec::new(),
     };
-    let mut rows = read_rows(&read_toml(Path::new(&limits))?, &limits)?;
+    let limits = match included.first() {
+        Some(limits) => limits.clone(),
+        None => return Err(Error::Parameter(format!("{file} includes no limits file"))),
+    };
+    let mut rows = Vec::new();
+    for name in &included {
+        rows.extend(read_rows(&read_toml(Path::new(name))?, name)?);
+    }
     rows.extend(read_rows(&config, &file)?);
     for (index, row) in rows.iter().enumerate() {
         if rows[..index].iter().any(|other| other.name == row.name) {
-            return Err(Error::Parameter(format!("row {} is given twice by {limits} and {file}", row.name)));
+            return Err(Error::Parameter(format!("row {} is given twice by {} and {file}", row.name, included.join(", "))));
         }
     }
 
-    // Cells
+    // Cells of [library], not the sweep's [[cell]] entries
     let listed = config
         .get("library")
         .and_then(|library| library.get("cells"))

@@ -51,10 +51,13 @@ enum Action {
     /// Write the views of every parameter set of a sweep file
     Sweep {
         /// The sweep file, one parameter set a line
-        file: PathBuf,
+        file:   PathBuf,
         /// Folder that receives gds/, lef/ and netlister/
-        #[arg(long, default_value = "build/sweep")]
-        out:  PathBuf,
+        #[arg(long, default_value = "build")]
+        out:    PathBuf,
+        /// Write the sets' [[cell]] entries of the sign-off here, and no view
+        #[arg(long, conflicts_with = "out")]
+        config: Option<PathBuf>,
     },
 
     /// Write the primitives datasheet from a sign-off run
@@ -200,12 +203,33 @@ fn check_all_rings(files: &[PathBuf]) -> ExitCode {
     ExitCode::SUCCESS
 }
 
+/// The sets of a sweep file. Their views go beside the catalogue's, so a set
+/// with a catalogue cell's name is refused before anything is written.
+fn sweep_cases(file: &Path) -> trillage::Result<Vec<sweep::SweepCase>> {
+    let cases = sweep::read(file)?;
+    if let Some(case) = cases.iter().find(|case| find(&case.name).is_some()) {
+        return Err(trillage::Error::Parameter(format!(
+            "{}: set {} has the name of a catalogue cell",
+            file.display(),
+            case.name
+        )));
+    }
+    Ok(cases)
+}
+
 fn sweep_cells(file: &Path) -> trillage::Result<Vec<Rc<dyn Generator>>> {
     let mut cells: Vec<Rc<dyn Generator>> = Vec::new();
-    for case in sweep::read(file)? {
+    for case in sweep_cases(file)? {
         cells.push(Rc::new(case.cell()?));
     }
     Ok(cells)
+}
+
+fn write_sweep_config(file: &Path, config: &Path) -> trillage::Result<()> {
+    let text = sweep::configuration(&sweep_cases(file)?, &file.display().to_string(), &config.display().to_string());
+    netlist::write_text(&text, config)?;
+    println!("wrote {}", config.display());
+    Ok(())
 }
 
 fn write_datasheet(config: &Path, run: &Path, out: &Path) -> trillage::Result<()> {
@@ -377,7 +401,10 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         Action::Check { check: Check::Rings { files } } => check_all_rings(&files),
-        Action::Sweep { file, out } => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
+        Action::Sweep { file, out, config } => match config {
+            Some(config) => outcome(write_sweep_config(&file, &config)),
+            None => outcome(sweep_cells(&file).and_then(|cells| build(&cells, &out))),
+        },
         Action::Datasheet { config, run, out } => outcome(write_datasheet(&config, &run, &out)),
         Action::Gmid(ask) => outcome(gmid(ask)),
         Action::Size(ask) => outcome(size_amplifier(ask)),
