@@ -6,8 +6,13 @@ use std::path::Path;
 use std::process::Command;
 
 use trillage::catalogue::{catalogue, find, Generator};
+use trillage::devices::contacts;
 use trillage::devices::mos::MosType;
+use trillage::prims::array::{head_width, LONGEST_GATE, WIDEST_FINGER};
 use trillage::sweep::{configuration, parse, read, Kind, SweepCase};
+use trillage::tech::{
+    LICON_11_SPACING_GATE, LICON_1_SIZE, LICON_2_SPACING, LICON_5A_DIFF_ENCLOSURE, LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
+};
 
 const FILE:       &str = "tests/cases/sweep_cells.txt";
 const CONFIG:     &str = "signoff/sweep_cells.toml";
@@ -146,6 +151,63 @@ fn sweep_holds_the_edges_of_every_range() {
             assert!(some(&|c| c.width == width && c.length == length && c.own_sources));
             assert!(some(&|c| c.width == width && c.length == length && !c.own_sources));
         }
+    }
+}
+
+/// Whether the sweep holds a one-row mirror and a two-row array at W = 1 um
+/// and at the length given.
+fn both_kinds_at(cases: &[SweepCase], length: i64) -> bool {
+    let held = |kind: Kind, rows: bool| {
+        cases.iter().any(|c| c.kind == kind && c.width == 1000 && c.length == length && c.pattern.contains('/') == rows)
+    };
+    held(Kind::Mirror, false) && held(Kind::Array, true)
+}
+
+/// The lengths at which a value of the generator changes, each with the
+/// length 5 nm below it.
+fn changes(value: impl Fn(i64) -> i64) -> Vec<i64> {
+    (155..=LONGEST_GATE).step_by(5).filter(|&length| value(length) != value(length - 5)).collect()
+}
+
+// The thinned length sets still hold both sides of every step of the gate
+// heads, the gate lines and the contact-to-gate space.
+#[test]
+fn sweep_holds_both_sides_of_every_length_step() {
+    let array = |length: i64| {
+        let text = format!("probe array nfet 1000 {length} AB/BA ring one");
+        parse(&text, "probe.txt").expect("a legal line")[0].cell().expect("an array").array
+    };
+    let head_licons = |length: i64| {
+        contacts::count(head_width(length) - 2 * LICON_8A_POLY_ENCLOSURE_DIRECTIONAL, LICON_1_SIZE, LICON_2_SPACING)
+    };
+    let widened = |length: i64| i64::from(head_width(length) > length);
+    let steps = [
+        changes(widened),
+        changes(head_licons),
+        changes(|length| array(length).gate_line_width()),
+        changes(|length| i64::from(array(length).gate_space() == LICON_11_SPACING_GATE)),
+    ]
+    .concat();
+    assert!(steps.len() >= 15, "only {} steps were found: {steps:?}", steps.len());
+    let cases = committed();
+    for step in steps {
+        assert!(both_kinds_at(&cases, step - 5) && both_kinds_at(&cases, step), "the step at L = {step} nm is not held");
+    }
+}
+
+#[test]
+fn sweep_holds_both_sides_of_every_contact_column_step() {
+    let columns =
+        |width: i64| contacts::count(width - 2 * LICON_5A_DIFF_ENCLOSURE, LICON_1_SIZE, LICON_2_SPACING);
+    let steps: Vec<i64> = (425..=WIDEST_FINGER).step_by(5).filter(|&width| columns(width) != columns(width - 5)).collect();
+    assert_eq!(steps.len(), 13, "{steps:?}");
+    let cases = committed();
+    let held = |kind: Kind, mos: MosType, width: i64| {
+        cases.iter().any(|c| c.kind == kind && c.mos == mos && c.width == width && c.pattern.contains('/'))
+    };
+    for step in steps {
+        assert!(held(Kind::Array, MosType::Nfet, step - 5) && held(Kind::Array, MosType::Pfet, step - 5), "W = {step} nm");
+        assert!(held(Kind::Array, MosType::Nfet, step) && held(Kind::Cascode, MosType::Nfet, step - 5), "W = {step} nm");
     }
 }
 
