@@ -37,10 +37,20 @@ the netlister's output. After the run of `signoff/primitives.toml` it writes
 the datasheet of that run with `trillage datasheet` and fails unless it
 equals the committed `doc/primitives_datasheet.rst`. When the figures change,
 `make datasheet-update` copies the run's `spec/values.csv` and `report.json`
-into `tests/cases/` and rewrites the datasheet, for committing together. It then draws the fixed parameter sets of the array
-generator in `tests/cases/sweep_cells.txt` with `trillage sweep` and runs
-`signoff run signoff/sweep.toml`, which judges them in DRC, LVS against the
-netlister and LEF. `make test` also runs the bench tests of
+into `tests/cases/` and rewrites the datasheet, for committing together.
+
+Before the sign-off, `make` draws the fixed parameter sets of the array
+generator in `tests/cases/sweep_cells.txt` with `trillage sweep`, beside the
+catalogue's views in `build/`. Each set is a cell of
+`signoff/primitives.toml` through the included `signoff/sweep_cells.toml`,
+which `make sweep-config` generates from the sweep file. The run of the
+primitives judges the sets with the catalogue's cells in DRC, extraction,
+LVS against the netlister's output and the LEF check, and no bench measures
+them. The run against the netlister repeats their LVS. The sweep's three
+faults are planted with those of the catalogue. The datasheet gives the
+catalogue's cells alone.
+
+`make test` also runs the bench tests of
 `tests/bench/`, the binary test of `tests/binary/`, the test of the gm/ID
 table writer in `tests/gmid/` and the tests of the amplifier's loop probe,
 offset summary and second-source record in `tests/opamp/`. It writes the gm/ID tables
@@ -63,6 +73,24 @@ cores, signoff copied the built target folder with the project, so that each
 fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
 caught both faults in 67 s. In the two-core run of section 5 the fault check
 of the primitives took 37 s, and that of the sweep 160 s.
+
+The sweep's share of a two-core CI run was measured on this machine with
+`taskset -c 0,1`, on the commit that thinned its gate lengths to leave 185
+sets and on the commit before the sweep joined the primitives' sign-off.
+The following table gives the runs.
+
+| Run                                                                  | Without the sweep | With 185 sets | Added |
+|----------------------------------------------------------------------|-------------------|---------------|-------|
+| `signoff run signoff/primitives.toml`                                | 109 s             | 354 s         | 245 s |
+| `signoff run signoff/primitives.toml -D source=netlister --only lvs` | 5 s               | 64 s          | 59 s  |
+
+The sweep thus adds 304 s to a two-core CI run, which must stay under
+6 minutes. Its three faults take the fault check from 35 s to 187 s,
+because the copy of each sweep fault runs DRC on every cell, not only on
+the set that it names. With all 223 sets the same two runs took
+377 s and 79 s, 342 s more than without the sweep. The separate `signoff run
+signoff/sweep.toml` of those 223 sets, which this replaces, took 323 s on
+two cores on the commit before.
 
 ## 3 Crates
 
@@ -94,7 +122,7 @@ The LEF writer removes it.
 | `src/route/`                | straps, trunks, risers and via arrays              |
 | `src/check/`                | the ring closure check                             |
 | `src/catalogue.rs`          | the cells that `trillage build` writes             |
-| `src/sweep.rs`              | the sweep file reader for `trillage sweep`         |
+| `src/sweep.rs`              | the sweep file reader and its sign-off entries     |
 | `src/records.rs`            | whitespace-separated records of the table readers  |
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
 | `src/size/`                 | gm/ID tables, device sizer and amplifier sizing    |
@@ -119,9 +147,12 @@ check with 1. The LEF views are also committed in `lef/`, and sign-off holds
 them equal to the built ones, so that a change of an abstract fails until
 `make lef-views` has copied the new views and they are committed. `make rings` runs `trillage check rings`
 on the GDS of every cell of the catalogue, which states how many rings each
-cell has, and fails when a ring is open or missing. `make sweep` writes the
-same three views of every set of the sweep file into `build/sweep/` and signs
-them off. `make gmid` sweeps the kit's two MOS models into the gm/ID tables of
+cell has, and fails when a ring is open or missing. `make sweep-views`
+writes the same three views of every set of the sweep file into the same
+folders with `trillage sweep`, which refuses a set that has a catalogue
+cell's name. Only the catalogue's LEF views are committed and compared.
+`make sweep-config` writes the sweep's cell entries of the sign-off with
+`trillage sweep --config`. `make gmid` sweeps the kit's two MOS models into the gm/ID tables of
 `build/gmid/`, ten ngspice runs that took 56.6 s with `make -j 2` on two cores
 from clean, and `trillage gmid` sizes a device from them, as "gm/ID tables and
 sizer, datasheet" describes. `make` runs both.
