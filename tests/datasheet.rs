@@ -235,6 +235,23 @@ fn missing_files_are_refused() {
     assert!(error.contains("signoff/no_such.toml"), "{error}");
 }
 
+// The sign-off takes one included file or a list. A list must hold only
+// file names, the limits file first.
+#[test]
+fn include_without_file_names_is_refused() {
+    let folder = scratch("include");
+    let config = text(CONFIG);
+    for (include, said) in [
+        ("include = [\"signoff/primitives.limits.toml\", 3]", "not a file name"),
+        ("include = []", "includes no limits file"),
+    ] {
+        let lines: Vec<&str> = config.lines().map(|line| if line.starts_with("include") { include } else { line }).collect();
+        std::fs::write(folder.join("config.toml"), lines.join("\n")).expect("a configuration");
+        let error = write(&folder.join("config.toml"), Path::new(VALUES), Path::new(REPORT)).expect_err(include).to_string();
+        assert!(error.contains(said), "{include}: {error}");
+    }
+}
+
 #[test]
 fn missing_column_is_refused() {
     let values = text(VALUES);
