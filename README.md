@@ -75,22 +75,29 @@ caught both faults in 67 s. In the two-core run of section 5 the fault check
 of the primitives took 37 s, and that of the sweep 160 s.
 
 The sweep's share of a two-core CI run was measured on this machine with
-`taskset -c 0,1`, on the commit that thinned its gate lengths to leave 185
-sets and on the commit before the sweep joined the primitives' sign-off.
-The following table gives the runs.
+`taskset -c 0,1`, with the sweep of 223 sets as it joined the primitives'
+sign-off, with the 185 sets left after its gate lengths were thinned, and
+without it on the commit before. The first runs were made before `make
+gmid` and `cargo test --release` had filled the build and target folders,
+and the others after them, as in CI. Every fault copy takes those folders
+along. The following table gives the runs.
 
-| Run                                                                  | Without the sweep | With 185 sets | Added |
-|----------------------------------------------------------------------|-------------------|---------------|-------|
-| `signoff run signoff/primitives.toml`                                | 109 s             | 354 s         | 245 s |
-| `signoff run signoff/primitives.toml -D source=netlister --only lvs` | 5 s               | 64 s          | 59 s  |
+| Sweep    | Folders         | `signoff run signoff/primitives.toml` | With `-D source=netlister --only lvs` |
+|----------|-----------------|---------------------------------------|---------------------------------------|
+| none     | before tests    | 109 s                                 | 5 s                                   |
+| none     | as in CI        | 123 s                                 | 6 s                                   |
+| 223 sets | before tests    | 377 s                                 | 79 s                                  |
+| 185 sets | before tests    | 354 s                                 | 64 s                                  |
+| 185 sets | as in CI, twice | 406 s and 324 s                       | 72 s and 65 s                         |
 
-The sweep thus adds 304 s to a two-core CI run, which must stay under
-6 minutes. Its three faults take the fault check from 35 s to 187 s,
-because the copy of each sweep fault runs DRC on every cell, not only on
-the set that it names. With all 223 sets the same two runs took
-377 s and 79 s, 342 s more than without the sweep. The separate `signoff run
-signoff/sweep.toml` of those 223 sets, which this replaces, took 323 s on
-two cores on the commit before.
+Two runs of the same commit and folders differed by a quarter. The sweep
+adds 304 s to a two-core CI run by the first runs, and 305 s by the means
+of those as in CI, which must stay under 6 minutes. Their slower run gives
+349 s against the run without the sweep. The fault check took 35 s and
+38 s without the sweep, and 174 s to 232 s with its three faults, because
+the copy of each sweep fault runs DRC on every cell, not only on the set
+that it names. The separate `signoff run signoff/sweep.toml` of the 223
+sets, which this replaces, took 323 s on two cores on the commit before.
 
 ## 3 Crates
 
