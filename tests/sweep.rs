@@ -1,14 +1,22 @@
 // ------------------------------------------------------------------------------
-// sweep.rs                 Sweep file reader and the sweep configuration
+// sweep.rs                 Sweep file reader and the sweep's sign-off entries
 // ------------------------------------------------------------------------------
 
 use std::path::Path;
+use std::process::Command;
 
-use trillage::catalogue::Generator;
+use trillage::catalogue::{catalogue, find, Generator};
+use trillage::devices::contacts;
 use trillage::devices::mos::MosType;
-use trillage::sweep::{parse, read, Kind, SweepCase};
+use trillage::prims::array::{head_width, LONGEST_GATE, WIDEST_FINGER};
+use trillage::sweep::{configuration, parse, read, Kind, SweepCase};
+use trillage::tech::{
+    LICON_11_SPACING_GATE, LICON_1_SIZE, LICON_2_SPACING, LICON_5A_DIFF_ENCLOSURE, LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
+};
 
-const FILE: &str = "tests/cases/sweep_cells.txt";
+const FILE:       &str = "tests/cases/sweep_cells.txt";
+const CONFIG:     &str = "signoff/sweep_cells.toml";
+const PRIMITIVES: &str = "signoff/primitives.toml";
 
 fn refusal(text: &str) -> String {
     parse(text, "probe.txt").expect_err("the text must be refused").to_string()
@@ -16,6 +24,10 @@ fn refusal(text: &str) -> String {
 
 fn committed() -> Vec<SweepCase> {
     read(Path::new(FILE)).expect("the committed sweep file")
+}
+
+fn primitives() -> toml::Table {
+    std::fs::read_to_string(PRIMITIVES).expect("the primitives configuration").parse().expect("TOML")
 }
 
 // ==== Reader ==================================================================
@@ -142,14 +154,61 @@ fn sweep_holds_the_edges_of_every_range() {
     }
 }
 
+/// Whether the sweep holds a one-row mirror and a two-row array at W = 1 um
+/// and at the length given.
+fn both_kinds_at(cases: &[SweepCase], length: i64) -> bool {
+    let held = |kind: Kind, rows: bool| {
+        cases.iter().any(|c| c.kind == kind && c.width == 1000 && c.length == length && c.pattern.contains('/') == rows)
+    };
+    held(Kind::Mirror, false) && held(Kind::Array, true)
+}
+
+/// The lengths at which a value of the generator changes, each with the
+/// length 5 nm below it.
+fn changes(value: impl Fn(i64) -> i64) -> Vec<i64> {
+    (155..=LONGEST_GATE).step_by(5).filter(|&length| value(length) != value(length - 5)).collect()
+}
+
+// The thinned length sets still hold both sides of every step of the gate
+// heads, the gate lines and the contact-to-gate space.
 #[test]
-fn sweep_configuration_lists_every_set_in_order() {
-    let config = std::fs::read_to_string("signoff/sweep.toml").expect("the sweep configuration");
-    let start = config.find("cells").expect("a cells list");
-    let list = &config[start..config[start..].find(']').expect("a closed list") + start];
-    let listed: Vec<&str> = list.split('"').skip(1).step_by(2).collect();
-    let names: Vec<String> = committed().into_iter().map(|case| case.name).collect();
-    assert_eq!(listed, names);
+fn sweep_holds_both_sides_of_every_length_step() {
+    let array = |length: i64| {
+        let text = format!("probe array nfet 1000 {length} AB/BA ring one");
+        parse(&text, "probe.txt").expect("a legal line")[0].cell().expect("an array").array
+    };
+    let head_licons = |length: i64| {
+        contacts::count(head_width(length) - 2 * LICON_8A_POLY_ENCLOSURE_DIRECTIONAL, LICON_1_SIZE, LICON_2_SPACING)
+    };
+    let widened = |length: i64| i64::from(head_width(length) > length);
+    let steps = [
+        changes(widened),
+        changes(head_licons),
+        changes(|length| array(length).gate_line_width()),
+        changes(|length| i64::from(array(length).gate_space() == LICON_11_SPACING_GATE)),
+    ]
+    .concat();
+    assert!(steps.len() >= 15, "only {} steps were found: {steps:?}", steps.len());
+    let cases = committed();
+    for step in steps {
+        assert!(both_kinds_at(&cases, step - 5) && both_kinds_at(&cases, step), "the step at L = {step} nm is not held");
+    }
+}
+
+#[test]
+fn sweep_holds_both_sides_of_every_contact_column_step() {
+    let columns =
+        |width: i64| contacts::count(width - 2 * LICON_5A_DIFF_ENCLOSURE, LICON_1_SIZE, LICON_2_SPACING);
+    let steps: Vec<i64> = (425..=WIDEST_FINGER).step_by(5).filter(|&width| columns(width) != columns(width - 5)).collect();
+    assert_eq!(steps.len(), 13, "{steps:?}");
+    let cases = committed();
+    let held = |kind: Kind, mos: MosType, width: i64| {
+        cases.iter().any(|c| c.kind == kind && c.mos == mos && c.width == width && c.pattern.contains('/'))
+    };
+    for step in steps {
+        assert!(held(Kind::Array, MosType::Nfet, step - 5) && held(Kind::Array, MosType::Pfet, step - 5), "W = {step} nm");
+        assert!(held(Kind::Array, MosType::Nfet, step) && held(Kind::Cascode, MosType::Nfet, step - 5), "W = {step} nm");
+    }
 }
 
 #[test]
@@ -157,5 +216,86 @@ fn every_set_of_the_sweep_is_drawn() {
     for case in committed() {
         let cell = case.cell().unwrap_or_else(|error| panic!("{error}"));
         assert!(cell.layout().is_ok(), "{} is not drawn", case.name);
+    }
+}
+
+// ==== Sign-off entries ========================================================
+
+#[test]
+fn committed_entries_are_the_output_of_the_generator() {
+    let written = configuration(&committed(), FILE, CONFIG);
+    let held = std::fs::read_to_string(CONFIG).expect("the committed sign-off entries");
+    assert!(held == written, "{CONFIG} differs from the output of trillage sweep {FILE} --config {CONFIG}, which make sweep-config writes");
+}
+
+#[test]
+fn binary_writes_the_entries() {
+    let out = std::env::temp_dir().join(format!("trillage_sweep_{}", std::process::id()));
+    let config = out.join("sweep_cells.toml");
+    let config_name = config.to_str().expect("a path");
+    let output = Command::new(env!("CARGO_BIN_EXE_trillage"))
+        .args(["sweep", FILE, "--config", config_name])
+        .output()
+        .expect("the tool runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let written = std::fs::read_to_string(&config).expect("the written entries");
+    assert_eq!(written, configuration(&committed(), FILE, config_name));
+    assert!(!out.join("gds").exists(), "no view is written beside the entries");
+    std::fs::remove_dir_all(&out).expect("a scratch folder");
+}
+
+#[test]
+fn entries_say_they_are_generated_and_by_what() {
+    let written = configuration(&committed(), FILE, CONFIG);
+    let head: Vec<&str> = written.lines().take(7).collect();
+    assert_eq!(head[1], "# sweep_cells.toml         Generated by trillage sweep, do not edit");
+    assert_eq!(head[6], format!("#   trillage sweep {FILE} --config {CONFIG}"));
+}
+
+#[test]
+fn every_set_is_a_cell_judged_against_the_netlister() {
+    let table: toml::Table = std::fs::read_to_string(CONFIG).expect("the entries").parse().expect("TOML");
+    let cells = table["cell"].as_array().expect("a list of [[cell]] entries");
+    let names: Vec<&str> = cells.iter().map(|cell| cell["name"].as_str().expect("a name")).collect();
+    let sets: Vec<String> = committed().into_iter().map(|case| case.name).collect();
+    assert_eq!(names, sets);
+    for cell in cells {
+        assert_eq!(cell["schematic"].as_str(), Some("build/netlister/{cell}.spice"));
+        assert_eq!(cell["parasitics"].as_str(), Some("c"));
+    }
+}
+
+#[test]
+fn primitives_include_the_entries() {
+    let table = primitives();
+    let included: Vec<&str> = table["include"].as_array().expect("a list").iter().filter_map(|file| file.as_str()).collect();
+    assert_eq!(included, ["signoff/primitives.limits.toml", CONFIG]);
+}
+
+// The sweep's LEF views share build/lef with the catalogue's, and only the
+// catalogue's are committed.
+#[test]
+fn rebuilt_check_compares_the_catalogue_alone() {
+    let table = primitives();
+    let rebuilt = &table["rebuilt"].as_array().expect("a list of [[rebuilt]] entries")[0];
+    assert_eq!(rebuilt["committed"].as_str(), Some("lef/*.lef"));
+    let built = rebuilt["built"].as_str().expect("a built pattern");
+    let excluded = built
+        .strip_prefix("build/lef/[!")
+        .and_then(|rest| rest.strip_suffix("]*.lef"))
+        .unwrap_or_else(|| panic!("{built} is not of the form build/lef/[!LETTERS]*.lef"));
+    let first = |name: &str| name.chars().next().expect("a name");
+    for case in committed() {
+        assert!(excluded.contains(first(&case.name)), "{} would be compared", case.name);
+    }
+    for cell in catalogue() {
+        assert!(!excluded.contains(first(cell.name())), "{} would not be compared", cell.name());
+    }
+}
+
+#[test]
+fn no_set_takes_a_catalogue_name() {
+    for case in committed() {
+        assert!(find(&case.name).is_none(), "{} would overwrite a catalogue cell's views", case.name);
     }
 }
