@@ -9,6 +9,7 @@ use trillage::catalogue::{catalogue, find, Generator};
 use trillage::devices::contacts;
 use trillage::devices::mos::MosType;
 use trillage::prims::array::{head_width, LONGEST_GATE, WIDEST_FINGER};
+use trillage::prims::ring::RingKind;
 use trillage::sweep::{configuration, parse, read, Kind, SweepCase};
 use trillage::tech::{
     LICON_11_SPACING_GATE, LICON_1_SIZE, LICON_2_SPACING, LICON_5A_DIFF_ENCLOSURE, LICON_8A_POLY_ENCLOSURE_DIRECTIONAL,
@@ -107,6 +108,35 @@ fn cascode_sets_get_a_source_per_device() {
     assert!(cell.layout().is_ok());
 }
 
+#[test]
+fn unit_set_is_one_finger_device_in_its_guard_ring() {
+    let case = &parse("u unit pfet 5000 4000 AAA ring one", "probe.txt").expect("a legal line")[0];
+    assert_eq!(case.kind, Kind::Unit);
+    let cell = case.generator().expect("a unit");
+    let netlist = cell.netlist().expect("a netlist");
+    assert_eq!(netlist[0].ports, ["D", "G", "S", "B"]);
+    let card = &netlist[0].devices[0];
+    assert_eq!((card.fingers, card.width, card.length), (3, 15_000, 4000));
+    let rings = cell.rings().expect("stated rings");
+    assert_eq!((rings.len(), rings[0].kind), (1, RingKind::NWell));
+    assert!(case.cell().is_err(), "a unit is no array");
+}
+
+#[test]
+fn unit_set_refuses_a_pocket_shared_letters_and_own_sources() {
+    for line in ["u unit nfet 420 150 AA pocket one", "u unit nfet 420 150 AB ring one", "u unit nfet 420 150 AA ring each"] {
+        let error = refusal(line);
+        assert!(error.contains("takes a pattern of A alone, a ring and one source"), "{line}: {error}");
+    }
+}
+
+#[test]
+fn unit_set_past_the_range_is_refused_when_drawn() {
+    let case = &parse("u unit nfet 420 4005 AA ring one", "probe.txt").expect("a legal line")[0];
+    let error = case.generator().expect("a unit").layout().expect_err("L past the range").to_string();
+    assert!(error.contains("gate length of 4005 nm is beyond the array generator's range"), "{error}");
+}
+
 // ==== Committed sweep =========================================================
 
 // The sets of the random draw that failed DRC on the old generator, as the
@@ -136,6 +166,22 @@ fn every_failing_set_of_the_draw_is_held() {
                 && (case.kind == Kind::Mirror) == mirror
         });
         assert!(held, "{mos} {width} {length} {pattern} is not in {FILE}");
+    }
+}
+
+#[test]
+fn sweep_holds_the_unit_cell_at_every_corner_of_the_range_in_both_types() {
+    let cases = committed();
+    for mos in [MosType::Nfet, MosType::Pfet] {
+        for width in [420, WIDEST_FINGER] {
+            for length in [150, LONGEST_GATE] {
+                let held = cases.iter().any(|case| {
+                    (case.kind, case.mos, case.width, case.length) == (Kind::Unit, mos, width, length)
+                        && case.pattern.len() > 1
+                });
+                assert!(held, "{mos:?}, W = {width} nm, L = {length} nm");
+            }
+        }
     }
 }
 
@@ -214,7 +260,7 @@ fn sweep_holds_both_sides_of_every_contact_column_step() {
 #[test]
 fn every_set_of_the_sweep_is_drawn() {
     for case in committed() {
-        let cell = case.cell().unwrap_or_else(|error| panic!("{error}"));
+        let cell = case.generator().unwrap_or_else(|error| panic!("{error}"));
         assert!(cell.layout().is_ok(), "{} is not drawn", case.name);
     }
 }
@@ -275,22 +321,21 @@ fn primitives_include_the_entries() {
 // The sweep's LEF views share build/lef with the catalogue's, and only the
 // catalogue's are committed.
 #[test]
-fn rebuilt_check_compares_the_catalogue_alone() {
+fn rebuilt_check_compares_each_catalogue_cell_alone() {
     let table = primitives();
-    let rebuilt = &table["rebuilt"].as_array().expect("a list of [[rebuilt]] entries")[0];
-    assert_eq!(rebuilt["committed"].as_str(), Some("lef/*.lef"));
-    let built = rebuilt["built"].as_str().expect("a built pattern");
-    let excluded = built
-        .strip_prefix("build/lef/[!")
-        .and_then(|rest| rest.strip_suffix("]*.lef"))
-        .unwrap_or_else(|| panic!("{built} is not of the form build/lef/[!LETTERS]*.lef"));
-    let first = |name: &str| name.chars().next().expect("a name");
-    for case in committed() {
-        assert!(excluded.contains(first(&case.name)), "{} would be compared", case.name);
-    }
-    for cell in catalogue() {
-        assert!(!excluded.contains(first(cell.name())), "{} would not be compared", cell.name());
-    }
+    let entries = table["rebuilt"].as_array().expect("a list of [[rebuilt]] entries");
+    let pairs: Vec<(String, String)> = entries
+        .iter()
+        .map(|entry| {
+            let path = |key: &str| entry[key].as_str().expect("a path").to_string();
+            (path("committed"), path("built"))
+        })
+        .collect();
+    let expected: Vec<(String, String)> = catalogue()
+        .iter()
+        .map(|cell| (format!("lef/{}.lef", cell.name()), format!("build/lef/{}.lef", cell.name())))
+        .collect();
+    assert_eq!(pairs, expected);
 }
 
 #[test]
