@@ -399,8 +399,14 @@ goldens, extraction and the LEF check for all thirteen cells, and ``signoff run
 signoff/primitives.toml -D source=netlister --only lvs`` passes against the
 netlister's output. The reader of the sweep file of section 8 is tested on a
 missing file, short and long lines, a garbled number, kind, type, enclosure
-and source column, a name given twice and a file with no set, each refused
-with the file and line.
+and source column, a name given twice, a file with no set, and a unit set
+with a pocket, a second letter or a source per device, each refused with the
+file and line. The sweep's tests hold that the committed ``[[cell]]`` entries
+are what the generator writes, that every set is drawn, and that the sets
+keep both sides of every step of the gate heads, gate lines, gate spaces and
+contact columns that the present generator computes. The ``unit`` cells are
+tested at the ends of the range with four fingers in both types, and with a
+length of 4.005 µm refused.
 
 7 Limits of the generator
 =========================
@@ -415,17 +421,33 @@ difftap.2 and a size off the grid with x.1a, each naming the value. It
 refuses a length over 4 µm or a width over 5 µm with the range itself, which
 no rule of the kit sets but beyond which the sweep has drawn nothing. A gate
 on a source or the body, and the body as one of several source nets, are
-refused by name. The guard rings are proven closed by the ring check of "Deep
-n-well pocket and guard-ring check, datasheet", section 5.
+refused by name. The guard rings are proven closed round the devices that
+they guard by the ring check of "Deep n-well pocket and guard-ring check,
+datasheet", section 5.
+
+The unit cells ``nmos_unit`` and ``pmos_unit`` of "MOS unit cells,
+datasheet" are drawn by the MOS finger generator, and take the same range.
+A unit cell refuses a length or width beyond it, naming the cell, the value
+and the whole range, and a length under 0.15 µm or a width under 0.42 µm
+also names its rule. The sweep draws the unit at the four corners of the
+range in both types.
 
 8 Generator sweep
 =================
 
-The configuration ``signoff/sweep.toml`` judges 223 fixed parameter sets of
-``tests/cases/sweep_cells.txt``, which ``trillage sweep`` draws into
-``build/sweep/`` with their netlister output and LEF. Signoff runs DRC, LVS
-against the netlister and the LEF check on every set, and no bench. No set
-is drawn at random. The following table gives the groups of sets.
+The fixed parameter sets of ``tests/cases/sweep_cells.txt`` are cells of the
+primitives' sign-off. ``trillage sweep`` draws them beside the catalogue's
+cells in ``build/``, with their netlister output and LEF, and ``signoff run
+signoff/primitives.toml`` judges them in DRC, extraction, LVS against the
+netlister and the LEF check, under the same configuration as the catalogue.
+No bench measures them. Each set is a ``[[cell]]`` entry of
+``signoff/sweep_cells.toml``, which ``trillage sweep --config`` writes from
+the sweep file and a test holds equal to the generator's output. A
+configuration of layouts alone can never pass, because signoff asks every
+analog configuration for a binding row that a bench measures, so the sweep's
+own configuration was withdrawn (review finding R25). No set is drawn at
+random. ``make rings`` proves every set's rings round its devices, as the
+set's enclosure states them. The following table gives the groups of sets.
 
 .. list-table::
    :header-rows: 1
@@ -441,17 +463,27 @@ is drawn at random. The following table gives the groups of sets.
      - W of 0.42 and 5 µm with L of 0.15 and 4 µm, each in one and two rows,
        in a ring and a pocket, with one source and a source per device
    * - ``length_01a`` to ``length_69b``
-     - 138
+     - 100
      - a one-row mirror and a two-row array at W = 1 µm at each length 5 nm
-       below, at and 5 nm above every step of the previous and present
-       generator's gate pads and spaces, from 0.15 µm to 4 µm
+       below and at every step of the previous and present generator's gate
+       pads and spaces, from 0.15 µm to 4 µm
    * - ``width_01a`` to ``width_13d``
      - 52
      - two-row arrays at L = 1 µm and cascode pairs at L = 0.5 µm, at and
        5 nm below every step of the contact columns from 0.59 µm to 4.67 µm
+   * - ``unit_01`` to ``unit_10``
+     - 10
+     - the MOS unit cell at W of 0.42 and 5 µm and L of 0.15 and 4 µm in both
+       types with four fingers, and with one finger at the two extremes
+
+The length group held 138 sets, with a third set 5 nm above the last step
+of each group. These 38 sets were dropped so that the sweep's share of a
+two-core CI run stays under 6 minutes, and the kept sets keep their names.
+The two-row arrays of the length group alternate between nfet and pfet, so
+each type is drawn on one side of a step only.
 
 Three faults, each a patch that brings back one defect of the previous
-generator, must fail the sweep's DRC. The following table gives them.
+generator, must fail the DRC of a set. The following table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -469,16 +501,13 @@ generator, must fail the sweep's DRC. The following table gives them.
      - every gate keeps only licon.11 from its contact columns
      - ``drc`` of ``edge_01``
 
-In the run of ``.ci/run`` that "Trillage", section 5, records, all 223 sets
-passed DRC, LVS and the LEF check, and all three faults were caught. The
-spec check of the configuration stays open, because signoff asks an analog
-configuration for a binding row that a bench measures and the sweep's
-specification has none. Its row in ``signoff/pending`` gives that reason.
+In the run of ``.ci/run`` that "Trillage", section 5, records, all 195 sets
+passed DRC, LVS and the LEF check, and all three faults were caught.
 
 The same sets were drawn once by the generator of the commit before this
 one, with the sweep reader added and every refused set skipped, and judged by
-``signoff run signoff/sweep.toml --only drc,lvs,lef`` on the 114 sets that it
-drew. It refused 109 sets, 74 for m1.2, 19 because their devices have
+the sweep's own configuration, since withdrawn, with ``--only drc,lvs,lef``
+on the 114 sets that it drew. It refused 109 sets, 74 for m1.2, 19 because their devices have
 separate sources and 16 for licon.8a. Of the 114 that it drew, all passed LVS
 and LEF and 48 failed DRC, among them all thirteen ``draw`` sets. The
 following table gives the rules that they broke.

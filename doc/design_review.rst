@@ -10,8 +10,10 @@ Trillage design review findings
 ==============
 
 This is the project's own table of the findings R1 to R11 of "Design review of
-the architecture", section 1, R12 to R15 of its section 3 and R16 to R18 of
-its section 4, with the test or run that covers each. Section 3 adds two cases
+the architecture", section 1, R12 to R15 of its section 3, R16 to R18 of
+its section 4 and R24 and R25 of its section 5, with the test or run that
+covers each. The other findings of its section 5 are entered by the issues
+that mend them. Section 3 adds two cases
 that were filed later against the plan.
 
 2 Findings
@@ -23,10 +25,9 @@ The project stands at Release 2 step 2. The library core, the unit cells
 ``ndiffpair``, the pair in a deep n-well pocket ``ndiffpair_dnw``, the
 cascode pairs ``ncascode_pair`` and ``pcascode_pair``, the resistor string
 ``rstring``, the MIM array ``mim_array`` and the vertical pnp ``pnp_unit``
-are judged by ``signoff run
-signoff/primitives.toml``, the rings of every cell by the ring check, and the
-array generator's fixed parameter sets by ``signoff run
-signoff/sweep.toml``. The amplifier is sized by ``trillage size``, whose
+and the array generator's fixed parameter sets are judged by ``signoff run
+signoff/primitives.toml``, and the rings of every cell and set by the ring
+check. The amplifier is sized by ``trillage size``, whose
 predictions "Column amplifier sizing, report" gives, but it has no schematic
 or layout yet. The findings and their cover are as follows.
 
@@ -230,14 +231,48 @@ or layout yet. The findings and their cover are as follows.
        finger width from 0.42 µm to 5 µm clean, with a source net per device.
        A fixed sweep of parameter sets, the thirteen failing ones among them,
        runs through DRC, LVS and LEF in CI under its own configuration.
-     - ``signoff/sweep.toml`` over the 223 sets of
+     - ``signoff/primitives.toml`` over the 195 sets of
        ``tests/cases/sweep_cells.txt``, with three faults that bring back
        the three defects ("MOS arrays, mirrors and pair, datasheet",
-       section 8).
+       section 8). Finding R25 moved the sets there from a configuration of
+       their own.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
-       223 sets clean in DRC, LVS and LEF and three faults caught. The spec
-       check stays open on a ``tool:`` row of ``signoff/pending``, because
-       signoff asks for a bench-measured row that the sweep has none of.
+       195 sets clean in DRC, LVS and LEF and three faults caught.
+   * - R24
+     - A count of closed rings does not say which devices each ring guards.
+       With a pocket pair beside a mirror in one cell, the pocket's p-tap
+       ring opened and the mirror's closed ring made up the count, and the
+       pocket's n-well ring still enclosed the pair, so the check passed.
+     - major
+     - The catalogue states the devices that each ring guards, by instance
+       name, and the generators mark where each instance lies. The check
+       holds the marks against the drawn layers and proves each device
+       inside its own closed ring of the kind that its type needs, an NMOS
+       in a p-tap ring, a PMOS in an n-well ring and the pocket pair in both
+       of the pocket's rings, and names the device and the ring when it is
+       not.
+     - The stated-ring cases of "Deep n-well pocket and guard-ring check,
+       datasheet", section 7, among them ``ndiffpair_dnw`` beside
+       ``pmirror`` with each of the three rings opened and a device stated
+       in a ring that does not enclose it, each in both orders of drawing,
+       and ``make rings`` over every cell of the catalogue and the sweep.
+     - Passed in the run of ``.ci/run`` that "Trillage", section 5, records.
+       The amplifier is not drawn yet, so the cases on its layout are not.
+   * - R25
+     - A configuration of layouts alone can never pass. signoff's spec check
+       fails a configuration of kind analog without a bench-measured binding
+       row, and kind cells asks for one in place of logic, so
+       ``signoff/sweep.toml`` stood open on a ``tool:`` row and would block
+       every release.
+     - major
+     - The sweep's sets are cells of ``signoff/primitives.toml``, with their
+       three faults, and the sweep's configuration and limits file are
+       withdrawn. The sweep was thinned from 223 to 185 sets to hold its
+       share of CI under 6 minutes, and the ten sets of the MOS unit were
+       added.
+     - ``signoff run signoff/primitives.toml`` in ``make test``.
+     - Passed in the run of ``.ci/run`` that "Trillage", section 5, records.
+       ``signoff/pending`` holds no sweep row and no ``tool:`` row.
 
 3 Cases from the second review of the plan
 ==========================================

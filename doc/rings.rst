@@ -454,11 +454,12 @@ that each one tries.
      - ``ndiffpair_dnw`` placed beside ``pmirror`` in one cell, its three
        rings stated under their own names, in both orders of drawing. All
        closed, it passes. With the top side of the pocket's p-tap ring
-       removed it passes a count of two, as the count alone did, and fails
-       with every device of the pair outside ``pocket body`` and nothing
-       else outside. With the pocket's n-well ring opened every device of
-       the pair fails ``pocket well``, and with the mirror's ring opened
-       every device of the mirror fails its ring. ``mirror.MA`` added to the
+       removed, every device of the pair fails ``pocket body`` and no device
+       fails another ring, and the same holds for the pocket's n-well ring
+       and ``pocket well`` and for the mirror's ring and its devices. With
+       either of the pocket's rings opened the count of two rings alone
+       passes, as it did before the stated rings, and with the mirror's ring
+       opened it fails. ``mirror.MA`` added to the
        pocket's body ring fails alone. ``ndiffpair`` beside ``nmirror``, with
        the mirror's MB added to the pair's ring, fails as devices of one ring
        in two.

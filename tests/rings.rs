@@ -863,10 +863,6 @@ impl Composite {
     fn proof(&self, shapes: &Shapes) -> Vec<Misplaced> {
         prove_stated(shapes, &self.marks, &self.stated, &self.name).expect("a proof")
     }
-
-    fn stated_in(&self, ring: &str) -> Vec<String> {
-        self.stated.iter().find(|r| r.name == ring).expect("a stated ring").devices.clone()
-    }
 }
 
 /// The devices that the proof finds outside a stated ring.
@@ -892,44 +888,43 @@ fn pocket_pair_beside_a_pmos_mirror_passes_closed_in_either_order() {
     }
 }
 
+/// The proof of the pocket and mirror cell with the k-th ring of one part
+/// opened, holding that every device stated in the opened ring lies outside
+/// it and no device lies outside the others. Where the other ring of the
+/// pocket still holds the pair, the count of two rings alone passes.
+fn only_the_opened_ring_fails(name: &str, part: &str, ring: usize, opened_ring: &str) -> Vec<Misplaced> {
+    let mut last = Vec::new();
+    for order in [[0, 1], [1, 0]] {
+        let cell = composite(&format!("{name}_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
+        let opened = cell.opened(part, ring);
+        let found = cell.proof(&opened);
+        for stated in &cell.stated {
+            let expected = if stated.name == opened_ring { stated.devices.clone() } else { Vec::new() };
+            assert_eq!(outside(&found, &stated.name), expected, "{order:?}: {found:?}");
+        }
+
+        let count_alone = prove(&opened, 2, &cell.name).expect("a proof");
+        assert_eq!(count_alone.is_empty(), part == "pair", "{order:?}: {count_alone:?}");
+        last = found;
+    }
+    last
+}
+
 #[test]
 fn open_pocket_p_tap_ring_fails_though_the_mirror_ring_is_closed_in_either_order() {
-    for order in [[0, 1], [1, 0]] {
-        let cell = composite(&format!("pocket_body_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
-        let opened = cell.opened("pair", 2);
-
-        // A count of two closed rings, all that the check asked before, is met.
-        assert!(prove(&opened, 2, &cell.name).expect("a proof").is_empty(), "{order:?}");
-
-        let found = cell.proof(&opened);
-        assert_eq!(outside(&found, "pair pocket body"), cell.stated_in("pair pocket body"), "{found:?}");
-        assert_eq!(outside(&found, "pair pocket well"), Vec::<String>::new(), "{found:?}");
-        assert_eq!(outside(&found, "mirror guard"), Vec::<String>::new(), "{found:?}");
-        assert!(text_of(&found).contains("device pair.MA at"), "{found:?}");
-        assert!(text_of(&found).contains("lies in no closed p-tap ring, and is stated in the ring pair pocket body"));
-    }
+    let found = only_the_opened_ring_fails("pocket_body_open", "pair", 2, "pair pocket body");
+    assert!(text_of(&found).contains("device pair.MA at"), "{found:?}");
+    assert!(text_of(&found).contains("lies in no closed p-tap ring, and is stated in the ring pair pocket body"));
 }
 
 #[test]
 fn open_pocket_n_well_ring_fails_in_either_order() {
-    for order in [[0, 1], [1, 0]] {
-        let cell = composite(&format!("pocket_well_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
-        let found = cell.proof(&cell.opened("pair", 1));
-        assert_eq!(outside(&found, "pair pocket well"), cell.stated_in("pair pocket well"), "{found:?}");
-        assert_eq!(outside(&found, "pair pocket body"), Vec::<String>::new(), "{found:?}");
-        assert_eq!(outside(&found, "mirror guard"), Vec::<String>::new(), "{found:?}");
-    }
+    only_the_opened_ring_fails("pocket_well_open", "pair", 1, "pair pocket well");
 }
 
 #[test]
 fn open_mirror_ring_fails_though_the_pocket_rings_are_closed_in_either_order() {
-    for order in [[0, 1], [1, 0]] {
-        let cell = composite(&format!("mirror_open_{}{}", order[0], order[1]), &POCKET_AND_MIRROR, &order);
-        let found = cell.proof(&cell.opened("mirror", 1));
-        assert_eq!(outside(&found, "mirror guard"), cell.stated_in("mirror guard"), "{found:?}");
-        assert_eq!(outside(&found, "pair pocket body"), Vec::<String>::new(), "{found:?}");
-        assert_eq!(outside(&found, "pair pocket well"), Vec::<String>::new(), "{found:?}");
-    }
+    only_the_opened_ring_fails("mirror_open", "mirror", 1, "mirror guard");
 }
 
 #[test]

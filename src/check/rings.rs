@@ -554,28 +554,7 @@ fn gaps(grid: &Grid, reached: &[bool], wall: &[bool], extent: &Rect) -> Vec<Rect
             && grid.neighbours(index, true).into_iter().any(|n| !within[n])
     };
 
-    let mut seen = vec![false; grid.group.len()];
-    let mut found = Vec::new();
-    for start in inside {
-        if seen[start] || !entry(start) {
-            continue;
-        }
-        seen[start] = true;
-        let mut rect = grid.extent(start);
-        let mut queue = VecDeque::from([start]);
-        while let Some(index) = queue.pop_front() {
-            for neighbour in grid.neighbours(index, true) {
-                if !seen[neighbour] && entry(neighbour) {
-                    seen[neighbour] = true;
-                    rect = rect.union(&grid.extent(neighbour));
-                    queue.push_back(neighbour);
-                }
-            }
-        }
-        found.push(rect);
-    }
-    found.sort_by_key(by_place);
-    found
+    runs(grid, inside, true, entry)
 }
 
 /// Reads a cell and proves its rings.
@@ -722,12 +701,12 @@ impl Cover {
     }
 }
 
-/// Extents of the runs of cells that a test picks, joined through their
-/// four neighbours, in place order.
-fn runs(grid: &Grid, pick: impl Fn(usize) -> bool) -> Vec<Rect> {
+/// Extents of the runs of cells that a test picks among the starts, joined
+/// through four neighbours or all eight, in place order.
+fn runs(grid: &Grid, starts: impl IntoIterator<Item = usize>, diagonal: bool, pick: impl Fn(usize) -> bool) -> Vec<Rect> {
     let mut seen = vec![false; grid.group.len()];
     let mut found = Vec::new();
-    for start in 0..seen.len() {
+    for start in starts {
         if seen[start] || !pick(start) {
             continue;
         }
@@ -735,7 +714,7 @@ fn runs(grid: &Grid, pick: impl Fn(usize) -> bool) -> Vec<Rect> {
         let mut rect = grid.extent(start);
         let mut queue = VecDeque::from([start]);
         while let Some(index) = queue.pop_front() {
-            for neighbour in grid.neighbours(index, false) {
+            for neighbour in grid.neighbours(index, diagonal) {
                 if !seen[neighbour] && pick(neighbour) {
                     seen[neighbour] = true;
                     rect = rect.union(&grid.extent(neighbour));
@@ -829,11 +808,11 @@ pub fn prove_stated(shapes: &Shapes, marks: &[Mark], stated: &[Stated], cell: &s
     // Drawn parts that carry no device
     let marked = |index: usize| owner[index].is_some();
     for part in [Part::Channel, Part::Resistor, Part::Plate] {
-        for shape in runs(&grid, |i| cover.is(part, i) && !marked(i)) {
+        for shape in runs(&grid, 0..grid.group.len(), false, |i| cover.is(part, i) && !marked(i)) {
             found.push(Misplaced::Unmarked { part, shape });
         }
     }
-    let islands = runs(&grid, |i| cover.at(DIFF, i));
+    let islands = runs(&grid, 0..grid.group.len(), false, |i| cover.at(DIFF, i));
     for island in islands {
         if !grid.covered(&island).iter().any(|&i| cover.at(DIFF, i) && marked(i)) {
             found.push(Misplaced::Unmarked { part: Part::Diffusion, shape: island });

@@ -40,8 +40,8 @@ equals the committed `doc/primitives_datasheet.rst`. When the figures change,
 into `tests/cases/` and rewrites the datasheet, for committing together.
 
 Before the sign-off, `make` draws the fixed parameter sets of the array
-generator in `tests/cases/sweep_cells.txt` with `trillage sweep`, beside the
-catalogue's views in `build/`. Each set is a cell of
+generator and of the MOS unit cell in `tests/cases/sweep_cells.txt` with
+`trillage sweep`, beside the catalogue's views in `build/`. Each set is a cell of
 `signoff/primitives.toml` through the included `signoff/sweep_cells.toml`,
 which `make sweep-config` generates from the sweep file. The run of the
 primitives judges the sets with the catalogue's cells in DRC, extraction,
@@ -152,9 +152,13 @@ it names, and `make xschem` writes `build/xschem/CELL.spice`. `trillage
 with status 0, a usage error or an unknown cell with 2, and a failed build or
 check with 1. The LEF views are also committed in `lef/`, and sign-off holds
 them equal to the built ones, so that a change of an abstract fails until
-`make lef-views` has copied the new views and they are committed. `make rings` runs `trillage check rings`
-on the GDS of every cell of the catalogue, which states how many rings each
-cell has, and fails when a ring is open or missing. `make sweep-views`
+`make lef-views` has copied the new views and they are committed. `make
+rings` runs `trillage check rings` on the GDS of every cell of the catalogue
+and of the sweep. The catalogue and each set's enclosure state the rings of
+a cell with the netlist instances that each guards, and the check fails
+when a ring is open or missing or when a device lies outside a closed ring
+stated for it, as "Deep n-well pocket and guard-ring check, datasheet",
+section 5, describes. `make sweep-views`
 writes the same three views of every set of the sweep file into the same
 folders with `trillage sweep`, which refuses a set that has a catalogue
 cell's name. Only the catalogue's LEF views are committed and compared.
