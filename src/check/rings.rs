@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// check/rings.rs           Guard-ring closure proof by flood fill
+// check/rings.rs           Guard-ring closure and each device in its rings
 // ------------------------------------------------------------------------------
 
 use std::collections::{BTreeMap, VecDeque};
