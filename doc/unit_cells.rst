@@ -13,7 +13,11 @@ MOS unit cells, datasheet
 generator and closed in a guard ring. ``nmos_unit`` is an ``nfet_01v8`` in a
 p-tap ring, and ``pmos_unit`` is a ``pfet_01v8`` in an n-well ring with n-tap.
 Both rings are tap, li1 and met1 of 0.41 µm width, contacted all round, and
-the ring is the body terminal.
+the ring is the body terminal. A unit cell takes any gate length from
+0.15 µm to 4 µm and any finger width from 0.42 µm to 5 µm on the 5 nm grid,
+the range of the MOS array generator, and refuses any other size, naming the
+cell, the value and the range ("MOS arrays, mirrors and pair, datasheet",
+section 7). The generator sweep draws the unit at the corners of that range.
 
 The following table gives the device sizes.
 

@@ -203,18 +203,17 @@ The figures below were recorded from one run of `.ci/run` on a clean clone,
 on this machine, limited to two cores with `taskset -c 0,1`, with an empty
 HOME and an empty Cargo target folder. The run was of the parent of the
 commit that recorded this table, which changed documents only. The sign-off
-figures are those of `signoff run signoff/primitives.toml` and `signoff run
-signoff/sweep.toml` inside that run, and every row is held at the three
-corners tt, ss_hot_rchi and ff_cold_rclo.
+figures are those of `signoff run signoff/primitives.toml` inside that run,
+and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
 | thirteen cells: drc, lvs with both sources, pex, lef   | clean and matched                          |              | passed  |
 | committed LEF views of the thirteen cells              | equal to the rebuilt ones                  |              | passed  |
 | `doc/primitives_datasheet.rst`                         | equal to the generator's output on the run |              | passed  |
-| ring check, fifteen rings in thirteen cells            | closed                                     |              | passed  |
-| sweep, 223 parameter sets: drc, lvs, lef               | clean and matched                          |              | passed  |
-| sweep, spec check                                      | no bench-measured row, `tool:` row         |              | pending |
+| ring check, 221 rings of 13 cells and 195 sweep sets   | closed, each device in its stated rings    |              | passed  |
+| sweep, 195 sets: drc, lvs against the netlister, pex   | clean and matched                          |              | passed  |
+| sweep, 195 sets: lef                                   | true to the layout                         |              | passed  |
 | `make gmid`, ten tables, and `trillage gmid` from them | written and read                           |              | passed  |
 | `trillage size`, 15 corners at 0.8, 0.9 and 1.2 V      | every sizing target met, margin 3.8 %      |              | passed  |
 | `sizes/opamp.toml`, `doc/opamp_sizing.rst`             | equal to a fresh run of `trillage size`    |              | passed  |
