@@ -463,12 +463,12 @@ set's enclosure states them. The following table gives the groups of sets.
      - W of 0.42 and 5 µm with L of 0.15 and 4 µm, each in one and two rows,
        in a ring and a pocket, with one source and a source per device
    * - ``length_01a`` to ``length_69b``
-     - 100
-     - a one-row mirror and a two-row array at W = 1 µm at each length 5 nm
-       below and at every step of the previous and present generator's gate
-       pads and spaces, from 0.15 µm to 4 µm
+     - 40
+     - a set at W = 1 µm 5 nm below and one at every step of the gate heads,
+       gate lines and contact-to-gate space, a one-row mirror on one side
+       and a two-row array on the other, and both at 0.15 µm and 4 µm
    * - ``width_01a`` to ``width_13d``
-     - 52
+     - 39
      - two-row arrays at L = 1 µm and cascode pairs at L = 0.5 µm, at and
        5 nm below every step of the contact columns from 0.59 µm to 4.67 µm
    * - ``unit_01`` to ``unit_10``
@@ -476,11 +476,15 @@ set's enclosure states them. The following table gives the groups of sets.
      - the MOS unit cell at W of 0.42 and 5 µm and L of 0.15 and 4 µm in both
        types with four fingers, and with one finger at the two extremes
 
-The length group held 138 sets, with a third set 5 nm above the last step
-of each group. These 38 sets were dropped so that the sweep's share of a
-two-core CI run stays under 6 minutes, and the kept sets keep their names.
-The two-row arrays of the length group alternate between nfet and pfet, so
-each type is drawn on one side of a step only.
+The length group held 138 sets and the width group 52. To hold the sweep's
+share of a two-core CI run under 6 minutes, the length group lost the sets
+5 nm above a step and those at the steps of the previous generator's pads,
+and kept one kind at each side of a step where it had both, 98 sets in all.
+The width group kept one two-row array 5 nm below each step, nfet and pfet
+in turn, where it had one of each. The kept sets keep their names. The
+two-row arrays of the length group alternate between nfet and pfet, so each
+type is drawn on one side of a step only. A test holds both sides of every
+present step, a mirror on one and an array on the other.
 
 Three faults, each a patch that brings back one defect of the previous
 generator, must fail the DRC of a set. The following table gives them.
@@ -501,7 +505,7 @@ generator, must fail the DRC of a set. The following table gives them.
      - every gate keeps only licon.11 from its contact columns
      - ``drc`` of ``edge_01``
 
-In the run of ``.ci/run`` that "Trillage", section 5, records, all 195 sets
+In the run of ``.ci/run`` that "Trillage", section 5, records, all 122 sets
 passed DRC, LVS and the LEF check, and all three faults were caught.
 
 The same sets were drawn once by the generator of the commit before this

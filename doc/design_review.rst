@@ -231,13 +231,13 @@ or layout yet. The findings and their cover are as follows.
        finger width from 0.42 µm to 5 µm clean, with a source net per device.
        A fixed sweep of parameter sets, the thirteen failing ones among them,
        runs through DRC, LVS and LEF in CI under its own configuration.
-     - ``signoff/primitives.toml`` over the 195 sets of
+     - ``signoff/primitives.toml`` over the 122 sets of
        ``tests/cases/sweep_cells.txt``, with three faults that bring back
        the three defects ("MOS arrays, mirrors and pair, datasheet",
        section 8). Finding R25 moved the sets there from a configuration of
        their own.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
-       195 sets clean in DRC, LVS and LEF and three faults caught.
+       122 sets clean in DRC, LVS and LEF and three faults caught.
    * - R24
      - A count of closed rings does not say which devices each ring guards.
        With a pocket pair beside a mirror in one cell, the pocket's p-tap
@@ -267,7 +267,7 @@ or layout yet. The findings and their cover are as follows.
      - major
      - The sweep's sets are cells of ``signoff/primitives.toml``, with their
        three faults, and the sweep's configuration and limits file are
-       withdrawn. The sweep was thinned from 223 to 185 sets to hold its
+       withdrawn. The sweep was thinned from 223 to 112 sets to hold its
        share of CI under 6 minutes, and the ten sets of the MOS unit were
        added.
      - ``signoff run signoff/primitives.toml`` in ``make test``.

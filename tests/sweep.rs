@@ -202,11 +202,12 @@ fn sweep_holds_the_edges_of_every_range() {
 
 /// Whether the sweep holds a one-row mirror and a two-row array at W = 1 um
 /// and at the length given.
-fn both_kinds_at(cases: &[SweepCase], length: i64) -> bool {
+/// The one-row mirror or the two-row array at W = 1 um of a length.
+fn kinds_at(cases: &[SweepCase], length: i64) -> Vec<Kind> {
     let held = |kind: Kind, rows: bool| {
         cases.iter().any(|c| c.kind == kind && c.width == 1000 && c.length == length && c.pattern.contains('/') == rows)
     };
-    held(Kind::Mirror, false) && held(Kind::Array, true)
+    [(Kind::Mirror, false), (Kind::Array, true)].into_iter().filter(|&(kind, rows)| held(kind, rows)).map(|(kind, _)| kind).collect()
 }
 
 /// The lengths at which a value of the generator changes, each with the
@@ -216,7 +217,8 @@ fn changes(value: impl Fn(i64) -> i64) -> Vec<i64> {
 }
 
 // The thinned length sets still hold both sides of every step of the gate
-// heads, the gate lines and the contact-to-gate space.
+// heads, the gate lines and the contact-to-gate space, a mirror on one side
+// and an array on the other, and both kinds at the ends of the range.
 #[test]
 fn sweep_holds_both_sides_of_every_length_step() {
     let array = |length: i64| {
@@ -237,7 +239,15 @@ fn sweep_holds_both_sides_of_every_length_step() {
     assert!(steps.len() >= 15, "only {} steps were found: {steps:?}", steps.len());
     let cases = committed();
     for step in steps {
-        assert!(both_kinds_at(&cases, step - 5) && both_kinds_at(&cases, step), "the step at L = {step} nm is not held");
+        let (below, at) = (kinds_at(&cases, step - 5), kinds_at(&cases, step));
+        assert!(!below.is_empty() && !at.is_empty(), "the step at L = {step} nm is not held");
+        let mut both = [below, at].concat();
+        both.sort_by_key(|kind| *kind as u8);
+        both.dedup();
+        assert_eq!(both.len(), 2, "the step at L = {step} nm is held by one kind alone");
+    }
+    for end in [150, LONGEST_GATE] {
+        assert_eq!(kinds_at(&cases, end), [Kind::Mirror, Kind::Array], "L = {end} nm");
     }
 }
 
@@ -251,8 +261,9 @@ fn sweep_holds_both_sides_of_every_contact_column_step() {
     let held = |kind: Kind, mos: MosType, width: i64| {
         cases.iter().any(|c| c.kind == kind && c.mos == mos && c.width == width && c.pattern.contains('/'))
     };
-    for step in steps {
-        assert!(held(Kind::Array, MosType::Nfet, step - 5) && held(Kind::Array, MosType::Pfet, step - 5), "W = {step} nm");
+    for (index, step) in steps.into_iter().enumerate() {
+        let below = if index % 2 == 0 { MosType::Nfet } else { MosType::Pfet };
+        assert!(held(Kind::Array, below, step - 5), "W = {step} nm");
         assert!(held(Kind::Array, MosType::Nfet, step) && held(Kind::Cascode, MosType::Nfet, step - 5), "W = {step} nm");
     }
 }

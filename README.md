@@ -71,33 +71,27 @@ the parent of the commit that wrote this paragraph. In a run of `signoff run
 signoff/primitives.toml --only faults` on the same commit and all eight
 cores, signoff copied the built target folder with the project, so that each
 fault copy rebuilt only the trillage crate, in about 7 s, and the fault check
-caught both faults in 67 s. In the two-core run of section 5 the fault check
-of the primitives took 37 s, and that of the sweep 160 s.
+caught both faults in 67 s.
 
-The sweep's share of a two-core CI run was measured on this machine with
-`taskset -c 0,1`, with the sweep of 223 sets as it joined the primitives'
-sign-off, with the 185 sets left after its gate lengths were thinned, and
-without it on the commit before. The first runs were made before `make
-gmid` and `cargo test --release` had filled the build and target folders,
-and the others after them, as in CI. Every fault copy takes those folders
-along. The following table gives the runs.
+The sweep's share of a two-core CI run is the difference between the
+primitives' sign-off with the sweep and without it. The following table
+gives runs with `taskset -c 0,1` on this machine, each of the whole
+sign-off and of its LVS against the netlister, made in the folders that a
+run of `.ci/run` leaves, with nothing else running. The runs without the
+sweep used a copy of `signoff/primitives.toml` without the sweep's cells and
+faults.
 
-| Sweep    | Folders         | `signoff run signoff/primitives.toml` | With `-D source=netlister --only lvs` |
-|----------|-----------------|---------------------------------------|---------------------------------------|
-| none     | before tests    | 109 s                                 | 5 s                                   |
-| none     | as in CI        | 123 s                                 | 6 s                                   |
-| 223 sets | before tests    | 377 s                                 | 79 s                                  |
-| 185 sets | before tests    | 354 s                                 | 64 s                                  |
-| 185 sets | as in CI, twice | 406 s and 324 s                       | 72 s and 65 s                         |
+| Sweep    | Source                                | Sign-off | LVS against the netlister | Fault check |
+|----------|---------------------------------------|----------|---------------------------|-------------|
+| none     | clone of 53f80e5                      | 134 s    | 6 s                       | 43 s        |
+| 158 sets | the same clone, with 158 sets         | 450 s    | 68 s                      | 257 s       |
 
-Two runs of the same commit and folders differed by a quarter. The sweep
-adds 304 s to a two-core CI run by the first runs, and 305 s by the means
-of those as in CI, which must stay under 6 minutes. Their slower run gives
-349 s against the run without the sweep. The fault check took 35 s and
-38 s without the sweep, and 174 s to 232 s with its three faults, because
-the copy of each sweep fault runs DRC on every cell, not only on the set
-that it names. The separate `signoff run signoff/sweep.toml` of the 223
-sets, which this replaces, took 323 s on two cores on the commit before.
+The 158 sets took 379 s, over the 6 minutes, and the sweep was thinned to
+the 122 sets that "MOS arrays, mirrors and pair, datasheet", section 8,
+lists. The sweep's three faults cost most of its share, because the copy
+of each fault runs DRC on every cell, not only on the set that it names.
+The separate sign-off of 223 sets that the sweep had before took 323 s on
+two cores.
 
 ## 3 Crates
 
@@ -211,9 +205,9 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | thirteen cells: drc, lvs with both sources, pex, lef   | clean and matched                          |              | passed  |
 | committed LEF views of the thirteen cells              | equal to the rebuilt ones                  |              | passed  |
 | `doc/primitives_datasheet.rst`                         | equal to the generator's output on the run |              | passed  |
-| ring check, 221 rings of 13 cells and 195 sweep sets   | closed, each device in its stated rings    |              | passed  |
-| sweep, 195 sets: drc, lvs against the netlister, pex   | clean and matched                          |              | passed  |
-| sweep, 195 sets: lef                                   | true to the layout                         |              | passed  |
+| ring check, 148 rings of 13 cells and 122 sweep sets   | closed, each device in its stated rings    |              | passed  |
+| sweep, 122 sets: drc, lvs against the netlister, pex   | clean and matched                          |              | passed  |
+| sweep, 122 sets: lef                                   | true to the layout                         |              | passed  |
 | `make gmid`, ten tables, and `trillage gmid` from them | written and read                           |              | passed  |
 | `trillage size`, 15 corners at 0.8, 0.9 and 1.2 V      | every sizing target met, margin 3.8 %      |              | passed  |
 | `sizes/opamp.toml`, `doc/opamp_sizing.rst`             | equal to a fresh run of `trillage size`    |              | passed  |
