@@ -76,22 +76,27 @@ caught both faults in 67 s.
 The sweep's share of a two-core CI run is the difference between the
 primitives' sign-off with the sweep and without it. The following table
 gives runs with `taskset -c 0,1` on this machine, each of the whole
-sign-off and of its LVS against the netlister, made in the folders that a
-run of `.ci/run` leaves, with nothing else running. The runs without the
-sweep used a copy of `signoff/primitives.toml` without the sweep's cells and
-faults.
+sign-off and of its LVS against the netlister. The first two were made back
+to back in the folders that a run of `.ci/run` had left, with nothing else
+running, and the one without the sweep used a copy of
+`signoff/primitives.toml` without the sweep's cells and faults. The third
+is the run of section 5.
 
 | Sweep    | Source                                | Sign-off | LVS against the netlister | Fault check |
 |----------|---------------------------------------|----------|---------------------------|-------------|
 | none     | clone of 53f80e5                      | 134 s    | 6 s                       | 43 s        |
 | 158 sets | the same clone, with 158 sets         | 450 s    | 68 s                      | 257 s       |
+| 122 sets | the run of `.ci/run` of section 5     | 348 s    | 56 s                      | 219 s       |
 
 The 158 sets took 379 s, over the 6 minutes, and the sweep was thinned to
 the 122 sets that "MOS arrays, mirrors and pair, datasheet", section 8,
-lists. The sweep's three faults cost most of its share, because the copy
-of each fault runs DRC on every cell, not only on the set that it names.
-The separate sign-off of 223 sets that the sweep had before took 323 s on
-two cores.
+lists. In the run of section 5 they took about 264 s, or 4 min 24 s, more
+than the run without the sweep. That run's sign-off times are taken from
+the times of the files that it wrote, so they are a few seconds short. The
+sweep's three faults cost most of its share, because the copy of each
+fault runs DRC on every cell, not only on the set that it names. The
+separate sign-off of 223 sets that the sweep had before took 323 s on two
+cores.
 
 ## 3 Crates
 
@@ -238,7 +243,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
 | sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
-| `.ci/run` on two cores                                 | 20 min 55 s                                | 60 min       | met     |
+| `.ci/run` on two cores                                 | 26 min 6 s                                 | 60 min       | met     |
 
 Every row and cell of the run is given in "Layout primitives, datasheet",
 which `trillage datasheet` generates. The unit cells are described in "MOS
