@@ -437,7 +437,9 @@ that each one tries.
        down is an error.
    * - stated rings, small cells
      - One NMOS finger in its stated p-tap ring passes. A mark beside the
-       channel fails as a mark off its part and a channel of no device. One
+       channel, or 5 nm off it, fails as a mark off its part and a channel
+       of no device. A channel whose ring's inner edge lies on it passes, and
+       one 5 nm over the ring's tap fails. One
        channel marked for two devices fails once, naming both in the order
        of marking, whichever is marked first. A device in no statement, a
        statement of a device not drawn and an island of diffusion with no
@@ -445,8 +447,9 @@ that each one tries.
        only in an n-well ring fails for the p-tap ring it needs and for the
        ring it is not in. An NMOS over deep n-well stated only in a p-tap
        ring fails for the n-well ring. A p-tap ring drawn under n+ implant is
-       no p-tap ring. Two rings stated round one closed ring fail as one. A
-       finger in the band between an n-well ring and a p-tap ring beside it,
+       no p-tap ring. Two rings stated round one closed ring fail as one,
+       named in the order of the statement, in either order. A finger in the
+       band between an n-well ring and a p-tap ring beside it,
        over deep n-well, passes the count of two and fails its stated body
        ring. An empty statement, a cell with no marks, a cell with no tap
        and a ring stated round no device are errors.

@@ -195,16 +195,13 @@ fn check_rings(path: &Path, cells: &[Rc<dyn Generator>]) -> trillage::Result<boo
 }
 
 fn check_all_rings(files: &[PathBuf], sweep_file: Option<&Path>) -> ExitCode {
-    let mut cells = catalogue();
-    if let Some(file) = sweep_file {
-        match sweep_cells(file) {
-            Ok(more) => cells.extend(more),
-            Err(error) => {
-                eprintln!("trillage: ring check: {error}");
-                return ExitCode::FAILURE;
-            }
+    let cells = match known_cells(sweep_file) {
+        Ok(cells) => cells,
+        Err(error) => {
+            eprintln!("trillage: ring check: {error}");
+            return ExitCode::FAILURE;
         }
-    }
+    };
     let mut open = 0;
     for file in files {
         match check_rings(file, &cells) {
@@ -242,6 +239,15 @@ fn sweep_cells(file: &Path) -> trillage::Result<Vec<Rc<dyn Generator>>> {
     let mut cells: Vec<Rc<dyn Generator>> = Vec::new();
     for case in sweep_cases(file)? {
         cells.push(case.generator()?);
+    }
+    Ok(cells)
+}
+
+/// The catalogue's cells, followed by those of a sweep file where one is given.
+fn known_cells(sweep_file: Option<&Path>) -> trillage::Result<Vec<Rc<dyn Generator>>> {
+    let mut cells = catalogue();
+    if let Some(file) = sweep_file {
+        cells.extend(sweep_cells(file)?);
     }
     Ok(cells)
 }
@@ -414,16 +420,13 @@ fn main() -> ExitCode {
             outcome(build(&cells, &out))
         }
         Action::List { rings, sweep } => {
-            let mut cells = catalogue();
-            if let Some(file) = sweep {
-                match sweep_cells(&file) {
-                    Ok(more) => cells.extend(more),
-                    Err(error) => {
-                        eprintln!("trillage: {error}");
-                        return ExitCode::FAILURE;
-                    }
+            let cells = match known_cells(sweep.as_deref()) {
+                Ok(cells) => cells,
+                Err(error) => {
+                    eprintln!("trillage: {error}");
+                    return ExitCode::FAILURE;
                 }
-            }
+            };
             for cell in cells {
                 match cell.rings() {
                     Ok(stated) if rings && stated.is_empty() => {}

@@ -650,6 +650,35 @@ fn mark_off_the_channel_fails_both_ways() {
 }
 
 #[test]
+fn mark_5_nm_off_the_channel_fails() {
+    let (shapes, marks) = finger();
+    let astray = [mark("M1", Part::Channel, marks[0].rect.translate(5, 0))];
+    let found = misplaced(&shapes, &astray, &[ring_of("guard", RingKind::PTap, &["M1"])]);
+    assert!(found.iter().any(|f| matches!(f, Misplaced::Undrawn { device, .. } if device == "M1")), "{found:?}");
+    assert!(found.iter().any(|f| matches!(f, Misplaced::Unmarked { part: Part::Channel, .. })), "{found:?}");
+}
+
+/// A finger of bare channel whose p-tap ring's inner left edge lies at x0.
+fn channel_beside(x0: i64) -> (Shapes, Vec<Mark>) {
+    let channel = Rect::new(1900, 1000, 2100, 2000);
+    let ring = segments(Rect::new(x0, 0, 4000, 3000));
+    let mut context = vec![(POLY, Rect::new(1900, 800, 2100, 2200)), (NSDM, channel)];
+    context.extend(ring.iter().map(|side| (PSDM, *side)));
+    let shapes = Shapes { tap: ring, guarded: vec![(Guarded::Diffusion, channel)], context };
+    (shapes, vec![mark("M1", Part::Channel, channel)])
+}
+
+#[test]
+fn channel_at_the_ring_passes_and_5_nm_over_its_tap_fails() {
+    let guard = [ring_of("guard", RingKind::PTap, &["M1"])];
+    let (shapes, marks) = channel_beside(1900);
+    assert_eq!(misplaced(&shapes, &marks, &guard), vec![]);
+    let (shapes, marks) = channel_beside(1905);
+    let found = misplaced(&shapes, &marks, &guard);
+    assert_eq!(outside(&found, "guard"), ["M1"], "{found:?}");
+}
+
+#[test]
 fn one_channel_marked_for_two_devices_fails_in_either_order() {
     let (shapes, marks) = finger();
     let channel = marks[0].rect;
@@ -726,9 +755,15 @@ fn two_statements_of_one_ring_are_merged() {
     shapes.context.push((POLY, Rect::new(3100, 800, 3300, 2200)));
     shapes.context.push((NSDM, second.expand(125)));
     let marks = [marks[0].clone(), mark("M2", Part::Channel, Rect::new(3100, 1000, 3300, 2000))];
-    let stated = [ring_of("left", RingKind::PTap, &["M1"]), ring_of("right", RingKind::PTap, &["M2"])];
-    let found = misplaced(&shapes, &marks, &stated);
-    assert_eq!(found, vec![Misplaced::Merged { first: "left".to_string(), second: "right".to_string() }]);
+    for (first, second) in [("left", "right"), ("right", "left")] {
+        let devices = |name: &str| if name == "left" { "M1" } else { "M2" };
+        let stated = [
+            ring_of(first, RingKind::PTap, &[devices(first)]),
+            ring_of(second, RingKind::PTap, &[devices(second)]),
+        ];
+        let found = misplaced(&shapes, &marks, &stated);
+        assert_eq!(found, vec![Misplaced::Merged { first: first.to_string(), second: second.to_string() }]);
+    }
 }
 
 #[test]

@@ -445,15 +445,14 @@ impl MosArray {
         let mut gate_pads = Vec::new();
         let mut head_licons = Vec::new();
         let letters = &self.pattern.rows()[row];
+        let dummies = plan.dummy_drains.clone().map(|net| self.dummy_name(&net));
         for (index, gate) in plan.gates.iter().enumerate() {
             let device = match gate.dummy {
-                Some(outer) if outer == 0 => self.dummy_name(&plan.dummy_drains[0]),
-                Some(_) => self.dummy_name(&plan.dummy_drains[1]),
+                Some(0) => dummies[0].clone(),
+                Some(_) => dummies[1].clone(),
                 None => format!("M{}", self.device(letters[index - 1]).name),
             };
             cell.mark(&device, Part::Channel, Rect::new(gate.x, 0, gate.x + length, width));
-        }
-        for gate in &plan.gates {
             cell.add(POLY, Rect::new(gate.x, -POLY_8_ENDCAP, gate.x + length, poly_top));
             let head = Rect::new(
                 gate.x - flare,
