@@ -86,11 +86,11 @@ is the run of section 5.
 |----------|---------------------------------------|----------|---------------------------|-------------|
 | none     | clone of 53f80e5                      | 134 s    | 6 s                       | 43 s        |
 | 158 sets | the same clone, with 158 sets         | 450 s    | 68 s                      | 257 s       |
-| 122 sets | the run of `.ci/run` of section 5     | 348 s    | 56 s                      | 219 s       |
+| 122 sets | the run of `.ci/run` of section 5     | 327 s    | 45 s                      | 192 s       |
 
 The 158 sets took 379 s, over the 6 minutes, and the sweep was thinned to
 the 122 sets that "MOS arrays, mirrors and pair, datasheet", section 8,
-lists. In the run of section 5 they took about 264 s, or 4 min 24 s, more
+lists. In the run of section 5 they took about 232 s, or 3 min 52 s, more
 than the run without the sweep. That run's sign-off times are taken from
 the times of the files that it wrote, so they are a few seconds short. The
 sweep's three faults cost most of its share, because the copy of each
@@ -204,6 +204,10 @@ HOME and an empty Cargo target folder. The run was of the parent of the
 commit that recorded this table, which changed documents only. The sign-off
 figures are those of `signoff run signoff/primitives.toml` inside that run,
 and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
+The clone lay in a temporary folder with no `../shared/lock` beside it, so
+that run marked its lock check not applicable. `signoff lock` in the
+checkout passed, and so did the lock check of the earlier clean-clone runs
+made beside the checkout.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
@@ -243,7 +247,7 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
 | sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
-| `.ci/run` on two cores                                 | 26 min 6 s                                 | 60 min       | met     |
+| `.ci/run` on two cores                                 | 21 min 31 s                                | 60 min       | met     |
 
 Every row and cell of the run is given in "Layout primitives, datasheet",
 which `trillage datasheet` generates. The unit cells are described in "MOS
