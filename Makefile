@@ -19,9 +19,15 @@ GMID_ROWS    := 23892
 SIZES        := sizes/opamp.toml
 OPAMP        := build/opamp
 LEVELS       := 0.9 0.8 1.2
-SEEDS        := $(shell seq -w 1 40)
+SEEDS        := $(shell seq 1 40)
+CORNERS      := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot \
+                ss_cold_rchi ss_hot_rclo ff_cold_rchi ff_hot_rclo
+CHECKED      := tt ss_cold_rchi ss_hot_rclo ff_cold_rchi ff_hot_rclo sf_cold sf_hot fs_cold fs_hot
+LOOP_RUNS    := $(foreach corner,$(CHECKED),$(LEVELS:%=$(corner)/input_%))
+RELEASE_RUNS := $(CORNERS) $(SEEDS:%=tt_seed_%)
+JOBS         ?= 2
 
-.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep-config gmid gmid-answer gmid-op gmid-excerpt opamp-loop opamp-offset opamp-check opamp-sizing-update pending clean
+.PHONY: all test bench-test binary views lef-views xschem rings signoff datasheet datasheet-update netlister-lvs sweep-views sweep-config gmid gmid-answer gmid-op gmid-body gmid-excerpt opamp-headers opamp-loop opamp-offset opamp-release opamp-check opamp-sizing-update pending clean
 
 all: views xschem sweep-views rings signoff datasheet netlister-lvs gmid-answer pending
 
@@ -33,6 +39,7 @@ test:
 	tests/gmid/table_awk.sh
 	tests/opamp/loop_probe.sh
 	tests/opamp/record.sh
+	tests/opamp/rails.sh
 	tests/opamp/offset_awk.sh
 	$(MAKE) bench-test
 	$(MAKE) all
@@ -163,6 +170,16 @@ gmid-answer: gmid binary
 	$(TRILLAGE) gmid --type nfet --gm-id 15 --length 0.5 --current-ua 10
 	$(TRILLAGE) gmid --type pfet --gm-id 12 --length 1 --current-ua 20 --at ss/125
 
+# The body effect that the sizing's closed form is fitted to
+gmid-body:
+	mkdir -p $(GMID)/body
+	{ echo "Threshold shift with the source above the body"; \
+	  echo ".lib $(SPICE_LIB) tt"; \
+	  cat study/gmid/body.sp; } > $(GMID)/body/body.sp
+	cd $(GMID)/body && ngspice -b body.sp > body.log 2>&1 || { tail -5 body.log; exit 1; }
+	awk -v supply=1.8 -f study/opamp/rails.awk $(GMID)/body/op.txt
+	grep -E '^(nmos|pmos)_shift' $(GMID)/body/body.log
+
 # The second source of one table entry, printed for doc/gmid.rst
 gmid-op:
 	mkdir -p $(GMID)/op_check
@@ -181,57 +198,72 @@ gmid-excerpt: gmid
 	        $(GMID)/$${type}_tt.tsv > tests/cases/gmid/$${type}_tt.tsv || exit 1; \
 	done
 
-# ==== Amplifier second source =================================================
+# ==== Amplifier second sources ===============================================
 
-# The loop at each input level, the first printed bare and the others with
-# the level after the name. Every level runs before a failed one fails.
-opamp-loop: binary
+# signoff's own header and .spiceinit of every corner and of the typical
+# corner's mismatch samples, kept for the studies (finding R26)
+opamp-headers: binary
+	rm -rf $(OPAMP)/headers
+	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/headers/opamp.spice
+	signoff sim study/opamp/headers.toml header --schematic > $(OPAMP)/headers.log 2>&1 || { cat $(OPAMP)/headers.log; exit 1; }
+	signoff sim study/opamp/headers.toml header --schematic --corner tt --samples $(words $(SEEDS)) >> $(OPAMP)/headers.log 2>&1 \
+	    || { cat $(OPAMP)/headers.log; exit 1; }
+	for run in $(CORNERS) $(SEEDS:%=tt_seed_%); do \
+	    test -s $(OPAMP)/headers/$$run/header.spice || { echo "signoff wrote no header for $$run" >&2; exit 1; }; \
+	done
+
+# The loop at the second sources' corners and every input level. Every run
+# goes before a failed one fails the target.
+opamp-loop: opamp-headers
 	rm -rf $(OPAMP)/loop
 	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/loop/opamp.spice
-	failed=""; \
-	for level in $(LEVELS); do \
-	    suffix=$$([ $$level = $(firstword $(LEVELS)) ] || echo _$${level/./v}); \
-	    if study/opamp/run.sh loop $(OPAMP)/loop/opamp.spice $(OPAMP)/loop/input_$$level tt \
-	            ".param input_level=$$level" > $(OPAMP)/loop/figures_$$level.txt; then \
-	        sed "s/ = /$$suffix = /" $(OPAMP)/loop/figures_$$level.txt; \
-	    else \
-	        failed="$$failed $$level V"; \
-	    fi; \
-	done; \
-	if [ -n "$$failed" ]; then echo "the loop failed at input levels$$failed" >&2; exit 1; fi
+	$(MAKE) --no-print-directory -k $(LOOP_RUNS:%=$(OPAMP)/loop/%/figures.txt)
 
-# The seed reaches the kit's AGAUSS only as .option seed in the deck. On one
-# nfet_01v8 at tt_mm, three runs with seed=5 gave the same drain current and
-# seed=6 another, while set rndseed=5 in a .spiceinit of the run's folder,
-# which ngspice read, gave another current on every run. Seed 1 runs twice
-# so that every study proves its seed honoured.
-opamp-offset: binary
+$(OPAMP)/loop/%/figures.txt:
+	study/opamp/run.sh loop $(OPAMP)/loop/opamp.spice $(@D) $(OPAMP)/headers/$(firstword $(subst /, ,$*)) \
+	    ".param input_level=$(patsubst input_%,%,$(lastword $(subst /, ,$*)))" > /dev/null
+
+# The seed reaches the kit's AGAUSS only as .option seed in the deck, which
+# signoff's header of each sample sets. Seed 1 runs twice so that every
+# study proves its seed honoured.
+opamp-offset: opamp-headers
 	rm -rf $(OPAMP)/offset
 	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/offset/opamp.spice
-	$(MAKE) --no-print-directory $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt) $(OPAMP)/offset/seed_01_again/figures.txt
-	@first=$$(cat $(OPAMP)/offset/seed_01/figures.txt); \
-	again=$$(cat $(OPAMP)/offset/seed_01_again/figures.txt); \
-	second=$$(cat $(OPAMP)/offset/seed_02/figures.txt); \
+	$(MAKE) --no-print-directory $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt) $(OPAMP)/offset/seed_1_again/figures.txt
+	@first=$$(cat $(OPAMP)/offset/seed_1/figures.txt); \
+	again=$$(cat $(OPAMP)/offset/seed_1_again/figures.txt); \
+	second=$$(cat $(OPAMP)/offset/seed_2/figures.txt); \
 	if [ "$$first" != "$$again" ]; then echo "the seed is not honoured, seed 1 gave $$first and then $$again" >&2; exit 1; fi; \
 	if [ "$$first" = "$$second" ]; then echo "the seed is not honoured, seeds 1 and 2 both gave $$first" >&2; exit 1; fi; \
 	echo "seed 1 twice: $$first, seed 2: $$second"
-	awk -v samples=$(words $(SEEDS)) -f study/opamp/offset.awk $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt)
+	awk -v samples=$(words $(SEEDS)) -f study/opamp/offset.awk $(SEEDS:%=$(OPAMP)/offset/seed_%/figures.txt) > $(OPAMP)/offset.txt
+	cat $(OPAMP)/offset.txt
 
-# The record of both runs, which trillage size compares with its prediction
-opamp-check:
-	mkdir -p $(OPAMP)
-	$(MAKE) -s --no-print-directory opamp-loop > $(OPAMP)/loop.txt || { cat $(OPAMP)/loop.txt; exit 1; }
-	$(MAKE) -s --no-print-directory -j 2 opamp-offset > $(OPAMP)/offset.txt || { cat $(OPAMP)/offset.txt; exit 1; }
-	study/opamp/record.sh $(SIZES) $(OPAMP)/loop.txt $(OPAMP)/offset.txt $(words $(SEEDS)) \
-	    $(OPAMP)/loop/input_0.9/op.txt > $(OPAMP)/opamp_check.toml
+$(OPAMP)/offset/seed_%/figures.txt: seed = $(firstword $(subst _, ,$*))
+$(OPAMP)/offset/seed_%/figures.txt:
+	study/opamp/run.sh offset $(OPAMP)/offset/opamp.spice $(@D) $(OPAMP)/headers/tt_seed_$(seed) ".param input_level=0.9" > /dev/null
+
+# The start-up and its release at every corner and mismatch sample
+opamp-release: opamp-headers
+	rm -rf $(OPAMP)/release
+	$(TRILLAGE) netlist --sizes $(SIZES) --form simulation --out $(OPAMP)/release/opamp.spice
+	$(MAKE) --no-print-directory -k $(RELEASE_RUNS:%=$(OPAMP)/release/%/figures.txt)
+	study/opamp/record.sh release $(SIZES) $(RELEASE_RUNS:%=$(OPAMP)/release/%) > $(OPAMP)/opamp_release.toml
+	mv $(OPAMP)/opamp_release.toml sizes/opamp_release.toml
+
+$(OPAMP)/release/%/figures.txt:
+	study/opamp/run.sh release $(OPAMP)/release/opamp.spice $(@D) $(OPAMP)/headers/$* > /dev/null
+
+# The record of the loop and offset runs, which trillage size compares with
+# its prediction
+opamp-check: opamp-loop opamp-offset
+	study/opamp/record.sh loop $(SIZES) $(OPAMP)/offset.txt $(words $(SEEDS)) $(LOOP_RUNS:%=$(OPAMP)/loop/%) \
+	    > $(OPAMP)/opamp_check.toml
 	mv $(OPAMP)/opamp_check.toml sizes/opamp_check.toml
 
 # A new sizing: the sizes, their second sources, then the report with them
 opamp-sizing-update: binary gmid
 	$(TRILLAGE) size
-	$(MAKE) --no-print-directory opamp-check
-	$(TRILLAGE) size --second-source sizes/opamp_check.toml
+	$(MAKE) --no-print-directory -j $(JOBS) opamp-check opamp-release
+	$(TRILLAGE) size --second-source sizes/opamp_check.toml --release sizes/opamp_release.toml
 
-$(OPAMP)/offset/seed_%/figures.txt: seed = $(patsubst 0%,%,$(firstword $(subst _, ,$*)))
-$(OPAMP)/offset/seed_%/figures.txt:
-	study/opamp/run.sh offset $(OPAMP)/offset/opamp.spice $(@D) tt_mm ".option seed=$(seed)" ".param input_level=0.9" > /dev/null

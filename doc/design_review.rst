@@ -11,9 +11,9 @@ Trillage design review findings
 
 This is the project's own table of the findings R1 to R11 of "Design review of
 the architecture", section 1, R12 to R15 of its section 3, R16 to R18 of
-its section 4 and R24 and R25 of its section 5, with the test or run that
-covers each. The other findings of its section 5 are entered by the issues
-that mend them. Section 3 adds two cases
+its section 4 and R19, R20, R23 to R26 and R31 of its section 5, with the
+test or run that covers each. The other findings of its section 5 are
+entered by the issues that mend them. Section 3 adds two cases
 that were filed later against the plan.
 
 2 Findings
@@ -238,6 +238,62 @@ or layout yet. The findings and their cover are as follows.
        their own.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records,
        122 sets clean in DRC, LVS and LEF and three faults caught.
+   * - R19
+     - The start-up of the sized bias never let go. Its release node stayed
+       at 1.66 to 1.79 V at every corner, because the release device sank
+       less than the pull-up stack supplied, so the start-up device kept
+       feeding the beta multiplier. The crossover fell to 9.0 MHz at
+       ss_cold, 0.8 V, and the supply reached 161.9 µA at ff_hot_rclo,
+       against 30.1 MHz and 122.0 µA predicted.
+     - blocker
+     - The pull-up's gates sit on VBN, so that it is strong while the bias
+       is dead and weak once it runs, and the release is a quarter of a
+       sink unit on the same gate. ``make opamp-release`` solves the bias
+       and start-up at all 15 corners and 40 mismatch samples and starts
+       two more copies on VDD ramps of 1 µs and 1 ms, and ``trillage size``
+       refuses a design whose start-up path carries over 1 % of the bias
+       branch current or whose ramps leave under 0.5 µA. The second sources
+       run at tt, the four passive extremes and the four skewed corners.
+     - ``make opamp-release`` and its record ``sizes/opamp_release.toml``,
+       read by the sizing test; the second sources of "Column amplifier
+       sizing, report", section 8; the release cases of
+       ``tests/opamp_sizing.rs``.
+     - Met in the records of ``make opamp-release`` and ``make opamp-check``
+       on the committed sizes, which "Column amplifier sizing, report",
+       sections 8 and 9, gives. The start-up path carried at most 8.7·10⁻¹¹
+       of the bias branch current, every ramp left at least 0.523 µA, and
+       the simulated crossover at ss_cold_rchi, 0.8 V was 28.04 MHz and the
+       supply at ff_hot_rclo, 0.8 V 130.6 µA. The phase margin at sf_hot,
+       1.2 V is a listed miss, predicted 5.03° under its second source
+       against a bound of 5°. The ``startup`` and ``amp`` benches come with
+       the schematic sign-off.
+   * - R20
+     - ngspice can report a false DC operating point without an error. The
+       follower at ss_cold, 0.8 V settled with nodes at −1 V and 10^15 V
+       without ``gminsteps=0``.
+     - major
+     - Every study deck of the amplifier writes its operating point, and
+       ``study/opamp/run.sh`` voids a run with any node outside −0.1 V to
+       VDD + 0.1 V. The loop and offset decks set ``gminsteps=0``.
+     - ``tests/opamp/rails.sh``, with a node 0.1 mV past each limit, a
+       false point at −1 V and 10^15 V, a garbled line and an empty and a
+       missing file, and the planted false point of
+       ``tests/opamp/loop_probe.sh``, run through the deck.
+     - Passed in ``make test``. The gm/ID decks hold every node on a
+       source and have no free operating point to check.
+   * - R23
+     - The sizing's saturation margins ignored its own node error. Node fa
+       sat 22 mV above its prediction at tt, which put M3 and M4 17 to
+       18 mV inside their bound at sf_hot and ss_hot_rclo, 0.8 V.
+     - minor
+     - Every saturation margin is taken 15 mV smaller, the largest node
+       error of the mended model's second sources rounded up to 5 mV. The
+       sizing test fails when the committed record's largest error exceeds
+       it, and the report gives that error.
+     - "Column amplifier sizing, report", sections 2 and 8.
+     - Met. The largest node error of the committed second sources is
+       +10.6 mV, at VBNC at ss_hot_rclo, 0.8 V, and the sizing test holds it
+       under the 15 mV guard.
    * - R24
      - A count of closed rings does not say which devices each ring guards.
        With a pocket pair beside a mirror in one cell, the pocket's p-tap
@@ -273,6 +329,37 @@ or layout yet. The findings and their cover are as follows.
      - ``signoff run signoff/primitives.toml`` in ``make test``.
      - Passed in the run of ``.ci/run`` that "Trillage", section 5, records.
        ``signoff/pending`` holds no sweep row and no ``tool:`` row.
+
+   * - R26
+     - The second sources ran under other simulator settings than signoff,
+       and the same 40 seeds gave an offset σ of 1.553 mV under signoff's
+       ``ngbehavior=hsa`` against 1.354 mV without it.
+     - minor
+     - ``make opamp-headers`` has ``signoff sim`` write its header and
+       ``.spiceinit`` for every corner and mismatch sample through the
+       study configuration ``study/opamp/headers.toml``, and every study
+       deck runs under them.
+     - ``make opamp-check`` and ``make opamp-release``.
+     - Met in the second sources of "Column amplifier sizing, report",
+       section 8. Their 40 samples read an offset σ of 1.890 mV against
+       1.499 mV predicted, which the report gives as differing.
+   * - R31
+     - The start-up's release is weakest at sf_cold, sf_hot and
+       ff_cold_rchi, and its node sits within tens of millivolts of a rail,
+       where the tables cannot place it. Neither the second sources nor the
+       CI tier held those corners.
+     - major
+     - The release is judged by the ngspice runs of ``make
+       opamp-release`` at all 15 corners, not by the tables, and the
+       second sources add sf_cold, sf_hot, fs_cold and fs_hot. The CI tier
+       of the locked limits holds sf_cold, sf_hot and ff_cold_rchi.
+     - ``make opamp-release``; the amplifier's CI tier once the ``amp`` and
+       ``startup`` benches exist.
+     - Met for the sizing: the release runs at sf_cold, sf_hot and
+       ff_cold_rchi carried at most 8.7·10⁻¹¹ of the bias branch current,
+       and the second sources at sf_cold, sf_hot, fs_cold and fs_hot agree
+       but for the listed miss of R19. The CI tier has no amplifier bench
+       to run yet.
 
 3 Cases from the second review of the plan
 ==========================================

@@ -48,7 +48,7 @@ reverse.
 ========
 
 A table is named ``TYPE_PROCESS.tsv``. Its one header line starts with ``#``,
-and every other line holds the ten columns of the following table. The
+and every other line holds the twelve columns of the following table. The
 lines of one curve, at one temperature, width, length and \|VDS\|, follow
 each other with \|VGS\| rising. A table holds 1,320 curves of 181 points.
 
@@ -82,6 +82,12 @@ each other with \|VGS\| rising. A table holds 1,320 curves of 181 points.
    * - ``vth_v``
      - \|VTH\|
      - V
+   * - ``cdd_w``
+     - intrinsic Cdd per µm of finger width, junctions and overlap aside
+     - F/µm
+   * - ``cdg_w``
+     - \|Cdg\|, the drain's share of the gate charge, per µm of finger width
+     - F/µm
 
 The gm is the model's own, taken against the internal gate-source voltage.
 At the point of section 5 it lies within 0.3 % of the slope of ID at the
@@ -294,5 +300,5 @@ and ``make`` runs it and asks ``trillage gmid`` for one device from the tables.
 ``tests/gmid/table_awk.sh`` holds the table writer ``study/gmid/table.awk``
 to a good case of two curves and refuses a table one row short of its count
 and one row over it, a garbled number, a \|VGS\| that does not rise, a curve
-that starts above 0 V, a line of nine columns, a second header with other
+that starts above 0 V, a line of eleven columns, a second header with other
 names, a table without names, an empty table and a missing file.

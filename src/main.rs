@@ -360,14 +360,18 @@ struct SizeAsk {
     /// Simulated figures that make opamp-check recorded, to compare
     #[arg(long)]
     second_source: Option<PathBuf>,
+    /// The start-up runs that make opamp-release recorded, to judge
+    #[arg(long)]
+    release:       Option<PathBuf>,
 }
 
 fn size_amplifier(ask: SizeAsk) -> trillage::Result<()> {
-    use trillage::size::{corners, report, search};
+    use trillage::size::{compare, corners, report, search};
 
     let tables = Tables::load(&ask.tables)?;
     let corners = corners::read_corners(&ask.limits)?;
     let second = ask.second_source.as_deref().map(report::read_second_source).transpose()?;
+    let release = ask.release.as_deref().map(report::read_release).transpose()?;
     let best = search::search(&tables, &corners)?;
 
     let write = |path: &Path, text: String| -> trillage::Result<()> {
@@ -377,7 +381,7 @@ fn size_amplifier(ask: SizeAsk) -> trillage::Result<()> {
         std::fs::write(path, text).map_err(|error| trillage::Error::Io(format!("cannot write {}: {error}", path.display())))
     };
     write(&ask.sizes, report::sizes_toml(&best))?;
-    write(&ask.report, report::report(&best, &corners, second.as_ref()))?;
+    write(&ask.report, report::report(&tables, &best, &corners, second.as_ref(), release.as_ref()))?;
 
     for least in &best.least {
         println!(
@@ -396,7 +400,46 @@ fn size_amplifier(ask: SizeAsk) -> trillage::Result<()> {
         true => println!("every sizing target met"),
         false => println!("{} sizing targets missed", missed.len()),
     }
+    if let Some(second) = &second {
+        let compared = compare::compare(&tables, &corners, &best, second)?;
+        let (offset, figures): (Vec<_>, Vec<_>) = compared.iter().partition(|row| row.figure == compare::OFFSET);
+        let differ = figures.iter().filter(|row| !row.agrees()).count();
+        let (errors, largest) = compare::node_errors(&best, second)?;
+        let outside = errors.iter().filter(|error| !compare::node_agrees(error)).count();
+        println!(
+            "second sources: {differ} of {} figures and {outside} of {} nodes differ, largest node error {:+.1} mV",
+            figures.len(),
+            errors.len(),
+            largest.error() * 1e3
+        );
+        for row in figures.iter().filter(|row| !row.agrees()) {
+            println!(
+                "differs: {} at {}, {:.1} V, predicted {:.3} and simulated {:.3} {}",
+                row.figure, row.corner, row.input, row.predicted, row.simulated, row.unit
+            );
+        }
+        for row in offset {
+            println!(
+                "offset sigma: {:.3} mV predicted, {:.3} mV over {} samples, {}",
+                row.predicted,
+                row.simulated,
+                second.samples,
+                if row.agrees() { "agrees" } else { "differs" }
+            );
+        }
+    }
     println!("wrote {} and {}", ask.sizes.display(), ask.report.display());
+
+    // The release is judged on the record's runs, after the report is
+    // written so that its section 9 can be read.
+    if let Some(release) = &release {
+        let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
+        let refusals = compare::release_refusals(release, &names, search::LEAST_BIAS_UA);
+        if !refusals.is_empty() {
+            return Err(trillage::Error::Parameter(format!("the start-up does not let go: {}", refusals.join("; "))));
+        }
+        println!("start-up released at {} runs", release.runs.len());
+    }
     Ok(())
 }
 

@@ -26,15 +26,15 @@ fn refusal(text: &str) -> String {
 
 // A curve whose gm/ID peaks at VGS = 0.1 V and falls above it.
 const CURVE: &str = "\
-# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v
-27 1 0.5 0.9 0.00 1e-12 20 50 1e-15 0.5
-27 1 0.5 0.9 0.10 1e-11 25 60 1e-15 0.5
-27 1 0.5 0.9 0.20 1e-9  20 70 2e-15 0.5
-27 1 0.5 0.9 0.30 1e-7  10 80 3e-15 0.5
-27 1 1.0 0.9 0.00 5e-13 20 90 2e-15 0.5
-27 1 1.0 0.9 0.10 5e-12 25 100 2e-15 0.5
-27 1 1.0 0.9 0.20 5e-10 20 110 4e-15 0.5
-27 1 1.0 0.9 0.30 5e-8  10 120 6e-15 0.5
+# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v cdd_w cdg_w
+27 1 0.5 0.9 0.00 1e-12 20 50 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.10 1e-11 25 60 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.20 1e-9  20 70 2e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.30 1e-7  10 80 3e-15 0.5 1e-16 2e-16
+27 1 1.0 0.9 0.00 5e-13 20 90 2e-15 0.5 1e-16 2e-16
+27 1 1.0 0.9 0.10 5e-12 25 100 2e-15 0.5 1e-16 2e-16
+27 1 1.0 0.9 0.20 5e-10 20 110 4e-15 0.5 1e-16 2e-16
+27 1 1.0 0.9 0.30 5e-8  10 120 6e-15 0.5 1e-16 2e-16
 ";
 
 fn curve_tables() -> Tables {
@@ -65,15 +65,15 @@ fn missing_file_is_refused() {
 
 #[test]
 fn truncated_row_is_refused() {
-    let error = refusal("# header\n27 1 0.5 0.9 0.0 1e-12 20 50 1e-15\n");
-    assert!(error.contains("probe.tsv, line 2") && error.contains("9 fields where 10"), "{error}");
+    let error = refusal("# header\n27 1 0.5 0.9 0.0 1e-12 20 50 1e-15 0.5 1e-16\n");
+    assert!(error.contains("probe.tsv, line 2") && error.contains("11 fields where 12"), "{error}");
 }
 
 #[test]
 fn garbled_number_is_refused() {
-    let error = refusal("27 1 0.5 0.9 0.0 1e-12 2O 50 1e-15 0.5\n");
+    let error = refusal("27 1 0.5 0.9 0.0 1e-12 2O 50 1e-15 0.5 1e-16 2e-16\n");
     assert!(error.contains("line 1") && error.contains("gm_id \"2O\""), "{error}");
-    let error = refusal("27 1 0.5 0.9 0.0 nan 20 50 1e-15 0.5\n");
+    let error = refusal("27 1 0.5 0.9 0.0 nan 20 50 1e-15 0.5 1e-16 2e-16\n");
     assert!(error.contains("id_w \"nan\""), "{error}");
 }
 
@@ -86,7 +86,7 @@ fn vgs_out_of_order_is_refused() {
 
 #[test]
 fn repeated_curve_and_empty_table_are_refused() {
-    let error = refusal(&format!("{CURVE}27 1 0.5 0.9 0.40 1e-6 5 90 4e-15 0.5\n"));
+    let error = refusal(&format!("{CURVE}27 1 0.5 0.9 0.40 1e-6 5 90 4e-15 0.5 1e-16 2e-16\n"));
     assert!(error.contains("line 10") && error.contains("given before"), "{error}");
     assert!(refusal("# nothing\n").contains("holds no curve"));
 }
@@ -97,7 +97,7 @@ fn repeated_curve_and_empty_table_are_refused() {
 fn table_point_is_returned_at_its_gm_id() {
     let tables = curve_tables();
     let point = tables.at(MosType::Nfet, &tt(), 1000, 500, 900, 20.0).expect("a point");
-    assert_eq!(point, Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 70.0, cgg_w: 2e-15, vth: 0.5 });
+    assert_eq!(point, Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 70.0, cgg_w: 2e-15, vth: 0.5, cdd_w: 1e-16, cdg_w: 2e-16 });
 }
 
 #[test]
@@ -117,9 +117,9 @@ fn values_between_points_lie_between_their_neighbours() {
 #[test]
 fn branch_below_the_peak_is_not_taken() {
     let curve = [
-        Point { vgs: 0.0, id_w: 1e-12, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
-        Point { vgs: 0.1, id_w: 1e-11, gm_id: 25.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
-        Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5 },
+        Point { vgs: 0.0, id_w: 1e-12, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5, cdd_w: 1e-16, cdg_w: 2e-16 },
+        Point { vgs: 0.1, id_w: 1e-11, gm_id: 25.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5, cdd_w: 1e-16, cdg_w: 2e-16 },
+        Point { vgs: 0.2, id_w: 1e-9, gm_id: 20.0, gm_gds: 1.0, cgg_w: 1e-15, vth: 0.5, cdd_w: 1e-16, cdg_w: 2e-16 },
     ];
     assert_eq!(along(&curve, 20.0).expect("a point").vgs, 0.2);
     assert!(along(&curve, 26.0).is_none());
@@ -214,23 +214,23 @@ fn most_fingers_and_least_margin_are_found_first_and_last() {
 // Two curves of one length at both swept widths and drain voltages, with
 // ID/W falling again at the lowest VGS, as a leakage floor would.
 const DENSITY: &str = "\
-# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v
-27 1 0.5 0.2 0.00 2e-12 20 40 1e-15 0.5
-27 1 0.5 0.2 0.10 1e-12 25 40 1e-15 0.5
-27 1 0.5 0.2 0.20 1e-10 22 40 2e-15 0.5
-27 1 0.5 0.2 0.30 1e-8  12 40 3e-15 0.5
-27 1 0.5 0.9 0.00 2e-12 20 80 1e-15 0.5
-27 1 0.5 0.9 0.10 1e-12 25 80 1e-15 0.5
-27 1 0.5 0.9 0.20 1e-10 22 80 2e-15 0.5
-27 1 0.5 0.9 0.30 1e-8  12 80 3e-15 0.5
-27 2 0.5 0.2 0.00 2e-12 20 60 1e-15 0.6
-27 2 0.5 0.2 0.10 1e-12 25 60 1e-15 0.6
-27 2 0.5 0.2 0.20 1e-10 22 60 2e-15 0.6
-27 2 0.5 0.2 0.30 1e-8  12 60 3e-15 0.6
-27 2 0.5 0.9 0.00 2e-12 20 100 1e-15 0.6
-27 2 0.5 0.9 0.10 1e-12 25 100 1e-15 0.6
-27 2 0.5 0.9 0.20 1e-10 22 100 2e-15 0.6
-27 2 0.5 0.9 0.30 1e-8  12 100 3e-15 0.6
+# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v cdd_w cdg_w
+27 1 0.5 0.2 0.00 2e-12 20 40 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.2 0.10 1e-12 25 40 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.2 0.20 1e-10 22 40 2e-15 0.5 1e-16 2e-16
+27 1 0.5 0.2 0.30 1e-8  12 40 3e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.00 2e-12 20 80 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.10 1e-12 25 80 1e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.20 1e-10 22 80 2e-15 0.5 1e-16 2e-16
+27 1 0.5 0.9 0.30 1e-8  12 80 3e-15 0.5 1e-16 2e-16
+27 2 0.5 0.2 0.00 2e-12 20 60 1e-15 0.6 1e-16 2e-16
+27 2 0.5 0.2 0.10 1e-12 25 60 1e-15 0.6 1e-16 2e-16
+27 2 0.5 0.2 0.20 1e-10 22 60 2e-15 0.6 1e-16 2e-16
+27 2 0.5 0.2 0.30 1e-8  12 60 3e-15 0.6 1e-16 2e-16
+27 2 0.5 0.9 0.00 2e-12 20 100 1e-15 0.6 1e-16 2e-16
+27 2 0.5 0.9 0.10 1e-12 25 100 1e-15 0.6 1e-16 2e-16
+27 2 0.5 0.9 0.20 1e-10 22 100 2e-15 0.6 1e-16 2e-16
+27 2 0.5 0.9 0.30 1e-8  12 100 3e-15 0.6 1e-16 2e-16
 ";
 
 fn density_tables() -> Tables {
@@ -315,4 +315,43 @@ fn gate_voltage_outside_the_curve_is_refused() {
     let error = at(0.31).expect_err("outside").to_string();
     assert!(error.contains("0.310 V is outside the nfet curve"), "{error}");
     assert!(tables.at_vgs(MosType::Pfet, &tt(), 1000, 500, 0.9, 0.25).is_err(), "no PMOS curves");
+}
+
+// ==== Strong inversion between the drain voltages =============================
+
+// One curve at each drain voltage, with VTH at 0.3 V so that the points at
+// 0.60 V and above carry more than 0.2 V of overdrive. On the 0.2 V curve
+// they sit in triode and need far more VGS for their current.
+const STRONG: &str = "\
+# temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v cdd_w cdg_w
+27 1 0.5 0.2 0.40 1e-7  12 10 1e-15 0.3 5e-16 2e-16
+27 1 0.5 0.2 0.50 1e-6  10 10 1e-15 0.3 5e-16 2e-16
+27 1 0.5 0.2 0.60 2e-6   5 10 1e-15 0.3 5e-16 2e-16
+27 1 0.5 0.2 0.80 3e-6   2 10 1e-15 0.3 5e-16 2e-16
+27 1 0.5 0.9 0.40 2e-7  12 50 1e-15 0.3 1e-16 2e-16
+27 1 0.5 0.9 0.50 2e-6  10 50 1e-15 0.3 1e-16 2e-16
+27 1 0.5 0.9 0.60 4e-6   6 50 1e-15 0.3 1e-16 2e-16
+27 1 0.5 0.9 0.80 8e-6   4 40 1e-15 0.3 1e-16 2e-16
+";
+
+#[test]
+fn strong_inversion_between_the_drain_voltages_is_read_on_the_high_curve() {
+    let mut tables = Tables::default();
+    tables.read(STRONG, "strong.tsv", MosType::Nfet, "tt").expect("a legal table");
+
+    // At 0.6 V of VGS the overdrive is 0.3 V: the 0.9 V point less
+    // (0.9 - 0.55) / 50 of output conductance, 7 mV. At that gate voltage
+    // gm/gds lies halfway between the curves' 10 and 50.
+    let point = tables.at_density(MosType::Nfet, &tt(), 1000, 500, 0.55, 4e-6).expect("inside");
+    assert!((point.vgs - 0.607).abs() < 1e-9, "{}", point.vgs);
+    assert!((point.gm_gds - 50.0).abs() < 1e-9, "past the lower curve's densities the higher stands: {}", point.gm_gds);
+    let point = tables.at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.55, 0.6).expect("inside");
+    assert!((point.id_w - 4e-6 * (1.0 - 0.35 * 6.0 / 50.0)).abs() < 1e-15, "{}", point.id_w);
+    assert!((point.gm_gds - 30.0).abs() < 1e-9, "gm/gds still blends to see the knee: {}", point.gm_gds);
+    assert!((point.cdd_w - 3e-16).abs() < 1e-28, "and so does Cdd: {}", point.cdd_w);
+
+    // At 0.5 V the overdrive is 0.2 V, not more, and the curves blend.
+    let point = tables.at_vgs(MosType::Nfet, &tt(), 1000, 500, 0.55, 0.5).expect("inside");
+    assert!((point.id_w.ln() - (0.5 * 1e-6_f64.ln() + 0.5 * 2e-6_f64.ln())).abs() < 1e-9, "{}", point.id_w);
+    assert!((point.cdd_w - 3e-16).abs() < 1e-28, "the intrinsic drain capacitance blends too: {}", point.cdd_w);
 }

@@ -156,7 +156,7 @@ fn one_device_in_both_forms() {
     let ms3 = card(&subckts[0], "MS3");
     assert_eq!(
         ms3.line_in(Form::Simulation),
-        "XMS3 s1 VSS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \
+        "XMS3 s1 VBN VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \
          nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1"
     );
 }

@@ -6,10 +6,17 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use trillage::size::corners::{bias_scale, mim, mim_side, read_corners, resistance, resistor_length, Level, OpampCorner};
-use trillage::size::opamp::{least_saturation, size_amplifier, LoopModel, Operating, Prediction};
+use trillage::devices::mos::MosType;
+use trillage::size::opamp::{
+    body_excess, body_shift, body_slope, least_saturation, size_amplifier, LoopModel, Operating, Prediction, NODE_GUARD,
+};
 use trillage::size::search::starts;
 use trillage::size::search::{least, Bound, Scope, TARGETS};
-use trillage::size::report::{difference, read_second_source, AGREEMENT};
+use trillage::size::compare::{release_refusals as compare_release, Compared, Judged};
+use trillage::size::report::{
+    difference, read_release, read_second_source, Release, ReleaseRun, AGREEMENT, BIAS_AGREEMENT, CHECKED_CORNERS,
+    GAIN_AGREEMENT, MARGIN_AGREEMENT, NODE_AGREEMENT,
+};
 use trillage::size::Tables;
 
 const LIMITS: &str = "signoff/opamp_full.limits.toml";
@@ -235,13 +242,28 @@ fn committed_sizes_and_report_equal_a_fresh_run() {
     std::fs::create_dir_all(&folder).expect("temporary folder");
     let (sizes, report) = (folder.join("opamp.toml"), folder.join("opamp_sizing.rst"));
     let output = Command::new(env!("CARGO_BIN_EXE_trillage"))
-        .args(["size", "--second-source", "sizes/opamp_check.toml", "--sizes"])
+        .args(["size", "--second-source", "sizes/opamp_check.toml", "--release", "sizes/opamp_release.toml", "--sizes"])
         .arg(&sizes)
         .arg("--report")
         .arg(&report)
         .output()
         .expect("the binary runs");
     assert!(output.status.success(), "trillage size failed: {}", String::from_utf8_lossy(&output.stderr));
+    let said = String::from_utf8_lossy(&output.stdout);
+    assert!(said.contains("every sizing target met"), "{said}");
+    // Listed miss: the phase margin at sf_hot, 1.2 V, which the model puts
+    // 5.03 degrees under the second source against a bound of 5.
+    let differing: Vec<&str> = said.lines().filter(|line| line.starts_with("differs: ")).collect();
+    assert!(said.contains("second sources: 1 of 45 figures and 0 of 243 nodes differ"), "{said}");
+    assert!(differing.len() == 1 && differing[0].starts_with("differs: phase margin at sf_hot, 1.2 V"), "{said}");
+    assert!(said.contains("start-up released at 55 runs"), "{said}");
+    let largest = said
+        .split("largest node error ")
+        .nth(1)
+        .and_then(|rest| rest.split(" mV").next())
+        .and_then(|figure| figure.parse::<f64>().ok())
+        .unwrap_or_else(|| panic!("no largest node error in {said}"));
+    assert!(largest.abs() <= NODE_GUARD * 1e3, "a node error of {largest} mV exceeds the sizing's guard");
 
     for (fresh, committed) in [(&sizes, PathBuf::from("sizes/opamp.toml")), (&report, PathBuf::from("doc/opamp_sizing.rst"))] {
         let fresh_text = std::fs::read_to_string(fresh).expect("written");
@@ -253,53 +275,169 @@ fn committed_sizes_and_report_equal_a_fresh_run() {
 
 // ==== Second sources ==========================================================
 
-#[test]
-fn second_source_record_is_of_the_committed_sizes() {
-    let record = read_second_source(Path::new("sizes/opamp_check.toml")).unwrap_or_else(|error| panic!("{error}"));
-    let output = Command::new("sha256sum").arg("sizes/opamp.toml").output().expect("sha256sum runs");
+fn sha256(path: &str) -> String {
+    let output = Command::new("sha256sum").arg(path).output().expect("sha256sum runs");
     assert!(output.status.success());
-    let hash = String::from_utf8_lossy(&output.stdout).split_whitespace().next().unwrap_or_default().to_string();
-    assert_eq!(record.sizes_sha256, hash, "sizes/opamp.toml changed after its second sources: run make opamp-sizing-update");
-    assert_eq!(record.samples, 40);
+    String::from_utf8_lossy(&output.stdout).split_whitespace().next().unwrap_or_default().to_string()
 }
 
 #[test]
-fn second_source_record_is_read_and_refused_when_short_or_garbled() {
-    let folder = std::env::temp_dir().join(format!("trillage_record_{}", std::process::id()));
+fn second_source_and_release_records_are_of_the_committed_sizes() {
+    let hash = sha256("sizes/opamp.toml");
+    let record = read_second_source(Path::new("sizes/opamp_check.toml")).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(record.sizes_sha256, hash, "sizes/opamp.toml changed after its second sources: run make opamp-sizing-update");
+    assert_eq!(record.samples, 40);
+    assert_eq!(record.runs.len(), CHECKED_CORNERS.len() * 3, "every checked corner at three input levels");
+
+    let release = read_release(Path::new("sizes/opamp_release.toml")).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(release.sizes_sha256, hash, "sizes/opamp.toml changed after its release runs: run make opamp-sizing-update");
+    assert_eq!(release.runs.iter().filter(|run| run.seed == 0).count(), 15, "every corner of the characterisation");
+    assert_eq!(release.runs.iter().filter(|run| run.seed > 0).count(), 40, "40 mismatch samples");
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("trillage_{name}_{}", std::process::id()));
     std::fs::create_dir_all(&folder).expect("temporary folder");
-    let good = "sizes_sha256 = \"0f3a84c330fab8d1de856458e2ae661e43669fcc1c03adc15499759db00e74da\"\n\
-                [loop]\ndc_gain_db = 101.7\nugb_mhz = 38.6\npm_deg = 65.3\nidd_ua = 67.7\nibias_ua = 1.05\n\
-                [offset]\nsamples = 40\nsigma_mv = 1.37\nmean_mv = 0.46\n\
-                [nodes]\nfa = 1.50\nx = 0.89\ntail = 0.31\nma = 0.75\nsa = 0.26\n\
-                vbp = 0.55\nvbn = 0.52\nvbpc = 0.45\nvbnc = 0.99\n";
+    folder
+}
+
+const HASH: &str = "0f3a84c330fab8d1de856458e2ae661e43669fcc1c03adc15499759db00e74da";
+
+const LOOP_RECORD: &str = "[offset]\nsamples = 40\nsigma_mv = 1.37\nmean_mv = 0.46\n\
+    [[run]]\ncorner = \"tt\"\ninput = 0.9\ndc_gain_db = 101.7\nugb_mhz = 38.6\npm_deg = 65.3\nidd_ua = 67.7\nibias_ua = 1.05\n\
+    [run.nodes]\nfa = 1.50\nx = 0.89\ntail = 0.31\nma = 0.75\nsa = 0.26\nvbp = 0.55\nvbn = 0.52\nvbpc = 0.45\nvbnc = 0.99\n";
+
+#[test]
+fn second_source_record_is_read_and_refused_when_short_or_garbled() {
+    let folder = scratch("record");
+    let good = format!("sizes_sha256 = \"{HASH}\"\n{LOOP_RECORD}");
     let write = |name: &str, text: &str| {
         let path = folder.join(name);
         std::fs::write(&path, text).expect("temporary file");
         path
     };
-    let record = read_second_source(&write("good.toml", good)).unwrap_or_else(|error| panic!("{error}"));
-    assert_eq!((record.ugb_mhz, record.pm_deg, record.samples, record.sigma_mv), (38.6, 65.3, 40, 1.37));
+    let record = read_second_source(&write("good.toml", &good)).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!((record.samples, record.sigma_mv), (40, 1.37));
+    assert_eq!((record.runs[0].ugb_mhz, record.runs[0].pm_deg, record.runs[0].input), (38.6, 65.3, 0.9));
+    assert_eq!(record.runs[0].nodes[1], ("x".to_string(), 0.89));
 
     let refused = |name: &str, text: String, word: &str| {
         let error = read_second_source(&write(name, &text)).expect_err(name).to_string();
         assert!(error.contains(word), "{name}: {error}");
     };
-    assert_eq!(record.nodes[1], ("x".to_string(), 0.89));
-    refused("no_margin.toml", good.replace("pm_deg = 65.3\n", ""), "loop.pm_deg");
-    refused("no_tail.toml", good.replace("tail = 0.31\n", ""), "nodes.tail");
-    refused("text_margin.toml", good.replace("pm_deg = 65.3", "pm_deg = \"65.3\""), "loop.pm_deg");
+    refused("no_margin.toml", good.replace("pm_deg = 65.3\n", ""), "run 1 pm_deg");
+    refused("no_tail.toml", good.replace("tail = 0.31\n", ""), "run 1 nodes.tail");
+    refused("text_margin.toml", good.replace("pm_deg = 65.3", "pm_deg = \"65.3\""), "run 1 pm_deg");
     refused("short_hash.toml", good.replace("0f3a84c3", ""), "sizes_sha256");
     refused("garbled.toml", good.replace("[offset]", "[offset"), "garbled.toml");
+    refused("no_run.toml", format!("sizes_sha256 = \"{HASH}\"\n[offset]\nsamples = 40\nsigma_mv = 1.3\nmean_mv = 0.4\n"), "no [[run]]");
+    let twice = LOOP_RECORD.split_once("[[run]]").expect("a run").1;
+    refused("twice.toml", format!("{good}[[run]]{twice}"), "tt at 0.9 V twice");
     assert!(read_second_source(&folder.join("absent.toml")).is_err());
     std::fs::remove_dir_all(&folder).ok();
 }
 
+fn release_run(corner: &str, seed: i64, startup_ua: f64, ramp_ua: f64) -> ReleaseRun {
+    ReleaseRun {
+        corner: corner.to_string(),
+        seed,
+        ibias_ua: 1.0,
+        startup_ua,
+        pullup_ua: 0.1,
+        su_v: 0.01,
+        ramp_fast_ua: 1.0,
+        ramp_slow_ua: ramp_ua,
+    }
+}
+
 #[test]
-fn agreement_is_judged_on_the_simulated_figure_within_fifteen_percent() {
+fn release_is_refused_just_past_its_share_and_its_least_bias() {
+    let corners = vec!["tt".to_string(), "sf_cold".to_string()];
+    let judge = |runs: Vec<ReleaseRun>| compare_release(&Release { sizes_sha256: HASH.to_string(), runs }, &corners, 0.5);
+    assert!(judge(vec![release_run("tt", 0, 0.0099, 0.5001), release_run("sf_cold", 0, 1e-9, 1.0)]).is_empty());
+
+    let refusals = judge(vec![release_run("tt", 0, 0.0101, 1.0), release_run("sf_cold", 0, 1e-9, 1.0)]);
+    assert!(refusals.len() == 1 && refusals[0].contains("at tt the start-up path carries 1.010 %"), "{refusals:?}");
+    let refusals = judge(vec![release_run("tt", 0, 1e-9, 0.4999), release_run("sf_cold", 0, 1e-9, 1.0)]);
+    assert!(refusals.len() == 1 && refusals[0].contains("at tt a ramp left the bias at 0.4999"), "{refusals:?}");
+    let refusals = judge(vec![release_run("tt", 0, 1e-9, 1.0), release_run("tt", 7, 0.02, 1.0)]);
+    assert_eq!(refusals.len(), 2, "{refusals:?}");
+    assert!(refusals.iter().any(|said| said.contains("holds no run at sf_cold")), "{refusals:?}");
+    assert!(refusals.iter().any(|said| said.contains("at tt seed 7 the start-up path")), "{refusals:?}");
+
+    // Two bad runs in both orders are both named.
+    for (first, last) in [("tt", "sf_cold"), ("sf_cold", "tt")] {
+        let refusals = judge(vec![release_run(first, 0, 0.5, 1.0), release_run(last, 0, 0.0, 0.1)]);
+        assert_eq!(refusals.len(), 2, "{refusals:?}");
+        assert!(refusals.iter().any(|said| said.contains(&format!("at {first} the start-up"))), "{refusals:?}");
+        assert!(refusals.iter().any(|said| said.contains(&format!("at {last} a ramp"))), "{refusals:?}");
+    }
+}
+
+#[test]
+fn release_record_is_read_and_refused_when_short_or_garbled() {
+    let folder = scratch("release");
+    let good = format!(
+        "sizes_sha256 = \"{HASH}\"\n[[run]]\ncorner = \"tt\"\nseed = 0\nibias_ua = 1.09\nstartup_ua = 1e-10\n\
+         pullup_ua = 0.15\nsu_v = 0.008\nramp_fast_ua = 1.09\nramp_slow_ua = 1.08\n"
+    );
+    let write = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).expect("temporary file");
+        path
+    };
+    let release = read_release(&write("good.toml", &good)).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(release.runs[0].started_ua(), 1.08);
+    assert!((release.runs[0].share() - 1e-10 / 1.09).abs() < 1e-18);
+
+    let refused = |name: &str, text: String, word: &str| {
+        let error = read_release(&write(name, &text)).expect_err(name).to_string();
+        assert!(error.contains(word), "{name}: {error}");
+    };
+    refused("no_startup.toml", good.replace("startup_ua = 1e-10\n", ""), "run 1 startup_ua");
+    refused("no_seed.toml", good.replace("seed = 0\n", ""), "whole seed");
+    refused("negative.toml", good.replace("ramp_slow_ua = 1.08", "ramp_slow_ua = -1.08"), "negative run 1 ramp_slow_ua");
+    refused("dead.toml", good.replace("ibias_ua = 1.09", "ibias_ua = 0.0"), "no bias branch current");
+    refused("garbled.toml", good.replace("[[run]]", "[[run]"), "garbled.toml");
+    refused("twice.toml", format!("{good}{}", good.split_once('\n').expect("lines").1), "tt with seed 0 twice");
+    refused("no_run.toml", format!("sizes_sha256 = \"{HASH}\"\n"), "no [[run]]");
+    assert!(read_release(&folder.join("absent.toml")).is_err());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+fn compared(judged: Judged, predicted: f64, simulated: f64) -> Compared {
+    Compared {
+        figure: "figure",
+        unit: "unit",
+        corner: "tt".to_string(),
+        input: 0.9,
+        predicted,
+        simulated,
+        judged,
+    }
+}
+
+#[test]
+fn agreement_is_judged_just_inside_and_just_past_each_bound() {
     assert!((difference(115.0, 100.0) - 0.15).abs() < 1e-12);
     assert!((difference(85.0, 100.0) + 0.15).abs() < 1e-12);
-    assert!(difference(115.1, 100.0).abs() > AGREEMENT && difference(114.9, 100.0).abs() <= AGREEMENT);
-    assert!(difference(84.9, 100.0).abs() > AGREEMENT && difference(85.1, 100.0).abs() <= AGREEMENT);
+    for (bound, step) in [(Judged::Fraction(AGREEMENT), 0.1), (Judged::Fraction(BIAS_AGREEMENT), 0.1)] {
+        let edge = match bound {
+            Judged::Fraction(fraction) => 100.0 * fraction,
+            Judged::Absolute(_) => unreachable!(),
+        };
+        assert!(compared(bound, 100.0 + edge - step, 100.0).agrees());
+        assert!(!compared(bound, 100.0 + edge + step, 100.0).agrees());
+        assert!(compared(bound, 100.0 - edge + step, 100.0).agrees());
+        assert!(!compared(bound, 100.0 - edge - step, 100.0).agrees());
+    }
+    for bound in [MARGIN_AGREEMENT, GAIN_AGREEMENT] {
+        assert!(compared(Judged::Absolute(bound), 60.0 + bound - 0.01, 60.0).agrees());
+        assert!(!compared(Judged::Absolute(bound), 60.0 + bound + 0.01, 60.0).agrees());
+        assert!(!compared(Judged::Absolute(bound), 60.0 - bound - 0.01, 60.0).agrees());
+    }
+    assert_eq!((MARGIN_AGREEMENT, GAIN_AGREEMENT, NODE_AGREEMENT), (5.0, 3.0, 0.030));
+    assert_eq!((AGREEMENT, BIAS_AGREEMENT), (0.15, 0.10));
 }
 
 // ==== Loop model ==============================================================
@@ -374,6 +512,8 @@ fn operating(name: &'static str, vds: f64, vdsat: f64) -> Operating {
         cgg: 1e-15,
         junction: 1e-15,
         overlap: 1e-16,
+        intrinsic: 1e-16,
+        drain_gate: 1e-16,
     }
 }
 
@@ -393,4 +533,65 @@ fn least_saturation_picks_the_worst_device_first_or_last_and_skips_the_start_up(
     let (margin, name) = least_saturation(&[operating("M1", 0.10, 0.12), operating("M2", 0.10, 0.12)]);
     assert_eq!(name, "M1", "the first of equal margins stands");
     assert!(margin < 0.0, "a device below saturation reads a negative margin");
+}
+
+// ==== Body effect =============================================================
+// By hand with gamma 0.43 and phi 0.8 V: the NMOS shift at 0.3 V is
+// 0.43 (sqrt(1.1) - sqrt(0.8)) = 66.38 mV, as make gmid-body read 66.0 mV.
+// The slope factor is 1 + 0.43 / (2 sqrt(0.8)) = 1.24038 on the body and
+// 1 + 0.43 / (2 sqrt(1.13)) = 1.20226 at 0.33 V, so gm/ID rises 3.17 %.
+
+#[test]
+fn body_shift_and_slope_are_those_by_hand() {
+    assert!((body_shift(MosType::Nfet, 0.3) - 0.066384).abs() < 1e-6);
+    assert!((body_shift(MosType::Nfet, 0.07) - 0.016474).abs() < 1e-6);
+    assert_eq!(body_shift(MosType::Nfet, -0.1), 0.0, "a source below the body shifts nothing");
+    assert!((body_slope(MosType::Nfet, 0.33) - 1.031707).abs() < 1e-5);
+    assert_eq!(body_slope(MosType::Pfet, 0.0), 1.0);
+    assert!((body_excess(MosType::Nfet, 0.0) - 0.240375).abs() < 1e-5);
+}
+
+// ==== Pair and tail ===========================================================
+// The tail shares the input's current between the direct and the mirrored
+// halves, and the two shares always sum to gm. With no pole on either half
+// the share cannot matter. The direct share is gm (gm + sCgs) / (2 gm +
+// s(2 Cgs + Ct)) without body transconductance: exactly gm / 2 without tail
+// capacitance, and gm / 3 at high frequency with Ct = Cgs. With the mirrored
+// half behind a pole under the crossover, tail capacitance moves current to
+// the slow half and lowers the crossover, and body transconductance moves it
+// back.
+
+#[test]
+fn tail_shares_the_input_between_the_halves() {
+    let plain = two_pole(1.0);
+    let tailed = LoopModel { first_gmb: 20e-6, pair_gate_source: 1e-12, tail_node: 0.5e-12, ..two_pole(1.0) };
+    let (crossover, margin) = plain.crossover();
+    let (tailed_crossover, tailed_margin) = tailed.crossover();
+    assert!((tailed_crossover / crossover - 1.0).abs() < 1e-9 && (tailed_margin - margin).abs() < 1e-6);
+
+    let slow_tail = |gmb: f64, cgs: f64, tail: f64| {
+        let mirror = 2.0 * std::f64::consts::PI * 1e6;
+        LoopModel { mirror, first_gmb: gmb, pair_gate_source: cgs, tail_node: tail, ..two_pole(1.0) }.crossover().0
+    };
+    let without = slow_tail(0.0, 0.0, 0.0);
+    assert!((slow_tail(0.0, 1e-12, 0.0) / without - 1.0).abs() < 1e-9, "no tail, no change");
+    let with = slow_tail(0.0, 1e-12, 1e-12);
+    let with_body = slow_tail(20e-6, 1e-12, 1e-12);
+    assert!(with < without * 0.99, "{with} against {without}");
+    assert!(with_body > with, "{with_body} against {with}");
+}
+
+// ==== Drain charge of the pair ================================================
+// With the poles far away and no tail, the direct half carries gm / 2 and
+// its drain charge gives it (1 - s Cdg / gm), so the whole stage is
+// gm (1 - s Cdg / (2 gm)): a zero at 2 gm / Cdg = 2e8 rad/s for gm = 100 uS
+// and Cdg = 1 pF. Against gm / Cc = 1e8 rad/s the loop crosses where
+// 1e16 / w^2 (1 + w^2 / 4e16) = 1, at w = 1.1547e8 rad/s or 18.378 MHz, with
+// 90 - atan(1.1547e8 / 2e8) = 60 degrees of margin.
+
+#[test]
+fn drain_charge_of_the_pair_is_a_zero_as_by_hand() {
+    let (crossover, margin) = LoopModel { pair_drain_gate: 1e-12, ..two_pole(1.0) }.crossover();
+    assert!((crossover / 18.378e6 - 1.0).abs() < 0.01, "{crossover} Hz");
+    assert!((margin - 60.0).abs() < 0.5, "{margin} degrees");
 }

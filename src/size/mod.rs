@@ -2,6 +2,7 @@
 // size/mod.rs              gm/ID tables, the device sizer and the amplifier
 // ------------------------------------------------------------------------------
 
+pub mod compare;
 pub mod corners;
 pub mod device;
 pub mod opamp;

@@ -35,18 +35,30 @@ pub const BETA_LENGTH: i64 = 1000;
 /// Width of the kit's res_xhigh_po body less its edge loss, in um.
 const RESISTOR_WIDTH_EFFECTIVE: f64 = 0.634;
 
-/// Start-up: injector and release devices, and the three pull-up devices.
+/// Start-up: the injector, and the pull-up's three devices in series. The
+/// release is a quarter of a sink unit, at least one finger.
 pub const STARTUP_NFET:   (i64, i64) = (1000, 500);
 pub const STARTUP_PFET:   (i64, i64) = (420, 4000);
 pub const STARTUP_STACK:  f64 = 3.0;
+pub const RELEASE_SHARE:  f64 = 0.25;
+
+/// Every saturation margin is taken this much smaller: the largest node
+/// error of the second sources, rounded up to 5 mV. Node fa sat 22 mV above
+/// its prediction in the first sizing (finding R23), and the mended model
+/// kept every node of one sizing within 10.2 mV at nine corners. The sizing
+/// test fails when the committed record's largest error exceeds it.
+pub const NODE_GUARD: f64 = 0.015;
 
 /// The kit's threshold mismatch per device, in V um (models_global).
 pub const MISMATCH_NFET: f64 = 3.356e-3;
 pub const MISMATCH_PFET: f64 = 5.856e-3;
 
-/// Body effect, a closed-form estimate with the kit's k1 as gamma.
-const GAMMA_NFET:   f64 = 0.54;
-const GAMMA_PFET:   f64 = 0.43;
+/// Body effect in closed form. Gamma is fitted to make gmid-body at tt: the
+/// NMOS shift read 16.4 mV at 0.07 V and 66.0 mV at 0.3 V, and the PMOS
+/// 64.5 mV at 0.28 V. The kit's k1 of 0.54 put the NMOS shift 4 mV too
+/// high across RB, which held the beta multiplier's current 4 % low.
+const GAMMA_NFET:   f64 = 0.43;
+const GAMMA_PFET:   f64 = 0.445;
 const SURFACE_PHI:  f64 = 0.8;
 
 // ==== Design ==================================================================
@@ -127,6 +139,9 @@ pub struct Amplifier {
     pub rb:       i64,
     pub rz:       i64,
     pub cc_side:  i64,
+    /// The factor on every device capacitance: EXTRA_CAPACITANCE for the
+    /// targets, 1 for the schematic that the second sources simulate.
+    pub extra:    f64,
 }
 
 impl Amplifier {
@@ -171,19 +186,32 @@ fn by_gm_id(tables: &Tables, mos: MosType, gm_id: f64, length: i64, current: f64
     Ok((device.width, device.fingers))
 }
 
-/// Width and fingers of a diode that carries a current at a gate voltage.
-fn by_vgs(tables: &Tables, mos: MosType, vgs: f64, current: f64) -> Result<(i64, i64, u32)> {
-    for length in [500, 1000, 2000, 4000] {
-        let density = tables.density_at_vgs(mos, &typical_devices(), NARROW_CURVE, length, vgs)?;
-        let total = current / density * 1000.0;
-        let fingers = (total / 2000.0).ceil().max(1.0);
-        let width = crate::tech::grid_up((total / fingers).round() as i64);
-        if width >= crate::tech::DIFFTAP_2_TRANSISTOR_WIDTH {
-            return Ok((width, length, fingers as u32));
+/// Width, length, fingers and branch units of a diode that holds a gate
+/// voltage. No finger is narrower than the tables' narrowest, as for every
+/// other device: the first sizing's 0.425 um MB10 sat 22 to 91 mV off its
+/// prediction. A diode of one unit that a finger of that width at 4 um
+/// overdrives takes a branch of more units.
+fn by_vgs(tables: &Tables, mos: MosType, vgs: f64, unit: f64) -> Result<(i64, i64, u32, u32)> {
+    for units in 1..=BRANCH_UNITS {
+        let current = unit * units as f64;
+        for length in [500, 1000, 2000, 4000] {
+            let density = tables.density_at_vgs(mos, &typical_devices(), NARROW_CURVE, length, vgs)?;
+            let total = current / density * 1000.0;
+            let fingers = (total / 2000.0).ceil().max(1.0);
+            let width = crate::tech::grid_up((total / fingers).round() as i64);
+            if width >= NARROW_CURVE {
+                return Ok((width, length, fingers as u32, units));
+            }
         }
     }
-    Err(Error::Parameter(format!("no {} diode of L up to 4 um holds {vgs:.3} V at {current:e} A", mos.short_name())))
+    Err(Error::Parameter(format!(
+        "no {} diode of L up to 4 um holds {vgs:.3} V at up to {BRANCH_UNITS} units of {unit:e} A",
+        mos.short_name()
+    )))
 }
+
+/// The most units that a cascode bias branch may carry.
+const BRANCH_UNITS: u32 = 4;
 
 // ==== Sizing ==================================================================
 
@@ -263,16 +291,6 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     push("M12", source_width, source_length, source_m(load), gm(Group::Source));
     push("MB1", beta_width, BETA_LENGTH, beta_fingers, Some(BETA_GM_ID));
     push("MB2", beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, None);
-    for name in ["MB6", "MB7"] {
-        push(name, sink_width, sink_length, sink_m(1.0), gm(Group::Sink));
-    }
-    for name in ["MB5", "MB9"] {
-        push(name, source_width, source_length, source_m(1.0), gm(Group::Source));
-    }
-    for name in ["MB3", "MB4"] {
-        push(name, source_width, source_length, source_m(fraction), gm(Group::Source));
-    }
-
     // Cascode gate diodes: M3 and M9 keep the headroom above saturation at tt.
     let tt = typical_devices();
     let point = |mos: MosType, width: i64, length: i64, fingers: u32, current: f64, vds: f64| {
@@ -292,36 +310,40 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     push("MB8", mb8.0, mb8.1, mb8.2, None);
     push("MB10", mb10.0, mb10.1, mb10.2, None);
 
+    // Bias branches, the cascode ones at their diodes' units
+    push("MB6", sink_width, sink_length, sink_m(1.0), gm(Group::Sink));
+    push("MB7", sink_width, sink_length, sink_m(mb8.3 as f64), gm(Group::Sink));
+    push("MB5", source_width, source_length, source_m(1.0), gm(Group::Source));
+    push("MB9", source_width, source_length, source_m(mb10.3 as f64), gm(Group::Source));
+    for name in ["MB3", "MB4"] {
+        push(name, source_width, source_length, source_m(fraction), gm(Group::Source));
+    }
+
     push("MS1", STARTUP_NFET.0, STARTUP_NFET.1, 1, None);
-    push("MS2", STARTUP_NFET.0, STARTUP_NFET.1, 1, None);
+    push("MS2", sink_width, sink_length, sink_m(RELEASE_SHARE).max(1), None);
     for name in ["MS3", "MS4", "MS5"] {
         push(name, STARTUP_PFET.0, STARTUP_PFET.1, 1, None);
     }
 
-    // Beta multiplier resistor from the two gate voltages at tt, MB2's
-    // source raised by the drop across it
-    let mb1 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers, unit * fraction, 0.9)?;
-    let mb2 = point(MosType::Nfet, beta_width, BETA_LENGTH, beta_fingers * BETA_RATIO, unit * fraction, 0.9)?;
-    let mut drop = mb1.vgs - mb2.vgs;
-    for _ in 0..6 {
-        drop = mb1.vgs - mb2.vgs - body_shift(MosType::Nfet, drop);
-    }
+    devices.sort_by_key(|device| ROLES.iter().position(|role| role.name == device.role.name));
+    let cc_side = mim_side(design.miller);
+    let mut amplifier = Amplifier { design: design.clone(), devices, rb: 1000, rz: 1000, cc_side, extra: EXTRA_CAPACITANCE };
+
+    // Beta multiplier resistor from its balancing drop at tt
+    let drop = beta_drop(tables, &amplifier, &tt, 1.8, unit * fraction)?;
     if drop <= 0.0 {
         return Err(Error::Parameter("the beta multiplier's devices leave no drop across RB".to_string()));
     }
-    let rb = resistor_length(drop / (unit * fraction));
-
-    devices.sort_by_key(|device| ROLES.iter().position(|role| role.name == device.role.name));
-    let cc_side = mim_side(design.miller);
-    let mut amplifier = Amplifier { design: design.clone(), devices, rb, rz: 1000, cc_side };
+    amplifier.rb = resistor_length(drop / (unit * fraction));
 
     // Nulling resistor from the zero corner
     let corner = corners
         .iter()
         .find(|corner| corner.name == ZERO_CORNER)
         .ok_or_else(|| Error::Parameter(format!("the corners hold no {ZERO_CORNER}")))?;
+    let bias = beta_current(tables, &amplifier, corner)?;
     for _ in 0..3 {
-        let state = operate(tables, &amplifier, corner, 0.9)?;
+        let state = operate(tables, &amplifier, corner, 0.9, bias)?;
         let loop_model = small_signal(&amplifier, corner, &state);
         let needed = 1.0 / state.op("M11").gm + 1.0 / (design.zero_ratio * loop_model.p2 * loop_model.miller);
         let scale = resistance(amplifier.rz, corner.res, corner.temp) / amplifier.rz_ohms();
@@ -330,16 +352,90 @@ pub fn size_amplifier(tables: &Tables, design: &Design, corners: &[OpampCorner])
     Ok(amplifier)
 }
 
-/// Rise of |VTH| with a source above the body.
-pub fn body_shift(mos: MosType, source_body: f64) -> f64 {
-    let gamma = match mos {
+fn gamma(mos: MosType) -> f64 {
+    match mos {
         MosType::Nfet => GAMMA_NFET,
         MosType::Pfet => GAMMA_PFET,
-    };
-    gamma * ((SURFACE_PHI + source_body.max(0.0)).sqrt() - SURFACE_PHI.sqrt())
+    }
+}
+
+/// Rise of |VTH| with a source above the body.
+pub fn body_shift(mos: MosType, source_body: f64) -> f64 {
+    gamma(mos) * ((SURFACE_PHI + source_body.max(0.0)).sqrt() - SURFACE_PHI.sqrt())
+}
+
+/// The body transconductance over gm, n - 1 at a source above the body.
+pub fn body_excess(mos: MosType, source_body: f64) -> f64 {
+    gamma(mos) / (2.0 * (SURFACE_PHI + source_body.max(0.0)).sqrt())
+}
+
+/// The pair's source above its body, from the tail node of a state.
+fn tail_source(state: &State) -> f64 {
+    state.nodes.iter().find(|(name, _)| *name == "tail").map_or(0.0, |(_, voltage)| *voltage)
+}
+
+/// Rise of gm/ID with a source above the body: the slope factor n falls as
+/// the depletion under the gate widens. The tables hold the source on the
+/// body, and the pair, whose source sits 0.3 V up, read 4 % above them.
+pub fn body_slope(mos: MosType, source_body: f64) -> f64 {
+    let slope = |raised: f64| 1.0 + gamma(mos) / (2.0 * (SURFACE_PHI + raised).sqrt());
+    slope(0.0) / slope(source_body.max(0.0))
 }
 
 // ==== Operating point =========================================================
+
+/// The drop across RB that balances the beta multiplier at a current: MB1's
+/// gate voltage less MB2's with its body shift. MB1 is read at its own gate
+/// voltage and MB2 at the drain voltage that MB4's diode leaves it.
+pub fn beta_drop(tables: &Tables, amplifier: &Amplifier, corner: &Corner, vdd: f64, current: f64) -> Result<f64> {
+    let at = |name: &str, mos: MosType, vds: f64| -> Result<f64> {
+        let device = amplifier.device(name);
+        let density = current / (device.width as f64 / 1000.0 * device.m as f64);
+        tables
+            .at_density(mos, corner, device.width, device.length, vds, density)
+            .map(|point| point.vgs)
+            .map_err(|error| Error::Parameter(format!("{name} at {corner}: {error}")))
+    };
+    let diode = at("MB1", MosType::Nfet, 0.9)?;
+    let diode = at("MB1", MosType::Nfet, diode)?;
+    let mirror = at("MB4", MosType::Pfet, 0.9)?;
+    let mirror = at("MB4", MosType::Pfet, mirror)?;
+
+    let mut drop = 0.0;
+    for _ in 0..5 {
+        let vds = (vdd - mirror - drop).max(0.2);
+        drop = diode - at("MB2", MosType::Nfet, vds)? - body_shift(MosType::Nfet, drop);
+    }
+    Ok(drop)
+}
+
+/// The beta multiplier's current at a corner, where the balancing drop
+/// equals the current times RB there. T/R alone, the law of weak inversion,
+/// read 10 % low at the cold corners against the second sources.
+pub fn beta_current(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner) -> Result<f64> {
+    let devices = corner.devices();
+    let resistor = resistance(amplifier.rb, corner.res, corner.temp);
+    let excess = |current: f64| -> Result<f64> { Ok(beta_drop(tables, amplifier, &devices, corner.vdd, current)? - current * resistor) };
+
+    // The balancing drop changes slowly with the current and the resistor's
+    // drop in proportion, so the excess falls through one root.
+    let guess = amplifier.design.unit_current * amplifier.design.bias_fraction * bias_scale(amplifier.rb, corner);
+    let (mut low, mut high) = (guess / 3.0, guess * 3.0);
+    if excess(low)? < 0.0 || excess(high)? > 0.0 {
+        return Err(Error::Parameter(format!(
+            "the beta multiplier at {} holds no current between {low:e} and {high:e} A",
+            corner.name
+        )));
+    }
+    for _ in 0..25 {
+        let middle = (low * high).sqrt();
+        match excess(middle)? > 0.0 {
+            true => low = middle,
+            false => high = middle,
+        }
+    }
+    Ok((low * high).sqrt())
+}
 
 /// One device at one corner and input level.
 #[derive(Debug, Clone, PartialEq)]
@@ -357,6 +453,10 @@ pub struct Operating {
     pub cgg:     f64,
     pub junction: f64,
     pub overlap: f64,
+    /// The model's intrinsic drain capacitance, which grows near the knee.
+    pub intrinsic: f64,
+    /// |Cdg|, through which the drain current leads the gate voltage.
+    pub drain_gate: f64,
 }
 
 impl Operating {
@@ -400,17 +500,12 @@ pub fn saturation_voltage(gm_id: f64, temp: i64) -> f64 {
 }
 
 /// The devices of the signal path and the bias at one corner and input
-/// level. The beta multiplier's current follows T/R. Every mirror takes the
+/// level, with the beta multiplier's current there. Every mirror takes the
 /// gate voltage of its diode and draws what the tables give at its own
 /// drain voltage, and the cascode branches carry what the sources leave.
-pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<State> {
+pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64, bias: f64) -> Result<State> {
     let vdd = corner.vdd;
     let devices_corner = corner.devices();
-    let bias = amplifier.design.unit_current * amplifier.design.bias_fraction * bias_scale(amplifier.rb, corner);
-    let startup = tables.density_at_vgs(MosType::Pfet, &devices_corner, NARROW_CURVE, STARTUP_PFET.1, vdd)?
-        * STARTUP_PFET.0 as f64
-        / 1000.0
-        / STARTUP_STACK;
 
     let finish = |name: &'static str, point: Point, current: f64, vds: f64, source_body: f64| -> Operating {
         let device = amplifier.device(name);
@@ -418,7 +513,8 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
         let width = device.width as f64 / 1000.0;
         let fingers = device.m as f64;
         let (junction, overlap) = diffusion(mos, width);
-        let gm = point.gm_id * current;
+        let gm_id = point.gm_id * body_slope(mos, source_body);
+        let gm = gm_id * current;
         Operating {
             name,
             current,
@@ -426,11 +522,13 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
             vds,
             vdsat: saturation_voltage(point.gm_id, corner.temp),
             gm,
-            gds: gm / point.gm_gds,
-            gm_id: point.gm_id,
+            gds: point.gm_id * current / point.gm_gds,
+            gm_id,
             cgg: point.cgg_w * width * fingers,
             junction: junction * fingers,
             overlap: overlap * fingers,
+            intrinsic: point.cdd_w * width * fingers,
+            drain_gate: point.cdg_w * width * fingers,
         }
     };
     let at = |name: &str| {
@@ -528,6 +626,13 @@ pub fn operate(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, inp
         ops.push(mb9);
         ops.push(mb10);
     }
+
+    // The pull-up's three devices share VBN's gate drive, and in series each
+    // takes about a third of the current that one alone would carry.
+    let startup = tables.density_at_vgs(MosType::Pfet, &devices_corner, NARROW_CURVE, STARTUP_PFET.1, vdd - vbn)?
+        * STARTUP_PFET.0 as f64
+        / 1000.0
+        / STARTUP_STACK;
     let nodes = vec![
         ("fa", fold),
         ("x", x),
@@ -570,12 +675,22 @@ pub struct LoopModel {
     pub bridge:             f64,
     pub middle_node:        f64,
     pub first_gm:           f64,
+    /// The pair's body transconductance, its gate-source capacitance and the
+    /// capacitance of the tail node, which share the input between the two
+    /// halves at high frequency. The tail is none of the nodes that "Trillage
+    /// architecture", section 7.2, loads with extra capacitance.
+    pub first_gmb:          f64,
+    pub pair_gate_source:   f64,
+    pub tail_node:          f64,
+    /// The drain charge's share of the pair's gate charge.
+    pub pair_drain_gate:    f64,
 }
 
 pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) -> LoopModel {
     let op = |name: &str| state.op(name);
+    let extra = amplifier.extra;
     let ro = |name: &str| 1.0 / op(name).gds;
-    let drain = |name: &str| op(name).junction + op(name).overlap;
+    let drain = |name: &str| op(name).junction + op(name).overlap + op(name).intrinsic;
     let source_side = |name: &str| op(name).junction + 2.0 / 3.0 * op(name).cgg;
 
     let below_up = 1.0 / (op("M4").gds + op("M2").gds);
@@ -588,12 +703,12 @@ pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) 
 
     let miller = mim(amplifier.cc_side, corner.cap);
     let nulling = resistance(amplifier.rz, corner.res, corner.temp);
-    let c1 = EXTRA_CAPACITANCE * (op("M11").cgg + drain("M6") + drain("M8"));
-    let c1 = c1 + EXTRA_CAPACITANCE * RESISTOR_WIDTH_EFFECTIVE * (amplifier.rz as f64 / 1000.0 + 2.08) * 0.106e-15 / 2.0;
+    let c1 = extra * (op("M11").cgg + drain("M6") + drain("M8"));
+    let c1 = c1 + extra * RESISTOR_WIDTH_EFFECTIVE * (amplifier.rz as f64 / 1000.0 + 2.08) * 0.106e-15 / 2.0;
     // The follower's output also drives INN, whose gate sees the pair's two
     // gate-source capacitances in series through the tail, and M1's overlap.
     let input = op("M1").cgg / 2.0 + op("M1").overlap;
-    let cl = LOAD + EXTRA_CAPACITANCE * (drain("M11") + drain("M12") + input);
+    let cl = LOAD + extra * (drain("M11") + drain("M12") + input);
     let gm11 = op("M11").gm;
 
     let p1 = 1.0 / (first_resistance * (c1 + miller * (1.0 + second_gain)) + second_resistance * (cl + miller));
@@ -601,10 +716,10 @@ pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) 
     let p3 = 1.0 / (nulling * c1);
     let zero = 1.0 / (miller * (nulling - 1.0 / gm11));
 
-    let fold = op("M6").gm / (EXTRA_CAPACITANCE * (drain("M4") + drain("M2") + source_side("M6")));
-    let fold_mirror = op("M5").gm / (EXTRA_CAPACITANCE * (drain("M3") + drain("M1") + source_side("M5")));
-    let mirror = op("M9").gm / (EXTRA_CAPACITANCE * (op("M9").cgg + op("M10").cgg + drain("M5") + drain("M7")));
-    let mirror_drain = op("M8").gm / (EXTRA_CAPACITANCE * (drain("M10") + source_side("M8")));
+    let fold = op("M6").gm / (extra * (drain("M4") + drain("M2") + source_side("M6")));
+    let fold_mirror = op("M5").gm / (extra * (drain("M3") + drain("M1") + source_side("M5")));
+    let mirror = op("M9").gm / (extra * (op("M9").cgg + op("M10").cgg + drain("M5") + drain("M7")));
+    let mirror_drain = op("M8").gm / (extra * (drain("M10") + source_side("M8")));
 
     // Rz's poly over the substrate, half of it on each end
     let poly = RESISTOR_WIDTH_EFFECTIVE * (amplifier.rz as f64 / 1000.0 + 2.08) * 0.106e-15 / 2.0;
@@ -613,9 +728,13 @@ pub fn small_signal(amplifier: &Amplifier, corner: &OpampCorner, state: &State) 
         first_conductance: 1.0 / first_resistance,
         output_conductance: 1.0 / second_resistance,
         second_gm: gm11,
-        bridge: EXTRA_CAPACITANCE * op("M11").overlap,
-        middle_node: EXTRA_CAPACITANCE * poly,
+        bridge: extra * op("M11").overlap,
+        middle_node: extra * poly,
         first_gm: op("M1").gm,
+        first_gmb: op("M1").gm * body_excess(MosType::Nfet, tail_source(state)),
+        pair_gate_source: 2.0 / 3.0 * op("M1").cgg,
+        tail_node: drain("M0") + 2.0 * op("M1").junction,
+        pair_drain_gate: op("M1").drain_gate,
         first_gain,
         second_gain,
         miller,
@@ -677,7 +796,26 @@ impl LoopModel {
         let one = Complex { re: 1.0, im: 0.0 };
         let direct = one.over(root(omega, self.fold));
         let mirrored = one.over(root(omega, self.fold_mirror).times(root(omega, self.mirror)).times(root(omega, self.mirror_drain)));
-        let first = direct.plus(mirrored).scaled(0.5 * self.first_gm);
+        // The tail follows the driven gate through the pair's gate-source
+        // capacitance, so the direct half carries a, the mirrored half the
+        // rest of gm: a = (gm + gmb)(gm + sCgs) / (2(gm + gmb) + s(2Cgs + Ct)).
+        let (gm, gmb) = (self.first_gm, self.first_gmb);
+        let s = |value: f64, capacitance: f64| Complex { re: value, im: omega * capacitance };
+        let direct_share = s(gm, self.pair_gate_source)
+            .scaled(gm + gmb)
+            .over(s(2.0 * (gm + gmb), 2.0 * self.pair_gate_source + self.tail_node));
+        let mirrored_share = Complex { re: gm, im: 0.0 }.plus(direct_share.scaled(-1.0));
+        let zero = |drain_gate: f64, gm: f64| match gm > 0.0 {
+            true => Complex { re: 1.0, im: -omega * drain_gate / gm },
+            false => one,
+        };
+        // The pair's drain charge leads its gate voltage, a right-half-plane
+        // zero at gm/|Cdg| (152 MHz for a pair of 118 fF). Its split between
+        // the halves was not derived: on both halves it put the phase margin
+        // 1.5 to 7.2 degrees under the second sources of two earlier sizings
+        // at nine corners, and on the direct half alone within 3.8 degrees
+        // either way, which the model keeps.
+        let first = direct.times(direct_share).times(zero(self.pair_drain_gate, gm)).plus(mirrored.times(mirrored_share));
 
         let real = |re: f64| Complex { re, im: 0.0 };
         let susceptance = |c: f64| Complex { re: 0.0, im: omega * c };
@@ -840,11 +978,18 @@ pub fn supply_current(state: &State) -> f64 {
     op("M3") + op("M4") + op("M12") + op("MB3") + op("MB4") + op("MB5") + op("MB8") + op("MB9") + state.startup
 }
 
-pub fn predict(tables: &Tables, amplifier: &Amplifier, corner: &OpampCorner, input: f64) -> Result<(Prediction, State)> {
-    let state = operate(tables, amplifier, corner, input)?;
+pub fn predict(
+    tables: &Tables,
+    amplifier: &Amplifier,
+    corner: &OpampCorner,
+    input: f64,
+    bias: f64,
+) -> Result<(Prediction, State)> {
+    let state = operate(tables, amplifier, corner, input, bias)?;
     let model = small_signal(amplifier, corner, &state);
     let (crossover, margin_deg) = model.crossover();
-    let saturation = least_saturation(&state.devices);
+    let (least, device) = least_saturation(&state.devices);
+    let saturation = (least - NODE_GUARD, device);
     let prediction = Prediction {
         corner: corner.name.clone(),
         input,

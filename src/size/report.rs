@@ -9,9 +9,11 @@ use crate::error::{Error, Result};
 use crate::netlist::microns;
 use crate::size::corners::{mim, resistance, Level, OpampCorner};
 use crate::size::opamp::{
-    threshold_sigma, Group, BETA_RATIO, EXTRA_CAPACITANCE, GROUPS, LOAD, ZERO_CORNER,
+    threshold_sigma, Group, BETA_RATIO, NODE_GUARD, EXTRA_CAPACITANCE, GROUPS, LOAD, ZERO_CORNER,
 };
+use crate::size::compare::{compare, node_agrees, node_errors, Judged, NodeError};
 use crate::size::search::{Bound, Evaluation, Scope, AREA_SLACK, SOFTNESS, TARGETS};
+use crate::size::tables::Tables;
 
 // ==== Sizes file ==============================================================
 
@@ -40,7 +42,7 @@ pub fn sizes_toml(evaluation: &Evaluation) -> String {
         let _ = writeln!(out, "length_um = {}", microns(device.length));
         let _ = writeln!(out, "m         = {}", device.m);
         if let Some(gm_id) = device.gm_id {
-            let _ = writeln!(out, "gm_id     = {gm_id:.1}");
+            let _ = writeln!(out, "gm_id     = {gm_id:.2}");
         }
     }
 
@@ -61,68 +63,215 @@ pub fn sizes_toml(evaluation: &Evaluation) -> String {
 
 // ==== Second sources ==========================================================
 
+/// One loop run of make opamp-loop at a corner and input level.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoopRun {
+    pub corner:     String,
+    pub input:      f64,
+    pub dc_gain_db: f64,
+    pub ugb_mhz:    f64,
+    pub pm_deg:     f64,
+    pub idd_ua:     f64,
+    pub ibias_ua:   f64,
+    /// Node voltages of the run's operating point, in V.
+    pub nodes:      Vec<(String, f64)>,
+}
+
 /// The simulated figures that make opamp-check records.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SecondSource {
     pub sizes_sha256: String,
-    pub ugb_mhz:      f64,
-    pub pm_deg:       f64,
-    pub idd_ua:       f64,
-    pub dc_gain_db:   f64,
-    pub ibias_ua:     f64,
     pub samples:      i64,
     pub sigma_mv:     f64,
     pub mean_mv:      f64,
-    /// Node voltages of the loop run's operating point, in V.
-    pub nodes:        Vec<(String, f64)>,
+    pub runs:         Vec<LoopRun>,
 }
 
-pub fn read_second_source(path: &Path) -> Result<SecondSource> {
-    let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| Error::Io(format!("cannot read {file}: {error}")))?;
-    let table: toml::Table = text.parse().map_err(|error| Error::Parameter(format!("{file}: {error}")))?;
-    let number = |section: &str, key: &str| -> Result<f64> {
-        table
-            .get(section)
-            .and_then(|section| section.get(key))
-            .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|whole| whole as f64)))
-            .filter(|value| value.is_finite())
-            .ok_or_else(|| Error::Parameter(format!("{file} has no number {section}.{key}")))
-    };
-    let sizes_sha256 = table
-        .get("sizes_sha256")
-        .and_then(|value| value.as_str())
-        .filter(|hash| hash.len() == 64 && hash.chars().all(|c| c.is_ascii_hexdigit()))
-        .ok_or_else(|| Error::Parameter(format!("{file} has no sizes_sha256 of 64 hex digits")))?
-        .to_string();
-    let mut nodes = Vec::new();
-    for net in NODES {
-        nodes.push((net.to_string(), number("nodes", &net.to_lowercase())?));
+/// One run of the start-up and release study at a corner or sample.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReleaseRun {
+    pub corner:       String,
+    /// The mismatch seed, 0 for none.
+    pub seed:         i64,
+    pub ibias_ua:     f64,
+    pub startup_ua:   f64,
+    pub pullup_ua:    f64,
+    pub su_v:         f64,
+    pub ramp_fast_ua: f64,
+    pub ramp_slow_ua: f64,
+}
+
+impl ReleaseRun {
+    /// The start-up path's current over the bias branch current.
+    pub fn share(&self) -> f64 {
+        self.startup_ua / self.ibias_ua
     }
-    Ok(SecondSource {
-        nodes,
-        sizes_sha256,
-        ugb_mhz: number("loop", "ugb_mhz")?,
-        pm_deg: number("loop", "pm_deg")?,
-        idd_ua: number("loop", "idd_ua")?,
-        dc_gain_db: number("loop", "dc_gain_db")?,
-        ibias_ua: number("loop", "ibias_ua")?,
-        samples: number("offset", "samples")? as i64,
-        sigma_mv: number("offset", "sigma_mv")?,
-        mean_mv: number("offset", "mean_mv")?,
-    })
+
+    /// The smaller bias branch current at the ends of the two ramps.
+    pub fn started_ua(&self) -> f64 {
+        self.ramp_fast_ua.min(self.ramp_slow_ua)
+    }
+}
+
+/// The record of make opamp-release.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Release {
+    pub sizes_sha256: String,
+    pub runs:         Vec<ReleaseRun>,
 }
 
 /// The nets whose voltages the record holds, as the topology names them.
 pub const NODES: [&str; 9] = ["fa", "x", "tail", "ma", "sa", "VBP", "VBN", "VBPC", "VBNC"];
 
-/// The bound within which a prediction and its second source agree.
-pub const AGREEMENT: f64 = 0.15;
+/// Bounds within which a prediction and its second source agree: crossover
+/// and supply current as a fraction, the bias current as a fraction, phase
+/// margin in degrees, DC gain in dB and node voltages in V. The offset σ is
+/// held to the fraction of the crossover.
+pub const AGREEMENT:         f64 = 0.15;
+pub const BIAS_AGREEMENT:    f64 = 0.10;
+pub const MARGIN_AGREEMENT:  f64 = 5.0;
+pub const GAIN_AGREEMENT:    f64 = 3.0;
+pub const NODE_AGREEMENT:    f64 = 0.030;
+
+/// The start-up path may carry at most this share of the bias branch
+/// current once the bias runs.
+pub const RELEASE_SHARE: f64 = 0.01;
+
+/// The corners at which the second sources run, in the record's order.
+pub const CHECKED_CORNERS: [&str; 9] =
+    ["tt", "ss_cold_rchi", "ss_hot_rclo", "ff_cold_rchi", "ff_hot_rclo", "sf_cold", "sf_hot", "fs_cold", "fs_hot"];
 
 /// Difference of a simulated figure from the predicted one, as a fraction
 /// of the simulated one.
 pub fn difference(predicted: f64, simulated: f64) -> f64 {
     (predicted - simulated) / simulated
+}
+
+fn load(path: &Path) -> Result<(String, toml::Table)> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|error| Error::Io(format!("cannot read {file}: {error}")))?;
+    let table: toml::Table = text.parse().map_err(|error| Error::Parameter(format!("{file}: {error}")))?;
+    Ok((file, table))
+}
+
+fn number(file: &str, table: &toml::Table, place: &str, key: &str) -> Result<f64> {
+    table
+        .get(key)
+        .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|whole| whole as f64)))
+        .filter(|value| value.is_finite())
+        .ok_or_else(|| Error::Parameter(format!("{file} has no number {place}{key}")))
+}
+
+fn text(file: &str, table: &toml::Table, place: &str, key: &str) -> Result<String> {
+    table
+        .get(key)
+        .and_then(|value| value.as_str())
+        .filter(|value| !value.is_empty())
+        .map(str::to_string)
+        .ok_or_else(|| Error::Parameter(format!("{file} has no name {place}{key}")))
+}
+
+fn sizes_hash(file: &str, table: &toml::Table) -> Result<String> {
+    table
+        .get("sizes_sha256")
+        .and_then(|value| value.as_str())
+        .filter(|hash| hash.len() == 64 && hash.chars().all(|c| c.is_ascii_hexdigit()))
+        .map(str::to_string)
+        .ok_or_else(|| Error::Parameter(format!("{file} has no sizes_sha256 of 64 hex digits")))
+}
+
+fn runs<'a>(file: &str, table: &'a toml::Table) -> Result<Vec<&'a toml::Table>> {
+    let runs: Vec<&toml::Table> = table
+        .get("run")
+        .and_then(|value| value.as_array())
+        .map(|entries| entries.iter().filter_map(|entry| entry.as_table()).collect())
+        .unwrap_or_default();
+    match runs.is_empty() {
+        true => Err(Error::Parameter(format!("{file} holds no [[run]]"))),
+        false => Ok(runs),
+    }
+}
+
+pub fn read_second_source(path: &Path) -> Result<SecondSource> {
+    let (file, table) = load(path)?;
+    let offset = table
+        .get("offset")
+        .and_then(|value| value.as_table())
+        .ok_or_else(|| Error::Parameter(format!("{file} has no [offset]")))?;
+
+    let mut loops = Vec::new();
+    for (k, run) in runs(&file, &table)?.into_iter().enumerate() {
+        let place = format!("run {} ", k + 1);
+        let nodes_table = run
+            .get("nodes")
+            .and_then(|value| value.as_table())
+            .ok_or_else(|| Error::Parameter(format!("{file} has no [run.nodes] in {place}")))?;
+        let mut nodes = Vec::new();
+        for net in NODES {
+            nodes.push((net.to_string(), number(&file, nodes_table, &format!("{place}nodes."), &net.to_lowercase())?));
+        }
+        let corner = text(&file, run, &place, "corner")?;
+        let input = number(&file, run, &place, "input")?;
+        if loops.iter().any(|held: &LoopRun| held.corner == corner && held.input == input) {
+            return Err(Error::Parameter(format!("{file} holds {corner} at {input} V twice")));
+        }
+        loops.push(LoopRun {
+            corner,
+            input,
+            dc_gain_db: number(&file, run, &place, "dc_gain_db")?,
+            ugb_mhz: number(&file, run, &place, "ugb_mhz")?,
+            pm_deg: number(&file, run, &place, "pm_deg")?,
+            idd_ua: number(&file, run, &place, "idd_ua")?,
+            ibias_ua: number(&file, run, &place, "ibias_ua")?,
+            nodes,
+        });
+    }
+    Ok(SecondSource {
+        sizes_sha256: sizes_hash(&file, &table)?,
+        samples: number(&file, offset, "offset.", "samples")? as i64,
+        sigma_mv: number(&file, offset, "offset.", "sigma_mv")?,
+        mean_mv: number(&file, offset, "offset.", "mean_mv")?,
+        runs: loops,
+    })
+}
+
+pub fn read_release(path: &Path) -> Result<Release> {
+    let (file, table) = load(path)?;
+    let mut release = Vec::new();
+    for (k, run) in runs(&file, &table)?.into_iter().enumerate() {
+        let place = format!("run {} ", k + 1);
+        let corner = text(&file, run, &place, "corner")?;
+        let seed = run
+            .get("seed")
+            .and_then(|value| value.as_integer())
+            .filter(|seed| *seed >= 0)
+            .ok_or_else(|| Error::Parameter(format!("{file} has no whole seed in {place}")))?;
+        if release.iter().any(|held: &ReleaseRun| held.corner == corner && held.seed == seed) {
+            return Err(Error::Parameter(format!("{file} holds {corner} with seed {seed} twice")));
+        }
+        let current = |key: &str| -> Result<f64> {
+            let value = number(&file, run, &place, key)?;
+            match value >= 0.0 {
+                true => Ok(value),
+                false => Err(Error::Parameter(format!("{file} has a negative {place}{key}"))),
+            }
+        };
+        let ibias_ua = current("ibias_ua")?;
+        if ibias_ua <= 0.0 {
+            return Err(Error::Parameter(format!("{file} has no bias branch current in {place}")));
+        }
+        release.push(ReleaseRun {
+            corner,
+            seed,
+            ibias_ua,
+            startup_ua: current("startup_ua")?,
+            pullup_ua: current("pullup_ua")?,
+            su_v: number(&file, run, &place, "su_v")?,
+            ramp_fast_ua: current("ramp_fast_ua")?,
+            ramp_slow_ua: current("ramp_slow_ua")?,
+        });
+    }
+    Ok(Release { sizes_sha256: sizes_hash(&file, &table)?, runs: release })
 }
 
 // ==== Report ==================================================================
@@ -161,7 +310,13 @@ fn level_name(corner: &OpampCorner) -> String {
     format!("{} R, {} C", name(corner.res), name(corner.cap))
 }
 
-pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&SecondSource>) -> String {
+pub fn report(
+    tables: &Tables,
+    evaluation: &Evaluation,
+    corners: &[OpampCorner],
+    second: Option<&SecondSource>,
+    release: Option<&Release>,
+) -> String {
     let amplifier = &evaluation.amplifier;
     let design = &amplifier.design;
     let missed = evaluation.missed();
@@ -187,18 +342,29 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
     );
     let _ = writeln!(
         out,
-        "Every current is a whole number of units mirrored from the beta multiplier,\n\
-         whose current follows the absolute temperature over its resistor. At every\n\
-         corner each mirror draws what its diode's gate voltage gives at its own drain\n\
-         voltage, and every other device is looked up at the current that it carries,\n\
-         between the tables' swept widths of 1 and 2 µm and drain voltages of 0.2 and\n\
-         0.9 V. The resistors follow the kit's equation for ``res_xhigh_po_0p69`` with\n\
-         its body temperature coefficient, which ngspice drops, and the Miller\n\
-         capacitor the kit's ``cap_mim_m3_1`` at its corner. The body effect of the\n\
-         pair, the cascodes and MB2 is a closed-form estimate with the kit's k1.\n\
-         Device capacitances on every node are taken {:.0} % larger, with the drain\n\
-         junctions of the kit's 0.29 µm diffusion at zero bias. The load is {:.0} pF,\n\
-         and the follower's output also drives the pair's input capacitance.\n",
+        "Every current is a whole number of units mirrored from the beta multiplier.\n\
+         Its current at each corner is where MB1's gate voltage equals MB2's with its\n\
+         body shift and the drop across RB, read from the tables at that corner. At\n\
+         every corner each mirror draws what its diode's gate voltage gives at its\n\
+         own drain voltage, and every other device is looked up at the current that\n\
+         it carries, between the tables' swept widths of 1 and 2 µm and drain\n\
+         voltages of 0.2 and 0.9 V. A device whose overdrive exceeds 0.2 V would sit\n\
+         in triode on the 0.2 V curve, so it is read on the 0.9 V curve alone, less\n\
+         its output conductance over the drop in drain voltage. The resistors follow\n\
+         the kit's equation for ``res_xhigh_po_0p69`` with its body temperature\n\
+         coefficient, which ngspice drops, and the Miller capacitor the kit's\n\
+         ``cap_mim_m3_1`` at its corner.\n"
+    );
+    let _ = writeln!(
+        out,
+        "The body effect of the pair, the cascodes and MB2 is a closed form whose\n\
+         gamma, 0.43 for the NMOS and 0.445 for the PMOS, is fitted to ``make\n\
+         gmid-body``. It raises the threshold and, through the slope factor, the\n\
+         gm/ID of a device whose source sits above its body. Device capacitances on\n\
+         every node are taken {:.0} % larger, with the drain junctions of the kit's\n\
+         0.29 µm diffusion at zero bias and the model's intrinsic drain capacitance\n\
+         from the tables, which grows as a source nears its knee. The load is {:.0}\n\
+         pF, and the follower's output also drives the pair's input capacitance.\n",
         (EXTRA_CAPACITANCE - 1.0) * 100.0,
         LOAD * 1e12
     );
@@ -214,7 +380,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
     );
     let _ = writeln!(
         out,
-        "The sizing keeps to five rules. M3 and M4 each carry more than the tail,\n\
+        "The sizing keeps to six rules. M3 and M4 each carry more than the tail,\n\
          since a follower whose sources carry less holds a second operating point\n\
          with both folding nodes low and the output at VDD, which one of 40 Monte\n\
          Carlo samples found. No finger is narrower than the tables' 1 µm, since the\n\
@@ -227,11 +393,15 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
          simulated in the triode region. These four simulations were of earlier\n\
          sizings that the rules now refuse, and no target repeats them. The zero is\n\
          placed no lower than the second pole at {ZERO_CORNER}, as \"Trillage\n\
-         architecture\", section 7.1, places it on that pole.\n"
+         architecture\", section 7.1, places it on that pole. Every saturation\n\
+         margin is taken {:.0} mV smaller, no less than the largest node error of the\n\
+         second sources in section 8, since node fa of the first sizing sat 22 mV\n\
+         above its prediction and put M3 and M4 inside their bound at two corners.\n",
+        NODE_GUARD * 1e3
     );
     let _ = writeln!(
         out,
-        "The search moves one variable at a time over a fixed grid from each of four\n\
+        "The search moves one variable at a time over a fixed grid from each of six\n\
          starting designs and keeps the design of the greatest least margin, blended\n\
          over the targets within {SOFTNESS} of margin. It then moves on the plain least\n\
          margin, and finally reduces the gate area while the least margin keeps {:.0} %\n\
@@ -295,10 +465,10 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         vec!["Tail, M0".to_string(), format!("{} units", design.tail_units)],
         vec!["Cascode branch, M5 to M10".to_string(), format!("{} units", design.cascode_units)],
         vec!["Second stage, M11 and M12".to_string(), format!("{} units", design.load_units)],
-        vec!["Headroom of M3 and M9 at tt".to_string(), format!("{:.3} V", design.headroom)],
+        vec!["Headroom of M3 and M9 at tt".to_string(), format!("{:.4} V", design.headroom)],
         vec!["Beta multiplier current".to_string(), format!("{} of a unit", design.bias_fraction)],
         vec!["Cc".to_string(), format!("{:.3} pF, {} µm square", amplifier.miller() * 1e12, microns(amplifier.cc_side))],
-        vec!["Zero over second pole asked".to_string(), format!("{:.2} at {ZERO_CORNER}", design.zero_ratio)],
+        vec!["Zero over second pole asked".to_string(), format!("{:.3} at {ZERO_CORNER}", design.zero_ratio)],
         vec!["Rz".to_string(), format!("{:.0} Ω, L = {} µm", amplifier.rz_ohms(), microns(amplifier.rz))],
         vec![
             "RB".to_string(),
@@ -309,7 +479,7 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
         let index = group.index();
         rows.push(vec![
             format!("Group {}", group_label(group)),
-            format!("gm/ID {:.1} /V, L = {} µm", design.gm_id[index], microns(design.length[index])),
+            format!("gm/ID {:.2} /V, L = {} µm", design.gm_id[index], microns(design.length[index])),
         ]);
     }
     table(&mut out, &["Variable", "Value"], &rows);
@@ -465,70 +635,184 @@ pub fn report(evaluation: &Evaluation, corners: &[OpampCorner], second: Option<&
                  compared.\n"
             );
         }
-        Some(second) => {
-            let p = &evaluation.predictions[nominal];
-            let _ = writeln!(
-                out,
-                "The following table compares the prediction at tt and 0.9 V with ngspice\n\
-                 runs of the netlister's ``opamp`` from these sizes (``sizes/opamp.toml`` of\n\
-                 SHA-256 ``{}``). The loop figures are those of ``make opamp-loop``, an AC\n\
-                 and operating-point run of the unity-gain follower with a loop probe. The\n\
-                 offset σ is that of ``make opamp-offset``, {} mismatch samples with seeds 1\n\
-                 to {}, whose mean offset was {:.3} mV. They agree within {:.0} % where the\n\
-                 state says so.\n",
-                second.sizes_sha256,
-                second.samples,
-                second.samples,
-                second.mean_mv,
-                AGREEMENT * 100.0
-            );
-            let compare = |name: &str, predicted: f64, simulated: f64, digits: usize| {
-                let difference = difference(predicted, simulated);
-                vec![
-                    name.to_string(),
-                    format!("{predicted:.digits$}"),
-                    format!("{simulated:.digits$}"),
-                    format!("{:+.1} %", difference * 100.0),
-                    if difference.abs() <= AGREEMENT { "agrees" } else { "differs" }.to_string(),
-                ]
-            };
-            let rows = vec![
-                compare("Crossover, MHz", p.crossover / 1e6, second.ugb_mhz, 2),
-                compare("Phase margin, deg", p.margin_deg, second.pm_deg, 1),
-                compare("Supply current, µA", p.supply * 1e6, second.idd_ua, 2),
-                compare("Offset σ, mV", evaluation.offset_sigma * 1e3, second.sigma_mv, 3),
-                compare("DC gain, dB", p.gain_db, second.dc_gain_db, 1),
-                compare("Bias current, µA", p.bias * 1e6, second.ibias_ua, 3),
-            ];
-            table(&mut out, &["Figure", "Predicted", "Simulated", "Difference", "State"], &rows);
+        Some(second) => second_sources(&mut out, tables, corners, evaluation, second),
+    }
 
+    // Start-up and release
+    title(&mut out, "9 Start-up and release", '=');
+    match release {
+        None => {
             let _ = writeln!(
                 out,
-                "The following table compares the node voltages at tt and 0.9 V, from\n\
-                 which the saturation margins of section 4 follow, with the loop run's\n\
-                 operating point.\n"
+                "No release record was given to this run of ``trillage size``, so the\n\
+                 start-up's release is not judged.\n"
             );
-            let state = &evaluation.states[nominal];
-            let rows: Vec<Vec<String>> = second
-                .nodes
+        }
+        Some(release) => release_section(&mut out, release),
+    }
+    out
+}
+
+fn second_sources(out: &mut String, tables: &Tables, corners: &[OpampCorner], evaluation: &Evaluation, second: &SecondSource) {
+    let _ = writeln!(
+        out,
+        "The second sources are ngspice runs of the netlister's ``opamp`` from these\n\
+         sizes (``sizes/opamp.toml`` of SHA-256 ``{}``), under the header and the\n\
+         ``.spiceinit`` that signoff writes for each corner (``make opamp-headers``).\n\
+         ``make opamp-loop`` runs the unity-gain follower with a loop probe at\n\
+         {} corners and at every input level, and ``make opamp-offset`` runs {}\n\
+         mismatch samples at tt with seeds 1 to {}, whose mean offset was {:.3} mV.\n",
+        second.sizes_sha256,
+        CHECKED_CORNERS.len(),
+        second.samples,
+        second.samples,
+        second.mean_mv
+    );
+    let _ = writeln!(
+        out,
+        "The following table compares each figure at the input level where the\n\
+         sizing puts its row's least margin at that corner. The prediction here is\n\
+         of the schematic that ngspice simulates, without the extra device\n\
+         capacitance that the targets carry. Crossover, supply current and offset σ\n\
+         agree within {:.0} %, the bias current within {:.0} %, the phase margin within\n\
+         {MARGIN_AGREEMENT:.0}° and the DC gain within {GAIN_AGREEMENT:.0} dB.\n",
+        AGREEMENT * 100.0,
+        BIAS_AGREEMENT * 100.0
+    );
+    match compare(tables, corners, evaluation, second) {
+        Err(error) => {
+            let _ = writeln!(out, "The comparison could not be made: {error}.\n");
+        }
+        Ok(compared) => {
+            let differ = compared.iter().filter(|row| !row.agrees()).count();
+            let _ = match differ {
+                0 => writeln!(out, "Every figure agrees within its bound.\n"),
+                count => writeln!(out, "{count} of {} figures differ by more than their bounds.\n", compared.len()),
+            };
+            let rows: Vec<Vec<String>> = compared
                 .iter()
-                .filter_map(|(net, simulated)| {
-                    let predicted = state.nodes.iter().find(|(name, _)| name == net)?.1;
+                .map(|row| {
+                    let digits = if row.unit == "mV" || row.unit == "µA" { 3 } else { 2 };
+                    vec![
+                        format!("{}, {}", row.figure, row.unit),
+                        format!("{}, {:.1} V", row.corner, row.input),
+                        format!("{:.digits$}", row.predicted),
+                        format!("{:.digits$}", row.simulated),
+                        match row.judged {
+                            Judged::Fraction(_) => format!("{:+.1} %", row.difference() * 100.0),
+                            Judged::Absolute(_) => format!("{:+.2} {}", row.difference(), row.unit),
+                        },
+                        if row.agrees() { "agrees" } else { "differs" }.to_string(),
+                    ]
+                })
+                .collect();
+            table(out, &["Figure", "Where", "Predicted", "Simulated", "Difference", "State"], &rows);
+        }
+    }
+
+    match node_errors(evaluation, second) {
+        Err(error) => {
+            let _ = writeln!(out, "The node voltages could not be compared: {error}.\n");
+        }
+        Ok((errors, largest)) => {
+            let outside = errors.iter().filter(|error| !node_agrees(error)).count();
+            let _ = writeln!(
+                out,
+                "The node voltages of every run agree within {:.0} mV at {} of {} nodes. The\n\
+                 largest error, {:+.1} mV at ``{}`` at {}, {:.1} V, lies within the {:.0} mV\n\
+                 taken off every saturation margin of section 4. The following table gives\n\
+                 the largest error of each net over the runs.\n",
+                NODE_AGREEMENT * 1e3,
+                errors.len() - outside,
+                errors.len(),
+                largest.error() * 1e3,
+                largest.net,
+                largest.corner,
+                largest.input,
+                NODE_GUARD * 1e3
+            );
+            let rows: Vec<Vec<String>> = NODES
+                .iter()
+                .filter_map(|net| {
+                    let mut worst: Option<&NodeError> = None;
+                    for error in errors.iter().filter(|error| error.net == *net) {
+                        if worst.map_or(true, |held| error.error().abs() > held.error().abs()) {
+                            worst = Some(error);
+                        }
+                    }
+                    let worst = worst?;
                     Some(vec![
                         format!("``{net}``"),
-                        format!("{predicted:.3}"),
-                        format!("{simulated:.3}"),
-                        match ((predicted - simulated) * 1e3).round() {
-                            zero if zero == 0.0 => "0".to_string(),
-                            millivolts => format!("{millivolts:+.0}"),
-                        },
+                        format!("{}, {:.1} V", worst.corner, worst.input),
+                        format!("{:.3}", worst.predicted),
+                        format!("{:.3}", worst.simulated),
+                        format!("{:+.0}", worst.error() * 1e3),
+                        if node_agrees(worst) { "agrees" } else { "differs" }.to_string(),
                     ])
                 })
                 .collect();
-            table(&mut out, &["Net", "Predicted V", "Simulated V", "Difference mV"], &rows);
+            table(out, &["Net", "Where", "Predicted V", "Simulated V", "Difference mV", "State"], &rows);
         }
     }
-    out
+}
+
+fn release_section(out: &mut String, release: &Release) {
+    let _ = writeln!(
+        out,
+        "``make opamp-release`` solves the bias and its start-up alone at every\n\
+         corner of the characterisation and at {} mismatch samples at tt, under\n\
+         signoff's headers, on the sizes of SHA-256 ``{}``. Once the bias runs, the\n\
+         injector MS1 may carry at most {:.0} % of the bias branch current in RB.\n\
+         Two more copies of the bias start from 0 V on VDD ramps of 1 µs and 1 ms,\n\
+         and their bias branch currents are read at 1.5 ms. The tables cannot\n\
+         place the release node ``su``, which sits within tens of millivolts of\n\
+         VSS, so these runs and not the tables judge the release.\n",
+        release.runs.iter().filter(|run| run.seed > 0).count(),
+        release.sizes_sha256,
+        RELEASE_SHARE * 100.0
+    );
+    let mut least_share = (f64::NEG_INFINITY, String::new());
+    let mut least_ramp = (f64::INFINITY, String::new());
+    for run in &release.runs {
+        let place = match run.seed {
+            0 => run.corner.clone(),
+            seed => format!("{} seed {seed}", run.corner),
+        };
+        if run.share() > least_share.0 {
+            least_share = (run.share(), place.clone());
+        }
+        if run.started_ua() < least_ramp.0 {
+            least_ramp = (run.started_ua(), place);
+        }
+    }
+    let _ = writeln!(
+        out,
+        "Over every run the start-up path carried at most {:.2e} of the bias\n\
+         branch current ({}), and the ramps left at least {:.3} µA ({}). The\n\
+         following table gives the runs at the corners.\n",
+        least_share.0, least_share.1, least_ramp.0, least_ramp.1
+    );
+    let rows: Vec<Vec<String>> = release
+        .runs
+        .iter()
+        .filter(|run| run.seed == 0)
+        .map(|run| {
+            vec![
+                run.corner.clone(),
+                format!("{:.3}", run.ibias_ua),
+                format!("{:.1e}", run.startup_ua),
+                format!("{:.1}", run.su_v * 1e3),
+                format!("{:.3}", run.pullup_ua),
+                format!("{:.3}", run.ramp_fast_ua),
+                format!("{:.3}", run.ramp_slow_ua),
+            ]
+        })
+        .collect();
+    table(
+        out,
+        &["Corner", "Bias µA", "Start-up µA", "su mV", "Pull-up µA", "1 µs ramp µA", "1 ms ramp µA"],
+        &rows,
+    );
 }
 
 fn group_label(group: Group) -> &'static str {

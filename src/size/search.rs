@@ -12,7 +12,7 @@
 use crate::error::{Error, Result};
 use crate::size::corners::OpampCorner;
 use crate::size::opamp::{
-    offset, predict, size_amplifier, small_signal, Amplifier, Design, Prediction, State, GROUPS,
+    offset, predict, beta_current, size_amplifier, small_signal, Amplifier, Design, Prediction, State, GROUPS,
     INPUT_LEVELS,
 };
 use crate::size::tables::Tables;
@@ -45,6 +45,9 @@ pub struct Target {
     pub scale: f64,
 }
 
+/// The least bias branch current after a VDD ramp, in uA.
+pub const LEAST_BIAS_UA: f64 = 0.5;
+
 pub const TARGETS: [Target; 11] = [
     Target { row: "supply_current", about: "supply current, nominal",    scope: Scope::Nominal, bound: Bound::Most(71.0),  unit: "uA",  scale: 71.0 },
     Target { row: "supply_current", about: "supply current",             scope: Scope::Every,   bound: Bound::Most(140.0), unit: "uA",  scale: 140.0 },
@@ -56,7 +59,7 @@ pub const TARGETS: [Target; 11] = [
     Target { row: "offset_sigma",   about: "offset sigma",               scope: Scope::Nominal, bound: Bound::Most(1.5),   unit: "mV",  scale: 1.5 },
     Target { row: "mirror_pole",    about: "mirror pole over crossover", scope: Scope::Every,   bound: Bound::Least(1.0),  unit: "",    scale: 1.0 },
     Target { row: "saturation",     about: "least saturation margin",    scope: Scope::Every,   bound: Bound::Least(0.0),  unit: "V",   scale: 0.1 },
-    Target { row: "startup_bias",   about: "bias current",               scope: Scope::Every,   bound: Bound::Least(0.5),  unit: "uA",  scale: 0.5 },
+    Target { row: "startup_bias",   about: "bias current",               scope: Scope::Every,   bound: Bound::Least(LEAST_BIAS_UA), unit: "uA", scale: 0.5 },
 ];
 
 impl Target {
@@ -165,8 +168,9 @@ pub fn evaluate(tables: &Tables, design: &Design, corners: &[OpampCorner]) -> Re
     let mut predictions = Vec::new();
     let mut states = Vec::new();
     for corner in corners {
+        let bias = beta_current(tables, &amplifier, corner)?;
         for &input in &INPUT_LEVELS {
-            let (prediction, state) = predict(tables, &amplifier, corner, input)?;
+            let (prediction, state) = predict(tables, &amplifier, corner, input, bias)?;
             predictions.push(prediction);
             states.push(state);
         }
@@ -189,9 +193,9 @@ pub fn evaluate(tables: &Tables, design: &Design, corners: &[OpampCorner]) -> Re
 // ==== Search ==================================================================
 
 /// The designs that the search starts from: one near strong inversion in
-/// the sources and mirror, one with a weaker mirror and a longer pair, and
-/// both again at a smaller unit current in more units.
-pub fn starts() -> [Design; 4] {
+/// the sources and mirror, one with a weaker mirror and a longer pair, both
+/// again at a smaller unit current in more units, and two more.
+pub fn starts() -> [Design; 6] {
     let first = Design {
         unit_current:  2.0e-6,
         tail_units:    8,
@@ -216,7 +220,29 @@ pub fn starts() -> [Design; 4] {
         load_units:    16,
         ..design.clone()
     };
-    [first.clone(), second.clone(), finer(&first), finer(&second)]
+    // Two more near the designs that the first mended model settled on: a
+    // long pair over long sources, and many small units with a strong
+    // second stage.
+    let long = Design {
+        unit_current:  1.75e-6,
+        gm_id:         [23.0, 8.5, 16.0, 15.0, 20.0, 10.0, 10.0],
+        length:        [750, 2000, 4000, 350, 500, 2000, 350],
+        headroom:      0.075,
+        bias_fraction: 0.5,
+        ..first.clone()
+    };
+    let many = Design {
+        unit_current:  1.0e-6,
+        tail_units:    14,
+        cascode_units: 8,
+        load_units:    28,
+        gm_id:         [22.5, 9.5, 16.5, 15.0, 20.0, 12.0, 6.5],
+        length:        [750, 3000, 4000, 350, 500, 2000, 350],
+        miller:        1.2e-12,
+        headroom:      0.075,
+        ..first.clone()
+    };
+    [first.clone(), second.clone(), finer(&first), finer(&second), long, many]
 }
 
 /// Swept lengths of the gm/ID tables from 0.35 um, in nm.
@@ -235,7 +261,7 @@ fn grid(first: f64, last: f64, step: f64) -> Vec<f64> {
 
 fn axes() -> Vec<Axis> {
     let mut axes = vec![
-        Axis { values: grid(1.0, 6.0, 0.05), set: Box::new(|d, v| d.unit_current = v * 1e-6) },
+        Axis { values: grid(1.0, 6.0, 0.01), set: Box::new(|d, v| d.unit_current = v * 1e-6) },
         Axis { values: grid(2.0, 40.0, 2.0), set: Box::new(|d, v| d.tail_units = v as u32) },
         Axis { values: grid(1.0, 12.0, 1.0), set: Box::new(|d, v| d.cascode_units = v as u32) },
         Axis { values: grid(1.0, 40.0, 1.0), set: Box::new(|d, v| d.load_units = v as u32) },
@@ -266,14 +292,48 @@ pub const AREA_SLACK: f64 = 0.25;
 fn descend(
     tables: &Tables,
     corners: &[OpampCorner],
+    design: Design,
+    best: Evaluation,
+    take: impl Fn(&Evaluation, &Evaluation) -> bool,
+) -> (Design, Evaluation) {
+    descend_over(&axes(), tables, corners, design, best, take)
+}
+
+/// The continuous variables on grids ten times finer, ten steps either side
+/// of a design. The coarse grids left the search 0.1 to 1.2 % short of the
+/// nominal targets, whose supply, crossover, phase margin and offset all
+/// bind at once.
+fn fine_axes(design: &Design) -> Vec<Axis> {
+    let around = |centre: f64, step: f64, low: f64, high: f64| -> Vec<f64> {
+        (-10..=10).map(|k| centre + step * k as f64).filter(|value| (low..=high).contains(value)).collect()
+    };
+    let mut axes = vec![
+        Axis { values: around(design.unit_current * 1e6, 0.001, 1.0, 6.0), set: Box::new(|d, v| d.unit_current = v * 1e-6) },
+        Axis { values: around(design.miller * 1e12, 0.0025, 0.3, 3.0), set: Box::new(|d, v| d.miller = v * 1e-12) },
+        Axis { values: around(design.zero_ratio, 0.005, 1.0, 2.0), set: Box::new(|d, v| d.zero_ratio = v) },
+        Axis { values: around(design.headroom, 0.0025, 0.05, 0.3), set: Box::new(|d, v| d.headroom = v) },
+    ];
+    for group in GROUPS {
+        let index = group.index();
+        axes.push(Axis {
+            values: around(design.gm_id[index], 0.05, 5.0, 25.0),
+            set:    Box::new(move |d, v| d.gm_id[index] = v),
+        });
+    }
+    axes
+}
+
+fn descend_over(
+    axes: &[Axis],
+    tables: &Tables,
+    corners: &[OpampCorner],
     mut design: Design,
     mut best: Evaluation,
     take: impl Fn(&Evaluation, &Evaluation) -> bool,
 ) -> (Design, Evaluation) {
-    let axes = axes();
     for _ in 0..PASSES {
         let mut moved = false;
-        for axis in &axes {
+        for axis in axes {
             for &value in &axis.values {
                 let mut trial = design.clone();
                 (axis.set)(&mut trial, value);
@@ -333,6 +393,8 @@ pub fn search(tables: &Tables, corners: &[OpampCorner]) -> Result<Evaluation> {
     }
     let (design, best) = best.ok_or_else(|| Error::Parameter(format!("no design was found: {}", refusals.join("; "))))?;
     let (design, best) = descend(tables, corners, design, best, |trial, held| trial.score() > held.score() + 1e-9);
+    let fine = fine_axes(&design);
+    let (design, best) = descend_over(&fine, tables, corners, design, best, |trial, held| trial.score() > held.score() + 1e-9);
 
     let floor = if best.score() > 0.0 { best.score() * (1.0 - AREA_SLACK) } else { best.score() };
     let (_, smallest) = descend(tables, corners, design, best, |trial, held| {

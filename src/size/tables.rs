@@ -15,8 +15,8 @@ use crate::error::{Error, Result};
 use crate::records::records;
 
 pub const PROCESSES:    [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
-pub const COLUMNS:      [&str; 10] =
-    ["temp_c", "width_um", "length_um", "vds_v", "vgs_v", "id_w", "gm_id", "gm_gds", "cgg_w", "vth_v"];
+pub const COLUMNS:      [&str; 12] =
+    ["temp_c", "width_um", "length_um", "vds_v", "vgs_v", "id_w", "gm_id", "gm_gds", "cgg_w", "vth_v", "cdd_w", "cdg_w"];
 
 /// One point of a curve, at one |VGS|.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -32,6 +32,10 @@ pub struct Point {
     pub cgg_w:  f64,
     /// |VTH| in V.
     pub vth:    f64,
+    /// Intrinsic Cdd per µm of finger width, in F/µm.
+    pub cdd_w:  f64,
+    /// |Cdg|, the drain's share of the gate charge, per µm, in F/µm.
+    pub cdg_w:  f64,
 }
 
 /// A process corner at one temperature.
@@ -122,7 +126,7 @@ impl Tables {
         let mut finished: Vec<(Key, Vec<Point>)> = Vec::new();
         for record in records(text, file, &COLUMNS)? {
             let at = |what: String| record.error(file, what);
-            let mut numbers = [0.0; 10];
+            let mut numbers = [0.0; 12];
             for (column, field) in record.fields.iter().enumerate() {
                 numbers[column] = field
                     .parse::<f64>()
@@ -130,7 +134,7 @@ impl Tables {
                     .filter(|value| value.is_finite())
                     .ok_or_else(|| at(format!("{} {field:?} is not a number", COLUMNS[column])))?;
             }
-            let [temp, width, length, vds, vgs, id_w, gm_id, gm_gds, cgg_w, vth] = numbers;
+            let [temp, width, length, vds, vgs, id_w, gm_id, gm_gds, cgg_w, vth, cdd_w, cdg_w] = numbers;
             let key = Key {
                 mos:    type_name(mos),
                 corner: Corner { process: process.to_string(), temp: rounded(temp, 1.0) },
@@ -138,7 +142,7 @@ impl Tables {
                 length: rounded(length, 1000.0),
                 vds:    rounded(vds, 1000.0),
             };
-            let point = Point { vgs, id_w, gm_id, gm_gds, cgg_w, vth };
+            let point = Point { vgs, id_w, gm_id, gm_gds, cgg_w, vth, cdd_w, cdg_w };
 
             match current.as_mut() {
                 Some((open, points)) if *open == key => {
@@ -308,7 +312,8 @@ impl Tables {
         let refused = || format!("{id_w:e} A/um is outside the");
         let across_width = |a: Point, b: Point, t: f64| a.towards(&b, t, t);
         let across_vds = |a: Point, b: Point, t: f64| Point { gm_id: mix(a.gm_id, b.gm_id, t), ..a.towards(&b, t, t) };
-        self.blended(mos, corner, width, length, vds, pick, refused, across_width, across_vds)
+        let saturated = |high: Point, drop: f64| Point { vgs: high.vgs + drop / high.gm_gds, ..high };
+        self.blended(mos, corner, width, length, vds, pick, refused, across_width, across_vds, saturated)
     }
 
     /// The point of a device at a |VGS|, for a mirror whose gate a diode
@@ -322,11 +327,17 @@ impl Tables {
             gm_id: mix(a.gm_id, b.gm_id, t),
             ..a.towards(&b, t, t)
         };
-        self.blended(mos, corner, width, length, vds, pick, refused, across, across)
+        let saturated = |high: Point, drop: f64| Point { id_w: high.id_w * (1.0 - drop * high.gm_id / high.gm_gds), ..high };
+        self.blended(mos, corner, width, length, vds, pick, refused, across, across, saturated)
     }
 
     /// A point picked on the curves of the two swept widths and drain
-    /// voltages around a device, and blended between them.
+    /// voltages around a device, and blended between them. A device whose
+    /// overdrive at the higher drain voltage exceeds the lower one would sit
+    /// in triode on the lower curve, so it is taken from the higher curve
+    /// alone, less its output conductance over the drop in drain voltage.
+    /// The blend put M11 of the first sizing, at 49 uA/um and 0.8 V, 33 mV
+    /// above its simulated gate voltage.
     #[allow(clippy::too_many_arguments)]
     fn blended(
         &self,
@@ -339,6 +350,7 @@ impl Tables {
         refused: impl Fn() -> String,
         across_width: impl Fn(Point, Point, f64) -> Point,
         across_vds: impl Fn(Point, Point, f64) -> Point,
+        saturated: impl Fn(Point, f64) -> Point,
     ) -> Result<Point> {
         let at_vds = |vds_mv: i64| -> Result<Point> {
             let at_width = |width: i64| -> Result<Point> {
@@ -367,8 +379,22 @@ impl Tables {
         if vds_mv >= HIGH_VDS {
             return at_vds(HIGH_VDS);
         }
+        let high = at_vds(HIGH_VDS)?;
         let t = (vds_mv - LOW_VDS) as f64 / (HIGH_VDS - LOW_VDS) as f64;
-        Ok(across_vds(at_vds(LOW_VDS)?, at_vds(HIGH_VDS)?, t))
+        if high.vgs - high.vth > LOW_VDS as f64 / 1000.0 {
+            // The output conductance and the drain capacitance still follow
+            // the blend, which sees the knee that the higher curve alone
+            // misses: M3 at 0.32 V read 15 times too little gds without it.
+            let point = saturated(high, (HIGH_VDS - vds_mv) as f64 / 1000.0);
+            return Ok(match at_vds(LOW_VDS) {
+                Ok(low) => {
+                    let knee = across_vds(low, high, t);
+                    Point { gm_gds: knee.gm_gds, cdd_w: knee.cdd_w, ..point }
+                }
+                Err(_) => point,
+            });
+        }
+        Ok(across_vds(at_vds(LOW_VDS)?, high, t))
     }
 
     /// The current density at a |VGS| on a swept curve, for a diode sized to
@@ -437,6 +463,8 @@ impl Point {
             gm_gds: mix(self.gm_gds, other.gm_gds, t),
             cgg_w:  mix(self.cgg_w, other.cgg_w, t),
             vth:    mix(self.vth, other.vth, t),
+            cdd_w:  mix(self.cdd_w, other.cdd_w, t),
+            cdg_w:  mix(self.cdg_w, other.cdg_w, t),
         }
     }
 }

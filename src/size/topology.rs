@@ -61,6 +61,11 @@ pub const BIAS_PORTS:  [&str; 6] = ["VDD", "VSS", "VBN", "VBP", "VBPC", "VBNC"];
 // drains sa and sb, first-stage output x, and mid between Rz and Cc. Nets of
 // the bias: na and VBP of the beta multiplier, rs on its resistor, su of the
 // start-up, s1 and s2 inside the start-up pull-up.
+//
+// The pull-up's gates sit on VBN, so that it is strong while the bias is
+// dead and weakens as the bias runs, while the release MS2, a finger of the
+// sink unit on the same gate, grows. A pull-up with its gates on VSS held su
+// within 0.15 V of VDD at every corner and never let go (finding R19).
 
 pub const ROLES: [Role; 28] = [
     wired("M0",   Opamp, Nfet, ["tail", "VBN",  "VSS",  "VSS"], "tail source"),
@@ -88,9 +93,9 @@ pub const ROLES: [Role; 28] = [
     wired("MB10", Bias,  Nfet, ["VBNC", "VBNC", "VSS",  "VSS"], "NMOS cascode bias diode"),
     wired("MS1",  Bias,  Nfet, ["VBP",  "su",   "na",   "VSS"], "start-up injector"),
     wired("MS2",  Bias,  Nfet, ["su",   "VBN",  "VSS",  "VSS"], "start-up release"),
-    wired("MS3",  Bias,  Pfet, ["s1",   "VSS",  "VDD",  "VDD"], "start-up pull-up"),
-    wired("MS4",  Bias,  Pfet, ["s2",   "VSS",  "s1",   "VDD"], "start-up pull-up"),
-    wired("MS5",  Bias,  Pfet, ["su",   "VSS",  "s2",   "VDD"], "start-up pull-up"),
+    wired("MS3",  Bias,  Pfet, ["s1",   "VBN",  "VDD",  "VDD"], "start-up pull-up"),
+    wired("MS4",  Bias,  Pfet, ["s2",   "VBN",  "s1",   "VDD"], "start-up pull-up"),
+    wired("MS5",  Bias,  Pfet, ["su",   "VBN",  "s2",   "VDD"], "start-up pull-up"),
 ];
 
 /// A passive device and its nets: plus, minus and body for a resistor, top

@@ -11,6 +11,13 @@
 * gm is the model's own, taken against the device's internal gate-source
 * voltage. At W = 1 um, L = 0.15 um, |VDS| = 0.9 V and |VGS| = 1.8 V (tt,
 * 27 C) the slope of ID at the terminals is 8 % lower.
+*
+* cdd_w is the intrinsic drain capacitance, junctions and overlap aside. It
+* grows as a source nears the knee of its output curve, where the first sizing
+* left M4's at 40 fF at ss_cold_rchi and 9 fF at ff_hot_rclo. cdg_w is the
+* drain's share of the gate charge, through which the drain current leads
+* the gate voltage by a right-half-plane zero at gm/Cdg. The pair of one
+* sizing carried 118 fF of it, a zero at 152 MHz.
 
 vgate             gate             0  0
 vdrain            drain            0  -0.9
@@ -59,7 +66,7 @@ set device  = msky130_fd_pr__pfet_01v8
 * Parameters to keep
 foreach w $widths
   foreach l $lengths
-    foreach parameter id gm gds cgg vth
+    foreach parameter id gm gds cgg vth cdd cdg
       save @m.xw{$w}_l{$l}.{$device}[{$parameter}]
     end
   end
@@ -89,12 +96,14 @@ foreach celsius -40 27 125
         let gm_gds    = {$m}[gm] / {$m}[gds]
         let cgg_w     = abs({$m}[cgg]) / $w
         let vth_v     = abs({$m}[vth])
+        let cdd_w     = abs({$m}[cdd]) / $w
+        let cdg_w     = abs({$m}[cdg]) / $w
 
-        if length(id_w) <> 181 | length(gm_id) <> 181 | length(gm_gds) <> 181 | length(cgg_w) <> 181 | length(vth_v) <> 181
+        if length(id_w) <> 181 | length(gm_id) <> 181 | length(gm_gds) <> 181 | length(cgg_w) <> 181 | length(vth_v) <> 181 | length(cdd_w) <> 181 | length(cdg_w) <> 181
           echo Error: xw{$w}_l{$l} is not 181 points long at $celsius C and VDS $vds V
           quit 1
         end
-        wrdata gmid.txt temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v
+        wrdata gmid.txt temp_c width_um length_um vds_v vgs_v id_w gm_id gm_gds cgg_w vth_v cdd_w cdg_w
       end
     end
   end

@@ -34,7 +34,7 @@ $1 == "v-sweep" {
 
 {
     if (header == "") fail("line " FNR " comes before the names")
-    if (NF != 11) fail("line " FNR " has " NF - 1 " columns, not 10")
+    if (NF != 13) fail("line " FNR " has " NF - 1 " columns, not 12")
     for (i = 2; i <= NF; i++)
         if ($i !~ number) fail("line " FNR " holds " $i)
 

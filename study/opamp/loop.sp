@@ -11,15 +11,17 @@
 *
 * after Tian, Wiedmann and Middlebrook, and it is positive at low frequency
 * in a loop of negative feedback. The run script sets input_level and puts
-* the corner's .lib line and the netlist in front of the deck. The bias
-* current is read in a head of RB, a plain resistor of the project's copy.
+* signoff's header of the corner and the netlist in front of the deck. The
+* bias current is read in a head of RB, a plain resistor of the project's
+* copy.
 
-.temp 27
+* Without it the follower at ss_cold, 0.8 V settled on a false point with
+* nodes at -1 V and 1e15 V, and ngspice reported nothing (finding R20).
+.options gminsteps=0
 
-.param supply = 1.8
-.param load   = 2p
+.param load = 2p
 
-vsupply           vdd              0  {supply}
+vsupply           vdd              0  {vdd}
 vinput            inp              0  {input_level}
 xamp              inp inn out vdd 0  opamp
 cload             out              0  {load}
@@ -36,12 +38,10 @@ iprobe            0                out  dc 0  ac 0
 .control
 set num_threads=1
 op
+print all > op.txt
 let idd_ua   = -i(vsupply) * 1e6
 let ibias_ua = abs(@r.xamp.xbias.xrb.x0.rend1[i]) * 1e6
 print idd_ua ibias_ua
-
-* Operating point of every node, for reading beside the log
-print all > op.txt
 
 ac dec 40 1m 10g
 let v1 = v(out)

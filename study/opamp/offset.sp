@@ -1,10 +1,8 @@
 * ------------------------------------------------------------------------------
 * offset.sp                Offset of the amplifier as a unity-gain follower
 * ------------------------------------------------------------------------------
-* The run script puts the kit's mismatch section and a seed in front of the
-* deck. The offset is taken at the output, V(OUT) - V(INP).
-
-.temp 27
+* The run script puts signoff's header of one mismatch sample in front of
+* the deck. The offset is taken at the output, V(OUT) - V(INP).
 
 * Under some samples the first Newton steps overflow the power term of the
 * kit's resistor equation and ngspice prints an error before gmin stepping
@@ -12,10 +10,9 @@
 * same operating point, within 1 nV, with no error to read past.
 .options gminsteps=0
 
-.param supply = 1.8
-.param load   = 2p
+.param load = 2p
 
-vsupply           vdd              0  {supply}
+vsupply           vdd              0  {vdd}
 vinput            inp              0  {input_level}
 xamp              inp out out vdd 0  opamp
 cload             out              0  {load}
@@ -23,6 +20,7 @@ cload             out              0  {load}
 .control
 set num_threads=1
 op
+print all > op.txt
 let vos_mv = (v(out) - v(inp)) * 1e3
 print vos_mv
 .endc

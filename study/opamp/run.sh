@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run.sh                   One ngspice run of an amplifier deck
+# run.sh                   One ngspice run of an amplifier study deck
 # ------------------------------------------------------------------------------
 
 set -uo pipefail
@@ -8,32 +8,38 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 deck=$1
 netlist=$2
 folder=$3
-section=$4
+headers=$4
 shift 4
-library="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 case $deck in
-    loop)   figures="dc_gain_db ugb_mhz pm_deg idd_ua ibias_ua" ;;
-    offset) figures="vos_mv" ;;
-    *)      echo "run.sh: no deck $deck in study/opamp" >&2; exit 1 ;;
+    loop)    figures="dc_gain_db ugb_mhz pm_deg idd_ua ibias_ua" ;;
+    offset)  figures="vos_mv" ;;
+    release) figures="ibias_ua startup_ua pullup_ua su_v ramp_fast_ua ramp_slow_ua" ;;
+    *)       echo "run.sh: no deck $deck in study/opamp" >&2; exit 1 ;;
 esac
 
-test -s "$library" || { echo "run.sh: no kit models at $library" >&2; exit 1; }
-test -s "$netlist" || { echo "run.sh: no netlist at $netlist" >&2; exit 1; }
+for file in "$headers/header.spice" "$headers/.spiceinit" "$netlist"; do
+    test -s "$file" || { echo "run.sh: $file is missing or empty" >&2; exit 1; }
+done
 command -v ngspice > /dev/null || { echo "run.sh: no ngspice on the PATH" >&2; exit 1; }
+supply=$(awk '$1 == ".param" && $2 ~ /^vdd=/ { sub(/^vdd=/, "", $2); print $2; n++ } END { exit n != 1 }' "$headers/header.spice") \
+    || { echo "run.sh: $headers/header.spice sets no single vdd" >&2; exit 1; }
+headers=$(cd "$headers" && pwd)
 rm -rf "$folder"
 mkdir -p "$folder" || exit 1
 
 # ==== Deck ====================================================================
+# The header and the .spiceinit are those that signoff wrote for the corner
+# or sample (make opamp-headers), so the studies run under signoff's settings.
 # The kit's resistor reads the same at every temperature under ngspice, so
 # the netlist's copy takes the project's corrected one. The lines given after
-# the section, as a seed or an input level, go in front of the deck.
+# the header folder, as an input level, go in front of the deck.
 
 sed 's/sky130_fd_pr__res_xhigh_po_0p69/trillage_res_xhigh_po_0p69/g' "$netlist" > "$folder/opamp.spice" || exit 1
 {
-    echo "$deck deck of the amplifier at $section"
+    echo "$deck deck of the amplifier under $(head -1 "$headers/header.spice" | sed 's/^\* *//')"
+    sed 1d "$headers/header.spice"
     printf '%s\n' "$@"
-    echo ".lib $library $section"
     echo ".include $root/models/res_xhigh_po_tc.spice"
     echo ".include opamp.spice"
     cat "$root/study/opamp/$deck.sp"
@@ -43,7 +49,7 @@ sed 's/sky130_fd_pr__res_xhigh_po_0p69/trillage_res_xhigh_po_0p69/g' "$netlist" 
 # ngspice exits 0 after most errors, so its log is read for them too.
 
 log="$folder/$deck.log"
-(cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1)
+(cd "$folder" && SPICE_USERINIT_DIR="$headers" ngspice -b "$deck.sp" > "$deck.log" 2>&1)
 status=$?
 if [ $status -ne 0 ]; then
     echo "run.sh: ngspice exited with $status on $folder/$deck.sp" >&2
@@ -54,6 +60,15 @@ if grep -i -m 5 -E '^ *error|aborted|iteration limit|singular matrix|no converge
     echo "run.sh: ngspice reported the errors above in $log" >&2
     exit 1
 fi
+
+# ==== Operating point within the rails ========================================
+# ngspice can settle on a false point with nodes at -1 V and 1e15 V and say
+# nothing (finding R20), so a run whose point leaves the rails is void.
+
+awk -v supply="$supply" -f "$root/study/opamp/rails.awk" "$folder/op.txt" || {
+    echo "run.sh: the operating point of $folder/$deck.sp is void" >&2
+    exit 1
+}
 
 awk -v names="$figures" -f "$root/study/opamp/figures.awk" "$log" > "$folder/figures.txt" || exit 1
 cat "$folder/figures.txt"

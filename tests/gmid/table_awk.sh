@@ -37,7 +37,7 @@ table "$good"; status=$?
 expect "two curves of three points give a header and six rows" \
     "$([ $status -eq 0 ] && [ "$(grep -c '^# temp_c' "$scratch/table.tsv")" = 1 ] && [ "$(grep -vc '^#' "$scratch/table.tsv")" = 6 ] && echo yes || echo no)"
 expect "the scale column is dropped" \
-    "$([ "$(awk '!/^#/ { print NF; exit }' "$scratch/table.tsv")" = 10 ] && echo yes || echo no)"
+    "$([ "$(awk '!/^#/ { print NF; exit }' "$scratch/table.tsv")" = 12 ] && echo yes || echo no)"
 
 refused "a table one row short of its count" "$good" "6 rows, not 7" 7
 refused "a table one row over its count" "$good" "6 rows, not 5" 5
@@ -51,8 +51,8 @@ refused "a VGS that does not rise" "$scratch/order.txt" "line 4 does not raise V
 sed '6s/^ 0.00000000e+00  2.70000000e+01  1.00000000e+00  1.00000000e+00  9.00000000e-01  0.00000000e+00/ 0.00000000e+00  2.70000000e+01  1.00000000e+00  1.00000000e+00  9.00000000e-01  5.00000000e-03/' "$good" > "$scratch/start.txt"
 refused "a curve that starts above VGS = 0" "$scratch/start.txt" "line 6 starts a group at VGS"
 
-sed '2s/  6.00000000e-01$//' "$good" > "$scratch/short.txt"
-refused "a line of nine columns" "$scratch/short.txt" "line 2 has 9 columns, not 10"
+sed '2s/  3.00000000e-16$//' "$good" > "$scratch/short.txt"
+refused "a line of eleven columns" "$scratch/short.txt" "line 2 has 11 columns, not 12"
 
 sed '5s/vth_v/vth/' "$good" > "$scratch/names.txt"
 refused "a second header with other names" "$scratch/names.txt" "line 5 names other columns"

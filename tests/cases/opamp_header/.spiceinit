@@ -1,0 +1,6 @@
+* Signoff's .spiceinit without its source path, written here as a test input
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa

@@ -53,7 +53,8 @@ catalogue's cells alone.
 `make test` also runs the bench tests of
 `tests/bench/`, the binary test of `tests/binary/`, the test of the gm/ID
 table writer in `tests/gmid/` and the tests of the amplifier's loop probe,
-offset summary and second-source record in `tests/opamp/`. It writes the gm/ID tables
+offset summary, second-source records and operating-point check in
+`tests/opamp/`. It writes the gm/ID tables
 before `cargo test`, whose sizing test reruns `trillage size` on them.
 `.ci/run` installs
 patch and git where they are missing, checks that every tool is present,
@@ -132,9 +133,9 @@ The LEF writer removes it.
 | `src/records.rs`            | whitespace-separated records of the table readers  |
 | `src/datasheet.rs`          | the primitives datasheet from a sign-off run       |
 | `src/size/`                 | gm/ID tables, device sizer and amplifier sizing    |
-| `sizes/`                    | amplifier sizes and their second-source record     |
+| `sizes/`                    | amplifier sizes and their simulated records        |
 | `study/gmid/`               | the ngspice sweep that writes the gm/ID tables     |
-| `study/opamp/`              | loop and offset decks of the column amplifier      |
+| `study/opamp/`              | loop, offset and start-up decks of the amplifier   |
 | `lef/`                      | committed LEF views of the catalogue cells         |
 | `tools/`                    | the hash of the sources that the binary carries    |
 | `xschem/`                   | golden schematics                                  |
@@ -173,28 +174,40 @@ of `--sizes`, by default `sizes/opamp.toml`, on the nets of
 `src/size/topology.rs`. Its LVS form is that of the kit's LVS netlists. Its
 simulation form is that of the kit's xschem symbols, with the diffusion areas
 and perimeters, and with `mult` beside `m` so that a device repeated m times
-draws the mismatch of its whole area. `make opamp-loop` runs the amplifier of
-the simulation form as a unity-gain follower with a Tian loop probe at tt,
-27 °C, 1.8 V and a 2 pF load, at inputs of 0.9, 0.8 and 1.2 V, and prints
-the loop gain at 1 mHz, the crossover, the phase margin, the supply current
-and the current of the bias resistor. `make opamp-offset` runs the follower
-at 0.9 V with the kit's mismatch and seeds 1 to 40, proves the seed honoured
-by running seed 1 twice, and prints each offset, their mean and their
-standard deviation. Its 41 ngspice runs took 2 min 14 s and 2 min 27 s in two
-runs of `make -j 2`. Both take another sizes file as `SIZES=FILE`, and
-neither is part of `make`.
+draws the mismatch of its whole area.
+
+The amplifier's studies run under signoff's own simulator settings. `make
+opamp-headers` has `signoff sim` run the one bench of the study
+configuration `study/opamp/headers.toml`, whose command keeps the header and
+the `.spiceinit` that signoff writes for each of the 15 corners of
+`signoff/opamp_full.limits.toml` and for 40 mismatch samples at tt, and
+`study/opamp/run.sh` runs every study deck under them. `make opamp-loop`
+runs the simulation form as a unity-gain follower with a Tian loop probe and
+a 2 pF load at tt, the four passive-extreme corners and the four skewed
+corners, at inputs of 0.8, 0.9 and 1.2 V, and prints the loop gain at 1 mHz,
+the crossover, the phase margin, the supply current and the current of the
+bias resistor. `make opamp-offset` runs the follower at 0.9 V over the 40
+samples, proves the seed honoured by running seed 1 twice, and prints each
+offset, their mean and their standard deviation. `make opamp-release` solves
+the bias and its start-up alone at all 15 corners and the 40 samples, reads
+the start-up path's current against the bias branch current, and starts two
+more copies of the bias on VDD ramps of 1 µs and 1 ms. Every deck writes its
+operating point, and `run.sh` voids a run with any node outside −0.1 V to
+VDD + 0.1 V. `make gmid-body` prints the body effect that the sizing's
+closed form is fitted to. None of them is part of `make`.
 
 `trillage size` sizes the column amplifier and its bias from the gm/ID
 tables, predicts every sizing target at the 15 corners of
 `signoff/opamp_full.limits.toml` and at inputs of 0.8, 0.9 and 1.2 V, and writes
 `sizes/opamp.toml` and the report "Column amplifier sizing, report". Given
 `--second-source sizes/opamp_check.toml`, the report compares its prediction
-with the simulated figures that `make opamp-check` records from `make
-opamp-loop` and `make opamp-offset`. `make opamp-sizing-update` runs all
-three in turn, for committing together. `cargo test` reruns the search and
-fails unless both files equal the committed ones and the record names the
-committed sizes by their hash. `cargo test --release --test opamp_sizing`
-took 1 min 58 s on this machine with all eight cores.
+with the figures that `make opamp-check` records from `make opamp-loop` and
+`make opamp-offset`, and given `--release sizes/opamp_release.toml` it
+refuses a design whose start-up does not let go in the runs that `make
+opamp-release` records. `make opamp-sizing-update` runs them in turn, for
+committing together. `cargo test` reruns the search and fails unless both
+files equal the committed ones and both records name the committed sizes by
+their hash.
 
 ## 5 Status
 
@@ -207,7 +220,12 @@ and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
 The clone lay in a temporary folder with no `../shared/lock` beside it, so
 that run marked its lock check not applicable. `signoff lock` in the
 checkout passed, and so did the lock check of the earlier clean-clone runs
-made beside the checkout.
+made beside the checkout. The start-up and second-source rows are those of
+the committed records of `make opamp-release` and `make opamp-check`, which
+the sizing test reads and CI does not rerun. Their miss is the phase margin
+at sf_hot, 1.2 V, which the sizing predicts 5.03° under its second source
+against a bound of 5°. The offset σ of 40 samples has no bound of its own
+and is held to 15 %, one standard error of such a σ being 11 %.
 
 | Item                                                   | Figure                                     | Limit        | State   |
 |--------------------------------------------------------|--------------------------------------------|--------------|---------|
@@ -218,8 +236,12 @@ made beside the checkout.
 | sweep, 122 sets: drc, lvs against the netlister, pex   | clean and matched                          |              | passed  |
 | sweep, 122 sets: lef                                   | true to the layout                         |              | passed  |
 | `make gmid`, ten tables, and `trillage gmid` from them | written and read                           |              | passed  |
-| `trillage size`, 15 corners at 0.8, 0.9 and 1.2 V      | every sizing target met, margin 3.8 %      |              | passed  |
+| `trillage size`, 15 corners at 0.8, 0.9 and 1.2 V      | every sizing target met, margin 0.1 %      |              | passed  |
 | `sizes/opamp.toml`, `doc/opamp_sizing.rst`             | equal to a fresh run of `trillage size`    |              | passed  |
+| start-up release, 55 runs of `make opamp-release`      | at most 8.7·10⁻¹¹ of the bias current      | 1 %          | met     |
+| second sources, 45 figures at nine corners             | 44 agree                                   | item bounds  | 1 miss  |
+| second sources, 243 node voltages                      | largest error +10.6 mV                     | 15 mV        | met     |
+| second sources, offset σ over 40 samples at tt         | 1.890 mV against 1.499 mV predicted        | 15 %         | differs |
 | binary test, the binary of a `ring_gap` copy           | refused, both hashes named                 |              | passed  |
 | `nmos_current_ratio`                                   | 0.9846 to 0.9911, least at ff_cold_rclo    | 0.98 to 1.01 | met     |
 | `pmos_current_ratio`                                   | 0.9942 to 0.9999, least at ss_hot_rchi     | 0.98 to 1.01 | met     |
