@@ -595,3 +595,98 @@ fn drain_charge_of_the_pair_is_a_zero_as_by_hand() {
     assert!((crossover / 18.378e6 - 1.0).abs() < 0.01, "{crossover} Hz");
     assert!((margin - 60.0).abs() < 0.5, "{margin} degrees");
 }
+
+// ==== Largest node error ======================================================
+// Two runs whose predicted nodes differ from the simulated ones by +12 mV at
+// fa and -20 mV at VBNC. The larger magnitude stands whichever run comes
+// first, a node the sizing does not predict is refused, and a record of no
+// run holds no node.
+
+fn node_case(first_ss: bool) -> (trillage::size::search::Evaluation, trillage::size::report::SecondSource) {
+    use trillage::size::opamp::{Amplifier, State, EXTRA_CAPACITANCE};
+    use trillage::size::report::{LoopRun, SecondSource, NODES};
+    use trillage::size::search::Evaluation;
+
+    let nets: Vec<(&'static str, f64)> = NODES.iter().map(|&net| (net, 0.5)).collect();
+    let state = |shift: (&str, f64)| State {
+        bias:    1e-6,
+        startup: 0.0,
+        devices: Vec::new(),
+        nodes:   nets.iter().map(|&(net, volts)| (net, if net == shift.0 { volts + shift.1 } else { volts })).collect(),
+    };
+    let simulated = |corner: &str| LoopRun {
+        corner:     corner.to_string(),
+        input:      0.8,
+        dc_gain_db: 100.0,
+        ugb_mhz:    30.0,
+        pm_deg:     60.0,
+        idd_ua:     60.0,
+        ibias_ua:   1.0,
+        nodes:      nets.iter().map(|&(net, volts)| (net.to_string(), volts)).collect(),
+    };
+    let mut cases = vec![("tt", state(("fa", 0.012))), ("ss_hot_rclo", state(("VBNC", -0.020)))];
+    if first_ss {
+        cases.reverse();
+    }
+    let amplifier = Amplifier {
+        design:  starts()[0].clone(),
+        devices: Vec::new(),
+        rb:      1000,
+        rz:      1000,
+        cc_side: 1000,
+        extra:   EXTRA_CAPACITANCE,
+    };
+    let evaluation = Evaluation {
+        amplifier,
+        predictions: cases.iter().map(|(corner, _)| prediction(corner, 0.8)).collect(),
+        states:      cases.iter().map(|(_, state)| state.clone()).collect(),
+        offset_sigma: 1e-3,
+        offset_shares: Vec::new(),
+        least:       Vec::new(),
+    };
+    let record = SecondSource {
+        sizes_sha256: HASH.to_string(),
+        samples:      40,
+        sigma_mv:     1.0,
+        mean_mv:      0.0,
+        runs:         cases.iter().map(|(corner, _)| simulated(corner)).collect(),
+    };
+    (evaluation, record)
+}
+
+#[test]
+fn largest_node_error_is_picked_in_either_order_and_a_missing_node_fails() {
+    use trillage::size::compare::{node_agrees, node_errors};
+    for first_ss in [false, true] {
+        let (evaluation, record) = node_case(first_ss);
+        let (errors, largest) = node_errors(&evaluation, &record).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(errors.len(), 18);
+        assert_eq!((largest.corner.as_str(), largest.net.as_str()), ("ss_hot_rclo", "VBNC"), "first ss {first_ss}");
+        assert!((largest.error() + 0.020).abs() < 1e-12);
+        assert!(node_agrees(&largest));
+    }
+
+    let (evaluation, mut record) = node_case(false);
+    record.runs[0].nodes.push(("vdd".to_string(), 1.8));
+    assert!(node_errors(&evaluation, &record).expect_err("no prediction of vdd").to_string().contains("vdd"));
+    let (evaluation, mut record) = node_case(false);
+    record.runs[1].corner = "ff_cold".to_string();
+    assert!(node_errors(&evaluation, &record).expect_err("no prediction at ff_cold").to_string().contains("ff_cold"));
+    let (evaluation, mut record) = node_case(false);
+    record.runs.clear();
+    assert!(node_errors(&evaluation, &record).is_err(), "a record of no run holds no node");
+}
+
+#[test]
+fn node_error_is_judged_just_inside_and_just_past_thirty_millivolts() {
+    use trillage::size::compare::{node_agrees, NodeError};
+    let error = |simulated: f64| NodeError {
+        corner:    "tt".to_string(),
+        input:     0.9,
+        net:       "fa".to_string(),
+        predicted: 1.0,
+        simulated,
+    };
+    assert!(node_agrees(&error(1.0299)) && node_agrees(&error(0.9701)));
+    assert!(!node_agrees(&error(1.0301)) && !node_agrees(&error(0.9699)));
+}
