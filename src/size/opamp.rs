@@ -378,8 +378,7 @@ fn tail_source(state: &State) -> f64 {
 /// the depletion under the gate widens. The tables hold the source on the
 /// body, and the pair, whose source sits 0.3 V up, read 4 % above them.
 pub fn body_slope(mos: MosType, source_body: f64) -> f64 {
-    let slope = |raised: f64| 1.0 + gamma(mos) / (2.0 * (SURFACE_PHI + raised).sqrt());
-    slope(0.0) / slope(source_body.max(0.0))
+    (1.0 + body_excess(mos, 0.0)) / (1.0 + body_excess(mos, source_body))
 }
 
 // ==== Operating point =========================================================
