@@ -217,9 +217,11 @@ HOME and an empty Cargo target folder. The run was of the parent of the
 commit that recorded this table, which changed documents only. The sign-off
 figures are those of `signoff run signoff/primitives.toml` inside that run,
 and every row is held at the three corners tt, ss_hot_rchi and ff_cold_rclo.
-The clone lay beside the checkout, and the run's lock check passed. Its
-sizing test, which reruns the search of `trillage size`, took 760 s of the
-run. The machine's other six cores ran the amplifier's studies meanwhile. The start-up and second-source rows are those of
+The clone lay in a temporary folder with no `../shared/lock` beside it, so
+that run marked its lock check not applicable. `signoff lock` in the
+checkout passed, and so did the lock check of an earlier clean-clone run
+made beside the checkout. Its sizing test, which reruns the search of
+`trillage size`, took 625 s of the run. The start-up and second-source rows are those of
 the committed records of `make opamp-release` and `make opamp-check`, which
 the sizing test reads and CI does not rerun. Their miss is the phase margin
 at sf_hot, 1.2 V, which the sizing predicts 5.03° under its second source
@@ -268,7 +270,7 @@ and is held to 15 %, one standard error of such a σ being 11 %.
 | fault `ring_gap`                                       | caught by the ring check                   |              | passed  |
 | sweep faults `bus_follows_pads`, `unbridged_diode`     | caught by drc of `draw_02`, `draw_08`      |              | passed  |
 | sweep fault `licon_space_only`                         | caught by drc of `edge_01`                 |              | passed  |
-| `.ci/run` on two cores                                 | 37 min 20 s                                | 60 min       | met     |
+| `.ci/run` on two cores                                 | 36 min 28 s                                | 60 min       | met     |
 
 Every row and cell of the run is given in "Layout primitives, datasheet",
 which `trillage datasheet` generates. The unit cells are described in "MOS
